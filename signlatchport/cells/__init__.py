@@ -1,0 +1,30 @@
+"""Cell registry: name -> factory returning a Cell. `generate` writes SPICE, GDS and LEF."""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Callable
+
+from ..describe import Cell
+
+REGISTRY: dict[str, Callable[[], Cell]] = {}
+
+
+def register(name: str):
+    def deco(fn):
+        REGISTRY[name] = fn
+        return fn
+    return deco
+
+
+def generate(cell: Cell, out: Path) -> list[Path]:
+    """Write <cell>.spice, <cell>.gds (if it has a layout) and <cell>.lef into out."""
+    from ..writers import spice, gds, lef
+    out = Path(out)
+    paths = [out / f"{cell.name}.spice"]
+    spice.write(cell, paths[0])
+    if cell.boundary is not None:
+        paths.append(out / f"{cell.name}.gds")
+        gds.write(cell, paths[-1])
+        paths.append(out / f"{cell.name}.lef")
+        lef.write(cell, paths[-1])
+    return paths

@@ -1,0 +1,86 @@
+"""The results contract: every measure is a Row; benches write build/results/<bench>.json,
+merge() joins them into build/summary.json, check() compares against the spec file."""
+from __future__ import annotations
+
+import json
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import spec as specmod
+from .writers import atomic_write
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
+RESULTS = BUILD / "results"
+SUMMARY = BUILD / "summary.json"
+
+
+@dataclass
+class Row:
+    block: str
+    measure: str
+    corner: str
+    temperature: float
+    view: str
+    value: float
+    unit: str
+    command: str
+    limit: float | None = None
+    bound: str | None = None
+    passed: bool | None = None  # None: informational row (no spec line)
+    note: str = ""
+
+
+def record(bench: str, rows: list[Row], spec=None) -> Path:
+    """Attach limits from the spec to each row and write build/results/<bench>.json."""
+    spec = spec or specmod.load()
+    for r in rows:
+        try:
+            ln = spec.line(r.block, r.measure, r.view)
+        except KeyError:
+            continue
+        if r.unit != ln.unit:
+            raise ValueError(f"bench {bench}: {r.measure} in '{r.unit}' but spec unit is '{ln.unit}'")
+        r.limit, r.bound = ln.limit, ln.bound
+        r.passed = bool(ln.passes(r.value)) if r.corner in ln.corners or not ln.corners else None
+    return atomic_write(RESULTS / f"{bench}.json", json.dumps([asdict(r) for r in rows], indent=1))
+
+
+def load_rows(path: Path = SUMMARY) -> list[Row]:
+    return [Row(**d) for d in json.loads(Path(path).read_text())]
+
+
+def merge() -> Path:
+    rows = []
+    for f in sorted(RESULTS.glob("*.json")):
+        rows += json.loads(f.read_text())
+    return atomic_write(SUMMARY, json.dumps(rows, indent=1))
+
+
+def check(spec=None, path: Path = SUMMARY, out=sys.stdout) -> int:
+    """Print the spec table; return the number of failing or missing lines."""
+    spec = spec or specmod.load()
+    rows = load_rows(path) if Path(path).exists() else []
+    bad = 0
+    out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>14}  result\n")
+    for ln in spec.lines:
+        for c in ln.corners:
+            hit = [r for r in rows if (r.block, r.measure, r.view, r.corner) == (*ln.key, c)]
+            if not hit:
+                bad += 1
+                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {'-':>12} "
+                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  MISSING\n")
+                continue
+            for r in hit:
+                ok = ln.passes(r.value)
+                bad += not ok
+                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {r.value:12.4g} "
+                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  {'pass' if ok else 'FAIL'}\n")
+    return bad
+
+
+if __name__ == "__main__":
+    merge()
+    n = check()
+    print(f"check-spec: {n} line(s) failing or missing")
+    sys.exit(1 if n else 0)
