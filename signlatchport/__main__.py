@@ -19,7 +19,8 @@ def toolcheck() -> None:
 
 
 def gen(name: str, out: Path) -> None:
-    from .cells import REGISTRY, generate
+    from .cells import generate, load_all
+    REGISTRY = load_all()
     names = sorted(REGISTRY) if name == "all" else [name]
     for n in names:
         if n not in REGISTRY:
@@ -41,8 +42,8 @@ def main(argv=None) -> int:
         if a.cmd == "toolcheck":
             toolcheck()
         elif a.cmd == "list":
-            from .cells import REGISTRY
-            print("\n".join(sorted(REGISTRY)))
+            from .cells import load_all
+            print("\n".join(sorted(load_all())))
         else:
             gen(a.cell, a.out)
     except ToolError as e:

@@ -28,3 +28,15 @@ def generate(cell: Cell, out: Path) -> list[Path]:
         paths.append(out / f"{cell.name}.lef")
         lef.write(cell, paths[-1])
     return paths
+
+
+def load_all() -> dict[str, Callable[[], Cell]]:
+    """Import every module of cells/ and devices/ so their @register factories run."""
+    import importlib
+    import pkgutil
+    from .. import devices
+    import signlatchport.cells as cells
+    for pkg in (cells, devices):
+        for m in pkgutil.iter_modules(pkg.__path__):
+            importlib.import_module(f"{pkg.__name__}.{m.name}")
+    return REGISTRY
