@@ -1,13 +1,16 @@
-# signlatchport flow. `make` = generate, check, extract, simulate, check the spec, datasheet.
-# `make test` = the test suite. Both build the venv from requirements.txt by themselves.
+# signlatchport flow. `make` = generate, check (DRC/LVS), extract, simulate schematic and
+# extracted views, check the spec, write the datasheet. `make test` = the test suite.
+# Both build the venv from requirements.txt by themselves.
 SHELL := /bin/bash
 PY    := .venv/bin/python
 J     ?= $(shell nproc)
+RUNS  ?= 40
 BUILD := build
+CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen drc lvs pex sim mc datasheet check-spec test clean
+.PHONY: all venv toolcheck gen drc lvs pex sim sim-pex mc analysis datasheet check-spec test clean
 
-all: gen drc lvs pex sim check-spec datasheet
+all: gen analysis drc lvs pex sim sim-pex check-spec datasheet
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -21,11 +24,37 @@ toolcheck: venv
 gen: toolcheck
 	$(PY) -m signlatchport gen all -o $(BUILD)/gen
 
+analysis: venv
+	$(PY) -m signlatchport.analysis
+
+drc: gen
+	$(PY) -m signlatchport.checks.run drc $(CELLS) -j $(J)
+
+lvs: gen
+	$(PY) -m signlatchport.checks.run lvs $(CELLS) -j $(J)
+
+pex: gen
+	$(PY) -m signlatchport.checks.run pex $(CELLS) -j $(J)
+
+sim: gen
+	$(PY) -m signlatchport.sim.latch --view schematic --runs $(RUNS) -j $(J)
+	$(PY) -m signlatchport.sim.sh --view schematic -j $(J)
+
+sim-pex: pex
+	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/strongarm.pex.spice --runs $(RUNS) -j $(J)
+	$(PY) -m signlatchport.sim.sh --view extracted --netlist $(BUILD)/checks/bootstrap_sh/bootstrap_sh.pex.spice -j $(J)
+
+mc: gen
+	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)
+
 check-spec: venv
 	$(PY) -m signlatchport.results
 
+datasheet: venv
+	$(PY) -m signlatchport.datasheet
+
 test: toolcheck
-	$(PY) -m pytest -q -n0 tests 2>/dev/null || $(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)
