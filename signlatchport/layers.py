@@ -11,6 +11,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "hvi": (75, 20), "hvntm": (125, 20), "rpm": (86, 20), "urpm": (79, 20),
     "poly.res": (66, 13), "diff.res": (65, 13), "areaid.diode": (81, 23),
     "capacitor.id": (82, 64), "text": (83, 44), "prBoundary": (235, 4),
+    "lvid": (81, 60),  # areaid.lvid: marks nfet_03v3_nvt (Magic nnfet = hvi + lvtn + lvid)
 }
 
 # Pin purpose (text + shape that become ports in Magic) and label purpose (internal names).

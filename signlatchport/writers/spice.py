@@ -8,11 +8,22 @@ def _fmt(v: float) -> str:
     return f"{v:.4g}" if abs(v) >= 1e-3 else f"{v:g}"
 
 
+def diffusion(d: Device) -> str:
+    """Drain/source area (um^2) and perimeter (um) as the kit's xschem symbols estimate them
+    (0.29 um contacted diffusion per side, shared inner diffusions), so schematic simulations
+    see junction capacitance; without them the models give zero drain/source junction cap."""
+    wf = d.w / d.nf
+    nd, ns = (d.nf + 1) // 2, (d.nf + 2) // 2
+    return (f" ad={_fmt(nd * wf * 0.29)} as={_fmt(ns * wf * 0.29)}"
+            f" pd={_fmt(2 * nd * (wf + 0.29))} ps={_fmt(2 * ns * (wf + 0.29))}")
+
+
 def device_line(d: Device) -> str:
     m = model(d.model)
     nets = " ".join(d.terminals[t] for t in m.terminals)
     if m.kind in ("nmos", "pmos"):
-        return f"X{d.name} {nets} {m.name} W={_fmt(d.w)} L={_fmt(d.l)} nf={d.nf} mult={d.mult}"
+        return (f"X{d.name} {nets} {m.name} W={_fmt(d.w)} L={_fmt(d.l)} nf={d.nf} mult={d.mult}"
+                + diffusion(d))
     if m.kind == "cap":
         return f"X{d.name} {nets} {m.name} W={_fmt(d.w)} L={_fmt(d.l)} MF={d.mult}"
     return f"X{d.name} {nets} {m.name} W={_fmt(d.w)} L={_fmt(d.l)} mult={d.mult}"

@@ -1,0 +1,109 @@
+"""Bootstrapped NMOS sample-and-hold, 1.2 V, 50 MS/s, 500 fF MIM hold capacitor (issue 5).
+
+Pins: vin vout clk vdd vss. clk high = track, low = hold. vout is the hold-capacitor node.
+
+Circuit (Abo-Gray style bootstrap, every element a kit device):
+  hold  (clk=0, clkb=1): MB1 pulls bot to vss, MB2 (PMOS, gate = g = 0) charges top to vdd,
+                         so the boost cap CB holds vdd; MG1 pulls the switch gate g to vss;
+                         MK2 ties the switch body bk to vss (switch off, body not following vin).
+  track (clk=1, clkb=0): MB3 (PMOS, gate clkb) connects top to g; MB4 (gate g) connects bot to
+                         vin, so g = vin + vdd*CB/(CB+Cpar): the switch Vgs is about constant.
+                         MK1 (gate g) ties the body bk of MS/MB4/MK1 to vin (deep n-well isolated
+                         p-well), which removes the body effect: Ron is then flat over 0..1.2 V.
+  INV (MIP/MIN) makes clkb from clk.
+
+Device table: the largest voltage each device sees (V), at vdd = 1.2 V, vin in 0..1.2 V.
+  name  flavour            Vgs/Vgd max   Vds max  Vgb max  why the flavour is safe
+  MS    nfet_01v8_lvt      1.2           1.2      1.2      body bk follows vin in track and is at 0 in
+                                                           hold; g-bk <= vdd: core 1.8 V oxide is fine
+  MB4   nfet_01v8_lvt      1.2           1.2      1.2      same isolated p-well (bk) as MS
+  MK1   nfet_01v8_lvt      1.2           1.2      1.2      same isolated p-well (bk) as MS
+  MK2   nfet_01v8          1.2           1.2      1.2      bk <= 1.2 V, gate clkb in 0..1.2 V
+  MB1   nfet_01v8          1.2           1.2      1.2      bot in 0..1.2 V, gate clkb
+  MB2   pfet_01v8          1.2           1.2      1.2      n-well tied to top (vdd..2.4 V); gate g;
+                                                           g-top = 0 in track, -1.2 in hold;
+                                                           drain vdd to gate g at most 1.2 V
+  MB3   pfet_g5v0d10v5     2.4           1.2      2.4      gate clkb = 0 while source top = 2.4 V:
+                                                           needs thick oxide (5 V device)
+  MG1   nfet_g5v0d10v5     2.4           2.4      2.4      drain g at 2.4 V against gate clkb = 0
+                                                           and body vss: thick oxide (5 V device)
+  MIP   pfet_01v8          1.2           1.2      1.2      clock inverter in the 1.2 V domain
+  MIN   nfet_01v8          1.2           1.2      1.2      clock inverter in the 1.2 V domain
+  CB    cap_mim_m3_1       1.2 across    -        -        MIM; plates at vin..2.4 V, rated 5 V
+  CH    cap_mim_m3_1       1.2 across    -        -        hold capacitor vout to vss
+The n-wells of MB2/MB3 sit at top (up to 2.4 V) against the grounded substrate: a reverse
+biased junction, far below its breakdown. The isolated p-well bk (deep n-well tied to vdd) is
+at most vdd below the deep n-well: reverse biased. The kit models take any body net, so the
+schematic simulates the isolated well directly; the layout must draw the deep n-well.
+
+Alternatives tried (tt 27 C, schematic, Ron variation over 0..1.2 V; see signlatchport/sim/sh.py
+--alt, numbers in the helper report): body of MS/MB4 tied to vss instead of the switched well.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..describe import Cell, Device, Pin
+from . import register
+
+NL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+@dataclass(frozen=True)
+class ShParams:
+    """Sizes in um. W is the total width (nf fingers)."""
+    ms_w: float = 16.0      # switch width: Ron ~ 60 Ohm at Vgs = 1.2 V so tau = Ron*CH ~ 30 ps
+    ms_l: float = 0.15      # minimum L: lowest Ron for the gate charge the boost cap must supply
+    ms_nf: int = 8          # fingers: 2 um each, short gate for the layout
+    mb4_w: float = 4.0      # bot-to-vin switch: must charge Cpar of g node quickly, not the signal
+    mk1_w: float = 2.0      # body switch to vin: only charges the well capacitance
+    mk2_w: float = 1.0      # body pull-down in hold
+    mb1_w: float = 2.0      # bot pull-down in hold (recharges CB)
+    mb2_w: float = 2.0      # top pull-up (PMOS) in hold (recharges CB)
+    mb2_l: float = 0.15
+    mb3_w: float = 8.0      # thick PMOS top-to-g: sets the switch turn-on speed
+    mb3_l: float = 0.5      # kit minimum L for g5v0d10v5
+    mx1_w: float = 4.0     # thick NMOS pulling MB3's gate x to bot in track (MB3 Vgs = -vdd)
+    mx2_w: float = 0.42    # thick PMOS x to top once g falls; weak so MX1 wins at track start
+    mx3_w: float = 2.0     # thick PMOS x to vdd in hold: turns MB3 off at the hold edge
+    mx_l: float = 0.5      # kit minimum L for g5v0d10v5
+    mg1_w: float = 8.0      # thick NMOS g pull-down: a fast, input-independent turn-off edge
+    mg1_l: float = 0.5      # kit minimum L for g5v0d10v5
+    inv_wn: float = 4.0     # clock inverter NMOS, drives MB1, MG1, MB3, MK2 gates
+    inv_wp: float = 8.0     # clock inverter PMOS (2x for mobility)
+    cb_wl: float = 12.0     # boost MIM cap side: about 295 fF measured, >> Cpar of g (~40 fF)
+    ch_wl: float = 15.65    # hold MIM cap side: 500 fF (measured by ngspice AC, tt; 15.4 -> 484 fF)
+    body_follow: bool = True  # True: MS/MB4/MK1 body = switched well bk; False: body = vss
+
+
+def _m(name, model, d, g, s, b, w, l=0.15, nf=1) -> Device:
+    return Device(name, model, {"d": d, "g": g, "s": s, "b": b}, w, l, nf)
+
+
+@register("bootstrap_sh")
+def bootstrap_sh(p: ShParams = ShParams()) -> Cell:
+    pre = "sky130_fd_pr__"
+    bk = "bk" if p.body_follow else "vss"
+    devs = [
+        _m("MS", NL, "vin", "g", "vout", bk, p.ms_w, p.ms_l, p.ms_nf),
+        _m("MB4", NL, "bot", "g", "vin", bk, p.mb4_w),
+        _m("MB1", pre + "nfet_01v8", "bot", "clkb", "vss", "vss", p.mb1_w),
+        _m("MB2", pre + "pfet_01v8", "top", "g", "vdd", "top", p.mb2_w, p.mb2_l),
+        _m("MB3", pre + "pfet_g5v0d10v5", "g", "x", "top", "top", p.mb3_w, p.mb3_l),
+        _m("MX1", pre + "nfet_g5v0d10v5", "x", "clk", "bot", "vss", p.mx1_w, p.mx_l),
+        _m("MX2", pre + "pfet_g5v0d10v5", "x", "g", "top", "top", p.mx2_w, p.mx_l),
+        _m("MX3", pre + "pfet_g5v0d10v5", "x", "clk", "vdd", "top", p.mx3_w, p.mx_l),
+        _m("MG1", pre + "nfet_g5v0d10v5", "g", "clkb", "vss", "vss", p.mg1_w, p.mg1_l),
+        _m("MIP", pre + "pfet_01v8", "clkb", "clk", "vdd", "vdd", p.inv_wp),
+        _m("MIN", pre + "nfet_01v8", "clkb", "clk", "vss", "vss", p.inv_wn),
+        Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),
+        Device("CH", pre + "cap_mim_m3_1", {"c0": "vout", "c1": "vss"}, p.ch_wl, p.ch_wl),
+    ]
+    if p.body_follow:
+        devs += [_m("MK1", NL, "vin", "g", "bk", "bk", p.mk1_w),
+                 _m("MK2", pre + "nfet_01v8", "bk", "clkb", "vss", "vss", p.mk2_w)]
+    pins = [Pin("vin", "input", "analog", description="analog input"),
+            Pin("vout", "output", "analog", description="hold-capacitor node"),
+            Pin("clk", "input", "clock", description="high = track, low = hold"),
+            Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
+    return Cell("bootstrap_sh", pins, devs, params=p)

@@ -1,0 +1,24 @@
+"""python -m signlatchport.handover: run the model-vs-transistor comparison and print it;
+the calibrated Verilog-A parameters go to build/handover/va_params.json."""
+import json
+
+from . import benches, tools
+
+
+def main() -> None:
+    c = benches.compare()
+    (tools.BUILD / "va_params.json").write_text(
+        json.dumps({"strongarm_va": c.latch_pars, "bootstrap_sw_va": c.switch_pars}, indent=1))
+    for dv in sorted(c.tr_delay_ps):
+        print(f"delay {dv * 1e3:5.0f} mV: transistor {c.tr_delay_ps[dv]:8.1f} ps  "
+              f"Verilog-A {c.va_delay_ps[dv]:8.1f} ps")
+    print(f"offset: transistor {c.tr_offset_mv:.3f} mV  Verilog-A {c.va_offset_mv:.3f} mV")
+    for v, a, b in zip(c.vin_v, c.tr_ron_ohm, c.va_ron_ohm):
+        print(f"Ron at {v:.1f} V: transistor {a:7.2f} ohm  Verilog-A {b:7.2f} ohm")
+    for dv in (0.01, 0.3):
+        print(f"xschem bench {dv * 1e3:.0f} mV: transistor {c.xs_tr_delay_ps[dv]:.1f} ps "
+              f"(python deck {c.py_tr_delay_ps[dv]:.1f}), Verilog-A {c.xs_va_delay_ps[dv]:.1f} ps")
+    print(f"parameters: {c.latch_pars} {c.switch_pars}")
+
+
+main()

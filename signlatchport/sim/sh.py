@@ -1,0 +1,275 @@
+"""Sample-and-hold benches over corners (issue 5): Ron vs input, 64-point coherent FFT (with and
+without kT/C trnoise), .noise, pedestal, droop, feed-through, tracking bandwidth.
+
+Run: python -m signlatchport.sim.sh [--view schematic|extracted] [--netlist PATH]
+                                    [--corners tt,ss,ff] [-j N] [--alt]
+Decks are rendered from templates/sh_*.cir.j2 into build/sh/<view>/<corner>/, run in parallel
+(phase 1: ron, fft, hold, noise; phase 2: fft with trnoise sized by phase 1's .noise), and the
+rows go to build/results/sh_<view>.json. Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from .. import results, spec as specmod
+from ..pdk import spice_lib
+from ..results import Row
+from . import measures_sh as ms
+from .ngspice import SimError, run_many
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATES = ROOT / "templates"
+OUT = ROOT / "build" / "sh"
+CMD = "python -m signlatchport.sim.sh"
+
+
+@dataclass(frozen=True)
+class Bench:
+    """Bench settings; the conditions come from [conditions.sh] of the spec file."""
+    vdd: float = 1.2
+    fs: float = 50e6
+    nfft: int = 64
+    sig_bin: int = 31          # coherent bin near fs/2: fin = 31/64 * 50 MHz = 24.22 MHz
+    vmin: float = 0.0
+    vmax: float = 1.2
+    amp: float = 0.55          # sine amplitude (V): 1.1 Vpp of the 1.2 V range (-0.76 dBFS)
+    tedge: float = 50e-12      # clock 0-100 % edge (s)
+    dv: float = 0.01           # Ron bench: voltage forced across the switch (V)
+    n_ron: int = 13            # Ron points over vmin..vmax
+    skip: int = 2              # FFT: sampling periods discarded before the record
+    read_frac: float = 0.7     # FFT: vout read at this fraction of the hold phase (settled)
+    tstep: float = 10e-12      # max transient step (s)
+    reltol: float = 1e-4
+    vstep: float = 0.01        # bandwidth: small input step in track (V)
+
+    @property
+    def T(self) -> float:
+        return 1.0 / self.fs
+
+    @property
+    def fin(self) -> float:
+        return self.sig_bin / self.nfft * self.fs
+
+    @property
+    def vcm(self) -> float:
+        return 0.5 * (self.vmin + self.vmax)
+
+    @staticmethod
+    def from_spec(sp) -> "Bench":
+        c = sp.cond("sh")
+        return Bench(vdd=c["vdd_v"], fs=c["fs_hz"], nfft=int(c["fft_points"]),
+                     sig_bin=int(c["fft_points"]) // 2 - 1, vmin=c["vin_min_v"], vmax=c["vin_max_v"])
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def _write(path: Path, text: str) -> Path:
+    from ..writers import atomic_write
+    return atomic_write(path, text)
+
+
+def deck_params(b: Bench, netlist: Path, corner: str, temp: float, view: str) -> dict:
+    th = b.T / 2
+    return dict(lib=spice_lib(), corner=corner, temp=temp, netlist=Path(netlist).resolve(),
+                view=view, vdd=b.vdd, reltol=b.reltol, tedge=b.tedge, t_hold=th,
+                t_track=th - b.tedge, tstep=b.tstep, fs=b.fs, vcm=b.vcm, amp=b.amp, fin=b.fin)
+
+
+def ron_vins(b: Bench) -> list[float]:
+    return [float(v) for v in np.linspace(b.vmin, b.vmax, b.n_ron)]
+
+
+def flips(b: Bench) -> list[tuple[float, float]]:
+    """(held value, value vin moves to during hold): the far rail, the worst case for droop."""
+    return [(v, b.vmax if v < b.vcm else b.vmin) for v in ron_vins(b)]
+
+
+def bw_vins(b: Bench) -> list[float]:
+    return [b.vmin + 0.1, b.vcm, b.vmax - 0.1]
+
+
+def sample_times(b: Bench) -> list[float]:
+    t0 = b.T  # first sampling (falling) edge: clock rises at T/2, falls at T
+    return [t0 + k * b.T + b.read_frac * b.T / 2 for k in range(b.skip, b.skip + b.nfft)]
+
+
+def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0) -> Path:
+    env = _env()
+    th = b.T / 2
+    if kind == "ron":
+        extra = dict(title="S/H switch Ron vs input", vins=ron_vins(b), dv=b.dv,
+                     t_meas0=th + 0.5 * th, t_meas1=th + 0.7 * th)
+    elif kind in ("fft", "fftn"):
+        tr = sample_times(b)
+        extra = dict(title=f"S/H coherent FFT{' with kT/C trnoise' if na else ''}", nfft=b.nfft,
+                     t_read=b.read_frac * th, tread=tr, tstop=tr[-1] + 1e-9, na=na, nt=1e-9,
+                     tclk_off=5e-12)  # clock corners off the trnoise 1 ns grid
+    elif kind == "hold":
+        extra = dict(title="S/H pedestal, droop, tracking bandwidth", flips=flips(b),
+                     t_ped=2 * th - 0.1e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
+                     t_d1=3 * th, bw_vins=bw_vins(b), t_step=th + 0.2 * th, vstep=b.vstep,
+                     tstep_fine=2e-12)
+    elif kind == "noise":
+        extra = dict(title="S/H kT/C noise (static track) and hold feed-through",
+                     vn_in=b.vcm, ft_t0=6 * b.T, ft_t1=10 * b.T, tstep_ft=50e-12)
+    else:
+        raise ValueError(f"unknown S/H deck kind '{kind}'")
+    text = env.get_template("sh_fft.cir.j2" if kind == "fftn" else f"sh_{kind}.cir.j2").render(
+        **p, **extra)
+    return _write(out / f"sh_{kind}.cir", text)
+
+
+def _vals(res: dict, prefix: str, n: int, deck: str) -> np.ndarray:
+    try:
+        return np.array([res[f"{prefix}{i}"] for i in range(n)])
+    except KeyError as e:
+        raise SimError(f"{deck}: result {e} missing (measure failed)") from None
+
+
+def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
+        plots: bool = True, tag: str = "") -> tuple[list[Row], dict]:
+    sp = sp or specmod.load()
+    b = Bench.from_spec(sp)
+    t0 = time.time()
+    base = OUT / (view + tag)
+    ps = {c: deck_params(b, netlist, c, specmod.CORNERS[c], view) for c in corners}
+    decks = {(c, k): render(k, b, ps[c], base / c) for c in corners
+             for k in ("ron", "fft", "hold", "noise")}
+    print(f"sh[{view}{tag}]: phase 1, {len(decks)} decks, -j {jobs}", flush=True)
+    res = dict(zip(decks, run_many(list(decks.values()), jobs)))
+    ktc = {}
+    for c in corners:
+        vn = math.sqrt(res[(c, "noise")]["onoise_total"] ** 2) if "onoise_total" in res[(c, "noise")] \
+            else None
+        if vn is None:
+            raise SimError(f"{decks[(c, 'noise')]}: onoise_total missing")
+        ktc[c] = vn
+    d2 = {(c, "fftn"): render("fftn", b, ps[c], base / c, na=ktc[c]) for c in corners}
+    print(f"sh[{view}{tag}]: phase 2, {len(d2)} decks (trnoise)", flush=True)
+    res.update(dict(zip(d2, run_many(list(d2.values()), jobs))))
+
+    rows: list[Row] = []
+    raw: dict = {"bench": b.__dict__, "corners": {}}
+    for c in corners:
+        T = specmod.CORNERS[c]
+        r = lambda m, v, u, note="": rows.append(Row("sh", m, c, T, view, float(v), u, CMD, note=note))
+        vins = ron_vins(b)
+        ron = ms.ron_ohm(b.dv, _vals(res[(c, "ron")], "iron", len(vins), decks[(c, "ron")]))
+        s0 = _vals(res[(c, "fft")], "s", b.nfft, decks[(c, "fft")])
+        s1 = _vals(res[(c, "fftn")], "s", b.nfft, d2[(c, "fftn")])
+        f0, f1 = ms.fft_metrics(s0, b.sig_bin), ms.fft_metrics(s1, b.sig_bin)
+        h = res[(c, "hold")]
+        fl = flips(b)
+        ped = _vals(h, "ped", len(fl), decks[(c, "hold")]) - np.array([v for v, _ in fl])
+        droop = (_vals(h, "db", len(fl), "hold") - _vals(h, "da", len(fl), "hold"))
+        droop_per_hold = droop * (b.T / 2) / (b.T / 2 - 1.5e-9)  # scaled to a full hold phase
+        taus = _vals(h, "bt", len(bw_vins(b)), "hold") - (b.T / 2 + 0.2 * b.T / 2)
+        bw = min(ms.bandwidth_hz(t) for t in taus)
+        nz = res[(c, "noise")]
+        ft = 20 * np.log10(max(nz["ftpp"], 1e-12) / nz["inpp"])
+        r("ron_variation", ms.ron_variation_pct(ron), "%", f"(max-min)/mean, {len(vins)} points "
+          f"{b.vmin}..{b.vmax} V, {b.dv * 1e3:g} mV forced mid-track")
+        r("ron_mean", ron.mean(), "ohm", f"min {ron.min():.1f} max {ron.max():.1f}")
+        r("sfdr", f0["sfdr"], "dB", f"noiseless run, fin bin {b.sig_bin}/{b.nfft} "
+          f"({b.fin / 1e6:.2f} MHz), {2 * b.amp:g} Vpp about {b.vcm:g} V")
+        r("sndr", f1["sndr"], "dB", f"with kT/C trnoise; noiseless {f0['sndr']:.1f} dB")
+        r("snr_ktc", f1["snr"], "dB", "trnoise of the .noise rms on vin, one 64-point record")
+        r("snr_noiseless", f0["snr"], "dB", "no noise source: limited by numerical error")
+        r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..10 THz on vout, "
+          f"equivalent C {ms.ktc_equivalent_f(ktc[c], T) * 1e15:.0f} fF")
+        r("droop", np.abs(droop_per_hold).max() * 1e3, "mV", "worst over held value, vin moved "
+          "to the far rail during hold, per 10 ns hold phase")
+        r("pedestal", np.abs(ped).max() * 1e3, "mV", f"worst |vout - vin| after sampling; "
+          f"range {ped.min() * 1e3:.2f}..{ped.max() * 1e3:.2f} mV")
+        r("feedthrough", ft, "dB", f"hold, {2 * b.amp:g} Vpp at {b.fin / 1e6:.2f} MHz")
+        r("bandwidth", bw / 1e6, "MHz", "1/(2 pi tau), 10 mV step in track, worst of "
+          f"{bw_vins(b)} V")
+        raw["corners"][c] = dict(vin=vins, ron=ron.tolist(), samples=s0.tolist(),
+                                 samples_noisy=s1.tolist(), pedestal=ped.tolist(),
+                                 droop=droop_per_hold.tolist(), tau=taus.tolist())
+    print(f"sh[{view}{tag}]: done in {time.time() - t0:.0f} s", flush=True)
+    _write(base / "raw.json", json.dumps(raw, indent=1))
+    if plots:
+        plot(raw, b, OUT / f"{view}{tag}")
+    return rows, raw
+
+
+def plot(raw: dict, b: Bench, stem: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c, d in raw["corners"].items():
+        ax.plot(d["vin"], d["ron"], "o-", label=c)
+    ax.set_xlabel("input (V)"), ax.set_ylabel("Ron (ohm)"), ax.grid(True), ax.legend()
+    ax.set_title("bootstrapped switch Ron vs input (track)")
+    fig.tight_layout(), fig.savefig(f"{stem}_ron.png", dpi=120), plt.close(fig)
+    cs = list(raw["corners"])
+    fig, axs = plt.subplots(len(cs), 1, figsize=(7, 2.6 * len(cs)), squeeze=False)
+    for ax, c in zip(axs[:, 0], cs):
+        for key, lab in (("samples_noisy", "with kT/C"), ("samples", "noiseless")):
+            p = ms.spectrum(np.array(raw["corners"][c][key]))
+            db = 10 * np.log10(np.maximum(p / p[b.sig_bin], 1e-20))
+            ax.plot(np.arange(len(p)), db, "o-" if key == "samples" else "x--", ms=3, label=lab)
+        ax.set_ylim(-140, 5), ax.grid(True), ax.legend(fontsize=7)
+        ax.set_ylabel("dBc"), ax.set_title(f"{c}: {b.nfft}-point spectrum, fin bin {b.sig_bin}")
+    axs[-1, 0].set_xlabel("bin (fs/64)")
+    fig.tight_layout(), fig.savefig(f"{stem}_spectrum.png", dpi=120), plt.close(fig)
+
+
+def schematic_netlist(params=None, name: str = "bootstrap_sh.spice") -> Path:
+    from ..cells.bootstrap_sh import ShParams, bootstrap_sh
+    from ..writers import spice
+    path = OUT / name
+    spice.write(bootstrap_sh(params or ShParams()), path)
+    return path
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--view", default="schematic", choices=specmod.VIEWS)
+    ap.add_argument("--netlist", type=Path, help="DUT netlist with subckt bootstrap_sh "
+                    "(default: schematic from the cell description)")
+    ap.add_argument("--corners", default=",".join(specmod.CORNERS))
+    ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--alt", action="store_true", help="also run the alternative with the switch "
+                    "body tied to vss (tt), written to build/sh/alternatives.json, not recorded")
+    a = ap.parse_args(argv)
+    corners = [c.strip() for c in a.corners.split(",") if c.strip()]
+    bad = [c for c in corners if c not in specmod.CORNERS]
+    if bad:
+        ap.error(f"unknown corners {bad} (known: {list(specmod.CORNERS)})")
+    if a.netlist is not None and not a.netlist.is_file():
+        ap.error(f"--netlist {a.netlist} does not exist")
+    if a.view == "extracted" and a.netlist is None:
+        ap.error("--view extracted needs --netlist")
+    netlist = a.netlist or schematic_netlist()
+    rows, _ = run(netlist, a.view, corners, a.j)
+    path = results.record(f"sh_{a.view}", rows)
+    for r in rows:
+        flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")
+        print(f"  {r.corner:3} {r.measure:14} {r.value:10.3f} {r.unit:4} {flag}")
+    print(f"wrote {path}")
+    if a.alt:
+        from ..cells.bootstrap_sh import ShParams
+        alt = schematic_netlist(ShParams(body_follow=False), "bootstrap_sh_bodyvss.spice")
+        arows, _ = run(alt, "schematic", ["tt"], a.j, tag="_alt_bodyvss")
+        _write(OUT / "alternatives.json", json.dumps(
+            {"body_vss_tt": {r.measure: r.value for r in arows}}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

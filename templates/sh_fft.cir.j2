@@ -1,0 +1,15 @@
+{% include "sh_common.j2" %}
+* coherent sine, {{ nfft }} samples of vout read {{ t_read }} s after each sampling edge
+Vs vs 0 sin({{ vcm }} {{ amp }} {{ fin }} 0 0 0)
+{% if na > 0 %}.option seed=7
+Vn vin vs dc 0 trnoise({{ na }} {{ nt }} 0 0)
+{% else %}Vn vin vs dc 0
+{% endif %}Vclk clk 0 pulse(0 {{ vdd }} {{ t_hold + tclk_off }} {{ tedge }} {{ tedge }} {{ t_track }} {{ 1 / fs }})
+.control
+tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
+{% for t in tread %}meas tran s{{ loop.index0 }} find v(vout) at={{ t }}
+echo RESULT s{{ loop.index0 }} $&s{{ loop.index0 }}
+{% endfor %}
+echo RESULT done 1
+.endc
+.end
