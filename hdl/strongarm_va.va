@@ -10,7 +10,8 @@
 //     so x reaches xth after tau*ln(1 + vfs/|dv|): delay = t0 + tau*ln(1 + vfs/|dv|)
 //     (= t0 + tau*ln(vfs/|dv|) for |dv| << vfs, the metastability law).
 //   * Outputs: vss + V(vdd,vss) * en * step(+-x - xth), filtered by one RC of 10-90 % time tr.
-//   * Kickback: charge qkb into each input at each clock edge (+ on rise, - on fall).
+//   * Kickback: charge qkb out of each input into vss at each clock rise (back at the fall),
+//     as an exponential current pulse of time constant tkb (peak qkb/tkb).
 //   * Noise: input-referred gaussian, rms vnoise, held constant for tnoise (one value per
 //     decision when tnoise is the clock period), pseudo-random from $abstime and seed.
 `include "constants.vams"
@@ -19,7 +20,7 @@
 module strongarm_va(clk, inp, inn, outp, outn, vdd, vss);
   inout clk, inp, inn, outp, outn, vdd, vss;
   electrical clk, inp, inn, outp, outn, vdd, vss;
-  electrical c1, c2, c3, x, op, on;
+  electrical c1, c2, c3, x, op, on, kb;
 
   parameter real vos = 0 from (-1:1);            // input offset (V)
   parameter real t0 = 100e-12 from (0:inf);      // fixed delay clk 50 % -> out 50 % (s)
@@ -27,6 +28,7 @@ module strongarm_va(clk, inp, inn, outp, outn, vdd, vss);
   parameter real vfs = 1.2 from (0:inf);         // full-scale input in the delay law (V)
   parameter real tr = 20e-12 from (0:inf);       // output 10-90 % transition time (s)
   parameter real qkb = 0 from [-1e-12:1e-12];    // kickback charge per clock edge (C)
+  parameter real tkb = 20e-12 from (0:inf);      // kickback pulse time constant (s)
   parameter real vnoise = 0 from [0:1];          // input-referred noise rms (V)
   parameter real tnoise = 4e-9 from (0:inf);     // noise hold interval (s), use the clock period
   parameter real tnoise_ph = 0 from [0:inf);     // phase of the noise update instants (s)
@@ -76,7 +78,9 @@ module strongarm_va(clk, inp, inn, outp, outn, vdd, vss);
     V(outn, vss) <+ vdv * V(on);
 
     // kickback: charge qkb per edge into each input (returned through vss)
-    I(inp, vss) <+ qkb * ddt(en);
-    I(inn, vss) <+ qkb * ddt(en);
+    // (en filtered by one RC of tkb: a pulse of peak qkb/tkb and charge qkb per edge)
+    I(kb) <+ ddt(tkb * V(kb)) + V(kb) - en;
+    I(inp, vss) <+ qkb * ddt(V(kb));
+    I(inn, vss) <+ qkb * ddt(V(kb));
   end
 endmodule

@@ -33,7 +33,8 @@ MODELS: dict[str, Model] = {m.name: m for m in (
     _mos("nfet_g5v0d10v5", "nmos", 0.5, 5.5, "5 V gate thick-oxide NMOS"),
     _mos("pfet_g5v0d10v5", "pmos", 0.5, 5.5, "5 V gate thick-oxide PMOS"),
     Model(PREFIX + "cap_mim_m3_1", "cap", ("c0", "c1"), 1.0, 1.0, 5.0, "MIM cap, capm over met3, ~2 fF/um^2"),
-    Model(PREFIX + "res_xhigh_po", "res", ("r0", "r1", "sub"), 0.35, 0.5, 5.0, "P+ poly precision resistor, ~2 kOhm/sq"),
+    Model(PREFIX + "res_xhigh_po", "res", ("r0", "r1", "sub"), 0.35, 0.51, 5.0,
+          "P+ poly precision resistor, ~2 kOhm/sq; min L 0.51: Magic measures the body as L - 0.16 >= 0.35"),
 )}
 
 

@@ -26,6 +26,7 @@ parallel fingers. Latch-up: the tap is a strip on one side only, so keep W/nf be
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 
 from .. import rules as R
 from ..cells import register
@@ -100,6 +101,7 @@ def mos(device: Device, gate_contact: str = "top", dummies: int = 0, tap: bool =
         name: str | None = None) -> Cell:
     """Layout + netlist Cell of one MOSFET (W total, W/nf per finger, shared diffusion).
 
+    The layout starts at (0, 0) (boundary = bbox of all shapes, wells included).
     Pins d, g, s, b are met1 rects (b has no rect when tap=False: the parent must supply a
     tap or guard ring). Terminal nets of `device` are ignored: the cell's nets are d/g/s/b."""
     cname = name or device.name
@@ -303,11 +305,24 @@ def mos(device: Device, gate_contact: str = "top", dummies: int = 0, tap: bool =
             Pin("g", "input", "signal", "met1", g_rect, "gate"),
             Pin("s", "inout", "signal", "met1", s_rect, "source"),
             Pin("b", "inout", body_use, "met1", b_rect, "body (tap)")]
-    xs_all = [p for s in d.shapes for p in s.points]
-    boundary = (min(p[0] for p in xs_all), min(p[1] for p in xs_all),
-                max(p[0] for p in xs_all), max(p[1] for p in xs_all))
-    return Cell(cname, pins, devices=devs, shapes=d.shapes, boundary=boundary,
-                params={"gate_contact": gate_contact, "dummies": dummies, "tap": tap})
+    return to_origin(Cell(cname, pins, devices=devs, shapes=d.shapes,
+                          params={"gate_contact": gate_contact, "dummies": dummies, "tap": tap}))
+
+
+def to_origin(cell: Cell) -> Cell:
+    """Set the boundary to the bbox of all shapes and move the layout so that it starts at
+    (0, 0) (shapes and pin rects shift together)."""
+    pts = [p for s in cell.shapes for p in s.points]
+    x0, y0 = min(p[0] for p in pts), min(p[1] for p in pts)
+    x1, y1 = max(p[0] for p in pts), max(p[1] for p in pts)
+    shapes = [Shape(s.layer, tuple((_s(x - x0), _s(y - y0)) for x, y in s.points))
+              for s in cell.shapes]
+    pins = [replace(p, rect=None if p.rect is None else
+                    (_s(p.rect[0] - x0), _s(p.rect[1] - y0), _s(p.rect[2] - x0), _s(p.rect[3] - y0)))
+            for p in cell.pins]
+    return Cell(cell.name, pins, devices=list(cell.devices), placements=list(cell.placements),
+                shapes=shapes, labels=list(cell.labels), boundary=(0.0, 0.0, _s(x1 - x0), _s(y1 - y0)),
+                params=cell.params)
 
 
 # ---- registered examples, one per flavour (named like the short kit name) -----------------

@@ -20,7 +20,7 @@ from ..sim.ngspice import SimError, run_many
 from . import tools
 
 DV_DELAY_V = (0.01, -0.01, 0.03, -0.03, 0.3, -0.3)
-VIN_RON_V = tuple(round(0.1 * i, 2) for i in range(13))
+VIN_RON_V = tuple(round(0.2 * i, 2) for i in range(7))
 DV_RON_V = 0.01
 
 

@@ -118,8 +118,8 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0) -> Path:
                      tclk_off=5e-12)  # clock corners off the trnoise 1 ns grid
     elif kind == "hold":
         extra = dict(title="S/H pedestal, droop, tracking bandwidth", flips=flips(b),
-                     t_ped=2 * th - 0.1e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
-                     t_d1=3 * th, bw_vins=bw_vins(b), t_step=th + 0.2 * th, vstep=b.vstep,
+                     t_ped=2 * th + 0.9e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
+                     t_d1=3 * th, bw_vins=bw_vins(b), t_step=th + 0.5 * th, vstep=b.vstep,
                      tstep_fine=2e-12)
     elif kind == "noise":
         extra = dict(title="S/H kT/C noise (static track) and hold feed-through",
@@ -175,7 +175,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         ped = _vals(h, "ped", len(fl), decks[(c, "hold")]) - np.array([v for v, _ in fl])
         droop = (_vals(h, "db", len(fl), "hold") - _vals(h, "da", len(fl), "hold"))
         droop_per_hold = droop * (b.T / 2) / (b.T / 2 - 1.5e-9)  # scaled to a full hold phase
-        taus = _vals(h, "bt", len(bw_vins(b)), "hold") - (b.T / 2 + 0.2 * b.T / 2)
+        taus = _vals(h, "bt", len(bw_vins(b)), "hold") - (b.T / 2 + 0.5 * b.T / 2)
         bw = min(ms.bandwidth_hz(t) for t in taus)
         nz = res[(c, "noise")]
         ft = 20 * np.log10(max(nz["ftpp"], 1e-12) / nz["inpp"])
