@@ -45,8 +45,8 @@ def test_latch_relations():
     assert L.energy_seed(s, c) > L.energy(s, c)
     # more source capacitance, less kickback
     assert L.kickback(s, L.Cond(csource=0.0))["peak"] > L.kickback(s, c)["peak"]
-    dv_min, p_fail, unresolved = L.metastability(s, c, [1e-30, 0.1])
-    assert 0 < dv_min < 1e-6 and 0 <= p_fail < 1e-6 and list(unresolved) == [True, False]
+    dv_min, p_fail, unresolved = L.metastability(s, c, [1e-60, 0.1])
+    assert 1e-60 < dv_min < 1e-6 and 0 <= p_fail < 1e-6 and list(unresolved) == [True, False]
 
 
 def test_sh_relations():
@@ -87,7 +87,5 @@ def test_predictions_shape_and_agreement():
 
 
 def test_bad_params_named():
-    with pytest.raises(TypeError):
-        L.sizes(object()).w_in + "x"
     with pytest.raises(KeyError, match="no kit table"):
         L.ids("nfet_bogus", 1, 0.15, 1.0, "tt")

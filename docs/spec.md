@@ -1,0 +1,153 @@
+# Specification, milestone 1 (issue 3)
+
+The limits live in `spec/signlatchport.toml`; this page records why each line is what it is. Every
+number below comes from the hand analysis in `signlatchport/analysis/` (run
+`python -m signlatchport.analysis`; it writes `build/analysis/predictions.json`). Device data are
+not guessed: `python -m signlatchport.analysis.kit` measures them with ngspice from
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (corners tt 27 C, ss -40 C, ff 125 C) and
+writes `signlatchport/analysis/kit_params.json`.
+
+## Device data used (tt, W = 1 um, measured)
+
+| flavour (L um)        | Vth V | Id(Vgs=1.2) uA/um | Ron ohm*um | Cgg fF/um | Cdb+Cgd fF/um | Avt mV*um |
+|-----------------------|-------|-------------------|------------|-----------|---------------|-----------|
+| nfet_01v8 (0.15)      | 0.77  | 134               | 1348       | 1.48      | 0.77          | 4.50      |
+| nfet_01v8_lvt (0.15)  | 0.64  | 191               | 1109       | 1.40      | 0.68          | 5.61      |
+| nfet_01v8_lvt (0.5)   | 0.53  | 92                | 3061       | 3.92      | 0.68          | 5.61      |
+| pfet_01v8 (0.15)      | 0.73  | 38                | 6777       | 1.33      | 0.54          | 5.83      |
+| pfet_01v8_lvt (0.35)  | 0.28  | 50                | 6995       | 2.86      | 0.49          | 11.49     |
+
+Avt (Pelgrom, one device, sigma(Vth) = Avt / sqrt(W L)) is **measured** by a 40-run mismatch Monte
+Carlo (`tt_mm`, `setseed 1`, W = L = 1 um, BSIM `vth`), not read from the slope parameters
+(the mismatch files hold several slopes per bin, e.g. nfet_01v8 `vth0_slope` 3.356e-3 and
+`vth0_slope1` 7.356e-3, so a single number from them would be ambiguous). Junction caps assume
+ad = 0.29 W (contacted diffusion); Vth is BSIM `vth` at |Vds| = 50 mV.
+
+## Model (latch.py) and what it leaves out
+
+Phases after clk rises: t1 = C_x Vthn / I_half (xp/xn fall until the cross-coupled NMOS turn
+on), t2 = C_l |Vthp| / I_half, gain to lp/ln A = gm/I_half (Vthn C_x/C_l + |Vthp|),
+regeneration tau = C_l / (gm_n + gm_p) with both cross-coupled devices at I_half (the metastable
+point), t_reg = tau ln((Vdd/2)/(A dVin)), output inverter t_inv = C_out (Vdd/2) / Idsat_p.
+Currents come from the measured Id(Vgs) table, scaled 1/L from the nearest measured L; the tail is
+in triode (bisection on the tail node). Offset: sigma of each pair = sqrt(2) Avt / sqrt(W L),
+input pair direct, cross-coupled NMOS divided by A1 = gm/I_half Vthn, PMOS by A. Energy:
+E = (2 C_x + C_l (1 + |Vthp|/Vdd) + C_out) Vdd^2 (what really swings each decision); the seed-001
+form 2 (C_x + C_l + C_out) Vdd^2 is also given (`energy_seed`, an upper bound: 91 fJ for the proposed
+sizing). Kickback: tail-node step (vcm - Vth_in to the evaluation tail voltage within the clock edge)
+through 2/3 Cgg, and the drain fall through Cgd, each an RC-filtered ramp into Cgg + Csource behind
+Rsource. Area: device footprints x 1.75, the factor that turns the seed-001 sizes into its 50.5 um2
+layout. Left out: velocity-saturation detail beyond the table, the Cgs of the input pair changing
+during integration, noise in regeneration, systematic layout offset. Stated tolerances (`factor`
+in `predictions()`): delay 2, energy 1.5, offset 1.5, kickback 3, leakage 10, area 1.5.
+
+## The port's starting point (seed 001 sizes at 1.2 V) and the proposed sizing
+
+Seed sizes: input 3/0.5 (lvt), tail 2/0.15, precharge 4 x 0.42, cross NMOS 1/0.15, cross PMOS
+1/0.35 (lvt), inverters 0.42/0.84. **Proposed** (`latch.PROPOSED`; the latch helper decides final
+sizes by simulation): input pair **16/0.5 nf=4** lvt, tail 2/0.15, precharge **4 x 0.6**
+(clocked width 4.4 um <= 5 um), cross NMOS **1.5/0.15**, cross PMOS **1/0.5** lvt, inverters
+**0.75/1.5**. Conditions as decided below (vcm 0.8 V, 5 fF load, 20 ps edge, 250 MHz).
+
+| measure (tt unless noted)    | seed start | proposed | unit   |
+|------------------------------|-----------:|---------:|--------|
+| delay_10mV                   | 301        | 249      | ps     |
+| delay_10mV ss / ff           | 563 / 194  | 440 / 165| ps     |
+| delay_300mV                  | 253        | 218      | ps     |
+| energy (tt / ss / ff)        | 33 / 36 / 30 | 69 / 75 / 63 | fJ |
+| offset_sigma                 | 8.5        | 3.6 (in 2.8, ncc 1.5, pcc 1.7) | mV |
+| kickback_peak tt / ff        | 3.3 / 4.7  | 10.4 / 15.2 | mV  |
+| leakage tt (ff)              | 2.6 (785)  | 2.7 (849) | nA    |
+| noise_sigma                  | 0.81       | 0.37     | mV     |
+| metastability_slope (tau ln10) | 47       | 47       | ps/dec |
+| area                         | 51         | 115      | um2    |
+| precharge time (7 tau on lp) | 0.86 ns tt | 0.90 ns tt, 1.41 ns ss | (half period 2 ns) |
+| ref_delay_10mV (seed bench, 500 MHz, vcm 1.0 V) | 221 (seed measured 153) | - | ps |
+| ref_power (seed bench)       | 16.7 (seed measured 32.2) | - | uW |
+
+Internal figures, proposed, tt: C_x 13.7 fF, C_l 11.4 fF, C_out 6.4 fF, I_half 97 uA, gm/Id 11.4,
+t1 108 ps, t2 33 ps, A 13.8, tau 20.6 ps, t_inv 67 ps. Metastability: at 250 MHz the time left for
+regeneration is about 1.7 ns = 80 tau, so an input below about 1e-39 V stays unresolved: the
+probability for a uniform input over +-0.6 V is negligible; it matters only for the delay law
+(47 ps more per decade less input).
+
+The seed reference predictions differ from the seed's measured 153 ps / 32.2 uW by 1.4x / 0.5x:
+its load and its inverter sizes are not stated; both within the stated factor 2 for delay, the
+power not (the seed likely drove a larger load); explained, not tuned away.
+
+## Trade-offs at 1.2 V (numbers from the analysis)
+
+**Offset against energy, area and delay.** The 4 mV offset needs the input pair (Avt 5.6 mV*um)
+at W*L of about 8 um2: input width at L = 0.5 (tt, vcm 0.8):
+
+| w_in um | offset mV | energy fJ | area um2 | delay tt / ss ps | kickback ff mV |
+|--------:|----------:|----------:|---------:|-----------------:|---------------:|
+| 3       | 8.2       | 44        | 61       | 333 / 605        | 4.7            |
+| 6       | 6.0       | 50        | 73       | 272 / 487        | 8.0            |
+| 10      | 4.6       | 57        | 90       | 252 / 446        | 11.4           |
+| 16      | 3.6       | 69        | 115      | 249 / 440        | 15.2           |
+| 24      | 2.9       | 84        | 148      | 258 / 452        | 18.9           |
+
+16 um is the smallest width that leaves margin on 4 mV (40-run MC has about 11 % sampling
+error); it costs +25 fJ and +54 um2 against the seed pair. The cross-coupled pairs matter too:
+at seed sizes the lvt PMOS pair alone contributes 4.9 mV; L 0.35 -> 0.5 and a larger gain A
+(wider pair, higher gm/Id) bring it to 1.7 mV.
+
+**Reset time against the 5 um clocked-width budget.** Precharge PMOS Ron = 6777 ohm*um (tt),
+10591 (ss). lp/ln must reset to within 1 mV (7 tau) inside the 2 ns half period:
+
+| w_pre um | clocked width um | t_pre tt / ss ns |
+|---------:|-----------------:|-----------------:|
+| 0.42     | 3.68             | 1.28 / 2.00      |
+| 0.60     | 4.40             | 0.90 / 1.41      |
+| 0.75     | 5.00             | 0.73 / 1.14      |
+
+0.42 um fails at ss with the larger (proposed) lp node; 0.6 um is the chosen margin; 0.75 um
+uses the whole budget for 0.3 ns. Energy changes by under 1 fJ across the three.
+
+**Input common mode.** proposed sizing: vcm 0.7 / 0.8 / 0.9 V gives delay tt 355 / 249 / 210 ps,
+ss 767 / 440 / 339 ps, offset 3.37 / 3.60 / 3.80 mV, kickback (ff) 12 / 15 / 17 mV. At 0.7 V the
+lvt pair sits below its ss Vth. 0.8 V chosen. **Load:** 10 fF -> 5 fF saves 52 ps (301 -> 249 ps)
+and 7 fJ. **Device flavour:** lvt input pair is needed for overdrive at 1.2 V (regular nfet_01v8 Vth
+0.77 V leaves the pair in subthreshold at vcm 0.8 V); the cross-coupled NMOS stays regular Vt for
+leakage (off at Vds = Vdd after the decision; lvt leaks 2x at tt, 6x at ff per um).
+
+**Body effect against Ron variation (S/H).** Switch nfet_01v8_lvt 16/0.15, Vgs = 1.2 x 295/(295+40)
+= 1.06 V: body at vss gives Ron 106 -> 138 ohm over 0..1.2 V, variation 26 % (tt), 42 % (ss),
+17 % (ff), SFDR 64 / 59 / 67 dB (track-lag + injection model, 31/64 fs). Alternatives: wider switch
+(does not change the ratio), larger CB (Vgs 1.2 V: 17.5 % tt, still failing), regular Vt (37 %),
+**bulk bootstrapping in a deep n-well** (body follows vin): Vth constant, variation ~0 in the model,
+SFDR limited by second-order terms (well and gate junction caps), taken as 75 dB. Cost: deep n-well
+area and the p-well/deep-n-well junction on the input. The S/H helper's `body_follow=True` is this.
+
+## Milestone 1 table
+
+| line | original | decided | reason | analysis figure |
+|------|----------|---------|--------|-----------------|
+| latch delay_10mV tt, schematic | 300 ps max | **300 ps max (confirmed)** | half of 250 MHz period is 2 ns; 300 ps leaves room for the later extracted view | 249 ps (proposed), 301 ps (seed sizes) |
+| latch delay_10mV tt/ss/ff, extracted | 700 ps max | **700 ps max (confirmed, at risk)** | > 2x margin to the 2 ns half period | 440 ps ss schematic x 1.5 layout = 660 ps; seed saw x1.9 (153 -> 287 ps) |
+| latch energy, extracted | 80 fJ max | **100 fJ max (revised)** | the 4 mV offset line forces W*L ~ 8 um2 input pair: +25 fJ vs seed pair | 69 fJ tt / 75 fJ ss schematic x 1.3 wiring = 90-98 fJ |
+| latch energy, schematic, all corners | (none) | **80 fJ max (added)** | check energy before layout | 69 / 75 / 63 fJ tt/ss/ff |
+| latch offset_sigma tt | 4 mV max | **4 mV max (confirmed)** | below one 6-bit step; needs the 16/0.5 pair | 3.6 mV (2.8 pair, 1.5 NMOS, 1.7 PMOS); seed sizes 8.5 mV |
+| latch kickback_peak | 20 mV max | **20 mV max (confirmed; source fixed to 1 kOhm + 500 fF)** | source = the 500 fF hold cap the latch reads; with 0 F the common-mode tail kick is 78 mV tt on 1 kOhm | 10.4 / 9.6 / 15.2 mV tt/ss/ff |
+| latch leakage tt | 50 nA max | **50 nA max (confirmed)** | zero static power (seed): only subthreshold leakage | 2.7 nA tt (849 nA at ff 125 C, not a spec corner) |
+| latch area | 120 um2 max | **120 um2 max (confirmed, at risk)** | compact layout with the offset-driven input pair | 115 um2 estimate (seed-calibrated, factor 1.5) |
+| sh ron_variation | 15 % max | **15 % max (confirmed)** | requires bulk bootstrapping (deep n-well) | ~0 % with body following vin; 26 % tt / 42 % ss with body at vss |
+| sh sfdr | 60 dB min | **60 dB min (confirmed)** | 64-point coherent FFT, input 31/64 fs, 1.18 V p-p | body at vss: 59 dB ss (fails); bulk bootstrapping: > 75 dB (model) |
+
+Other S/H predictions (not spec lines; for the benches): kT/C 91 uV (SNR_ktc 73.4 dB tt for a
+0.6 V sine), Ron 106 ohm, bandwidth 3.0 GHz, settling far beyond 12 bits in 10 ns, pedestal up to
+34 mV (linear in vin: gain/offset error, not distortion), droop 0.9 uV tt / 0.23 mV ff per half
+period, hold feed-through about -59 dB (rough: Cds taken as 10 % of Cgd overlap, factor 10).
+
+## Fixed conditions (spec/signlatchport.toml [conditions.*])
+
+- **Input common mode 0.8 V** (was 0.7): see the vcm sweep above.
+- **Output load 5 fF per output** (was 10): a SAR logic flip-flop input plus wire.
+- **Clock edge 20 ps 10-90 %** (kept), clock 250 MHz, clk high = evaluate, 10 mV input difference.
+- **Kickback**: 1 kOhm from an ideal DC source to each input pin and 500 fF from the pin to vss;
+  measured as the worse of max |v(inp) - DC| and max |v(inn) - DC| over one full clock period in
+  steady state (third cycle), at 10 mV input.
+- **Energy**: vdd supply charge x vdd over whole periods per decision; clock-source energy excluded.
+- S/H: 1.2 V, 50 MS/s, 500 fF, input 0..1.2 V, 64-point coherent FFT.
+- Corners tt 27 C, ss -40 C, ff 125 C; Monte Carlo 40 fixed-seed runs in CI, 500 by `make mc`.
