@@ -114,6 +114,7 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, workdir: Pa
 
 def parse_report(report: Path, cell: str) -> LvsResult:
     text = report.read_text()
+    cell = cell[:31]  # netgen cuts cell names to 31 characters in its report
     if f"Circuit 1: {cell}" not in text and f"Circuit 2: {cell}" not in text \
             and f"'{cell}'" not in text:
         raise CheckError(f"netgen: report {report} does not name cell {cell}")
