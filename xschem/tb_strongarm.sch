@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {signlatchport hand-over testbench: strongarm latch delay at +-10 mV and +-300 mV
-vdd 1.2 V, vcm 0.7 V, clock 250 MHz (20 ps 10-90 % edges), 10 fF on each output.
+Conditions from tcl variables slp_vdd slp_vcm slp_cload slp_per slp_edge (the batch flow
+passes spec/signlatchport.toml [conditions.latch]; xschemrc sets defaults).
 Prints RESULT delay[dv] in ps (clock 50 % to rising output 50 %).
 The DUT netlist comes from $::slp_dut_dir/strongarm.spice (set slp_dut_dir in xschemrc or with --tcl).} 0 -760 0 0 0.3 0.3 {}
 C {strongarm.sym} 400 -300 0 0 {name=x1}
@@ -16,41 +17,48 @@ C {devices/lab_pin.sym} 480 -320 0 1 {name=l4 lab=outp}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 400 -380 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 400 -240 0 0 {name=l7 lab=0}
-C {devices/vsource.sym} 100 -500 0 0 {name=vdd value="dc 1.2" savecurrent=false}
+C {devices/vsource.sym} 100 -500 0 0 {name=vdd value="dc \{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l11 lab=0}
-C {devices/vsource.sym} 200 -500 0 0 {name=vclk value="pulse(0 1.2 1n 25p 25p 1.975n 4n)" savecurrent=false}
+C {devices/vsource.sym} 200 -500 0 0 {name=vclk value="pulse(0 \{vdd\} 1n \{edge\} \{edge\} \{per/2-edge\} \{per\})" savecurrent=false}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l12 lab=clk}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l13 lab=0}
-C {devices/vsource.sym} 300 -500 0 0 {name=vp value="dc 0.705" savecurrent=false}
+C {devices/vsource.sym} 300 -500 0 0 {name=vp value="dc \{vcm\}" savecurrent=false}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l15 lab=0}
-C {devices/vsource.sym} 400 -500 0 0 {name=vn value="dc 0.695" savecurrent=false}
+C {devices/vsource.sym} 400 -500 0 0 {name=vn value="dc \{vcm\}" savecurrent=false}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l16 lab=inn}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l17 lab=0}
-C {devices/capa.sym} 600 -300 0 0 {name=cp value=10f m=1}
+C {devices/capa.sym} 600 -300 0 0 {name=cp value=\{cl\} m=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l18 lab=outp}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l19 lab=0}
-C {devices/capa.sym} 700 -300 0 0 {name=cn value=10f m=1}
+C {devices/capa.sym} 700 -300 0 0 {name=cn value=\{cl\} m=1}
 C {devices/lab_pin.sym} 700 -330 0 0 {name=l20 lab=outn}
 C {devices/lab_pin.sym} 700 -270 0 0 {name=l21 lab=0}
+C {devices/code.sym} 500 -200 0 0 {name=CONDITIONS only_toplevel=true
+format="tcleval( @value )"
+value="
+.param vdd=$::slp_vdd vcm=$::slp_vcm cl=$::slp_cload per=$::slp_per edge=$::slp_edge
+.csparam vdd=$::slp_vdd vcm=$::slp_vcm
+"}
 C {sky130_fd_pr/corner.sym} 100 -200 0 0 {name=CORNER only_toplevel=true corner=tt}
 C {devices/code.sym} 300 -200 0 0 {name=BENCH only_toplevel=true place=end value="
 .temp 27
 .option method=gear
-.tran 1p 3n
+.tran 1p \{1n+per/2\}
 .control
+let vh = vdd / 2
 foreach dv 0.01 -0.01 0.3 -0.3
-  let vpv = 0.7 + $dv / 2
-  let vnv = 0.7 - $dv / 2
+  let vpv = vcm + $dv / 2
+  let vnv = vcm - $dv / 2
   alter vp dc = $&vpv
   alter vn dc = $&vnv
   run
-  meas tran tck when v(clk)=0.6 rise=1
+  meas tran tck when v(clk)=$&vh rise=1
   if $dv > 0
-    meas tran tout when v(outp)=0.6 rise=1
+    meas tran tout when v(outp)=$&vh rise=1
   else
-    meas tran tout when v(outn)=0.6 rise=1
+    meas tran tout when v(outn)=$&vh rise=1
   end
   let dly = (tout - tck) * 1e12
   echo RESULT delay[$dv] $&dly

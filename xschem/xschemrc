@@ -10,3 +10,8 @@ append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
 if {![info exists slp_dut_dir]} {
   set slp_dut_dir [file normalize [file dirname [info script]]/../build/gen]
 }
+# Bench conditions (defaults = spec/signlatchport.toml when written; the Python flow
+# signlatchport.handover.tools.netlist_xschem passes the current spec values with --tcl).
+foreach {v d} {slp_vdd 1.2 slp_vcm 0.8 slp_cload 5e-15 slp_per 4e-09 slp_edge 2.5e-11 slp_per_sh 2e-08} {
+  if {![info exists $v]} {set $v $d}
+}

@@ -65,6 +65,20 @@ def write_spiceinit(folder: Path, osdi: list[Path]) -> None:
     (folder / ".spiceinit").write_text("".join(f"osdi {p}\n" for p in osdi))
 
 
+def bench_tcl(dut_dir: Path) -> str:
+    """tcl presets for the xschem benches: DUT folder and conditions from the spec file."""
+    from .. import spec as specmod
+    sp = specmod.load()
+    la, sh = sp.cond("latch"), sp.cond("sh")
+    vals = {"slp_dut_dir": Path(dut_dir).resolve(), "slp_vdd": la["vdd_v"], "slp_vcm": la["vcm_v"],
+            "slp_cload": la["cload_f"], "slp_per": 1 / la["fclk_hz"],
+            "slp_edge": la["tclk_edge_s"] / 0.8, "slp_per_sh": 1 / sh["fs_hz"]}
+    if sh["vdd_v"] != la["vdd_v"]:
+        raise ToolError(f"{sp.path}: latch and sh vdd_v differ; the benches share one slp_vdd")
+    return "; ".join(f"set {k} {v:g}" if isinstance(v, float) else f"set {k} {v}"
+                     for k, v in vals.items())
+
+
 def netlist_xschem(bench: str, dut_dir: Path, out: Path) -> Path:
     """Netlist xschem/<bench>.sch in batch with the DUT netlists taken from dut_dir."""
     sch = XSCHEM / f"{bench}.sch"
@@ -73,7 +87,7 @@ def netlist_xschem(bench: str, dut_dir: Path, out: Path) -> Path:
     pdk_root()
     out.mkdir(parents=True, exist_ok=True)
     cmd = [tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM / "xschemrc"),
-           "--tcl", f"set slp_dut_dir {Path(dut_dir).resolve()}", "-o", str(out), str(sch)]
+           "--tcl", bench_tcl(dut_dir), "-o", str(out), str(sch)]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     net = out / f"{bench}.spice"
     if p.returncode != 0 or not net.exists():
