@@ -106,4 +106,5 @@ def bootstrap_sh(p: ShParams = ShParams()) -> Cell:
             Pin("vout", "output", "analog", description="hold-capacitor node"),
             Pin("clk", "input", "clock", description="high = track, low = hold"),
             Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
-    return Cell("bootstrap_sh", pins, devs, params=p)
+    from .bootstrap_sh_layout import attach  # layout from the same devices (issue 7)
+    return attach(Cell("bootstrap_sh", pins, devs, params=p), p)

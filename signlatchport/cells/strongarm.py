@@ -34,20 +34,41 @@ class StrongArmParams:
     # Cross-coupled PMOS (pfet_01v8_lvt, L = 0.35 = kit minimum for lvt, fixed by mission).
     w_lp: float = 1.0       # um, its mismatch is referred to the input by gm ratio
     l_lp: float = 0.35      # um, kit minimum L for pfet_01v8_lvt
-    # Cross-coupled NMOS: nfet_01v8 (regular Vt) -- see strongarm() docstring for the reason.
+    # Cross-coupled NMOS: nfet_01v8_lvt -- see strongarm() docstring for the reason.
     w_ln: float = 1.0       # um, regeneration gm with the PMOS pair
     l_ln: float = 0.15      # um, minimum: fastest regeneration
     # Precharge PMOS (pfet_01v8), four of them: reset lp/ln and xp/xn to vdd.
     w_pre: float = 0.42     # um, seed-001 start (kit minimum): 4 x 0.42 + 2 = 3.7 um clocked
     l_pre: float = 0.15     # um, minimum
-    # Output inverters (regular Vt): buffer lp/ln into the 10 fF load, reset outputs low.
+    # Output inverters: NMOS nfet_01v8, PMOS pfet_01v8_lvt. The regular pfet_01v8 has |Vt| ~ 0.8 V
+    # (32 nA/um at Vgs = -0.6 V, tt): at 1.2 V it switched only when lp fell below ~0.4 V and
+    # cost ~150 ps of delay; the lvt PMOS moves the trip point to ~0.6 V.
     w_invn: float = 0.42    # um
     w_invp: float = 0.84    # um, 2x NMOS for roughly balanced edges
-    l_inv: float = 0.15     # um
+    l_inv: float = 0.15     # um, NMOS of the inverters (minimum)
+    l_invp: float = 0.35    # um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt
 
     def clocked_width(self) -> float:
         """Total clock-driven gate width in um (reference budget 5 um)."""
         return self.w_tail + 4 * self.w_pre
+
+
+# seed-001 starting point (the dataclass defaults): reference bench and hand-analysis start.
+SEED001 = StrongArmParams()
+
+# Sized by simulation (sim/latch.py benches; vcm 0.8 V, 5 fF load, tt 27 C), each with its reason:
+SIZED = StrongArmParams(
+    w_in=16.0, l_in=0.5, nf_in=8,  # W*L = 8 um2: Pelgrom pair sigma ~2.5 mV, leaves room for the
+    #                                latch pairs inside the 4 mV offset line; nf 8 = 2 um fingers
+    #                                (less drain perimeter, so less drain cap than nf 4)
+    w_tail=7.0,                    # the 8 um2 pair needs the current: 10 mV delay (tt) 361 ps at
+    #                                3.3 um, 312 at 5, 295 at 6, 285 at 7. Clocked width 8.7 um
+    #                                exceeds the seed's 5 um budget: justified by offset + delay lines
+    w_lp=0.6,                      # small PMOS latch pair: less lp/ln cap, faster; 0.42..1 within 10 ps
+    w_ln=1.5,                      # NMOS latch pair: 1.0 -> 1.5 gained ~5 ps; 2.0 lost it again
+    w_pre=0.42,                    # kit minimum: reset in the 2 ns half period is ample
+    w_invn=0.75, w_invp=1.5,       # drive 5 fF; 0.5/1.0 was 10 ps slower
+)
 
 
 def _mos(name: str, model: str, d: str, g: str, s: str, b: str, w: float, l: float,
@@ -55,22 +76,43 @@ def _mos(name: str, model: str, d: str, g: str, s: str, b: str, w: float, l: flo
     return Device(name, model, {"d": d, "g": g, "s": s, "b": b}, w=w, l=l, nf=nf)
 
 
+def split_input_pair(p: StrongArmParams) -> list[Device]:
+    """Layout form of MINP/MINN (common-centroid ABBA row, strongarm_layout.py): each device
+    split into halves _A/_B of W/2 with max(1, nf/2) fingers, plus one dummy at each row end
+    (MDUM_L/MDUM_R: same flavour, W/2 per half-finger, L; every terminal on vss, so off).
+    Electrically equal to MINP/MINN for even nf (nf = 1 gives 2 fingers of W/2 each)."""
+    if p.nf_in > 1 and p.nf_in % 2:
+        raise ValueError(f"StrongArmParams.nf_in={p.nf_in}: the ABBA split needs an even nf (or 1)")
+    nf_h = max(1, p.nf_in // 2)
+    w_h, wf = p.w_in / 2, p.w_in / 2 / nf_h
+    out = []
+    for side, x in (("P", "xp"), ("N", "xn")):
+        for half in ("A", "B"):
+            out.append(_mos(f"MIN{side}_{half}", NLVT, x, "in" + side.lower(), "tail", "vss",
+                            round(w_h, 4), p.l_in, nf_h))
+    for end in ("L", "R"):
+        out.append(Device(f"MDUM_{end}", NLVT, {"d": "vss", "g": "vss", "s": "vss", "b": "vss"},
+                          w=round(wf, 4), l=p.l_in, nf=1, dummy=True))
+    return out
+
+
 @register("strongarm")
-def strongarm(p: StrongArmParams = StrongArmParams()) -> Cell:
+def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
     """Netlist of the latch.
 
-    Cross-coupled NMOS flavour: nfet_01v8 (regular Vt). After the decision (clk high) one of
-    MNP/MNN holds Vds = vdd with Vgs = 0; the regular device leaks far less than lvt, which
-    keeps the static current (leakage spec, clk held high) low, and its Vt lets the input
-    pair integrate longer before regeneration starts (lower offset from the latch pair).
+    Cross-coupled NMOS flavour: nfet_01v8_lvt. At 1.2 V the NMOS/PMOS latch pair has
+    Vtn + |Vtp| close to vdd; with the regular nfet_01v8 (source at xp, body effect) the
+    regeneration started late: 10 mV delay 772 -> 715 ps (tt, seed sizes, 10 fF; measured,
+    build/latch exploration). Its extra leakage after the decision is small against the 50 nA
+    line (measured by the leakage bench).
     """
     nb, pb = "vss", "vdd"
     devs = [
         _mos("MTAIL", NMOS, "tail", "clk", "vss", nb, p.w_tail, p.l_tail),
         _mos("MINP", NLVT, "xp", "inp", "tail", nb, p.w_in, p.l_in, p.nf_in),
         _mos("MINN", NLVT, "xn", "inn", "tail", nb, p.w_in, p.l_in, p.nf_in),
-        _mos("MNP", NMOS, "lp", "ln", "xp", nb, p.w_ln, p.l_ln),
-        _mos("MNN", NMOS, "ln", "lp", "xn", nb, p.w_ln, p.l_ln),
+        _mos("MNP", NLVT, "lp", "ln", "xp", nb, p.w_ln, p.l_ln),
+        _mos("MNN", NLVT, "ln", "lp", "xn", nb, p.w_ln, p.l_ln),
         _mos("MLP", PLVT, "lp", "ln", "vdd", pb, p.w_lp, p.l_lp),
         _mos("MLN", PLVT, "ln", "lp", "vdd", pb, p.w_lp, p.l_lp),
         _mos("MPRE1", PMOS, "lp", "clk", "vdd", pb, p.w_pre, p.l_pre),
@@ -79,11 +121,16 @@ def strongarm(p: StrongArmParams = StrongArmParams()) -> Cell:
         _mos("MPRE4", PMOS, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre),
         # output inverters: outp = not lp, outn = not ln
         _mos("MOPN", NMOS, "outp", "lp", "vss", nb, p.w_invn, p.l_inv),
-        _mos("MOPP", PMOS, "outp", "lp", "vdd", pb, p.w_invp, p.l_inv),
+        _mos("MOPP", PLVT, "outp", "lp", "vdd", pb, p.w_invp, p.l_invp),
         _mos("MONN", NMOS, "outn", "ln", "vss", nb, p.w_invn, p.l_inv),
-        _mos("MONP", PMOS, "outn", "ln", "vdd", pb, p.w_invp, p.l_inv),
+        _mos("MONP", PLVT, "outn", "ln", "vdd", pb, p.w_invp, p.l_invp),
     ]
     pins = [Pin("clk", "input", "clock"), Pin("inp", "input", "analog"),
             Pin("inn", "input", "analog"), Pin("outp", "output"), Pin("outn", "output"),
             Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
-    return Cell("strongarm", pins, devs, params=p)
+    if not layout:  # plain netlist (MINP/MINN as single devices)
+        return Cell("strongarm", pins, devs, params=p)
+    # with the layout: the netlist equals the drawing device for device (input pair split)
+    devs = [d for d in devs if d.name not in ("MINP", "MINN")] + split_input_pair(p)
+    from .strongarm_layout import build
+    return build(Cell("strongarm", pins, devs, params=p), p)

@@ -208,15 +208,17 @@ def compare(mc_seed: int = 3, jobs: int = 4, build: Path = tools.BUILD) -> Compa
     tr_ron = _series(r_ron, "ron", VIN_RON_V)
     vin = np.array(VIN_RON_V)
     vdd = specmod.load().cond("latch")["vdd_v"]
-    latch_pars, switch_pars = calibrate(tr_delay, r_off["offset"] * 1e-3, vin, tr_ron, vdd, build)
+    latch_pars, switch_pars = calibrate(tr_delay, vin, tr_ron, vdd, build)
 
     va = tools.write_va_wrappers(latch_pars, switch_pars, build / "va")
+    va_mc = tools.write_va_wrappers(latch_pars | {"vos": r_off["offset"] * 1e-3}, switch_pars,
+                                    build / "va_mc")
     rv = build / "run_va"
     tools.write_spiceinit(rv, [tools.compile_va(m) for m in tools.VA_OF.values()])
     xs_va = build / "xs_va"
     tools.write_spiceinit(xs_va, [tools.compile_va(m) for m in tools.VA_OF.values()])
     vdecks = [_write(rv, "delay.cir", latch_delay_deck(va / "strongarm.spice", False)),
-              _write(rv, "offset.cir", latch_offset_deck(va / "strongarm.spice", False)),
+              _write(rv, "offset.cir", latch_offset_deck(va_mc / "strongarm.spice", False)),
               _write(rv, "ron.cir", ron_deck(va / "bootstrap_sh.spice", False)),
               tools.netlist_xschem("tb_strongarm", va, xs_va)]
     v_delay, v_off, v_ron, xv_delay = run_many(vdecks, jobs=jobs, progress=False)
@@ -233,14 +235,15 @@ def compare(mc_seed: int = 3, jobs: int = 4, build: Path = tools.BUILD) -> Compa
         xs_tr_ron_ohm=_series(x_ron, "ron", (0.0, 0.6, 1.2)))
 
 
-def calibrate(tr_delay: dict[float, float], vos_v: float, vin: np.ndarray, ron: np.ndarray,
+def calibrate(tr_delay: dict[float, float], vin: np.ndarray, ron: np.ndarray,
               vdd: float, build: Path) -> tuple[dict[str, float], dict[str, float]]:
     """Verilog-A parameters from transistor results. Delay: fit of the delay law through the
     10 mV and 300 mV transistor points, then one correction of t0 and tau by the model's own
     residuals there (its clock-delay chain and output filter are not an exact pure delay).
-    Ron: least squares over the swept input. Offset: vos = the measured transistor offset."""
+    Ron: least squares over the swept input. vos = 0 (the nominal latch has no offset; the
+    offset comparison sets vos to one transistor mismatch draw, see compare())."""
     t0, tau = fit_delay(tr_delay[0.01], tr_delay[0.3], vdd)
-    pars = {"vos": vos_v, "t0": t0, "tau": tau, "vfs": vdd}
+    pars = {"vos": 0.0, "t0": t0, "tau": tau, "vfs": vdd}
     sw = fit_ron(vin, ron) | {"chold": specmod.load().cond("sh")["chold_f"]}
     va = tools.write_va_wrappers(pars, sw, build / "va_cal")
     rv = build / "run_cal"

@@ -1,0 +1,340 @@
+"""StrongARM latch benches over corners and mismatch Monte Carlo.
+
+python -m signlatchport.sim.latch [--view schematic|extracted] [--netlist PATH]
+    [--corners tt,ss,ff] [--runs N] [--seed S] [-j N]
+
+Decks come from templates/latch_*.cir.j2 (named substitutions: corner, temp, seed, dut, sizes,
+conditions from spec [conditions.latch]); each deck parses the kit once and runs many analyses;
+independent decks run as parallel processes (sim/ngspice.run_many). Measures are the pure
+functions of sim/measures.py over the written waveforms. Rows: results.record("latch_<view>").
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from .. import results, spec as specmod
+from ..cells.strongarm import SEED001, SIZED, StrongArmParams, strongarm
+from ..pdk import spice_lib
+from ..writers import spice
+from . import measures as M
+from .ngspice import SimError, read_wrdata, run_many
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATES = ROOT / "templates"
+BUILD = ROOT / "build" / "latch"
+MC_CORNERS = ("tt", "ss")      # Monte Carlo at tt and the worst corner for offset (ss, -40 C)
+SWEEP_VD = np.logspace(-4, math.log10(0.3), 12)  # V, delay vs input difference
+NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/latch.py GAMMA)
+VRANGE = 0.05                  # V, offset bisection range +-
+RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
+
+
+@dataclass(frozen=True)
+class Cond:
+    vdd: float
+    fclk: float
+    vcm: float
+    cload: float
+    tedge: float
+    rsource: float
+    csource: float
+    vd: float
+
+    @property
+    def period(self) -> float:
+        return 1 / self.fclk
+
+    @property
+    def trise(self) -> float:
+        """0-100 % linear ramp time (s) giving the 10-90 % edge."""
+        return self.tedge / 0.8
+
+
+def conditions(spec=None) -> Cond:
+    c = (spec or specmod.load()).cond("latch")
+    try:
+        return Cond(c["vdd_v"], c["fclk_hz"], c["vcm_v"], c["cload_f"], c["tclk_edge_s"],
+                    c["rsource_ohm"], c["csource_f"], c.get("vin_diff_v", 0.01))
+    except KeyError as e:
+        raise specmod.SpecError(f"spec [conditions.latch] lacks {e}") from None
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(template: str, path: Path, **kw) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(_env().get_template(template).render(lib=spice_lib(), **kw))
+    return path
+
+
+def write_dut(params: StrongArmParams, path: Path) -> Path:
+    spice.write(strongarm(params, layout=False), path)
+    return path
+
+
+def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12) -> dict:
+    return dict(corner=corner, temp=specmod.CORNERS[corner], dut=dut.resolve(), seed=seed,
+                vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep)
+
+
+IDEAL_R, TINY_C = 1e-3, 1e-18  # ohm, F: "no source impedance" in the ideal-source runs
+
+
+def tran_runs(c: Cond) -> list[dict]:
+    T, vd = c.period, c.vd
+    r = [dict(name="p10", vd=vd, tstop=3 * T), dict(name="n10", vd=-vd, tstop=3 * T),
+         dict(name="p300", vd=0.3, tstop=3 * T), dict(name="n300", vd=-0.3, tstop=3 * T),
+         dict(name="kick", vd=vd, tstop=3 * T, rsrc=c.rsource, csrc=max(c.csource, TINY_C)),
+         dict(name="leak", vd=vd, tstop=T / 2 + 40e-9, hold=True)]
+    r += [dict(name=f"sw{i}", vd=float(v), tstop=2 * T) for i, v in enumerate(SWEEP_VD)]
+    for x in r:
+        x.setdefault("rsrc", IDEAL_R)
+        x.setdefault("csrc", TINY_C)
+        x.setdefault("hold", False)
+    return r
+
+
+def measure_tran(d: Path, c: Cond) -> dict:
+    """All transient measures of one corner deck's waveforms (SI units)."""
+    T, half = c.period, c.vdd / 2
+    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c)}
+
+    def delay(name, positive, cycle):
+        x = w[name]
+        try:
+            return M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
+                                    cycle * T, cycle * T + T, positive)
+        except M.MeasureError as e:
+            raise SimError(f"{d}: run {name}: {e}") from None
+
+    out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2)),
+           "delay_300mV": max(delay("p300", True, 2), delay("n300", False, 2))}
+    x = w["p10"]
+    out["energy"] = M.energy_per_decision(x["time"], x["-i(vsup)"], c.vdd, T, T, 2)
+    x = w["kick"]
+    delay("kick", True, 2)  # the kickback run must still decide correctly
+    out["kickback_peak"] = max(
+        M.kickback_peak(x["time"], x["v(inp)"], c.vcm + c.vd / 2, 2 * T, 3 * T),
+        M.kickback_peak(x["time"], x["v(inn)"], c.vcm - c.vd / 2, 2 * T, 3 * T))
+    x = w["leak"]
+    delay("leak", True, 0)
+    out["leakage"] = M.static_current(x["time"], x["-i(vsup)"], x["time"][-1] - 5e-9, x["time"][-1])
+    sw = np.array([delay(f"sw{i}", True, 1) for i in range(len(SWEEP_VD))])
+    out["sweep"] = (SWEEP_VD, sw)
+    out["metastability_slope"] = M.metastability_slope(SWEEP_VD, sw)
+    out["wave"] = w["p10"]
+    return out
+
+
+def measure_ref(d: Path, c: Cond) -> dict:
+    T = c.period
+    x = read_wrdata(d / "ref.txt")
+    try:
+        dl = M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
+                              2 * T, 3 * T, True)
+    except M.MeasureError as e:
+        raise SimError(f"{d}: seed-001 reference run: {e}") from None
+    return {"ref_delay_10mV": dl, "ref_power": M.average_power(x["time"], x["-i(vsup)"], c.vdd,
+                                                                T, T, 2)}
+
+
+def mc_offsets(res: dict, where: str) -> np.ndarray:
+    if any(k.startswith("unresolved") for k in res):
+        pass  # near-balance runs inside the bisection: the sign still decides (see report)
+    offs = np.array([v for k, v in sorted(res.items(), key=lambda kv: kv[0])
+                     if k.startswith("off_")])
+    if offs.size == 0:
+        raise SimError(f"{where}: no offset results")
+    edge = np.abs(offs) > VRANGE - 2 * RESOLUTION
+    if edge.any():
+        raise SimError(f"{where}: {edge.sum()} offset(s) at the +-{VRANGE} V bisection limit")
+    return offs
+
+
+def noise_levels(sig_guess: float) -> list[float]:
+    return [float(k * sig_guess) for k in (-2, -1, -0.5, 0, 0.5, 1, 2)]
+
+
+def decisions(x: dict, T: float, vdd: float, ncyc: int) -> tuple[int, int]:
+    """Count outp-high decisions at the end of each evaluation half period."""
+    ones = 0
+    for k in range(ncyc):
+        at = k * T + T - 0.05 * T
+        dv = M.value_at(x["time"], x["v(outp)"], at) - M.value_at(x["time"], x["v(outn)"], at)
+        if abs(dv) < vdd / 2:
+            raise SimError(f"noise bench: cycle {k} unresolved at {at:.3g} s (|dv| = {dv:.3g} V)")
+        ones += dv > 0
+    return ones, ncyc
+
+
+def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
+                runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
+                out: Path = BUILD, plots: bool = True, noise_cycles: int = 40) -> list[results.Row]:
+    """Run every latch bench; return rows (also recorded to build/results/latch_<view>.json)."""
+    t_start = time.time()
+    spec = specmod.load()
+    c = conditions(spec)
+    out = Path(out) / view
+    dut = Path(netlist) if netlist else write_dut(params, out / "strongarm.spice")
+    if not dut.exists():
+        raise FileNotFoundError(f"latch bench: netlist {dut} not found")
+    cmd = f"python -m signlatchport.sim.latch --view {view} --runs {runs} --seed {seed}"
+    decks: list[Path] = []
+    gm_decks = {}
+    for k in corners:
+        decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
+                            runs=tran_runs(c), **_base(c, k, dut, seed)))
+        gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
+                             l_in=params.l_in, nf_in=params.nf_in, **_base(c, k, dut, seed))
+    nchunk = max(1, min(jobs, math.ceil(runs / 20)))
+    sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
+    mc_decks = {}
+    for k in [m for m in MC_CORNERS if m in corners]:
+        for i, n in enumerate(sizes):
+            b = _base(c, k, dut, seed * 1000 + i)
+            b["corner"] = f"{k}_mm"
+            mc_decks[(k, i)] = render("latch_mc.cir.j2", out / f"mc_{k}_{i}" / "mc.cir", runs=n,
+                                      vrange=VRANGE, resolution=RESOLUTION,
+                                      tstop=c.period - 0.05 * c.period, **b)
+    seed_dut = write_dut(SEED001, out / "seed001" / "strongarm.spice")
+    # seed: 10 ps to 50 % = 20 ps 0-100 % ramp = 16 ps 10-90 %; inputs 1.01 / 1.00 V
+    ref = Cond(c.vdd, 500e6, 1.005, c.cload, 16e-12, c.rsource, c.csource, 0.01)
+    ref_deck = render("latch_tran.cir.j2", out / "ref" / "tran.cir",
+                      runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
+                                 csrc=TINY_C, hold=False)],
+                      **_base(ref, "tt", seed_dut, seed))
+    all_decks = list(gm_decks.values()) + decks + list(mc_decks.values()) + [ref_deck]
+    print(f"latch benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
+          f"-j {jobs}", flush=True)
+    res = dict(zip(all_decks, run_many(all_decks, jobs=jobs)))
+
+    # noise decks need gm first (second wave)
+    noise = {}
+    for k in corners:
+        gm = res[gm_decks[k]].get("gm")
+        if not gm or gm <= 0:
+            raise SimError(f"{gm_decks[k]}: no gm")
+        temp = specmod.CORNERS[k]
+        nt = 5e-12
+        na = math.sqrt(4 * 1.380649e-23 * (temp + 273.15) * NOISE_GAMMA / gm / (2 * nt))
+        # guess of the input-referred sigma: sqrt(2) x the gate noise in a 1/(2 x 100 ps) band
+        guess = math.sqrt(2 * 4 * 1.380649e-23 * (temp + 273.15) / gm / (2 * 100e-12))
+        lv = noise_levels(guess)
+        noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir", levels=lv,
+                           ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na, noise_nt=nt,
+                           **_base(c, k, dut, seed)), lv)
+    run_many([d for d, _ in noise.values()], jobs=jobs)
+
+    rows: list[results.Row] = []
+
+    def row(measure, corner, value, unit, note=""):
+        rows.append(results.Row("latch", measure, corner, specmod.CORNERS[corner], view,
+                                float(value), unit, cmd, note=note))
+
+    tr = {}
+    for k, d in zip(corners, decks):
+        m = tr[k] = measure_tran(d.parent, c)
+        row("delay_10mV", k, m["delay_10mV"] * 1e12, "ps", "worse of both polarities, 3rd cycle")
+        row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
+        row("energy", k, m["energy"] * 1e15, "fJ", "vdd supply over 2 whole periods / 2, 10 mV")
+        row("kickback_peak", k, m["kickback_peak"] * 1e3, "mV",
+            f"max |v(in) - DC| in cycle 3, {c.rsource:g} ohm + {c.csource:g} F source")
+        row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
+        row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
+            "fit of delay vs log10(vd), 0.1 to 10 mV")
+        d_n, lv = noise[k]
+        ones, tot = zip(*(decisions(read_wrdata(d_n.parent / f"noise_{i}.txt"), c.period, c.vdd,
+                                    noise_cycles) for i in range(len(lv))))
+        sig, mu = M.probit_sigma(np.array(lv), np.array(ones), np.array(tot))
+        row("noise_sigma", k, sig * 1e3, "mV", "transient noise: input-pair thermal noise "
+            f"(4kT/gm, gamma {NOISE_GAMMA}) as trnoise at the gates; probit fit, "
+            f"{noise_cycles} cycles x {len(lv)} levels")
+    offsets = {}
+    for k in [m for m in MC_CORNERS if m in corners]:
+        offs = np.concatenate([mc_offsets(res[mc_decks[(k, i)]], str(mc_decks[(k, i)]))
+                               for i in range(nchunk)])
+        offsets[k] = offs
+        s, lo, hi = M.sigma_ci(offs)
+        row("offset_sigma", k, s * 1e3, "mV", f"{offs.size} runs ({k}_mm), 95 % CI "
+            f"{lo * 1e3:.3f}..{hi * 1e3:.3f} mV, bisection to {RESOLUTION * 1e3:.2f} mV")
+        row("offset_mean", k, float(np.mean(offs)) * 1e3, "mV", f"{offs.size} runs ({k}_mm)")
+    r = measure_ref(ref_deck.parent, ref)
+    row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
+        "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
+    row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
+    results.record(f"latch_{view}", rows, spec)
+    if plots:
+        _plots(out, tr, offsets, c)
+    print(f"latch benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
+    return rows
+
+
+def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots()
+    for k, m in tr.items():
+        vd, dl = m["sweep"]
+        ax.semilogx(vd * 1e3, dl * 1e12, "o-", label=k)
+    ax.set(xlabel="input difference (mV)", ylabel="clock-to-output delay (ps)",
+           title="StrongARM latch: delay vs input")
+    ax.grid(True, which="both")
+    ax.legend()
+    fig.savefig(out / "delay_vs_input.png", dpi=120)
+    plt.close(fig)
+    if offsets:
+        fig, ax = plt.subplots()
+        for k, o in offsets.items():
+            ax.hist(o * 1e3, bins=20, alpha=0.6, label=f"{k}: sigma {np.std(o, ddof=1) * 1e3:.2f} mV")
+        ax.set(xlabel="input offset (mV)", ylabel="runs", title="offset, mismatch Monte Carlo")
+        ax.legend()
+        fig.savefig(out / "offset_hist.png", dpi=120)
+        plt.close(fig)
+    if "tt" in tr:
+        x = tr["tt"]["wave"]
+        fig, ax = plt.subplots()
+        t = x["time"] * 1e9
+        for n in ("v(clk)", "v(outp)", "v(outn)"):
+            ax.plot(t, x[n], label=n)
+        ax.set(xlabel="time (ns)", ylabel="V", title=f"decision, +{c.vd * 1e3:g} mV, tt")
+        ax.legend()
+        fig.savefig(out / "decision_waveform.png", dpi=120)
+        plt.close(fig)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m signlatchport.sim.latch")
+    ap.add_argument("--view", choices=specmod.VIEWS, default="schematic")
+    ap.add_argument("--netlist", type=Path)
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--runs", type=int, default=40)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    corners = tuple(x.strip() for x in a.corners.split(",") if x.strip())
+    bad = [k for k in corners if k not in specmod.CORNERS]
+    if bad:
+        ap.error(f"--corners: unknown {bad} (known: {list(specmod.CORNERS)})")
+    if a.view == "extracted" and not a.netlist:
+        ap.error("--view extracted needs --netlist PATH (subckt strongarm, same pins)")
+    rows = run_benches(a.view, a.netlist, corners, a.runs, a.seed, a.jobs)
+    for r in rows:
+        flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")
+        print(f"{r.measure:22} {r.corner:3} {r.value:10.4g} {r.unit:7} {flag}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+{# Shared bench netlist for the latch decks: DUT, ideal supply/clock/inputs, ideal loads. #}
+* Bench sources and loads are ideal (V sources, R, C): bench only, not part of the cell.
+.lib {{ lib }} {{ corner }}
+.include {{ dut }}
+.temp {{ temp }}
+.option method=gear reltol=1e-4
+vsup vdd 0 {{ vdd }}
+vclk clk 0 pulse(0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
+{% if noise_na is defined %}
+* transient-noise sources: rms {{ noise_na }} V per {{ noise_nt }} s sample (see header)
+vsp sp 0 dc {{ vcm }} trnoise({{ noise_na }} {{ noise_nt }} 0 0)
+vsn sn 0 dc {{ vcm }} trnoise({{ noise_na }} {{ noise_nt }} 0 0)
+{% else %}
+vsp sp 0 {{ vcm }}
+vsn sn 0 {{ vcm }}
+{% endif %}
+rsp sp inp 1e-3
+rsn sn inn 1e-3
+csp inp 0 1e-18
+csn inn 0 1e-18
+xdut clk inp inn outp outn vdd 0 strongarm
+cloadp outp 0 {{ cload }}
+cloadn outn 0 {{ cload }}
