@@ -14,10 +14,10 @@ vsn sn 0 dc {{ vcm }} trnoise({{ noise_na }} {{ noise_nt }} 0 0)
 vsp sp 0 {{ vcm }}
 vsn sn 0 {{ vcm }}
 {% endif %}
-rsp sp inp 1e-3
-rsn sn inn 1e-3
-csp inp 0 1e-18
-csn inn 0 1e-18
+rsp sp inp 1.0
+rsn sn inn 1.0
+csp inp 0 1e-16
+csn inn 0 1e-16
 xdut clk inp inn outp outn vdd 0 strongarm
 cloadp outp 0 {{ cload }}
 cloadn outn 0 {{ cload }}

@@ -88,7 +88,7 @@ def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12) -> d
                 vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep)
 
 
-IDEAL_R, TINY_C = 1e-3, 1e-18  # ohm, F: "no source impedance" in the ideal-source runs
+IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
 
 
 def tran_runs(c: Cond) -> list[dict]:
