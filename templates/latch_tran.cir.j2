@@ -17,7 +17,8 @@ alter @vclk[pulse] = [ 0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} 1 2 
 alter @vclk[pulse] = [ 0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }} ]
 {% endif %}
 tran {{ tstep }} {{ r.tstop }} 0 {{ tstep }}
-wrdata {{ r.name }}.txt v(clk) v(inp) v(inn) v(outp) v(outn) -i(vsup)
+let isup = -i(vsup)
+wrdata {{ r.name }}.txt v(clk) v(inp) v(inn) v(outp) v(outn) isup
 destroy all
 echo RESULT ran_{{ r.name }} 1
 {% endfor %}

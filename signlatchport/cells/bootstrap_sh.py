@@ -10,6 +10,9 @@ Circuit (Abo-Gray style bootstrap, every element a kit device):
                          vin, so g = vin + vdd*CB/(CB+Cpar): the switch Vgs is about constant.
                          MK1 (gate g) ties the body bk of MS/MB4/MK1 to vin (deep n-well isolated
                          p-well), which removes the body effect: Ron is then flat over 0..1.2 V.
+  MB3's gate x: MX1 ties x to bot in track (MB3 Vgs = -vdd whatever vin); at the hold edge MX3
+  pulls x to vdd and MX2 (gate g) to top, so MB3 turns off and MG1 discharges only the gate node,
+  not CB (without MX1..MX3, gate x = clkb: MB3 stayed on in hold and the switch never opened).
   INV (MIP/MIN) makes clkb from clk.
 
 Device table: the largest voltage each device sees (V), at vdd = 1.2 V, vin in 0..1.2 V.
@@ -23,8 +26,13 @@ Device table: the largest voltage each device sees (V), at vdd = 1.2 V, vin in 0
   MB2   pfet_01v8          1.2           1.2      1.2      n-well tied to top (vdd..2.4 V); gate g;
                                                            g-top = 0 in track, -1.2 in hold;
                                                            drain vdd to gate g at most 1.2 V
-  MB3   pfet_g5v0d10v5     2.4           1.2      2.4      gate clkb = 0 while source top = 2.4 V:
+  MB3   pfet_g5v0d10v5     2.4           1.2      2.4      gate x ~ bot while source top = 2.4 V:
                                                            needs thick oxide (5 V device)
+  MX1   nfet_g5v0d10v5     2.4           2.4      2.4      x reaches top (2.4 V) at the hold edge
+                                                           with gate clk = 0: thick oxide
+  MX2   pfet_g5v0d10v5     2.4           1.2      2.4      gate g = 0 while source top = 2.4 V
+  MX3   pfet_g5v0d10v5     2.4           1.2      1.2      drain x up to 2.4 V against gate clk = 0;
+                                                           n-well tied to top (never forward biased)
   MG1   nfet_g5v0d10v5     2.4           2.4      2.4      drain g at 2.4 V against gate clkb = 0
                                                            and body vss: thick oxide (5 V device)
   MIP   pfet_01v8          1.2           1.2      1.2      clock inverter in the 1.2 V domain
@@ -36,8 +44,17 @@ biased junction, far below its breakdown. The isolated p-well bk (deep n-well ti
 at most vdd below the deep n-well: reverse biased. The kit models take any body net, so the
 schematic simulates the isolated well directly; the layout must draw the deep n-well.
 
-Alternatives tried (tt 27 C, schematic, Ron variation over 0..1.2 V; see signlatchport/sim/sh.py
---alt, numbers in the helper report): body of MS/MB4 tied to vss instead of the switched well.
+Alternatives tried (tt 27 C, schematic; Ron variation over 0..1.2 V, SFDR at bin 31/64):
+  MS 16 um, CB 12 um (295 fF), MG1 8 um, MX3 2 um, inverter 4/8 um:   Ron 102 ohm, 15.1 %, 57.6 dB
+  same, MG1 16, MX3 4, MX2 1.0 um:            switch never turned on (MX2 beat MX1): 129 %, 40 dB
+  MS 16, CB 16 um, MG1 16, MX3 4, inv 8/16:   Ron  90 ohm, 10.1 %, 60.0 dB
+  MS 16, CB 20 um (810 fF), same:             Ron  83 ohm,  6.0 %, 60.4 dB
+  MS 24 (nf 12), CB 20, MG1 24:               Ron  58 ohm,  6.9 %, 59.0 dB
+  MS 12 (nf 6), CB 20, MG1 16  (chosen):      Ron 110 ohm,  5.5 %, 61.2 dB
+  body of MS/MB4/MK1 tied to vss (body_follow=False): `python -m signlatchport.sim.sh --alt`
+  writes build/sh/alternatives.json (numbers in the helper report / datasheet).
+HD2 dominates the spectrum: it falls with a smaller switch, so it comes from the input-dependent
+turn-off (gate charge and the g fall), not from Ron.
 """
 from __future__ import annotations
 
@@ -52,9 +69,10 @@ NL = "sky130_fd_pr__nfet_01v8_lvt"
 @dataclass(frozen=True)
 class ShParams:
     """Sizes in um. W is the total width (nf fingers)."""
-    ms_w: float = 16.0      # switch width: Ron ~ 60 Ohm at Vgs = 1.2 V so tau = Ron*CH ~ 30 ps
+    ms_w: float = 12.0      # switch width: Ron ~ 110 Ohm, tau = Ron*CH ~ 55 ps; 16 and 24 um gave
+                            # lower SFDR (more gate charge, slower turn-off), see report
     ms_l: float = 0.15      # minimum L: lowest Ron for the gate charge the boost cap must supply
-    ms_nf: int = 8          # fingers: 2 um each, short gate for the layout
+    ms_nf: int = 6          # fingers: 2 um each, short gate for the layout
     mb4_w: float = 4.0      # bot-to-vin switch: must charge Cpar of g node quickly, not the signal
     mk1_w: float = 2.0      # body switch to vin: only charges the well capacitance
     mk2_w: float = 1.0      # body pull-down in hold
@@ -65,13 +83,14 @@ class ShParams:
     mb3_l: float = 0.5      # kit minimum L for g5v0d10v5
     mx1_w: float = 4.0     # thick NMOS pulling MB3's gate x to bot in track (MB3 Vgs = -vdd)
     mx2_w: float = 0.42    # thick PMOS x to top once g falls; weak so MX1 wins at track start
-    mx3_w: float = 2.0     # thick PMOS x to vdd in hold: turns MB3 off at the hold edge
+    mx3_w: float = 4.0     # thick PMOS x to vdd in hold: turns MB3 off at the hold edge
     mx_l: float = 0.5      # kit minimum L for g5v0d10v5
-    mg1_w: float = 8.0      # thick NMOS g pull-down: a fast, input-independent turn-off edge
+    mg1_w: float = 16.0     # thick NMOS g pull-down: a fast, input-independent turn-off edge
     mg1_l: float = 0.5      # kit minimum L for g5v0d10v5
-    inv_wn: float = 4.0     # clock inverter NMOS, drives MB1, MG1, MB3, MK2 gates
-    inv_wp: float = 8.0     # clock inverter PMOS (2x for mobility)
-    cb_wl: float = 12.0     # boost MIM cap side: about 295 fF measured, >> Cpar of g (~40 fF)
+    inv_wn: float = 8.0     # clock inverter NMOS, drives MB1, MG1, MB3, MK2 gates
+    inv_wp: float = 16.0    # clock inverter PMOS (2x for mobility)
+    cb_wl: float = 20.0     # boost MIM cap side: about 810 fF (2 fF/um2 + edge), >> Cpar of g;
+                            # 12 um (295 fF) gave Ron variation 15 %, 16 um 10 %, 20 um 6 %
     ch_wl: float = 15.65    # hold MIM cap side: 500 fF (measured by ngspice AC, tt; 15.4 -> 484 fF)
     body_follow: bool = True  # True: MS/MB4/MK1 body = switched well bk; False: body = vss
 
@@ -80,8 +99,8 @@ def _m(name, model, d, g, s, b, w, l=0.15, nf=1) -> Device:
     return Device(name, model, {"d": d, "g": g, "s": s, "b": b}, w, l, nf)
 
 
-@register("bootstrap_sh")
-def bootstrap_sh(p: ShParams = ShParams()) -> Cell:
+def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
+    """The circuit only (no layout): what the schematic benches simulate."""
     pre = "sky130_fd_pr__"
     bk = "bk" if p.body_follow else "vss"
     devs = [
@@ -106,5 +125,11 @@ def bootstrap_sh(p: ShParams = ShParams()) -> Cell:
             Pin("vout", "output", "analog", description="hold-capacitor node"),
             Pin("clk", "input", "clock", description="high = track, low = hold"),
             Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
-    from .bootstrap_sh_layout import attach  # layout from the same devices (issue 7)
-    return attach(Cell("bootstrap_sh", pins, devs, params=p), p)
+    return Cell("bootstrap_sh", pins, devs, params=p)
+
+
+@register("bootstrap_sh")
+def bootstrap_sh(p: ShParams = ShParams()) -> Cell:
+    """Circuit plus layout (layout drawn from the same devices, issue 7)."""
+    from .bootstrap_sh_layout import attach
+    return attach(bootstrap_sh_netlist(p), p)

@@ -97,7 +97,8 @@ def tran_runs(c: Cond) -> list[dict]:
          dict(name="p300", vd=0.3, tstop=3 * T), dict(name="n300", vd=-0.3, tstop=3 * T),
          dict(name="kick", vd=vd, tstop=3 * T, rsrc=c.rsource, csrc=max(c.csource, TINY_C)),
          dict(name="leak", vd=vd, tstop=T / 2 + 40e-9, hold=True)]
-    r += [dict(name=f"sw{i}", vd=float(v), tstop=2 * T) for i, v in enumerate(SWEEP_VD)]
+    # sweep: first cycle from the precharged op point (no memory of an earlier decision)
+    r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
     for x in r:
         x.setdefault("rsrc", IDEAL_R)
         x.setdefault("csrc", TINY_C)
@@ -121,7 +122,7 @@ def measure_tran(d: Path, c: Cond) -> dict:
     out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2)),
            "delay_300mV": max(delay("p300", True, 2), delay("n300", False, 2))}
     x = w["p10"]
-    out["energy"] = M.energy_per_decision(x["time"], x["-i(vsup)"], c.vdd, T, T, 2)
+    out["energy"] = M.energy_per_decision(x["time"], x["isup"], c.vdd, T, T, 2)
     x = w["kick"]
     delay("kick", True, 2)  # the kickback run must still decide correctly
     out["kickback_peak"] = max(
@@ -129,8 +130,8 @@ def measure_tran(d: Path, c: Cond) -> dict:
         M.kickback_peak(x["time"], x["v(inn)"], c.vcm - c.vd / 2, 2 * T, 3 * T))
     x = w["leak"]
     delay("leak", True, 0)
-    out["leakage"] = M.static_current(x["time"], x["-i(vsup)"], x["time"][-1] - 5e-9, x["time"][-1])
-    sw = np.array([delay(f"sw{i}", True, 1) for i in range(len(SWEEP_VD))])
+    out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9, x["time"][-1])
+    sw = np.array([delay(f"sw{i}", True, 0) for i in range(len(SWEEP_VD))])
     out["sweep"] = (SWEEP_VD, sw)
     out["metastability_slope"] = M.metastability_slope(SWEEP_VD, sw)
     out["wave"] = w["p10"]
@@ -145,7 +146,7 @@ def measure_ref(d: Path, c: Cond) -> dict:
                               2 * T, 3 * T, True)
     except M.MeasureError as e:
         raise SimError(f"{d}: seed-001 reference run: {e}") from None
-    return {"ref_delay_10mV": dl, "ref_power": M.average_power(x["time"], x["-i(vsup)"], c.vdd,
+    return {"ref_delay_10mV": dl, "ref_power": M.average_power(x["time"], x["isup"], c.vdd,
                                                                 T, T, 2)}
 
 
@@ -180,7 +181,7 @@ def decisions(x: dict, T: float, vdd: float, ncyc: int) -> tuple[int, int]:
 
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
-                out: Path = BUILD, plots: bool = True, noise_cycles: int = 40) -> list[results.Row]:
+                out: Path = BUILD, plots: bool = True, noise_cycles: int = 30) -> list[results.Row]:
     """Run every latch bench; return rows (also recorded to build/results/latch_<view>.json)."""
     t_start = time.time()
     spec = specmod.load()
@@ -226,14 +227,14 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         if not gm or gm <= 0:
             raise SimError(f"{gm_decks[k]}: no gm")
         temp = specmod.CORNERS[k]
-        nt = 5e-12
+        nt = 9.7e-12  # s, noise sample step; not commensurate with the clock edges (breakpoints)
         na = math.sqrt(4 * 1.380649e-23 * (temp + 273.15) * NOISE_GAMMA / gm / (2 * nt))
         # guess of the input-referred sigma: sqrt(2) x the gate noise in a 1/(2 x 100 ps) band
         guess = math.sqrt(2 * 4 * 1.380649e-23 * (temp + 273.15) / gm / (2 * 100e-12))
         lv = noise_levels(guess)
         noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir", levels=lv,
                            ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na, noise_nt=nt,
-                           **_base(c, k, dut, seed)), lv)
+                           **_base(c, k, dut, seed, tstep=nt)), lv)
     run_many([d for d, _ in noise.values()], jobs=jobs)
 
     rows: list[results.Row] = []

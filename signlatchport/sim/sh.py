@@ -230,10 +230,10 @@ def plot(raw: dict, b: Bench, stem: Path) -> None:
 
 
 def schematic_netlist(params=None, name: str = "bootstrap_sh.spice") -> Path:
-    from ..cells.bootstrap_sh import ShParams, bootstrap_sh
+    from ..cells.bootstrap_sh import ShParams, bootstrap_sh_netlist
     from ..writers import spice
     path = OUT / name
-    spice.write(bootstrap_sh(params or ShParams()), path)
+    spice.write(bootstrap_sh_netlist(params or ShParams()), path)
     return path
 
 
