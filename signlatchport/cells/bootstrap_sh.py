@@ -69,30 +69,29 @@ NL = "sky130_fd_pr__nfet_01v8_lvt"
 @dataclass(frozen=True)
 class ShParams:
     """Sizes in um. W is the total width (nf fingers)."""
-    ms_w: float = 12.0      # switch width: Ron ~ 110 Ohm, tau = Ron*CH ~ 55 ps; 16 and 24 um gave
-                            # lower SFDR (more gate charge, slower turn-off), see report
+    ms_w: float = 12.0      # switch width
     ms_l: float = 0.15      # minimum L: lowest Ron for the gate charge the boost cap must supply
     ms_nf: int = 6          # fingers: 2 um each, short gate for the layout
-    mb4_w: float = 4.0      # bot-to-vin switch: must charge Cpar of g node quickly, not the signal
+    mb4_w: float = 4.0      # bot-to-vin switch
     mk1_w: float = 2.0      # body switch to vin: only charges the well capacitance
     mk2_w: float = 1.0      # body pull-down in hold
     mb1_w: float = 2.0      # bot pull-down in hold (recharges CB)
     mb2_w: float = 2.0      # top pull-up (PMOS) in hold (recharges CB)
     mb2_l: float = 0.15
-    mb3_w: float = 8.0      # thick PMOS top-to-g: sets the switch turn-on speed
-    mb3_l: float = 0.5      # kit minimum L for g5v0d10v5
-    mx1_w: float = 4.0     # thick NMOS pulling MB3's gate x to bot in track (MB3 Vgs = -vdd)
-    mx2_w: float = 0.42    # thick PMOS x to top once g falls; weak so MX1 wins at track start
-    mx3_w: float = 4.0     # thick PMOS x to vdd in hold: turns MB3 off at the hold edge
-    mx_l: float = 0.5      # kit minimum L for g5v0d10v5
-    mg1_w: float = 16.0     # thick NMOS g pull-down: a fast, input-independent turn-off edge
-    mg1_l: float = 0.5      # kit minimum L for g5v0d10v5
-    inv_wn: float = 8.0     # clock inverter NMOS, drives MB1, MG1, MB3, MK2 gates
+    mb3_model: str = "pfet_01v8_lvt"
+    mb3_w: float = 8.0      # PMOS top-to-g: sets the switch turn-on speed
+    mb3_l: float = 0.35     # kit minimum L for pfet_01v8_lvt
+    mx1_w: float = 1.0      # x to bot at track start (gate clk)
+    mx4_w: float = 1.0      # x to bot during track (gate g)
+    mx3_w: float = 1.0      # x to vdd in hold (gate clk)
+    mg1_w: float = 8.0      # g pull-down (gate clkb), core device below the cascode MG2
+    mg2_w: float = 8.0      # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
+    mg2_l: float = 0.5      # kit minimum L for nfet_03v3_nvt
+    inv_wn: float = 8.0     # clock inverter NMOS
     inv_wp: float = 16.0    # clock inverter PMOS (2x for mobility)
-    cb_wl: float = 20.0     # boost MIM cap side: about 810 fF (2 fF/um2 + edge), >> Cpar of g;
-                            # 12 um (295 fF) gave Ron variation 15 %, 16 um 10 %, 20 um 6 %
+    cb_wl: float = 20.0     # boost MIM cap side: about 810 fF
     ch_wl: float = 15.65    # hold MIM cap side: 500 fF (measured by ngspice AC, tt; 15.4 -> 484 fF)
-    body_follow: bool = True  # True: MS/MB4/MK1 body = switched well bk; False: body = vss
+    body_follow: bool = True  # True: MS/MB4/MK1/MX4 body = switched well bk; False: body = vss
 
 
 def _m(name, model, d, g, s, b, w, l=0.15, nf=1) -> Device:
@@ -108,11 +107,12 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
         _m("MB4", NL, "bot", "g", "vin", bk, p.mb4_w),
         _m("MB1", pre + "nfet_01v8", "bot", "clkb", "vss", "vss", p.mb1_w),
         _m("MB2", pre + "pfet_01v8", "top", "g", "vdd", "top", p.mb2_w, p.mb2_l),
-        _m("MB3", pre + "pfet_g5v0d10v5", "g", "x", "top", "top", p.mb3_w, p.mb3_l),
-        _m("MX1", pre + "nfet_g5v0d10v5", "x", "clk", "bot", "vss", p.mx1_w, p.mx_l),
-        _m("MX2", pre + "pfet_g5v0d10v5", "x", "g", "top", "top", p.mx2_w, p.mx_l),
-        _m("MX3", pre + "pfet_g5v0d10v5", "x", "clk", "vdd", "top", p.mx3_w, p.mx_l),
-        _m("MG1", pre + "nfet_g5v0d10v5", "g", "clkb", "vss", "vss", p.mg1_w, p.mg1_l),
+        _m("MB3", pre + p.mb3_model, "g", "x", "top", "top", p.mb3_w, p.mb3_l),
+        _m("MX1", pre + "nfet_01v8", "x", "clk", "bot", "vss", p.mx1_w),
+        _m("MX4", NL, "x", "g", "bot", bk, p.mx4_w),
+        _m("MX3", pre + "pfet_01v8", "x", "clk", "vdd", "vdd", p.mx3_w),
+        _m("MG2", pre + "nfet_03v3_nvt", "g", "vdd", "m", "vss", p.mg2_w, p.mg2_l),
+        _m("MG1", pre + "nfet_01v8", "m", "clkb", "vss", "vss", p.mg1_w),
         _m("MIP", pre + "pfet_01v8", "clkb", "clk", "vdd", "vdd", p.inv_wp),
         _m("MIN", pre + "nfet_01v8", "clkb", "clk", "vss", "vss", p.inv_wn),
         Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),

@@ -75,3 +75,23 @@ def bandwidth_hz(tau_s: float) -> float:
     if tau_s <= 0:
         raise ValueError(f"time constant {tau_s} s not positive")
     return 1.0 / (2 * np.pi * tau_s)
+
+
+MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"))
+
+
+def stress_v(devices, waves: dict[str, np.ndarray]) -> dict[str, dict[str, float]]:
+    """Largest |V| (V) across each terminal pair of each device over a transient.
+
+    devices: describe.Device list; waves: net name -> voltage samples (all the same length).
+    MOS: gs, gd, ds, gb (oxide and channel); capacitors: c0-c1. Junction pairs (db, sb) are
+    left out: reverse biased junctions stand far more than 2 x vdd."""
+    out: dict[str, dict[str, float]] = {}
+    for d in devices:
+        t = d.terminals
+        missing = [n for n in t.values() if n not in waves]
+        if missing:
+            raise KeyError(f"device {d.name}: no waveform for nets {missing}")
+        pairs = MOS_PAIRS if set(t) == {"d", "g", "s", "b"} else (("c0", "c1"),)
+        out[d.name] = {a + b: float(np.max(np.abs(waves[t[a]] - waves[t[b]]))) for a, b in pairs}
+    return out

@@ -105,7 +105,7 @@ def sample_times(b: Bench) -> list[float]:
     return [t0 + k * b.T + b.read_frac * b.T / 2 for k in range(b.skip, b.skip + b.nfft)]
 
 
-def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0) -> Path:
+def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) -> Path:
     env = _env()
     th = b.T / 2
     if kind == "ron":
@@ -124,11 +124,45 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0) -> Path:
     elif kind == "noise":
         extra = dict(title="S/H kT/C noise (static track) and hold feed-through",
                      vn_in=b.vcm, ft_t0=6 * b.T, ft_t1=10 * b.T, tstep_ft=50e-12)
+    elif kind == "stress":
+        extra = dict(title="S/H device voltage stress", amp_full=0.5 * (b.vmax - b.vmin),
+                     tstep_s=b.tstep, tstop=4 * b.T, wavefile="stress.txt", nodes=stress_nodes(cell))
     else:
         raise ValueError(f"unknown S/H deck kind '{kind}'")
     text = env.get_template("sh_fft.cir.j2" if kind == "fftn" else f"sh_{kind}.cir.j2").render(
         **p, **extra)
     return _write(out / f"sh_{kind}.cir", text)
+
+
+PINS = ("vin", "vout", "clk", "vdd", "vss")
+
+
+def stress_nodes(cell) -> list[str]:
+    """Every net of the cell as a bench node name (internal nets through the instance XDUT)."""
+    if cell is None:
+        raise ValueError("stress deck needs the cell description (schematic view only)")
+    nets = sorted({n for d in cell.devices for n in d.terminals.values()})
+    return [n if n in PINS else f"xdut.{n}" for n in nets]
+
+
+def run_stress(cell, netlist: Path, corners: list[str], jobs: int, sp=None,
+               tag: str = "") -> dict[str, dict[str, dict[str, float]]]:
+    """Largest voltage across every device terminal pair over 4 full-scale sine periods of
+    the clock, per corner. Written to build/sh/stress<tag>.json."""
+    from ..sim.ngspice import read_wrdata
+    sp = sp or specmod.load()
+    b = Bench.from_spec(sp)
+    base = OUT / ("stress" + tag)
+    decks = {c: render("stress", b, deck_params(b, netlist, c, specmod.CORNERS[c], "schematic"),
+                       base / c, cell=cell) for c in corners}
+    run_many(list(decks.values()), jobs, progress=False)
+    out = {}
+    for c, d in decks.items():
+        w = read_wrdata(d.parent / "stress.txt")
+        waves = {k[2:-1].split(".")[-1] if k.startswith("v(") else k: v for k, v in w.items()}
+        out[c] = ms.stress_v(cell.devices, waves)
+    _write(OUT / f"stress{tag}.json", json.dumps(out, indent=1))
+    return out
 
 
 def _vals(res: dict, prefix: str, n: int, deck: str) -> np.ndarray:
