@@ -31,6 +31,7 @@ class StrongArmParams:
     # Tail (nfet_01v8): clocked, sets the integration current and hence delay and energy.
     w_tail: float = 2.0     # um, seed-001 start; part of the 5 um clocked-width budget
     l_tail: float = 0.15    # um, minimum: a switch, fast turn-on
+    nf_tail: int = 1        # fingers of the tail: keeps its layout row short when W grows
     # Cross-coupled PMOS (pfet_01v8_lvt, L = 0.35 = kit minimum for lvt, fixed by mission).
     w_lp: float = 1.0       # um, its mismatch is referred to the input by gm ratio
     l_lp: float = 0.35      # um, kit minimum L for pfet_01v8_lvt
@@ -108,7 +109,7 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
     """
     nb, pb = "vss", "vdd"
     devs = [
-        _mos("MTAIL", NMOS, "tail", "clk", "vss", nb, p.w_tail, p.l_tail),
+        _mos("MTAIL", NMOS, "tail", "clk", "vss", nb, p.w_tail, p.l_tail, p.nf_tail),
         _mos("MINP", NLVT, "xp", "inp", "tail", nb, p.w_in, p.l_in, p.nf_in),
         _mos("MINN", NLVT, "xn", "inn", "tail", nb, p.w_in, p.l_in, p.nf_in),
         _mos("MNP", NLVT, "lp", "ln", "xp", nb, p.w_ln, p.l_ln),
