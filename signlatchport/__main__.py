@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .pdk import ToolError, pdk_root, spice_lib, tool
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "xschem", "openvaf")
 
 
 def toolcheck() -> None:

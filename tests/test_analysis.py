@@ -64,6 +64,8 @@ def test_proposed_sizing_meets_spec_by_analysis():
     lp, sp = latch_predictions(L.PROPOSED, spec), sh_predictions(None, spec)
     layout = {"schematic": 1.0, "extracted": 1.3}  # stated layout parasitic factor (docs/spec.md)
     for ln in spec.lines:
+        if ln.unit in ("count", "bool"):
+            continue  # sign-off lines (DRC/LVS) have no hand-analysis prediction
         preds = lp if ln.block == "latch" else sp
         for corner in ln.corners:
             key = ln.measure if corner == "tt" else f"{ln.measure}@{corner}"

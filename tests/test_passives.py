@@ -132,7 +132,7 @@ def test_bad_input():
         mim.mim_cap(Device("C", mim.MODEL, {"c0": "a", "c1": "b"}, w=0.5, l=2.0))
     with pytest.raises(DescriptionError, match="not sky130_fd_pr__cap_mim_m3_1"):
         mim.mim_cap(Device("R", res.MODEL, {"r0": "a", "r1": "b", "sub": "s"}, w=0.35, l=2.0))
-    with pytest.raises(DescriptionError, match="below 0.51"):
+    with pytest.raises(DescriptionError, match=r"L 0.5 um below kit minimum 0.51"):
         res.make(0.35, 0.5)
     with pytest.raises(DescriptionError, match="W per finger"):  # kit minimum (models.py)
         res.make(0.3, 2.0)
