@@ -8,9 +8,9 @@ RUNS  ?= 40
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen drc lvs pex sim sim-pex mc analysis datasheet check-spec test clean
+.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex mc analysis handover report datasheet check-spec test clean
 
-all: gen analysis drc lvs pex sim sim-pex check-spec datasheet
+all: gen layout analysis drc lvs pex sim sim-pex handover report datasheet check-spec
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -23,6 +23,15 @@ toolcheck: venv
 
 gen: toolcheck
 	$(PY) -m signlatchport gen all -o $(BUILD)/gen
+
+layout: gen
+	$(PY) -m signlatchport.cells.strongarm_layout
+
+handover: gen
+	$(PY) -m signlatchport.handover
+
+report: venv
+	$(PY) -m signlatchport.postlayout
 
 analysis: venv
 	$(PY) -m signlatchport.analysis
@@ -41,8 +50,8 @@ sim: gen
 	$(PY) -m signlatchport.sim.sh --view schematic -j $(J)
 
 sim-pex: pex
-	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/strongarm.pex.spice --runs $(RUNS) -j $(J)
-	$(PY) -m signlatchport.sim.sh --view extracted --netlist $(BUILD)/checks/bootstrap_sh/bootstrap_sh.pex.spice -j $(J)
+	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
+	$(PY) -m signlatchport.sim.sh --view extracted --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
 
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)

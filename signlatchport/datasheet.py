@@ -100,6 +100,8 @@ def datasheet(rows, spec) -> str:
 
 def main() -> int:
     spec = specmod.load()
+    if results.RESULTS.exists():
+        results.merge()
     if not results.SUMMARY.exists():
         print(f"datasheet: {results.SUMMARY} missing; run `make sim` first", file=sys.stderr)
         return 2

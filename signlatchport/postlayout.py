@@ -1,0 +1,105 @@
+"""Schematic against extracted: one table per block from build/summary.json, and the wiring
+capacitance per net read from the RC-extracted netlist (the parasitic behind the shifts).
+
+python -m signlatchport.postlayout  ->  docs/postlayout.md"""
+from __future__ import annotations
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from . import results
+from .writers import atomic_write
+
+ROOT = Path(__file__).resolve().parent.parent
+PEX = {"latch": ("strongarm", results.BUILD / "checks/strongarm/pex/strongarm.pex.spice"),
+       "sh": ("bootstrap_sh", results.BUILD / "checks/bootstrap_sh/pex/bootstrap_sh.pex.spice")}
+_UNIT = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def _value(tok: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)F?", tok)
+    if not m:
+        raise ValueError(f"cannot read capacitance '{tok}'")
+    return float(m.group(1)) * _UNIT[m.group(2)]
+
+
+def net_of(node: str) -> str:
+    """Magic's extresist names sub-nodes net.n3 / net.t2: the net is the part before the dot."""
+    return node.split(".")[0]
+
+
+def net_capacitance(pex: Path) -> dict[str, float]:
+    """Total extracted capacitance (F) on each net: coupling caps count on both nets."""
+    tot: dict[str, float] = defaultdict(float)
+    for line in Path(pex).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][:1] in "Cc":
+            c = _value(tok[3])
+            a, b = net_of(tok[1]), net_of(tok[2])
+            if a != b:
+                tot[a] += c
+                tot[b] += c
+    return dict(tot)
+
+
+def net_resistance(pex: Path) -> dict[str, float]:
+    """Sum of extracted wire resistance (Ohm) per net (a size indication, not a path value)."""
+    tot: dict[str, float] = defaultdict(float)
+    for line in Path(pex).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][:1] in "Rr" and net_of(tok[1]) == net_of(tok[2]):
+            tot[net_of(tok[1])] += float(tok[3])
+    return dict(tot)
+
+
+def compare(rows, block: str) -> list[str]:
+    by = defaultdict(dict)
+    for r in rows:
+        if r.block == block and r.unit not in ("count", "bool"):
+            by[(r.measure, r.corner)][r.view] = r
+    out = ["| measure | corner | schematic | extracted | shift | unit | limit (extracted) |",
+           "|---|---|---|---|---|---|---|"]
+    for (m, c), v in sorted(by.items()):
+        s, e = v.get("schematic"), v.get("extracted")
+        shift = f"{(e.value / s.value - 1) * 100:+.0f} %" if s and e and s.value else ""
+        lim = f"{e.bound} {e.limit:g}" if e and e.limit is not None else ""
+        out.append(f"| {m} | {c} | {s.value:.4g} | " if s else f"| {m} | {c} | - | ")
+        out[-1] += (f"{e.value:.4g} | {shift} | {(e or s).unit} | {lim} |" if e
+                    else f"- | | {s.unit} | |")
+    return out
+
+
+def report(rows) -> str:
+    L = ["# Schematic against extracted", "",
+         "Written by `make report` (signlatchport/postlayout.py) from build/summary.json and the",
+         "Magic RC-extracted netlists (`make pex`). Shift = extracted / schematic - 1.", ""]
+    for block, (cell, pex) in PEX.items():
+        L += [f"## {block} ({cell})", ""] + compare(rows, block) + [""]
+        if not pex.exists():
+            L += [f"(no extracted netlist at {pex.relative_to(ROOT)}: run `make pex`)", ""]
+            continue
+        caps = net_capacitance(pex)
+        res = net_resistance(pex)
+        top = sorted(caps.items(), key=lambda kv: -kv[1])[:12]
+        L += ["Extracted wiring capacitance per net (sum of Magic's C elements on the net; largest first):",
+              "", "| net | C (fF) | wire R sum (Ohm) |", "|---|---|---|"]
+        L += [f"| {n} | {c * 1e15:.2f} | {res.get(n, 0):.0f} |" for n, c in top] + [""]
+    return "\n".join(L) + "\n"
+
+
+def main() -> int:
+    if results.RESULTS.exists():
+        results.merge()
+    if not results.SUMMARY.exists():
+        print(f"postlayout: {results.SUMMARY} missing; run `make sim sim-pex` first", file=sys.stderr)
+        return 2
+    path = ROOT / "docs" / "postlayout.md"
+    atomic_write(path, report(results.load_rows()))
+    print(f"postlayout: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
