@@ -77,15 +77,19 @@ def _placements(cell):
 
 @pytest.mark.parametrize("name", list(VARIANTS))
 def test_abba_row_and_dummies(runs, name):
-    pl = _placements(runs[name]["cell"])
+    """The input pair and dummies are one shared-diffusion row drawn flat in the top cell;
+    build() records each device's gate-centroid x and row y in cell.input_row."""
+    cell = runs[name]["cell"]
     row = ["MDUM_L", "MINP_A", "MINN_A", "MINN_B", "MINP_B", "MDUM_R"]
-    xs = [pl[n].x for n in row]
+    pos = cell.input_row
+    xs = [pos[n][0] for n in row]
     assert xs == sorted(xs), f"input row order {row} at x {xs}"
-    assert len({pl[n].y for n in row}) == 1, "input row devices not on one row"
-    cp = (pl["MINP_A"].x + pl["MINP_B"].x) / 2
-    cn = (pl["MINN_A"].x + pl["MINN_B"].x) / 2
+    assert len({pos[n][1] for n in row}) == 1, "input row devices not on one row"
+    cp = (pos["MINP_A"][0] + pos["MINP_B"][0]) / 2
+    cn = (pos["MINN_A"][0] + pos["MINN_B"][0]) / 2
     assert abs(cp) < 1e-6 and abs(cn) < 1e-6, f"centroids MINP {cp}, MINN {cn} not on the axis x=0"
-    devs = {d.name: d for d in runs[name]["cell"].devices}
+    assert abs(pos["MDUM_L"][0] + pos["MDUM_R"][0]) < 1e-6, "dummies not mirrored"
+    devs = {d.name: d for d in cell.devices}
     assert devs["MDUM_L"].dummy and devs["MDUM_R"].dummy
     assert set(devs["MDUM_L"].terminals.values()) == {"vss"}
 
@@ -94,7 +98,7 @@ def test_abba_row_and_dummies(runs, name):
 def test_mirror_pairs(runs, name):
     pl = _placements(runs[name]["cell"])
     for a, b in (("MLP", "MLN"), ("MNP", "MNN"), ("MPRE1", "MPRE2"), ("MPRE3", "MPRE4"),
-                 ("MOPN", "MONN"), ("MOPP", "MONP"), ("MINP_A", "MINP_B"), ("MINN_A", "MINN_B")):
+                 ("MOPN", "MONN"), ("MOPP", "MONP")):
         assert abs(pl[a].x + pl[b].x) < 1e-6 and pl[a].y == pl[b].y, (a, b, pl[a], pl[b])
         assert {pl[a].orientation, pl[b].orientation} == {"R0", "MY"}, (a, b)
         assert pl[a].cell.boundary == pl[b].cell.boundary, (a, b)

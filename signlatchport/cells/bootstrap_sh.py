@@ -84,6 +84,8 @@ class ShParams:
     mx1_w: float = 1.0      # x to bot at track start (gate clk)
     mx4_w: float = 1.0      # x to bot during track (gate g)
     mx3_w: float = 1.0      # x to vdd in hold (gate clk)
+    mg1_model: str = "nfet_01v8"
+    mg1_l: float = 0.15
     mg1_w: float = 8.0      # g pull-down (gate clkb), core device below the cascode MG2
     mg2_model: str = "nfet_03v3_nvt"
     mg2_w: float = 8.0      # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
@@ -113,7 +115,7 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
         _m("MX4", NL, "x", "g", "bot", bk, p.mx4_w),
         _m("MX3", pre + "pfet_01v8", "x", "clk", "vdd", "vdd", p.mx3_w),
         _m("MG2", pre + p.mg2_model, "g", "vdd", "m", "vss", p.mg2_w, p.mg2_l),
-        _m("MG1", pre + "nfet_01v8", "m", "clkb", "vss", "vss", p.mg1_w),
+        _m("MG1", pre + p.mg1_model, "m", "clkb", "vss", "vss", p.mg1_w, p.mg1_l),
         _m("MIP", pre + "pfet_01v8", "clkb", "clk", "vdd", "vdd", p.inv_wp),
         _m("MIN", pre + "nfet_01v8", "clkb", "clk", "vss", "vss", p.inv_wn),
         Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),

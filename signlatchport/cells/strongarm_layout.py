@@ -2,22 +2,22 @@
 
 Floorplan (bottom to top; x = 0 is the axis of symmetry, right half = mirror (MY) of left):
 
-    vdd rail = top side of the n-tap ring (met1, full cell width); outp/outn pins (met3) at top
-    C_top : trunks lp, ln, clk, xp, xn, outp, outn (met2)
-    row P : MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP     (sources on the ring below)
-    n-tap ring (in the nwell, vdd)  /  p-tap ring top side (vss)
-    C2P   : trunks lp, ln, outp, outn;  MTAIL source strap runs up to the ring on met1
-    row N2: MOPN MNP [MTAIL, flipped MX] MNN MONN
-    C12   : trunks inp, inn, xp, xn, tail, clk
-    row N1: DUM MINP_A MINN_A | MINN_B MINP_B DUM  (common-centroid ABBA, dummies tied to vss)
-            sources joined by one met1 bar (tail)
-    vss rail = bottom side of the p-tap ring; clk, inp, inn pins (met3) at the bottom
+    vss rail = p-tap band (met1, full width); clk, inp, inn pins (met3) at the bottom edge
+    row A : DUM | MINP_A MINN_A | MTAIL | MINN_B MINP_B | DUM   drawn flat (island()):
+            each |..| is one shared diffusion (ABBA halves share their tail column), dummies
+            are own islands tied to vss; xp, xn, tail trunks (met2) run over the diffusion,
+            gate bars (poly/li1) above it
+    channel: inp inn clk xp|xn lp ln outp|outn trunks (met2), stubs (met1) from both rows
+    row B : MOPN MNP [nwell: MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP] MNN MONN
+            (devices/mos.py cells with gate_contact="bottom": gates/drains face the channel,
+            sources face the rail: PMOS straight up, MOPN/MONN to the side bands)
+    vdd rail = n-tap band in an nwell strip (full width); outp/outn pins (met3) at the top
+    p-tap side bands close the substrate ring between the two rails.
 
-Wiring: device pins (met1, devices/mos.py) reach a horizontal met2 trunk of their channel
-through a met1 stub and via1; trunks of different channels join through vertical met3 wires
-(via2). Paired trunks (inp/inn, xp/xn) get the same x extent, so both sides have the same
-lengths and layers; the other pairs are mirror images of each other. Signal pins sit on a 0.46 um grid (0.92 um between pins) measured from
-the boundary's lower-left corner.
+Paired trunks (inp/inn, xp/xn, lp/ln, outp/outn) get the same x extent, so both sides have
+the same lengths and layers. Signal pins sit on a 0.46 um grid from the lower-left corner.
+Area is dominated by the channel (~7 tracks) and by MTAIL's finger width (nf_tail=1 makes a
+W_tail-tall diffusion in row A): see the h12 report.
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ from dataclasses import dataclass, field
 
 from .. import rules as R
 from ..describe import Cell, DescriptionError, Label, Pin, Placement, Rect, Shape
-from ..devices.mos import mos
+from ..devices.mos import PC_GAP, SD, _fill, mos
 from ..devices.ring import RING_WIDTH, guard_ring
 
 G = R.GRID
@@ -128,29 +128,21 @@ class Builder:
         self.rect("met3", x - h - V2_M3, y - h - V2_M3, x + h + V2_M3, y + h + V2_M3, net)
 
     # ---- devices ----------------------------------------------------------------------------
-    def mk(self, name: str, orient: str = "R0") -> Inst:
+    def mk(self, name: str, orient: str = "R0", gate_contact: str = "bottom") -> Inst:
         if name not in self.dev:
             raise DescriptionError(f"strongarm layout: device {name} missing from the netlist")
-        c = mos(self.dev[name], gate_contact="top", tap=False, name=f"{self.cell.name}_{name}")
+        c = mos(self.dev[name], gate_contact=gate_contact, tap=False, name=f"{self.cell.name}_{name}")
         inst = Inst(name, c, orient)
         self.insts[name] = inst
         return inst
 
-    def row(self, left: list[str], y0: float, center: str | None = None,
-            gap: float = CELL_GAP) -> list[Inst]:
-        """Place a mirrored row with bottoms at y0: `left` from the outside in (R0); the right
-        half is the MY mirror of the same list with the twin names given by _twin()."""
+    def row(self, left: list[tuple[str, float]], y0: float, gap0: float) -> list[Inst]:
+        """Mirrored row of mos cells, boundary bottoms at y0: `left` = (name, gap to the next
+        cell towards the axis) from the outside in (R0); the right half is the MY mirror
+        (twin names from _twin()). gap0: space between the two innermost cells."""
         out = []
-        edge = -gap / 2
-        if center:
-            c = self.mk(center, "MX")
-            b = c.cell.boundary
-            # centre the diffusion on the axis; flipped so drain and gate face down
-            c.x = _s(-(b[0] + b[2]) / 2)
-            c.y = _s(y0 + b[3])
-            out.append(c)
-            edge = c.bbox()[0] - gap
-        for name in reversed(left):
+        edge = -gap0 / 2
+        for name, gap in reversed(left):
             a = self.mk(name, "R0")
             b = a.cell.boundary
             a.x, a.y = _s(edge - b[2]), _s(y0 - b[1])
@@ -159,6 +151,105 @@ class Builder:
             out += [a, m]
             edge = a.bbox()[0] - gap
         return out
+
+    def band(self, kind: str, x0: float, y0: float, x1: float, y1: float, net: str) -> Rect:
+        """A solid tap band (tap, implant, licon, li1, mcon, met1) filling the rectangle;
+        contacts along its long axis keep 0.25 um from its ends (abutting bands)."""
+        self.rect("tap", x0, y0, x1, y1)
+        e = R.SDM_ENC_DIFF
+        self.rect("psdm" if kind == "ptap" else "nsdm", x0 - e, y0 - e, x1 + e, y1 + e)
+        self.rect("li1", x0, y0, x1, y1)
+        r = self.rect("met1", x0, y0, x1, y1, net)
+        horiz = (x1 - x0) >= (y1 - y0)
+        for cut, size, space in (("licon1", R.LICON_SIZE, R.LICON_SPACE),
+                                 ("mcon", R.MCON_SIZE, R.MCON_SPACE)):
+            if horiz:
+                c0 = _s((y0 + y1 - size) / 2)
+                for x in _fill(x0 + 0.25, x1 - 0.25, size, space):
+                    self.rect(cut, x, c0, x + size, c0 + size)
+            else:
+                c0 = _s((x0 + x1 - size) / 2)
+                for y in _fill(y0 + 0.25, y1 - 0.25, size, space):
+                    self.rect(cut, c0, y, c0 + size, y + size)
+        return r
+
+    def island(self, x0: float, yd0: float, wf: float, L: float, ytop: float,
+               cols: list[str], gates: list[str]) -> dict:
+        """One shared diffusion (n+ ; implants/lvtn drawn by the caller) from x0, bottom yd0,
+        finger width wf, gate length L: S/D columns with nets `cols` (contacted licon/li1/
+        mcon/met1), vertical gates with nets `gates`, joined per run of equal gate nets by a
+        poly bar at licon row y [ytop + PC_GAP, +licon] (li1 over it, one mcon + met1 pad at
+        the run centre). Returns column x/met1 rects, gate x, pads (net, rect, gate idx)."""
+        n = len(gates)
+        if len(cols) != n + 1:
+            raise DescriptionError(f"{self.cell.name} layout: island needs {n + 1} columns, got {cols}")
+        pitch = _s(L + SD)
+        hw = R.LICON_SIZE / 2
+        cx = [_s(x0 + R.DIFF_ENC_LICON_1DIR + hw + j * pitch) for j in range(n + 1)]
+        gx = [_s(c + hw + R.LICON_GATE_SPACE) for c in cx[:-1]]
+        x1 = _s(cx[-1] + hw + R.DIFF_ENC_LICON_1DIR)
+        yd1 = _s(yd0 + wf)
+        self.rect("diff", x0, yd0, x1, yd1)
+        yb0 = _s(ytop + PC_GAP)
+        yb1 = _s(yb0 + R.LICON_SIZE)
+        for g in gx:
+            self.rect("poly", g, yd0 - R.POLY_EXT_GATE, g + L, yb1 + R.POLY_ENC_LICON)
+        # S/D columns
+        lic = _fill(yd0 + R.DIFF_ENC_LICON_1DIR, yd1 - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
+        li_lo, li_hi = lic[0] - R.LI_ENC_LICON_1DIR, lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR
+        grow = max(0.0, _s((R.LI_AREA_MIN / R.LICON_SIZE - (li_hi - li_lo)) / 2 + G))
+        li_lo, li_hi = _s(li_lo - grow), _s(li_hi + grow)
+        mc = _fill(li_lo, li_hi, R.MCON_SIZE, R.MCON_SPACE)
+        m_lo, m_hi = _s(mc[0] - R.M1_ENC_MCON_1DIR), _s(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
+        mw = hw + R.M1_ENC_MCON
+        for c in cx:
+            self.rect("li1", c - hw, li_lo, c + hw, li_hi)
+            for y in lic:
+                self.rect("licon1", c - hw, y, c + hw, y + R.LICON_SIZE)
+            for y in mc:
+                self.rect("mcon", c - hw, y, c + hw, y + R.MCON_SIZE)
+        # gate bars, one per run of equal gate nets
+        pads = []
+        k = 0
+        while k < n:
+            j = k
+            while j + 1 < n and gates[j + 1] == gates[k]:
+                j += 1
+            a, b = gx[k], gx[j] + L
+            ext = max(0.0, _s((R.LICON_SIZE + 2 * R.POLY_ENC_LICON_1DIR - (b - a)) / 2))
+            if j - k + 1 < n and ext > _s((SD - R.POLY_SPACE) / 2) + 1e-9:
+                raise DescriptionError(f"{self.cell.name} layout: gate bar of L={L} um needs "
+                                       f"{ext} um poly overhang; use L >= 0.33 um in the input row")
+            a, b = _s(a - ext), _s(b + ext)
+            self.rect("poly", a, yb0 - R.POLY_ENC_LICON, b, yb1 + R.POLY_ENC_LICON)
+            xs = _fill(a + R.POLY_ENC_LICON_1DIR, b - R.POLY_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
+            for x in xs:
+                self.rect("licon1", x, yb0, x + R.LICON_SIZE, yb1)
+            self.rect("li1", xs[0] - R.LI_ENC_LICON_1DIR, yb0, xs[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR, yb1)
+            mx = _s((a + b) / 2 - R.MCON_SIZE / 2)
+            self.rect("mcon", mx, yb0, mx + R.MCON_SIZE, yb1)
+            pad = self.rect("met1", mx - R.M1_ENC_MCON, yb0 - R.M1_ENC_MCON_1DIR,
+                            mx + R.MCON_SIZE + R.M1_ENC_MCON, yb1 + R.M1_ENC_MCON_1DIR, gates[k])
+            pads.append((gates[k], pad, list(range(k, j + 1))))
+            k = j + 1
+        return {"x1": x1, "cx": cx, "gx": gx, "pads": pads, "m": (m_lo, m_hi), "mw": mw,
+                "bar": (yb0, yb1)}
+
+    def columns_met1(self, isl: dict, cols: list[str], track: dict[str, float],
+                     down_to: dict[str, float]) -> None:
+        """met1 of the S/D columns: over the contacts, stretched to the via1 at the column's
+        net track (track[net]) or down to y (down_to[net], e.g. the vss rail)."""
+        m_lo, m_hi = isl["m"]
+        mw = isl["mw"]
+        for c, net in zip(isl["cx"], cols):
+            lo, hi = m_lo, m_hi
+            if net in track:
+                lo, hi = min(lo, track[net] - 0.16), max(hi, track[net] + 0.16)
+            if net in down_to:
+                lo = min(lo, down_to[net])
+            self.rect("met1", c - mw, lo, c + mw, hi, net)
+            if net in track:
+                self.via1(c, track[net], net)
 
     # ---- routing ----------------------------------------------------------------------------
     def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=()) -> float:
@@ -259,8 +350,23 @@ def _cy(r: Rect) -> float:
     return _s((r[1] + r[3]) / 2)
 
 
+RW = 0.29                 # um tap band width (ring.MIN_WIDTH: licon + 2 x 0.06 across)
+NW_BELOW = _s(R.NWELL_WIDTH - RW - R.NWELL_ENC_NTAP)   # 0.37 nwell below the vdd band (nwell.1)
+DIFF_TAP = R.DIFF_SPACE   # 0.27 diff to tap band (difftap.3)
+ISL_GAP = R.DIFF_SPACE    # 0.27 between islands of the input row
+ROWB_NP_GAP = 0.25        # um between the row-B NMOS and the first PMOS cell (lvtn.2 0.38
+#                           n+ diff to nwell 0.34; their lvtn is one rectangle)
+
+
+def _input_cols(nf_h: int) -> tuple[list[str], list[str]]:
+    """Columns (left to right) of MINP_A and MINN_A; both end on tail at their shared column."""
+    pa = ["tail" if (nf_h - i) % 2 == 0 else "xp" for i in range(nf_h + 1)]
+    na = ["tail" if i % 2 == 0 else "xn" for i in range(nf_h + 1)]
+    return pa, na
+
+
 def build(cell: Cell, p) -> Cell:
-    """Return `cell` with its layout (placements, shapes, labels, pins with rects, boundary).
+    """Return `cell` with its layout (placements, shapes, pins with rects, boundary).
 
     The netlist must hold the split input pair (MINP_A/B, MINN_A/B) and dummies MDUM_L/R
     (see strongarm.py); every device listed here is drawn, every drawn device is listed."""
@@ -270,182 +376,182 @@ def build(cell: Cell, p) -> Cell:
     if set(b.dev) != drawn:
         raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(b.dev) ^ drawn)} "
                                f"differ from the drawn set")
-    # x of the met3 verticals (left half; right half mirrored). Non-overlapping y spans share.
-    X_CLK, X_INP, X_LP = 0.0, -PIN_PITCH, -PIN_PITCH
-    X_TAIL, X_OUTP = -2 * PIN_PITCH, -2 * PIN_PITCH
-    X_XP = -3 * PIN_PITCH
+    dv = b.dev
+    nf_h, wf, L = dv["MINP_A"].nf, _s(dv["MINP_A"].w / dv["MINP_A"].nf), dv["MINP_A"].l
+    wd = dv["MDUM_L"].w
+    nft, wt, lt = dv["MTAIL"].nf, _s(dv["MTAIL"].w / dv["MTAIL"].nf), dv["MTAIL"].l
+    if abs(wd - wf) > 1e-9:
+        raise DescriptionError(f"strongarm layout: dummy W {wd} != input finger W {wf}")
+    X_CLK, X_INP, X_XPA = 0.0, -PIN_PITCH, -2 * PIN_PITCH
 
-    # ---- p-tap ring bottom side and row N1 ---------------------------------------------------
-    yr0 = 0.0                                   # outer bottom edge of the p-tap ring
-    yo0 = _s(yr0 + RING_WIDTH)                  # its opening
-    y_n1 = _s(yo0 + RING_GAP)
-    n1 = b.row(["MDUM_L", "MINP_A", "MINN_A"], y_n1, gap=IN_GAP)
+    # ---- row A: DUM | MINP_A MINN_A | MTAIL | MINN_B MINP_B | DUM (bottom-aligned islands) ----
+    yd0 = _s(max(RW + DIFF_TAP, RW + R.M1_SPACE - (wf - 1.28)))
+    ytop = _s(yd0 + max(wf, wt))
+    yc = _s(yd0 + wf)
+    trk = {"xp": _s(yc - 0.20), "xn": _s(yc - 0.66), "tail": _s(yc - 1.12)}
+    pa, na = _input_cols(nf_h)
+    colsL = pa + na[1:]
+    gatesL = ["inp"] * nf_h + ["inn"] * nf_h
+    colsR, gatesR = colsL[::-1], gatesL[::-1]
+    colsT = ["vss" if i % 2 == 0 else "tail" for i in range(nft + 1)]
+    w_isl = lambda n, l: _s(2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + n * _s(l + SD))
+    xt0 = _s(-w_isl(nft, lt) / 2)
+    xl1 = _s(xt0 - ISL_GAP)
+    xl0 = _s(xl1 - w_isl(2 * nf_h, L))
+    xd0 = _s(xl0 - ISL_GAP - w_isl(1, L))
+    isl = {
+        "T": (b.island(xt0, yd0, wt, lt, ytop, colsT, ["clk"] * nft), colsT),
+        "L": (b.island(xl0, yd0, wf, L, ytop, colsL, gatesL), colsL),
+        "R": (b.island(-xl1, yd0, wf, L, ytop, colsR, gatesR), colsR),
+        "DL": (b.island(xd0, yd0, wf, L, ytop, ["vss", "vss"], ["vss"]), ["vss", "vss"]),
+        "DR": (b.island(_s(-xd0 - w_isl(1, L)), yd0, wf, L, ytop, ["vss", "vss"], ["vss"]),
+               ["vss", "vss"]),
+    }
+    for k, (d, cols) in isl.items():
+        b.columns_met1(d, cols, {n: trk[n] for n in ("xp", "xn", "tail") if n in cols}, {"vss": RW})
+    for n in ("xp", "xn", "tail"):   # trunks over the row, equal extent for xp/xn
+        b.rect("met2", xl0, trk[n] - TRUNK_W / 2, -xl0, trk[n] + TRUNK_W / 2, n)
+    yb0, yb1 = isl["L"][0]["bar"]
+    xr_a = _s(-xd0)                                           # row A half width (diff)
+    b.rect("npc", xd0, yb0 - R.NPC_ENC_PLICON, -xd0, yb1 + R.NPC_ENC_PLICON)
+    b.rect("nsdm", xd0 - R.SDM_ENC_DIFF, yd0 - R.SDM_ENC_DIFF, -xd0 + R.SDM_ENC_DIFF,
+           ytop + R.SDM_ENC_DIFF)
+    e = R.LVTN_ENC_GATE
+    for sg in (1, -1):
+        b.rect("lvtn", sg * (xd0 - e), yd0 - e - R.POLY_EXT_GATE, sg * (xl1 + e),
+               yc + e + R.POLY_EXT_GATE)
+    pads = {}
+    for k in ("T", "L", "R", "DL", "DR"):
+        for net, r, gi in isl[k][0]["pads"]:
+            pads[(k, net)] = r
+    gxL, gxR = isl["L"][0]["gx"], isl["R"][0]["gx"]
+    cen = lambda xs, l: _s(sum(x + l / 2 for x in xs) / len(xs))
+    info = {"MDUM_L": cen(isl["DL"][0]["gx"], L), "MDUM_R": cen(isl["DR"][0]["gx"], L),
+            "MINP_A": cen(gxL[:nf_h], L), "MINN_A": cen(gxL[nf_h:], L),
+            "MINN_B": cen(gxR[:nf_h], L), "MINP_B": cen(gxR[nf_h:], L), "MTAIL": 0.0}
+
+    # ---- row B (placed at y 0 first; shifted above the channel afterwards) -----------------
+    rowb = b.row([("MOPN", CELL_GAP), ("MNP", ROWB_NP_GAP), ("MOPP", CELL_GAP),
+                  ("MPRE3", CELL_GAP), ("MPRE1", CELL_GAP), ("MLP", 0)], 0.0, CELL_GAP)
     i = b.insts
-    n1_top = max(x.bbox()[3] for x in n1)
-
-    # tail bar joining the sources of the four input halves (one met1 bar, row N1 bottom)
-    sa, sb = i["MINP_A"].pin("s"), i["MINP_B"].pin("s")
-    b.rect("met1", sa[0], sa[1], sb[2], sa[3], "tail")
-    y_tail0 = _cy(sa)
-
-    # ---- channel C12 --------------------------------------------------------------------------
-    # row N2 is placed after the channel height is known; pins of N2 are needed for the x
-    # of the landing points, so place N2 at a provisional y and shift it afterwards.
-    n2 = b.row(["MOPN", "MNP"], 0.0, center="MTAIL")
-    gA, gB = i["MINP_A"].pin("g"), i["MINN_A"].pin("g")
-    gA2, gB2 = i["MINP_B"].pin("g"), i["MINN_B"].pin("g")
-    dA, dA2 = i["MINP_A"].pin("d"), i["MINP_B"].pin("d")
-    dB, dB2 = i["MINN_A"].pin("d"), i["MINN_B"].pin("d")
-    c12 = {
-        "inp": [_cx(gA), _cx(gA2), X_INP], "inn": [_cx(gB), _cx(gB2), -X_INP],
-        "xp": [_cx(dA), _cx(dA2), _cx(i["MNP"].pin("s")), X_XP],
-        "xn": [_cx(dB), _cx(dB2), _cx(i["MNN"].pin("s")), -X_XP],
-        "tail": [_cx(i["MTAIL"].pin("d")), X_TAIL, -X_TAIL],
-        "clk": [_cx(i["MTAIL"].pin("g")), X_CLK],
+    X_XPB = _cx(i["MNP"].pin("s"))
+    grid = [k * PIN_GRID for k in range(-80, 1)]
+    x_o = _cx(i["MOPP"].pin("d"))
+    X_OUTP = min((g for g in grid if abs(g - X_XPB) > 0.7 and abs(g) > 3 * PIN_PITCH),
+                 key=lambda g: abs(g - x_o))
+    ch = {
+        "inn": [_cx(pads[("L", "inn")]), _cx(pads[("R", "inn")]), -X_INP],
+        "inp": [_cx(pads[("L", "inp")]), _cx(pads[("R", "inp")]), X_INP],
+        "clk": [_cx(pads[("T", "clk")]), X_CLK] + [_cx(i[m].pin("g")) for m in
+                                                   ("MPRE1", "MPRE2", "MPRE3", "MPRE4")],
+        "xp": [X_XPA, _cx(i["MPRE3"].pin("d")), X_XPB],
+        "xn": [-X_XPA, _cx(i["MPRE4"].pin("d")), -X_XPB],
+        "lp": [_cx(i[m].pin(q)) for m, q in (("MNP", "d"), ("MNN", "g"), ("MOPN", "g"), ("MOPP", "g"),
+                                             ("MPRE1", "d"), ("MLP", "d"), ("MLN", "g"))],
+        "ln": [_cx(i[m].pin(q)) for m, q in (("MNN", "d"), ("MNP", "g"), ("MONN", "g"), ("MONP", "g"),
+                                             ("MPRE2", "d"), ("MLN", "d"), ("MLP", "g"))],
+        "outp": [_cx(i["MOPN"].pin("d")), _cx(i["MOPP"].pin("d")), X_OUTP],
+        "outn": [_cx(i["MONN"].pin("d")), _cx(i["MONP"].pin("d")), -X_OUTP],
     }
-    y_c12 = n1_top
-    n2_y0 = b.channel(y_c12, c12, pairs=[("inp", "inn"), ("xp", "xn")])
-    for x in n2:
-        x.y = _s(x.y + n2_y0)
-    for pin, net in ((gA, "inp"), (gA2, "inp"), (gB, "inn"), (gB2, "inn"), (dA, "xp"),
-                     (dA2, "xp"), (dB, "xn"), (dB2, "xn"), (i["MNP"].pin("s"), "xp"),
-                     (i["MNN"].pin("s"), "xn"), (i["MTAIL"].pin("d"), "tail"),
-                     (i["MTAIL"].pin("g"), "clk")):
-        b.stub(pin, net)
-    t12 = dict(b.track_y)
-    for x in (X_TAIL, -X_TAIL):   # tail: C12 trunk down to the source bar
-        b.via2(x, t12["tail"], "tail")
-        b.vertical(x, y_tail0, t12["tail"], "tail")
-        b.via1(x, y_tail0, "tail", m1_long="x")
-        b.via2(x, y_tail0, "tail")
-    for x, net in ((X_XP, "xp"), (-X_XP, "xn"), (X_INP, "inp"), (-X_INP, "inn"), (X_CLK, "clk")):
-        b.via2(x, t12[net], net)
-    n2_top = max(x.bbox()[3] for x in n2)
+    y_b = b.channel(_s(yb1 + R.M1_ENC_MCON_1DIR), ch,
+                    pairs=[("inp", "inn"), ("xp", "xn"), ("lp", "ln"), ("outp", "outn")])
+    for x in rowb:
+        x.y = _s(x.y + y_b)
+    t = dict(b.track_y)
+    for k, net in (("L", "inp"), ("R", "inp"), ("L", "inn"), ("R", "inn"), ("T", "clk")):
+        b.stub(pads[(k, net)], net)
+    for m, q, net in (("MPRE1", "g", "clk"), ("MPRE2", "g", "clk"), ("MPRE3", "g", "clk"),
+                      ("MPRE4", "g", "clk"), ("MPRE3", "d", "xp"), ("MPRE4", "d", "xn"),
+                      ("MNP", "d", "lp"), ("MNN", "g", "lp"), ("MOPN", "g", "lp"), ("MOPP", "g", "lp"),
+                      ("MPRE1", "d", "lp"), ("MLP", "d", "lp"), ("MLN", "g", "lp"),
+                      ("MNN", "d", "ln"), ("MNP", "g", "ln"), ("MONN", "g", "ln"), ("MONP", "g", "ln"),
+                      ("MPRE2", "d", "ln"), ("MLN", "d", "ln"), ("MLP", "g", "ln"),
+                      ("MOPN", "d", "outp"), ("MOPP", "d", "outp"),
+                      ("MONN", "d", "outn"), ("MONP", "d", "outn")):
+        b.stub(i[m].pin(q), net)
+    for x, net in ((X_INP, "inp"), (-X_INP, "inn"), (X_CLK, "clk"), (X_XPA, "xp"), (-X_XPA, "xn"),
+                   (X_XPB, "xp"), (-X_XPB, "xn"), (X_OUTP, "outp"), (-X_OUTP, "outn")):
+        b.via2(x, t[net], net)
+    for x, net in ((X_XPA, "xp"), (-X_XPA, "xn")):     # row-A drain trunks up to the channel
+        b.via2(x, trk[net], net)
+        b.vertical(x, trk[net], t[net], net)
+    for m, x, net in (("MNP", X_XPB, "xp"), ("MNN", -X_XPB, "xn")):   # MNP/MNN source (top)
+        y = _cy(i[m].pin("s"))
+        b.via1(x, y, net, m1_long="x")
+        b.via2(x, y, net)
+        b.vertical(x, t[net], y, net)
 
-    # ---- channel C2P ----------------------------------------------------------------------------
-    c2p = {
-        "lp": [_cx(i["MNP"].pin("d")), _cx(i["MNN"].pin("g")), _cx(i["MOPN"].pin("g")), X_LP],
-        "ln": [_cx(i["MNN"].pin("d")), _cx(i["MNP"].pin("g")), _cx(i["MONN"].pin("g")), -X_LP],
-        "outp": [_cx(i["MOPN"].pin("d")), X_OUTP], "outn": [_cx(i["MONN"].pin("d")), -X_OUTP],
-    }
-    yo1 = b.channel(n2_top, c2p)   # lp/ln, outp/outn: mirror twins, equal by construction
-    for pin, net in ((i["MNP"].pin("d"), "lp"), (i["MNN"].pin("g"), "lp"), (i["MOPN"].pin("g"), "lp"),
-                     (i["MNN"].pin("d"), "ln"), (i["MNP"].pin("g"), "ln"), (i["MONN"].pin("g"), "ln"),
-                     (i["MOPN"].pin("d"), "outp"), (i["MONN"].pin("d"), "outn")):
-        b.stub(pin, net)
-    t2p = dict(b.track_y)
-    for x, net in ((X_LP, "lp"), (-X_LP, "ln"), (X_OUTP, "outp"), (-X_OUTP, "outn")):
-        b.via2(x, t2p[net], net)
-
-    # ---- n-tap ring, row P ------------------------------------------------------------------------
-    yn0 = _s(yo1 + RING_WIDTH + RING_RING)             # n-tap ring outer bottom edge
-    yno0 = _s(yn0 + RING_WIDTH)
-    y_p = _s(yno0 + RING_GAP)
-    prow = b.row(["MOPP", "MPRE3", "MPRE1", "MLP"], y_p)
-    p_top = max(x.bbox()[3] for x in prow)
-    ctop = {
-        "xp": [_cx(i["MPRE3"].pin("d")), X_XP], "xn": [_cx(i["MPRE4"].pin("d")), -X_XP],
-        "lp": [_cx(i["MOPP"].pin("g")), _cx(i["MPRE1"].pin("d")), _cx(i["MLP"].pin("d")),
-               _cx(i["MLN"].pin("g")), X_LP],
-        "ln": [_cx(i["MONP"].pin("g")), _cx(i["MPRE2"].pin("d")), _cx(i["MLN"].pin("d")),
-               _cx(i["MLP"].pin("g")), -X_LP],
-        "clk": [_cx(i[m].pin("g")) for m in ("MPRE1", "MPRE2", "MPRE3", "MPRE4")] + [X_CLK],
-        "outp": [_cx(i["MOPP"].pin("d")), X_OUTP], "outn": [_cx(i["MONP"].pin("d")), -X_OUTP],
-    }
-    yno1 = b.channel(p_top, ctop)  # every pair here is a mirror twin
-    for m, pn, net in (("MPRE3", "d", "xp"), ("MPRE4", "d", "xn"), ("MOPP", "g", "lp"),
-                       ("MPRE1", "d", "lp"), ("MLP", "d", "lp"), ("MLN", "g", "lp"),
-                       ("MONP", "g", "ln"), ("MPRE2", "d", "ln"), ("MLN", "d", "ln"),
-                       ("MLP", "g", "ln"), ("MPRE1", "g", "clk"), ("MPRE2", "g", "clk"),
-                       ("MPRE3", "g", "clk"), ("MPRE4", "g", "clk"), ("MOPP", "d", "outp"),
-                       ("MONP", "d", "outn")):
-        b.stub(i[m].pin(pn), net)
-    ttop = dict(b.track_y)
-    for x, net in ((X_XP, "xp"), (-X_XP, "xn"), (X_LP, "lp"), (-X_LP, "ln"), (X_CLK, "clk"),
-                   (X_OUTP, "outp"), (-X_OUTP, "outn")):
-        b.via2(x, ttop[net], net)
-
-    # ---- rings, rails, boundary -------------------------------------------------------------------
-    xin = max(max(abs(x.bbox()[0]), abs(x.bbox()[2])) for x in b.insts.values()) + RING_GAP
-    xin = _s(xin)
-    xout = xin + RING_WIDTH
-    half = _up(xout + R.NWELL_ENC_NTAP + 0.05, PIN_GRID)   # boundary half width on the pin grid
-    yt = _s(yno1 + RING_WIDTH)                          # n-tap ring outer top edge
-    ybot = _s(yr0 - R.SDM_ENC_DIFF)
-    ytop = _s(yt + R.NWELL_ENC_NTAP)
-    b.shapes += guard_ring(-xin, yo0, xin, yo1, "ptap")
-    b.shapes += guard_ring(-xin, yno0, xin, yno1, "ntap")
-    vss = b.rect("met1", -half, yr0, half, yo0, "vss")      # rails: full width, abut
-    vdd = b.rect("met1", -half, yno1, half, yt, "vdd")
-    for r in (("vss", (-xin, yo1, xin, yo1 + RING_WIDTH)), ("vdd", (-xin, yn0, xin, yno0)),
-              ("vss", (-xout, yr0, -xin, yo1 + RING_WIDTH)), ("vss", (xin, yr0, xout, yo1 + RING_WIDTH)),
-              ("vdd", (-xout, yn0, -xin, yt)), ("vdd", (xin, yn0, xout, yt))):
-        b.tagged.append(("met1", r[1], r[0]))
-
-    # one implant (and lvtn) rectangle per row: no notches or slivers between neighbours
-    for insts, layers in ((n1, ("nsdm", "lvtn")), (n2, ("nsdm",)), (prow, ("psdm",)),
-                          ([i["MLP"], i["MLN"]], ("lvtn",))):
-        for lay in layers:
-            bbs = [r for r in (x.layer_bbox(lay) for x in insts) if r]
-            b.rect(lay, min(r[0] for r in bbs), min(r[1] for r in bbs),
-                   max(r[2] for r in bbs), max(r[3] for r in bbs))
-
-    # sources to the rings: PMOS sources down to the n-tap ring, MTAIL source up to the p-tap ring
-    for m in ("MOPP", "MPRE3", "MPRE1", "MLP", "MONP", "MPRE4", "MPRE2", "MLN"):
+    # ---- top: n-tap band (vdd rail) in an nwell strip; p-tap bands bottom and sides ---------
+    pm = ("MOPP", "MPRE3", "MPRE1", "MLP", "MONP", "MPRE4", "MPRE2", "MLN")
+    nm = ("MOPN", "MNP", "MONN", "MNN")
+    ptop = max(i[m].layer_bbox("diff")[3] for m in pm)
+    ntop = max(i[m].layer_bbox("diff")[3] for m in nm)
+    m1top = max([i[x].layer_bbox("met1")[3] for x in nm] + [_cy(i["MNP"].pin("s")) + 0.16])
+    s_mopn = i["MOPN"].pin("s")
+    y_nb0 = _s(max(ptop + DIFF_TAP, ntop + R.NDIFF_NWELL_SPACE + NW_BELOW,
+                   m1top + R.M1_SPACE, s_mopn[3] + R.PTAP_NWELL_SPACE + NW_BELOW + 0.06))
+    y_nb1 = _s(y_nb0 + RW)
+    y_side1 = _s(y_nb0 - NW_BELOW - R.PTAP_NWELL_SPACE - 0.06)
+    xa = max([xr_a + DIFF_TAP] + [max(abs(x.bbox()[0]), abs(x.bbox()[2])) + 0.15 for x in rowb])
+    xin = _s(xa)
+    xout = _s(xin + RW)
+    half = _up(xout + R.NWELL_ENC_NTAP, PIN_GRID)
+    ybot = _s(-R.SDM_ENC_DIFF)
+    ytop_c = _s(y_nb1 + R.NWELL_ENC_NTAP)
+    b.band("ptap", -xout, 0.0, xout, RW, "vss")
+    vss = b.rect("met1", -half, 0.0, half, RW, "vss")
+    for sg in (-1, 1):
+        b.band("ptap", min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_side1, "vss")
+    b.band("ntap", -xout, y_nb0, xout, y_nb1, "vdd")
+    vdd = b.rect("met1", -half, y_nb0, half, y_nb1, "vdd")
+    b.rect("nwell", -half, y_nb0 - NW_BELOW, half, ytop_c)
+    wells = [i[m].layer_bbox("nwell") for m in pm]
+    b.rect("nwell", min(r[0] for r in wells), min(r[1] for r in wells), max(r[2] for r in wells), y_nb0)
+    for insts, lay in (((i["MOPN"], i["MNP"]), "nsdm"), ((i["MONN"], i["MNN"]), "nsdm"),
+                       ([i[m] for m in pm], "psdm"), ((i["MLP"], i["MLN"]), "lvtn"),
+                       ((i["MNP"], i["MOPP"]), "lvtn"), ((i["MNN"], i["MONP"]), "lvtn")):
+        bbs = [r for r in (x.layer_bbox(lay) for x in insts) if r]
+        b.rect(lay, min(r[0] for r in bbs), min(r[1] for r in bbs), max(r[2] for r in bbs),
+               max(r[3] for r in bbs))
+    for m in pm:                                   # PMOS sources up into the vdd band
         s = i[m].pin("s")
-        x = _cx(s)
-        b.rect("met1", x - STUB_W / 2, yno0 - 0.01, x + STUB_W / 2, s[3], "vdd")
-    s = i["MTAIL"].pin("s")
-    b.rect("met1", s[0], s[1], s[2], yo1 + 0.01, "vss")
-    # inverter NMOS sources sideways to the ring sides
-    for m, sgn in (("MOPN", -1), ("MONN", 1)):
+        b.rect("met1", s[0], s[1], s[2], y_nb0 + 0.01, "vdd")
+    for m, sg in (("MOPN", -1), ("MONN", 1)):      # inverter NMOS sources to the side bands
         s = i[m].pin("s")
-        if sgn < 0:
-            b.rect("met1", -xin - 0.01, s[1], s[2], s[3], "vss")
-        else:
-            b.rect("met1", s[0], s[1], xin + 0.01, s[3], "vss")
-    # dummies: gate, drain and source tied to vss (ring side and bottom)
-    for m, sgn in (("MDUM_L", -1), ("MDUM_R", 1)):
-        for pn in ("g", "d"):
-            r = i[m].pin(pn)
-            if sgn < 0:
-                b.rect("met1", -xin - 0.01, r[1], r[2], r[3], "vss")
-            else:
-                b.rect("met1", r[0], r[1], xin + 0.01, r[3], "vss")
-        s = i[m].pin("s")
-        b.rect("met1", s[0], yo0 - 0.01, s[2], s[3], "vss")
+        b.rect("met1", min(s[0], sg * xin), s[1], max(s[2], sg * xin), s[3], "vss")
+    for k, sg in (("DL", -1), ("DR", 1)):          # dummy gates to the side bands
+        r = pads[(k, "vss")]
+        b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
+    b.vertical(X_CLK, ybot, t["clk"], "clk")
+    for sg, sfx in ((1, "p"), (-1, "n")):
+        b.vertical(sg * X_INP, ybot, t["in" + sfx], "in" + sfx)
+        b.vertical(sg * X_OUTP, t["out" + sfx], ytop_c, "out" + sfx)
+    for sg in (1, -1):    # side bands to the rails (tagged for the short check)
+        b.tagged.append(("met1", (min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_side1), "vss"))
 
-    # verticals between channels and to the pins
-    b.vertical(X_CLK, ybot, ttop["clk"], "clk")
-    for sgn, sfx in ((1, "p"), (-1, "n")):
-        b.vertical(sgn * X_INP, ybot, t12["in" + sfx], "in" + sfx)
-        b.vertical(sgn * X_XP, t12["x" + sfx], ttop["x" + sfx], "x" + sfx)
-        b.vertical(sgn * X_LP, t2p["l" + sfx], ttop["l" + sfx], "l" + sfx)
-        b.vertical(sgn * X_OUTP, t2p["out" + sfx], ytop, "out" + sfx)
-
-    # ---- pins ---------------------------------------------------------------------------------------
+    # ---- pins --------------------------------------------------------------------------------
     h = M3_W / 2
     prect = {
         "clk": (X_CLK - h, ybot, X_CLK + h, ybot + M3_W),
         "inp": (X_INP - h, ybot, X_INP + h, ybot + M3_W),
         "inn": (-X_INP - h, ybot, -X_INP + h, ybot + M3_W),
-        "outp": (X_OUTP - h, ytop - M3_W, X_OUTP + h, ytop),
-        "outn": (-X_OUTP - h, ytop - M3_W, -X_OUTP + h, ytop),
+        "outp": (X_OUTP - h, ytop_c - M3_W, X_OUTP + h, ytop_c),
+        "outn": (-X_OUTP - h, ytop_c - M3_W, -X_OUTP + h, ytop_c),
         "vdd": vdd, "vss": vss,
     }
     pins = [Pin(q.name, q.direction, q.use, "met1" if q.name in ("vdd", "vss") else "met3",
                 tuple(_s(v) for v in prect[q.name]), q.description) for q in cell.pins]
-    boundary = (-half, ybot, half, ytop)
     _check_shorts(b.tagged + b.inst_met1(), cell.name)
-    placements = [Placement(f"L_{x.name}", x.cell, x.x, x.y, x.orient) for x in b.insts.values()]
     cell.shapes = b.shapes
-    cell.placements = placements
+    cell.placements = [Placement(f"L_{x.name}", x.cell, x.x, x.y, x.orient) for x in b.insts.values()]
     cell.pins = pins
-    cell.boundary = tuple(_s(v) for v in boundary)
+    cell.boundary = (-half, ybot, half, ytop_c)
     cell.labels = []
     cell.validate()
+    # where the shared-diffusion input row put each device (gate centroid x, diffusion y), for
+    # the tests: these devices are drawn flat in the top cell, not as placements
+    cell.input_row = {k: (v, yd0) for k, v in info.items()}
     return cell
-
 
 def _check_shorts(tagged: list[tuple[str, Rect, str]], cell: str) -> None:
     """Different nets on the same layer must not touch or come closer than the min spacing."""

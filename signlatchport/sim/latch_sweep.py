@@ -129,5 +129,50 @@ def main(argv=None) -> int:
     return 0
 
 
+
+def offset_decks(p: StrongArmParams, corner: str, runs: int, d: Path, chunks: int = 4) -> list:
+    """Mismatch MC offset decks (the bench template), runs split in chunks (seeds 1000+i)."""
+    from .latch import RESOLUTION, VRANGE, _base, render, write_dut
+    c = conditions()
+    dut = write_dut(p, d / "strongarm.spice")
+    out = []
+    n = [runs // chunks + (i < runs % chunks) for i in range(chunks)]
+    for i, r in enumerate(n):
+        b = _base(c, corner, dut, 1000 + i, tstep=3e-12)
+        b["corner"] = f"{corner}_mm"
+        out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=r, vrange=VRANGE,
+                          resolution=RESOLUTION, tstop=c.period / 2 + 0.8e-9, **b))
+    return out
+
+
+def offset_main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("axes", nargs="*")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--runs", type=int, default=40)
+    ap.add_argument("-j", "--jobs", type=int, default=8)
+    ap.add_argument("--tag", default="o")
+    a = ap.parse_args(argv)
+    axes = [(k, ast.literal_eval(v)) for k, v in (s.split("=", 1) for s in a.axes)]
+    names = [k for k, _ in axes]
+    cands = [replace(SIZED, **dict(zip(names, vals)))
+             for vals in itertools.product(*[v for _, v in axes])]
+    groups = [offset_decks(p, a.corner, a.runs, BUILD / "sweep" / f"{a.tag}{i}_{a.corner}")
+              for i, p in enumerate(cands)]
+    res = run_many([d for g in groups for d in g], jobs=a.jobs, progress=False)
+    k = 0
+    for p, g in zip(cands, groups):
+        offs = np.array([v for r in res[k:k + len(g)] for n, v in r.items() if n.startswith("off_")])
+        k += len(g)
+        s, lo, hi = M.sigma_ci(offs)
+        tag = " ".join(f"{n}={getattr(p, n)}" for n in names)
+        print(f"{tag:50} {a.corner} sigma {s * 1e3:5.2f} mV ({lo * 1e3:.2f}..{hi * 1e3:.2f}) "
+              f"mean {offs.mean() * 1e3:5.2f} n {offs.size}")
+    return 0
+
+
 if __name__ == "__main__":
+    import sys
+    if sys.argv[1:2] == ["offset"]:
+        raise SystemExit(offset_main(sys.argv[2:]))
     raise SystemExit(main())
