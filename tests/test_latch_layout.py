@@ -1,21 +1,25 @@
-"""StrongARM latch layout: DRC (KLayout + Magic) 0, LVS match, area against the spec, pin grid
-and rails, ABBA order and mirror symmetry, pin round trip SPICE == LEF == GDS; the same checks
-for two other sizings (the layout is parametric in StrongArmParams)."""
+"""StrongARM latch layout: DRC (KLayout + Magic) 0, LVS match, area against the spec (shipped sizes
+and an nf_tail >= 2 variant), pin grid and rails, 2-D common centroid of the input quad with its
+dummies, mirrored pairs, closed guard rings, pin round trip SPICE == LEF == GDS, internal net
+names and xp/xn parasitic balance in the RC netlist; DRC/LVS also for other sizings (the layout
+is parametric in StrongArmParams)."""
 from __future__ import annotations
 
 import dataclasses
 import inspect
+import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import gdstk
+import numpy as np
 import pytest
+from scipy import ndimage
 
 from signlatchport import spec
 from signlatchport.cells.strongarm import StrongArmParams, strongarm
 from signlatchport.cells.strongarm_layout import PIN_GRID, area_um2
-from signlatchport.checks import drc, lvs
-from signlatchport.layers import PIN_PURPOSE
+from signlatchport.checks import drc, lvs, pex
+from signlatchport.layers import LAYERS, PIN_PURPOSE
 from signlatchport.results import BUILD
 from signlatchport.writers import gds as gdsw, lef, spice
 
@@ -23,12 +27,16 @@ OUT = BUILD / "layout" / "tests"
 SIZED = inspect.signature(strongarm).parameters["p"].default   # the sizes the latch ships with
 VARIANTS = {
     "default": SIZED,
+    # the same latch with the tail split in two (or more) fingers: must meet the area line too
+    "tail2": dataclasses.replace(SIZED, nf_tail=max(2, SIZED.nf_tail + SIZED.nf_tail % 2)),
+    # long input devices with 4 fingers, small tail, odd-size latch devices
+    "nf4_l1": dataclasses.replace(SIZED, w_in=8.0, l_in=1.0, nf_in=4, w_tail=2.0, nf_tail=1,
+                                  w_lp=1.2, w_ln=0.8, w_pre=0.8, w_invn=0.5, w_invp=1.0),
     "seed": StrongArmParams(),
-    "big": dataclasses.replace(StrongArmParams(), w_in=4.0, l_in=0.3, w_tail=3.0, w_lp=1.5,
-                               w_ln=1.5, w_pre=0.6, w_invp=1.2, w_invn=0.6),
-    "nf4": dataclasses.replace(StrongArmParams(), w_in=4.0, nf_in=4, w_tail=1.5, l_lp=0.5),
 }
+AREA_CHECKED = ("default", "tail2")
 PINS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]
+INTERNAL = ["xp", "xn", "lp", "ln", "tail"]
 
 
 def _sign_off(name: str, p: StrongArmParams) -> dict:
@@ -38,10 +46,13 @@ def _sign_off(name: str, p: StrongArmParams) -> dict:
     gdsw.write(cell, g)
     spice.write(cell, sp)
     lef.write(cell, lf)
-    return {"cell": cell, "gds": g, "spice": sp, "lef": lf,
-            "kl": drc.klayout_drc(g, "strongarm", d / "kl"),
-            "mg": drc.magic_drc(g, "strongarm", d / "mg"),
-            "lvs": lvs.lvs(g, sp, "strongarm", d / "lvs")}
+    out = {"cell": cell, "gds": g, "spice": sp, "lef": lf,
+           "kl": drc.klayout_drc(g, "strongarm", d / "kl"),
+           "mg": drc.magic_drc(g, "strongarm", d / "mg"),
+           "lvs": lvs.lvs(g, sp, "strongarm", d / "lvs")}
+    if name == "default":
+        out["pex"] = pex.magic_pex(g, "strongarm", d / "pex", sp)
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -64,44 +75,45 @@ def test_lvs_match(runs, name):
     assert r.match, (name, r.final, r.property_errors, r.pin_mismatch, r.device_table)
 
 
-def test_area_against_spec(runs):
+@pytest.mark.parametrize("name", AREA_CHECKED)
+def test_area_against_spec(runs, name):
     line = spec.load().line("latch", "area", "extracted")
-    a = area_um2(runs["default"]["cell"])
+    a = area_um2(runs[name]["cell"])
     assert a > 0
-    assert line.passes(a), f"latch area {a} um2 vs spec {line.bound} {line.limit} {line.unit}"
-
-
-def _placements(cell):
-    return {pl.name[2:]: pl for pl in cell.placements}
+    assert line.passes(a), f"latch area ({name}) {a} um2 vs spec {line.bound} {line.limit} {line.unit}"
 
 
 @pytest.mark.parametrize("name", list(VARIANTS))
-def test_abba_row_and_dummies(runs, name):
-    """The input pair and dummies are one shared-diffusion row drawn flat in the top cell;
-    build() records each device's gate-centroid x and row y in cell.input_row."""
+def test_common_centroid_quad_and_dummies(runs, name):
+    """Row 1: DUM MINP_A MINN_A DUM, row 2 (above): DUM MINN_B MINP_B DUM. Both pair halves
+    of a side sit diagonally, so the P and the N centroids coincide on the axis x = 0."""
     cell = runs[name]["cell"]
-    row = ["MDUM_L", "MINP_A", "MINN_A", "MINN_B", "MINP_B", "MDUM_R"]
-    pos = cell.input_row
-    xs = [pos[n][0] for n in row]
-    assert xs == sorted(xs), f"input row order {row} at x {xs}"
-    assert len({pos[n][1] for n in row}) == 1, "input row devices not on one row"
-    cp = (pos["MINP_A"][0] + pos["MINP_B"][0]) / 2
-    cn = (pos["MINN_A"][0] + pos["MINN_B"][0]) / 2
-    assert abs(cp) < 1e-6 and abs(cn) < 1e-6, f"centroids MINP {cp}, MINN {cn} not on the axis x=0"
-    assert abs(pos["MDUM_L"][0] + pos["MDUM_R"][0]) < 1e-6, "dummies not mirrored"
+    pos = cell.device_xy
+    for row in (["MDUM_L", "MINP_A", "MINN_A", "MDUM_R"], ["MDUM_L2", "MINN_B", "MINP_B", "MDUM_R2"]):
+        xs = [pos[n][0] for n in row]
+        assert xs == sorted(xs), f"row order {row} at x {xs}"
+        assert len({pos[n][1] for n in row}) == 1, f"{row} not on one row"
+        assert abs(xs[0] + xs[-1]) < 1e-6 and abs(xs[1] + xs[2]) < 1e-6, f"{row} not mirrored"
+    assert pos["MINP_A"][1] < pos["MINP_B"][1]
+    for a, b in (("MINP_A", "MINP_B"), ("MINN_A", "MINN_B")):
+        cx = (pos[a][0] + pos[b][0]) / 2
+        assert abs(cx) < 1e-6, f"{a}/{b} centroid x {cx} not on the axis"
+    cyp = (pos["MINP_A"][1] + pos["MINP_B"][1]) / 2
+    cyn = (pos["MINN_A"][1] + pos["MINN_B"][1]) / 2
+    assert abs(cyp - cyn) < 1e-6, f"P centroid y {cyp} != N centroid y {cyn}"
     devs = {d.name: d for d in cell.devices}
-    assert devs["MDUM_L"].dummy and devs["MDUM_R"].dummy
-    assert set(devs["MDUM_L"].terminals.values()) == {"vss"}
+    for n in ("MDUM_L", "MDUM_R", "MDUM_L2", "MDUM_R2"):
+        t = devs[n].terminals
+        assert devs[n].dummy and t["g"] == t["s"] == t["b"] == "vss", (n, t)
 
 
 @pytest.mark.parametrize("name", list(VARIANTS))
 def test_mirror_pairs(runs, name):
-    pl = _placements(runs[name]["cell"])
+    pos = runs[name]["cell"].device_xy
     for a, b in (("MLP", "MLN"), ("MNP", "MNN"), ("MPRE1", "MPRE2"), ("MPRE3", "MPRE4"),
                  ("MOPN", "MONN"), ("MOPP", "MONP")):
-        assert abs(pl[a].x + pl[b].x) < 1e-6 and pl[a].y == pl[b].y, (a, b, pl[a], pl[b])
-        assert {pl[a].orientation, pl[b].orientation} == {"R0", "MY"}, (a, b)
-        assert pl[a].cell.boundary == pl[b].cell.boundary, (a, b)
+        assert abs(pos[a][0] + pos[b][0]) < 1e-6 and pos[a][1] == pos[b][1], (a, b, pos[a], pos[b])
+        assert pos[a][0] < 0 < pos[b][0], (a, b)
 
 
 @pytest.mark.parametrize("name", list(VARIANTS))
@@ -125,6 +137,37 @@ def test_pin_grid_and_rails(runs, name):
     assert abs(xs["inp"] + xs["inn"]) < 1e-6 and abs(xs["outp"] + xs["outn"]) < 1e-6
 
 
+def _raster(lib_cell, layer: str, bb, step: float) -> np.ndarray:
+    """Boolean raster (step um) of one GDS layer of a flat cell inside bbox bb."""
+    lay, dt = LAYERS[layer]
+    x0, y0, x1, y1 = bb
+    nx, ny = int(round((x1 - x0) / step)), int(round((y1 - y0) / step))
+    img = np.zeros((ny, nx), bool)
+    for poly in lib_cell.get_polygons(layer=lay, datatype=dt):
+        (a, b), (c, d) = poly.bounding_box()
+        img[int(round((b - y0) / step)):int(round((d - y0) / step)),
+            int(round((a - x0) / step)):int(round((c - x0) / step))] = True
+    return img
+
+
+@pytest.mark.parametrize("name", ["default", "tail2"])
+def test_guard_rings_closed(runs, name):
+    """No path from outside the cell reaches an n+ diffusion without crossing the p-tap ring,
+    nor a p+ diffusion without crossing the n-tap ring (4-connected flood fill on a raster)."""
+    r = runs[name]
+    top = next(c for c in gdstk.read_gds(str(r["gds"])).cells if c.name == "strongarm")
+    x0, y0, x1, y1 = r["cell"].boundary
+    step = 0.005
+    bb = (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    tap, diff = _raster(top, "tap", bb, step), _raster(top, "diff", bb, step)
+    nsd, psd = _raster(top, "nsdm", bb, step), _raster(top, "psdm", bb, step)
+    for ring, dev, what in ((tap & psd, diff & nsd, "p-tap ring around NMOS"),
+                            (tap & nsd, diff & psd, "n-tap ring around PMOS")):
+        lab, _ = ndimage.label(~ring)
+        outside = lab[0, 0]
+        assert outside and not np.any(dev & (lab == outside)), f"{name}: {what} not closed"
+
+
 def test_pin_round_trip(runs):
     r = runs["default"]
     sp = next(ln.split() for ln in r["spice"].read_text().splitlines() if ln.startswith(".subckt strongarm"))
@@ -133,7 +176,26 @@ def test_pin_round_trip(runs):
     lib = gdstk.read_gds(str(r["gds"]))
     top = next(c for c in lib.cells if c.name == "strongarm")
     purpose = {v: k for k, v in PIN_PURPOSE.items()}
-    texts = {lb.text: purpose.get((lb.layer, lb.texttype)) for lb in top.labels}
+    texts = {lb.text: purpose.get((lb.layer, lb.texttype)) for lb in top.labels if lb.text in PINS}
     assert set(lp) == set(PINS) == set(texts)
     for p in r["cell"].pins:
         assert lp[p.name][0] == p.layer == texts[p.name], p.name
+
+
+def test_internal_net_names_and_balance(runs):
+    """The label-purpose texts name xp xn lp ln tail in the RC netlist; the twin drain and latch
+    nets carry nearly equal parasitic C (equal routing): within 10 % of each other."""
+    text = runs["default"]["pex"].read_text()
+    cap: dict[str, float] = {}
+    scale = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) >= 4 and t[0][0] in "Cc":
+            m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", t[3])
+            v = float(m.group(1)) * scale.get(m.group(2)[:1].lower(), 1.0)
+            for n in t[1:3]:
+                cap[n.split(".")[0]] = cap.get(n.split(".")[0], 0.0) + v
+    for n in INTERNAL:
+        assert re.search(rf"\b{n}\b", text), f"net {n} not named in {runs['default']['pex']}"
+    for a, b in (("xp", "xn"), ("lp", "ln")):
+        assert cap[a] > 0 and abs(cap[a] - cap[b]) <= 0.1 * max(cap[a], cap[b]), (a, cap[a], b, cap[b])

@@ -1,51 +1,56 @@
-"""StrongARM latch layout, generated from the same StrongArmParams as the netlist.
+"""StrongARM latch layout, generated from the same StrongArmParams as the netlist (drawn flat).
 
-Floorplan (bottom to top; x = 0 is the axis of symmetry, right half = mirror (MY) of left):
+Floorplan (bottom to top; x = 0 is the axis of symmetry, the right half mirrors the left):
 
-    vss rail = p-tap band (met1, full width); clk, inp, inn pins (met3) at the bottom edge
-    row A : DUM | MINP_A MINN_A | MTAIL | MINN_B MINP_B | DUM   drawn flat (island()):
-            each |..| is one shared diffusion (ABBA halves share their tail column), dummies
-            are own islands tied to vss; xp, xn, tail trunks (met2) run over the diffusion,
-            gate bars (poly/li1) above it
-    channel: inp inn clk xp|xn lp ln outp|outn trunks (met2), stubs (met1) from both rows
-    row B : MOPN MNP [nwell: MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP] MNN MONN
-            (devices/mos.py cells with gate_contact="bottom": gates/drains face the channel,
-            sources face the rail: PMOS straight up, MOPN/MONN to the side bands)
-    vdd rail = n-tap band in an nwell strip (full width); outp/outn pins (met3) at the top
-    p-tap side bands close the substrate ring between the two rails.
+    p-tap ring bottom = vss rail (met1, full width); clk, inp, inn pins (met3) at the bottom
+    tail  : MTAIL with horizontal gates (a thin row: W_tail/nf wide, 0.29 + nf_seg x (L + 0.28)
+            tall). Odd nf: one segment, clk bar left, vss met1 bar right; even nf: two mirrored
+            segments sharing one clk bar on the axis, vss bars outside. Tail rows go up on met2.
+    row 1 : DUM MINP_A MINN_A DUM          one shared diffusion; dummies are the end fingers
+    bars  : the inp/inn gate bars of both rows face each other; inp, inn met2 trunks over them
+    row 2 : DUM MINN_B MINP_B DUM          (row 1 mirrored in y): a cross-coupled quad, so the
+            P and the N centroids both sit on the axis (2-D common centroid)
+            xp, xn, tail met2 trunks over each row (xp/xn swap tracks in row 2: equal C);
+            met3 verticals join the rows and carry xp/xn up to MNP/MNN and MPRE3/MPRE4
+    row N : MOPN MNP | MNN MONN  (top-aligned, gate bars on top)
+    p-tap ring top band | n-tap ring bottom band (li1 only): the met2 channel (outp|outn, lp,
+            ln, clk) runs over them from the row-N bar level to the row-P bar level; met1 stubs
+    row P : MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP  (nwell, gate bars at the bottom)
+    n-tap ring top = vdd rail (met1, full width); outp/outn pins (met3) at the top
 
-Paired trunks (inp/inn, xp/xn, lp/ln, outp/outn) get the same x extent, so both sides have
-the same lengths and layers. Signal pins sit on a 0.46 um grid from the lower-left corner.
-Area is dominated by the channel (~7 tracks) and by MTAIL's finger width (nf_tail=1 makes a
-W_tail-tall diffusion in row A): see the h12 report.
+Both guard rings are closed: the p-tap ring (bottom band, side bands, top band) around every
+NMOS, the n-tap ring (bottom band, side bands, vdd band) in the nwell around every PMOS.
+Paired nets (inp/inn, xp/xn, lp/ln, outp/outn) get the same layers and mirrored routes.
+Internal nets xp xn lp ln tail carry label-purpose text so extracted netlists name them.
+Pins sit on a 0.46 um grid from the lower-left corner (boundary width a multiple of 0.46).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import replace
 
 from .. import rules as R
-from ..describe import Cell, DescriptionError, Label, Pin, Placement, Rect, Shape
-from ..devices.mos import PC_GAP, SD, _fill, mos
-from ..devices.ring import RING_WIDTH, guard_ring
+from ..describe import Cell, DescriptionError, Device, Label, Pin, Rect, Shape
+from ..devices.mos import PC_GAP, SD, _fill
 
 G = R.GRID
 PIN_GRID = 0.46        # um: signal-pin grid (met2/met3 routing pitch class of the kit)
-PIN_PITCH = 2 * PIN_GRID
-CELL_GAP = 0.10        # um between neighbouring device boundaries in a row
-IN_GAP = 0.35          # um in the input row: a gate stub and the drain stub of the neighbour
-#                        pass each other's via1 pads (0.085 + 0.14 + 0.13)
-RING_GAP = 0.25        # um between device boundaries and the ring opening
-RING_RING = 0.40       # um between the p-tap ring and the n-tap ring (nwell 0.18 + 0.13, implants)
-# via1 (0.15): met1/met2 enclosure 0.055 all round, 0.085 on one pair of sides (via.4a/5a, m2.4/5)
-V1, V1_E, V1_E1 = 0.15, 0.055, 0.085
-# via2 (0.20): met2 enclosure 0.04 / 0.085 one pair (via2.1a/4/4a); met3 enclosure 0.065 (via2.5)
-V2, V2_E, V2_E1, V2_M3 = 0.20, 0.04, 0.085, 0.065
+V1, V1_E, V1_E1 = 0.15, 0.055, 0.085        # via1 size, met1/met2 enclosures (via.4a/5a, m2.4/5)
+V2, V2_E, V2_E1, V2_M3 = 0.20, 0.04, 0.085, 0.065   # via2 (via2.1a/4/4a/5)
 TRUNK_W = V2 + 2 * V2_E           # 0.28 met2 trunk width
-TRACK = 0.46                      # track pitch: via1 met1 pads (0.32 tall) of adjacent tracks 0.14 apart
+TRACK = 0.46                      # channel track pitch
 M3_W = V2 + 2 * V2_M3             # 0.33 met3 vertical width
 STUB_W = 0.17                     # met1 stub width
-CH_MARGIN = 0.32                  # row edge to first/last track centre (via1 met1 pad 0.16 + 0.14 + slack)
+CH_MARGIN = 0.32                  # channel edge to first/last track centre
+RW = 0.29                         # tap band width (licon + 2 x 0.06 across)
+DT = R.DIFF_SPACE                 # 0.27 diff to tap / diff to diff
+TB = 0.20                         # tail: diffusion to its clk bar licon (licon.14 0.19)
+GAP_N = 0.20                      # NMOS: diffusion to gate-bar licon (licon.14 0.19)
+GAP_P = R.PLICON_PDIFF_SPACE      # PMOS: 0.235 (licon.9 + psdm.5a)
+XBW = 0.25                        # li1-only crossing bands: licon + 0.04 each side (licon.5a)
+SBW = 0.27                        # side tap bands: licon + 0.05 each side across
+PAD_DX = 0.20                     # gate pad shift from the run centre (room for drain stubs)
+HW = R.LICON_SIZE / 2
 
 
 def _s(v: float) -> float:
@@ -56,57 +61,34 @@ def _up(v: float, q: float) -> float:
     return round(math.ceil(v / q - 1e-9) * q, 4)
 
 
-def _xf(orient: str, px: float, py: float, r: Rect) -> Rect:
-    """Rect of a sub-cell in parent coordinates (orientations R0, MY, MX)."""
-    x0, y0, x1, y1 = r
-    if orient == "MY":
-        x0, x1 = -x1, -x0
-    elif orient == "MX":
-        y0, y1 = -y1, -y0
-    return (_s(x0 + px), _s(y0 + py), _s(x1 + px), _s(y1 + py))
+def _touch(a: Rect, b: Rect, space: float) -> bool:
+    """True if rects a and b overlap or come closer than `space` (um)."""
+    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
 
 
-@dataclass
-class Inst:
-    name: str          # device name
-    cell: Cell
-    orient: str
-    x: float = 0.0
-    y: float = 0.0
-
-    def bbox(self) -> Rect:
-        return _xf(self.orient, self.x, self.y, self.cell.boundary)
-
-    def layer_bbox(self, layer: str) -> Rect | None:
-        """Bounding box of the sub-cell's shapes on `layer`, in parent coordinates."""
-        bbs = [sh.bbox() for sh in self.cell.shapes if sh.layer == layer]
-        if not bbs:
-            return None
-        r = (min(q[0] for q in bbs), min(q[1] for q in bbs), max(q[2] for q in bbs), max(q[3] for q in bbs))
-        return _xf(self.orient, self.x, self.y, r)
-
-    def pin(self, p: str) -> Rect:
-        return _xf(self.orient, self.x, self.y, self.cell.pin(p).rect)
+def _cx(r: Rect) -> float:
+    return _s((r[0] + r[2]) / 2)
 
 
-@dataclass
-class _Net:
-    """Connections of one net in one channel: x of the stubs/verticals that land on its trunk."""
-    xs: list[float] = field(default_factory=list)
-    y: float = 0.0
+def _cy(r: Rect) -> float:
+    return _s((r[1] + r[3]) / 2)
 
 
 class Builder:
-    def __init__(self, cell: Cell, p):
-        self.cell, self.p = cell, p
-        self.dev = {d.name: d for d in cell.devices}
-        self.shapes: list[Shape] = []
-        self.tagged: list[tuple[str, Rect, str]] = []   # (layer, rect, net) for the short check
-        self.insts: dict[str, Inst] = {}
-        self.v1: list[tuple[float, float]] = []             # via1 centres drawn so far
+    """Flat drawing with optional mirrors (mx: x -> -x, my: y -> 2 my - y) applied in rect()."""
 
-    # ---- drawing primitives -----------------------------------------------------------------
+    def __init__(self, cell: Cell):
+        self.cell = cell
+        self.shapes: list[Shape] = []
+        self.tagged: list[tuple[str, Rect, str]] = []   # (layer, rect, net): short check, stubs
+        self.v1: list[tuple[float, float, str]] = []    # via1 centres
+        self.mx, self.my = False, None
+
     def rect(self, layer: str, x0, y0, x1, y1, net: str = "") -> Rect:
+        if self.mx:
+            x0, x1 = -x0, -x1
+        if self.my is not None:
+            y0, y1 = 2 * self.my - y0, 2 * self.my - y1
         r = (_s(min(x0, x1)), _s(min(y0, y1)), _s(max(x0, x1)), _s(max(y0, y1)))
         self.shapes.append(Shape.rect(layer, *r))
         if net:
@@ -127,42 +109,24 @@ class Builder:
         self.rect("met2", x - h - V2_E1, y - h - V2_E, x + h + V2_E1, y + h + V2_E, net)
         self.rect("met3", x - h - V2_M3, y - h - V2_M3, x + h + V2_M3, y + h + V2_M3, net)
 
-    # ---- devices ----------------------------------------------------------------------------
-    def mk(self, name: str, orient: str = "R0", gate_contact: str = "bottom") -> Inst:
-        if name not in self.dev:
-            raise DescriptionError(f"strongarm layout: device {name} missing from the netlist")
-        c = mos(self.dev[name], gate_contact=gate_contact, tap=False, name=f"{self.cell.name}_{name}")
-        inst = Inst(name, c, orient)
-        self.insts[name] = inst
-        return inst
+    def vertical(self, x: float, y0: float, y1: float, net: str) -> Rect:
+        h = M3_W / 2
+        return self.rect("met3", x - h, min(y0, y1) - h, x + h, max(y0, y1) + h, net)
 
-    def row(self, left: list[tuple[str, float]], y0: float, gap0: float) -> list[Inst]:
-        """Mirrored row of mos cells, boundary bottoms at y0: `left` = (name, gap to the next
-        cell towards the axis) from the outside in (R0); the right half is the MY mirror
-        (twin names from _twin()). gap0: space between the two innermost cells."""
-        out = []
-        edge = -gap0 / 2
-        for name, gap in reversed(left):
-            a = self.mk(name, "R0")
-            b = a.cell.boundary
-            a.x, a.y = _s(edge - b[2]), _s(y0 - b[1])
-            m = self.mk(_twin(name), "MY")
-            m.x, m.y = -a.x, a.y
-            out += [a, m]
-            edge = a.bbox()[0] - gap
-        return out
-
-    def band(self, kind: str, x0: float, y0: float, x1: float, y1: float, net: str) -> Rect:
-        """A solid tap band (tap, implant, licon, li1, mcon, met1) filling the rectangle;
-        contacts along its long axis keep 0.25 um from its ends (abutting bands)."""
+    def band(self, kind: str, x0: float, y0: float, x1: float, y1: float, net: str,
+             metal: bool = True) -> None:
+        """Solid tap band (tap, implant, licon, li1 and, with metal, mcon + met1); contacts
+        keep 0.25 um from the band ends (abutting bands)."""
         self.rect("tap", x0, y0, x1, y1)
         e = R.SDM_ENC_DIFF
         self.rect("psdm" if kind == "ptap" else "nsdm", x0 - e, y0 - e, x1 + e, y1 + e)
         self.rect("li1", x0, y0, x1, y1)
-        r = self.rect("met1", x0, y0, x1, y1, net)
+        cuts = [("licon1", R.LICON_SIZE, R.LICON_SPACE)]
+        if metal:
+            self.rect("met1", x0, y0, x1, y1, net)
+            cuts.append(("mcon", R.MCON_SIZE, R.MCON_SPACE))
         horiz = (x1 - x0) >= (y1 - y0)
-        for cut, size, space in (("licon1", R.LICON_SIZE, R.LICON_SPACE),
-                                 ("mcon", R.MCON_SIZE, R.MCON_SPACE)):
+        for cut, size, space in cuts:
             if horiz:
                 c0 = _s((y0 + y1 - size) / 2)
                 for x in _fill(x0 + 0.25, x1 - 0.25, size, space):
@@ -171,46 +135,45 @@ class Builder:
                 c0 = _s((x0 + x1 - size) / 2)
                 for y in _fill(y0 + 0.25, y1 - 0.25, size, space):
                     self.rect(cut, c0, y, c0 + size, y + size)
-        return r
 
     def island(self, x0: float, yd0: float, wf: float, L: float, ytop: float,
-               cols: list[str], gates: list[str]) -> dict:
-        """One shared diffusion (n+ ; implants/lvtn drawn by the caller) from x0, bottom yd0,
-        finger width wf, gate length L: S/D columns with nets `cols` (contacted licon/li1/
-        mcon/met1), vertical gates with nets `gates`, joined per run of equal gate nets by a
-        poly bar at licon row y [ytop + PC_GAP, +licon] (li1 over it, one mcon + met1 pad at
-        the run centre). Returns column x/met1 rects, gate x, pads (net, rect, gate idx)."""
+               cols: list[str], gates: list[str], pad_dx=0.0, gap: float = PC_GAP) -> dict:
+        """One shared diffusion (implants/Vt layers drawn by the caller) from x0, bottom yd0,
+        finger width wf, gate length L: S/D columns `cols` (licon/li1/mcon; met1 by cols_m1),
+        vertical gates `gates`, joined per run of equal gate nets by a poly bar at licon row
+        [ytop + gap, + licon] with li1 over it and one mcon + met1 pad at the run centre
+        shifted by pad_dx (one value or one per run). Returns drawing coordinates (before the
+        builder's mirrors): column x, gate x, pads (net, rect after mirrors), column m1 range."""
         n = len(gates)
         if len(cols) != n + 1:
             raise DescriptionError(f"{self.cell.name} layout: island needs {n + 1} columns, got {cols}")
         pitch = _s(L + SD)
-        hw = R.LICON_SIZE / 2
-        cx = [_s(x0 + R.DIFF_ENC_LICON_1DIR + hw + j * pitch) for j in range(n + 1)]
-        gx = [_s(c + hw + R.LICON_GATE_SPACE) for c in cx[:-1]]
-        x1 = _s(cx[-1] + hw + R.DIFF_ENC_LICON_1DIR)
+        cx = [_s(x0 + R.DIFF_ENC_LICON_1DIR + HW + j * pitch) for j in range(n + 1)]
+        gx = [_s(c + HW + R.LICON_GATE_SPACE) for c in cx[:-1]]
+        x1 = _s(cx[-1] + HW + R.DIFF_ENC_LICON_1DIR)
         yd1 = _s(yd0 + wf)
         self.rect("diff", x0, yd0, x1, yd1)
-        yb0 = _s(ytop + PC_GAP)
+        yb0 = _s(ytop + gap)
         yb1 = _s(yb0 + R.LICON_SIZE)
         for g in gx:
             self.rect("poly", g, yd0 - R.POLY_EXT_GATE, g + L, yb1 + R.POLY_ENC_LICON)
-        # S/D columns
         lic = _fill(yd0 + R.DIFF_ENC_LICON_1DIR, yd1 - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
         li_lo, li_hi = lic[0] - R.LI_ENC_LICON_1DIR, lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR
         grow = max(0.0, _s((R.LI_AREA_MIN / R.LICON_SIZE - (li_hi - li_lo)) / 2 + G))
         li_lo, li_hi = _s(li_lo - grow), _s(li_hi + grow)
-        mc = _fill(li_lo, li_hi, R.MCON_SIZE, R.MCON_SPACE)
+        # mcons within the licon rows: column met1 ends inside the diffusion (room for the bar
+        # pads 0.14 above it); short columns grow away from the bar for m1.6
+        mc = _fill(lic[0], lic[-1] + R.LICON_SIZE, R.MCON_SIZE, R.MCON_SPACE)
         m_lo, m_hi = _s(mc[0] - R.M1_ENC_MCON_1DIR), _s(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
-        mw = hw + R.M1_ENC_MCON
+        m_lo = min(m_lo, _s(m_hi - _up(R.M1_AREA_MIN / (R.LICON_SIZE + 2 * R.M1_ENC_MCON), G)))
         for c in cx:
-            self.rect("li1", c - hw, li_lo, c + hw, li_hi)
+            self.rect("li1", c - HW, li_lo, c + HW, li_hi)
             for y in lic:
-                self.rect("licon1", c - hw, y, c + hw, y + R.LICON_SIZE)
+                self.rect("licon1", c - HW, y, c + HW, y + R.LICON_SIZE)
             for y in mc:
-                self.rect("mcon", c - hw, y, c + hw, y + R.MCON_SIZE)
-        # gate bars, one per run of equal gate nets
+                self.rect("mcon", c - HW, y, c + HW, y + R.MCON_SIZE)
         pads = []
-        k = 0
+        k = run = 0
         while k < n:
             j = k
             while j + 1 < n and gates[j + 1] == gates[k]:
@@ -219,54 +182,56 @@ class Builder:
             ext = max(0.0, _s((R.LICON_SIZE + 2 * R.POLY_ENC_LICON_1DIR - (b - a)) / 2))
             if j - k + 1 < n and ext > _s((SD - R.POLY_SPACE) / 2) + 1e-9:
                 raise DescriptionError(f"{self.cell.name} layout: gate bar of L={L} um needs "
-                                       f"{ext} um poly overhang; use L >= 0.33 um in the input row")
+                                       f"{ext} um poly overhang between runs; use L >= 0.33 um")
             a, b = _s(a - ext), _s(b + ext)
             self.rect("poly", a, yb0 - R.POLY_ENC_LICON, b, yb1 + R.POLY_ENC_LICON)
             xs = _fill(a + R.POLY_ENC_LICON_1DIR, b - R.POLY_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
             for x in xs:
                 self.rect("licon1", x, yb0, x + R.LICON_SIZE, yb1)
-            self.rect("li1", xs[0] - R.LI_ENC_LICON_1DIR, yb0, xs[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR, yb1)
-            mx = _s((a + b) / 2 - R.MCON_SIZE / 2)
+            dx = pad_dx[run] if isinstance(pad_dx, (list, tuple)) else pad_dx
+            mx = _s((a + b) / 2 - R.MCON_SIZE / 2 + dx)
+            self.rect("li1", min(xs[0] - R.LI_ENC_LICON_1DIR, mx), yb0,
+                      max(xs[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR, mx + R.MCON_SIZE), yb1)
             self.rect("mcon", mx, yb0, mx + R.MCON_SIZE, yb1)
             pad = self.rect("met1", mx - R.M1_ENC_MCON, yb0 - R.M1_ENC_MCON_1DIR,
                             mx + R.MCON_SIZE + R.M1_ENC_MCON, yb1 + R.M1_ENC_MCON_1DIR, gates[k])
-            pads.append((gates[k], pad, list(range(k, j + 1))))
-            k = j + 1
-        return {"x1": x1, "cx": cx, "gx": gx, "pads": pads, "m": (m_lo, m_hi), "mw": mw,
-                "bar": (yb0, yb1)}
+            pads.append((gates[k], pad))
+            k, run = j + 1, run + 1
+        return {"x0": x0, "x1": x1, "cx": cx, "gx": gx, "pads": pads, "m": (m_lo, m_hi),
+                "bar": (yb0, yb1), "yd": (yd0, yd1)}
 
-    def columns_met1(self, isl: dict, cols: list[str], track: dict[str, float],
-                     down_to: dict[str, float]) -> None:
-        """met1 of the S/D columns: over the contacts, stretched to the via1 at the column's
-        net track (track[net]) or down to y (down_to[net], e.g. the vss rail)."""
-        m_lo, m_hi = isl["m"]
-        mw = isl["mw"]
-        for c, net in zip(isl["cx"], cols):
-            lo, hi = m_lo, m_hi
-            if net in track:
-                lo, hi = min(lo, track[net] - 0.16), max(hi, track[net] + 0.16)
-            if net in down_to:
-                lo = min(lo, down_to[net])
-            self.rect("met1", c - mw, lo, c + mw, hi, net)
-            if net in track:
-                self.via1(c, track[net], net)
+    def cols_m1(self, cx: list[float], cols: list[str], lo: float, hi: float,
+                vias: dict[str, list[float]] | None = None, ext: dict[str, tuple] | None = None) -> list:
+        """met1 of S/D columns at x `cx` over [lo, hi] (absolute y), stretched to the via1 at
+        y in vias[net] and to ext[net] = (y_lo, y_hi). Returns (net, rect) per column."""
+        out = []
+        mw = HW + R.M1_ENC_MCON
+        for c, net in zip(cx, cols):
+            a, b = lo, hi
+            for y in (vias or {}).get(net, []):
+                a, b = min(a, y - 0.16), max(b, y + 0.16)
+            if ext and net in ext:
+                a, b = min(a, ext[net][0]), max(b, ext[net][1])
+            out.append((net, self.rect("met1", c - mw, a, c + mw, b, net)))
+            for y in (vias or {}).get(net, []):
+                self.via1(c, y, net)
+        return out
 
     # ---- routing ----------------------------------------------------------------------------
     def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=()) -> float:
-        """Assign tracks (greedy by x interval) for the trunks of a channel starting at y_lo;
-        draw them; return the channel top. nets: net -> x of its landing points."""
+        """Tracks (greedy by x interval, insertion order bottom up) for the trunks of a channel
+        from y_lo; draw them; return the channel top. nets: net -> x of its landing points."""
         span = {n: [min(xs), max(xs)] for n, xs in nets.items()}
         for a, b in pairs:  # twins get the same extent
-            if a in span and b in span:
-                lo, hi = min(span[a][0], span[b][0]), max(span[a][1], span[b][1])
-                span[a] = span[b] = [lo, hi]
+            lo, hi = min(span[a][0], span[b][0]), max(span[a][1], span[b][1])
+            span[a] = span[b] = [lo, hi]
         ext = V2 / 2 + V2_E1
         tracks: list[list[tuple[float, float]]] = []
         self.track_y: dict[str, float] = {}
-        for n in nets:  # insertion order = preferred order bottom to top
+        for n in nets:
             lo, hi = span[n][0] - ext, span[n][1] + ext
             for i, used in enumerate(tracks):
-                if all(hi + R.M1_SPACE <= a or lo - R.M1_SPACE >= b for a, b in used):
+                if all(hi + 0.3 <= a or lo - 0.3 >= b for a, b in used):
                     used.append((lo, hi))
                     break
             else:
@@ -275,87 +240,42 @@ class Builder:
             y = _s(y_lo + CH_MARGIN + i * TRACK)
             self.track_y[n] = y
             self.rect("met2", lo, y - TRUNK_W / 2, hi, y + TRUNK_W / 2, n)
-        self.ntracks = getattr(self, "ntracks", []) + [len(tracks)]
+        self.ntracks = len(tracks)
         return _s(y_lo + 2 * CH_MARGIN + max(0, len(tracks) - 1) * TRACK)
 
-    def inst_met1(self) -> list[tuple[str, Rect, str]]:
-        """All met1 of the placed devices, each with the net of the pin it touches."""
-        out = []
-        for x in self.insts.values():
-            pins = {pn: x.pin(pn) for pn in ("d", "g", "s")}
-            terms = self.dev[x.name].terminals
-            for k, sh in enumerate(q for q in x.cell.shapes if q.layer == "met1"):
-                r = _xf(x.orient, x.x, x.y, sh.bbox())
-                net = next((terms[pn] for pn, pr in pins.items() if _touch(r, pr, 0.0)),
-                           f"?{x.name}{k}")
-                out.append(("met1", r, net))
-        return out
-
     def stub(self, pin: Rect, net: str) -> float:
-        """met1 stub from a device pin (vertically) to the net's trunk, via1 at the trunk.
-        The stub leaves the pin centre, or the nearest x (5 nm steps of 0.05 um, tab on the pin
-        level) that keeps 0.14 um from every other net on met1 and met2."""
+        """met1 stub from a pin (vertically) to the net's trunk, via1 at the trunk. It leaves
+        the pin centre or the nearest x (0.05 um steps, mirror-true, tab on the pin level)
+        that keeps 0.14 um from every other net on met1 and met2."""
         y = self.track_y[net]
         c = _s((pin[0] + pin[2]) / 2)
         h = STUB_W / 2
-        others = [t for t in self.tagged + self.inst_met1() if t[2] != net]
-        for k in range(0, 17):
-            x = _s(c + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1) * (1 if c <= 0 else -1))  # mirror-true
+        others = [t for t in self.tagged if t[2] != net]
+        for k in range(0, 41):
+            x = _s(c + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1) * (1 if c <= 0 else -1))
             cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3]))),
                     ("met1", (min(x - h, c), pin[1], max(x + h, c), pin[3])),
                     ("met1", (x - 0.13, y - 0.16, x + 0.13, y + 0.16)),
                     ("met2", (x - 0.16, y - 0.13, x + 0.16, y + 0.13))]
-            near_via = any(vy == y and 0 < abs(vx - x) < V1 + 0.17 for vx, vy, _ in self.v1)  # via.2
+            near_via = any(vy == y and 0 < abs(vx - x) < V1 + 0.17 for vx, vy, _ in self.v1)
             if not near_via and not any(la == lb and _touch(ra, rb, R.M1_SPACE - 1e-6)
                                         for la, ra in cand for lb, rb, _ in others):
                 break
         else:
+            x = c
+            cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3])))]
+            hit = [(lb, rb, nb) for la, ra in cand for lb, rb, nb in others
+                   if la == lb and _touch(ra, rb, R.M1_SPACE - 1e-6)]
             raise DescriptionError(f"{self.cell.name} layout: no free x for the {net} stub from "
-                                   f"pin {pin} to its trunk at y={y}")
-        if y > pin[3]:
-            self.rect("met1", x - h, pin[1], x + h, y, net)
-        else:
-            self.rect("met1", x - h, y, x + h, pin[3], net)
+                                   f"pin {pin} to its trunk at y={y} (straight path hits {hit[:4]})")
+        self.rect("met1", x - h, min(y, pin[1]), x + h, max(y, pin[3]), net)
         if x != c:
             self.rect("met1", min(x - h, c), pin[1], max(x + h, c), pin[3], net)
-            self.rect("met2", min(x, c), y - TRUNK_W / 2, max(x, c), y + TRUNK_W / 2, net)
         for vx, vy, vn in list(self.v1):   # close pads of the same net: fill the notch (m1.2)
             if vn == net and vy == y and 0 < abs(vx - x) < 0.40:
                 self.rect("met1", min(vx, x) - 0.13, y - 0.16, max(vx, x) + 0.13, y + 0.16, net)
         self.via1(x, y, net)
         return x
-
-    def vertical(self, x: float, y0: float, y1: float, net: str) -> None:
-        h = M3_W / 2
-        self.rect("met3", x - h, min(y0, y1) - h, x + h, max(y0, y1) + h, net)
-
-
-def _twin(name: str) -> str:
-    pairs = {"MINP_A": "MINP_B", "MINN_A": "MINN_B", "MDUM_L": "MDUM_R", "MNP": "MNN",
-             "MLP": "MLN", "MPRE1": "MPRE2", "MPRE3": "MPRE4", "MOPN": "MONN", "MOPP": "MONP"}
-    inv = {v: k for k, v in pairs.items()}
-    return pairs.get(name) or inv[name]
-
-
-def _touch(a: Rect, b: Rect, space: float) -> bool:
-    """True if rects a and b overlap or come closer than `space` (um)."""
-    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
-
-
-def _cx(r: Rect) -> float:
-    return _s((r[0] + r[2]) / 2)
-
-
-def _cy(r: Rect) -> float:
-    return _s((r[1] + r[3]) / 2)
-
-
-RW = 0.29                 # um tap band width (ring.MIN_WIDTH: licon + 2 x 0.06 across)
-NW_BELOW = _s(R.NWELL_WIDTH - RW - R.NWELL_ENC_NTAP)   # 0.37 nwell below the vdd band (nwell.1)
-DIFF_TAP = R.DIFF_SPACE   # 0.27 diff to tap band (difftap.3)
-ISL_GAP = R.DIFF_SPACE    # 0.27 between islands of the input row
-ROWB_NP_GAP = 0.25        # um between the row-B NMOS and the first PMOS cell (lvtn.2 0.38
-#                           n+ diff to nwell 0.34; their lvtn is one rectangle)
 
 
 def _input_cols(nf_h: int) -> tuple[list[str], list[str]]:
@@ -365,171 +285,354 @@ def _input_cols(nf_h: int) -> tuple[list[str], list[str]]:
     return pa, na
 
 
+DRAWN = {"MTAIL", "MINP_A", "MINP_B", "MINN_A", "MINN_B", "MDUM_L", "MDUM_R", "MNP", "MNN",
+         "MLP", "MLN", "MPRE1", "MPRE2", "MPRE3", "MPRE4", "MOPN", "MONN", "MOPP", "MONP"}
+SWAP = {"xp": "xn", "xn": "xp", "lp": "ln", "ln": "lp", "outp": "outn", "outn": "outp",
+        "inp": "inn", "inn": "inp"}
+
+
+def _dummies(cell: Cell, end_net: str, wf: float) -> list[Device]:
+    """The input rows end in dummy fingers sharing the end column (d = `end_net`, g = s = b =
+    vss: off). Four fingers (two rows x two ends) replace MDUM_L/MDUM_R of the schematic
+    split: MDUM_L/MDUM_R (row 1), MDUM_L2/MDUM_R2 (row 2); the netlist equals the drawing."""
+    d0 = next(d for d in cell.devices if d.name == "MDUM_L")
+    out = []
+    for name, net in (("MDUM_L", end_net), ("MDUM_R", SWAP.get(end_net, end_net)),
+                      ("MDUM_L2", SWAP.get(end_net, end_net)), ("MDUM_R2", end_net)):
+        out.append(replace(d0, name=name, terminals={"d": net, "g": "vss", "s": "vss", "b": "vss"},
+                           w=wf, nf=1))
+    return out
+
+
 def build(cell: Cell, p) -> Cell:
-    """Return `cell` with its layout (placements, shapes, pins with rects, boundary).
+    """Return `cell` with its layout (shapes, labels, pins with rects, boundary).
 
     The netlist must hold the split input pair (MINP_A/B, MINN_A/B) and dummies MDUM_L/R
-    (see strongarm.py); every device listed here is drawn, every drawn device is listed."""
-    b = Builder(cell, p)
-    drawn = {"MTAIL", "MINP_A", "MINP_B", "MINN_A", "MINN_B", "MDUM_L", "MDUM_R", "MNP", "MNN",
-             "MLP", "MLN", "MPRE1", "MPRE2", "MPRE3", "MPRE4", "MOPN", "MONN", "MOPP", "MONP"}
-    if set(b.dev) != drawn:
-        raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(b.dev) ^ drawn)} "
+    (strongarm.split_input_pair); the dummies are redrawn as four end fingers (_dummies)."""
+    dv = {d.name: d for d in cell.devices}
+    if set(dv) != DRAWN:
+        raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(dv) ^ DRAWN)} "
                                f"differ from the drawn set")
-    dv = b.dev
-    nf_h, wf, L = dv["MINP_A"].nf, _s(dv["MINP_A"].w / dv["MINP_A"].nf), dv["MINP_A"].l
-    wd = dv["MDUM_L"].w
-    nft, wt, lt = dv["MTAIL"].nf, _s(dv["MTAIL"].w / dv["MTAIL"].nf), dv["MTAIL"].l
-    if abs(wd - wf) > 1e-9:
-        raise DescriptionError(f"strongarm layout: dummy W {wd} != input finger W {wf}")
-    X_CLK, X_INP, X_XPA = 0.0, -PIN_PITCH, -2 * PIN_PITCH
-
-    # ---- row A: DUM | MINP_A MINN_A | MTAIL | MINN_B MINP_B | DUM (bottom-aligned islands) ----
-    yd0 = _s(max(RW + DIFF_TAP, RW + R.M1_SPACE - (wf - 1.28)))
-    ytop = _s(yd0 + max(wf, wt))
-    yc = _s(yd0 + wf)
-    trk = {"xp": _s(yc - 0.20), "xn": _s(yc - 0.66), "tail": _s(yc - 1.12)}
+    b = Builder(cell)
+    nf_h, L = dv["MINP_A"].nf, dv["MINP_A"].l
+    wf = _s(dv["MINP_A"].w / nf_h)
+    nft, lt = dv["MTAIL"].nf, dv["MTAIL"].l
+    wt = _s(dv["MTAIL"].w / nft)
     pa, na = _input_cols(nf_h)
-    colsL = pa + na[1:]
-    gatesL = ["inp"] * nf_h + ["inn"] * nf_h
-    colsR, gatesR = colsL[::-1], gatesL[::-1]
-    colsT = ["vss" if i % 2 == 0 else "tail" for i in range(nft + 1)]
-    w_isl = lambda n, l: _s(2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + n * _s(l + SD))
-    xt0 = _s(-w_isl(nft, lt) / 2)
-    xl1 = _s(xt0 - ISL_GAP)
-    xl0 = _s(xl1 - w_isl(2 * nf_h, L))
-    xd0 = _s(xl0 - ISL_GAP - w_isl(1, L))
-    isl = {
-        "T": (b.island(xt0, yd0, wt, lt, ytop, colsT, ["clk"] * nft), colsT),
-        "L": (b.island(xl0, yd0, wf, L, ytop, colsL, gatesL), colsL),
-        "R": (b.island(-xl1, yd0, wf, L, ytop, colsR, gatesR), colsR),
-        "DL": (b.island(xd0, yd0, wf, L, ytop, ["vss", "vss"], ["vss"]), ["vss", "vss"]),
-        "DR": (b.island(_s(-xd0 - w_isl(1, L)), yd0, wf, L, ytop, ["vss", "vss"], ["vss"]),
-               ["vss", "vss"]),
-    }
-    for k, (d, cols) in isl.items():
-        b.columns_met1(d, cols, {n: trk[n] for n in ("xp", "xn", "tail") if n in cols}, {"vss": RW})
-    for n in ("xp", "xn", "tail"):   # trunks over the row, equal extent for xp/xn
-        b.rect("met2", xl0, trk[n] - TRUNK_W / 2, -xl0, trk[n] + TRUNK_W / 2, n)
-    yb0, yb1 = isl["L"][0]["bar"]
-    xr_a = _s(-xd0)                                           # row A half width (diff)
-    b.rect("npc", xd0, yb0 - R.NPC_ENC_PLICON, -xd0, yb1 + R.NPC_ENC_PLICON)
-    b.rect("nsdm", xd0 - R.SDM_ENC_DIFF, yd0 - R.SDM_ENC_DIFF, -xd0 + R.SDM_ENC_DIFF,
-           ytop + R.SDM_ENC_DIFF)
-    e = R.LVTN_ENC_GATE
+    cell.devices = [d for d in cell.devices if not d.name.startswith("MDUM")] + _dummies(cell, pa[0], wf)
+    pos: dict[str, tuple[float, float]] = {}
+
+    # ---- x plan: device extents -> ring x, boundary half width, pin grid ----------------------
+    nseg = 2 if nft % 2 == 0 else 1      # tail segments (mirrored pair sharing the clk bar)
+    if nseg == 2:                          # right segment; its clk bar licon is centred on x = 0
+        xa = _s(TB + HW)
+    else:                                  # bar side needs 0.605 to the tap, vss side 0.27
+        xa = _s((TB + R.LICON_SIZE + R.PLICON_PDIFF_SPACE - DT - wt) / 2)
+    xb = _s(xa + wt)
+    tail_need = max(-xa + TB + R.LICON_SIZE + R.PLICON_PDIFF_SPACE, xb + DT)
+    pitch = _s(L + SD)
+    ng = 2 * nf_h + 2
+    w_main = _s(2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + ng * pitch)
+    xl0 = _s(-w_main / 2)
+    w_isl = lambda l: _s(2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + _s(l + SD))
+    x_mnp1 = -0.135
+    x_mnp0 = _s(x_mnp1 - w_isl(dv["MNP"].l))
+    x_mopn1 = _s(x_mnp0 - DT)
+    x_mopn0 = _s(x_mopn1 - w_isl(dv["MOPN"].l))
+    x_mlp1 = -0.135
+    x_mlp0 = _s(x_mlp1 - w_isl(dv["MLP"].l))
+    x_pre1 = _s(x_mlp0 - DT)
+    x_pre0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + 2 * _s(dv["MPRE1"].l + SD)))
+    x_opp1 = _s(x_pre0 - DT)
+    x_opp0 = _s(x_opp1 - w_isl(dv["MOPP"].l))
+    xin = _s(max(tail_need, -xl0 + DT, -x_mopn0 + DT))        # p-tap ring (NMOS region)
+    xout = _s(xin + SBW)
+    xin_n = _s(-x_opp0 + DT)                                   # n-tap ring (PMOS region)
+    xout_n = _s(xin_n + SBW)
+    half = _up(max(xout, xout_n + R.NWELL_ENC_NTAP), PIN_GRID / 2)
+    off = 0.0 if round(2 * half / PIN_GRID) % 2 == 0 else PIN_GRID / 2   # pins at -half + k grid
+    X_CLK, X_INP, X_T, X_XP = off, -(2 * PIN_GRID + off), -4 * PIN_GRID, -6 * PIN_GRID
+
+    # ---- tail: horizontal gates, segments of f fingers ----------------------------------------
+    f = nft // nseg
+    pt = _s(lt + SD)
+    yt0 = _s(RW + DT)
+    cy = [_s(yt0 + R.DIFF_ENC_LICON_1DIR + HW + j * pt) for j in range(f + 1)]
+    yt_top = _s(cy[-1] + HW + R.DIFF_ENC_LICON_1DIR)
+    tail_v: list[float] = []               # x of the tail met2 verticals
+    bar_x = []
+    e = R.SDM_ENC_DIFF
+    b.rect("nsdm", (-xb if nseg == 2 else xa) - e, yt0 - e, xb + e, _s(yt_top + max(DT, 1.43 - wf)) - e)
+    for mirror in ((False, True) if nseg == 2 else (False,)):
+        b.mx = mirror
+        sg = -1 if mirror else 1
+        b.rect("diff", xa, yt0, xb, yt_top)
+        xt0 = _s(xa - TB - R.LICON_SIZE)          # bar licon column
+        for j in range(f):
+            g0 = _s(cy[j] + HW + R.LICON_GATE_SPACE)
+            b.rect("poly", xt0 - R.POLY_ENC_LICON, g0, xb + R.POLY_EXT_GATE, g0 + lt)
+        gtop = _s(cy[f - 1] + HW + R.LICON_GATE_SPACE + lt)
+        b.rect("poly", xt0 - R.POLY_ENC_LICON, cy[0] - HW - R.POLY_ENC_LICON_1DIR,
+               xt0 + R.LICON_SIZE + R.POLY_ENC_LICON, gtop)
+        b.rect("licon1", xt0, cy[0] - HW, xt0 + R.LICON_SIZE, cy[0] + HW)
+        b.rect("npc", xt0 - R.NPC_ENC_PLICON, cy[0] - HW - R.NPC_ENC_PLICON,
+               xt0 + R.LICON_SIZE + R.NPC_ENC_PLICON, cy[0] + HW + R.NPC_ENC_PLICON)
+        b.rect("li1", xt0, cy[0] - HW - R.LI_ENC_LICON_1DIR, xt0 + R.LICON_SIZE, cy[0] + HW + R.LI_ENC_LICON_1DIR)
+        b.rect("mcon", xt0, cy[0] - HW, xt0 + R.LICON_SIZE, cy[0] + HW)
+        b.mx = False
+        bx = _s(sg * (xt0 + HW))
+        bar_x.append(bx)
+        b.via1(bx, cy[0], "clk", m1_long="y", m2_long="x")
+        b.mx = mirror
+        vbar = (xb, _s(xb + RW))
+        lic = _fill(xa + R.DIFF_ENC_LICON_1DIR, xb - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
+        la, lb = _s(lic[0] - R.LI_ENC_LICON_1DIR), _s(lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR)
+        # mcons keep their met1 0.14 clear of the clk pad (left) and the vss bar (right)
+        mc = _fill(_s(xa + R.M1_ENC_MCON_1DIR), _s(xb - R.M1_SPACE - R.M1_ENC_MCON_1DIR),
+                   R.MCON_SIZE, R.MCON_SPACE)
+        for j in range(f + 1):
+            net = "vss" if j % 2 == 0 else "tail"
+            c = cy[j]
+            b.rect("li1", la, c - HW, lb, c + HW)
+            for x in lic:
+                b.rect("licon1", x, c - HW, x + R.LICON_SIZE, c + HW)
+            for x in mc:
+                b.rect("mcon", x, c - HW, x + R.MCON_SIZE, c + HW)
+            m0, m1 = _s(mc[0] - R.M1_ENC_MCON_1DIR), _s(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
+            b.rect("met1", m0, c - HW - R.M1_ENC_MCON, vbar[1] if net == "vss" else m1,
+                   c + HW + R.M1_ENC_MCON, net)
+        top_vss = max(cy[j] for j in range(0, f + 1, 2))
+        b.rect("met1", vbar[0], 0.0, vbar[1], top_vss + HW + R.M1_ENC_MCON, "vss")
+        b.mx = False
+        xs = [_s(sg * (xa + xb) / 2)] if nseg == 2 or wt < 1.2 else [_s(xa + wt / 4), _s(xb - wt / 4)]
+        xs = [x for x in xs if not any(abs(x - v) < 0.5 for v in tail_v)]
+        for x in xs:
+            tail_v.append(x)
+            for j in range(1, f + 1, 2):
+                b.via1(x, cy[j], "tail", m1_long="x", m2_long="x")
+    b.mx = False
+    clk_lo = min(bar_x + [X_CLK]) - 0.16
+    clk_hi = max(bar_x + [X_CLK]) + 0.16
+    b.rect("met2", clk_lo, cy[0] - 0.13, clk_hi, cy[0] + 0.13, "clk")
+    b.via2(X_CLK, cy[0], "clk")
+    pos["MTAIL"] = (0.0, _s((yt0 + yt_top) / 2))
+
+    # ---- input rows: row 1 and its y-mirror row 2 ---------------------------------------------
+    cols1 = ["vss"] + pa + na[1:] + ["vss"]
+    gates1 = ["vss"] + ["inp"] * nf_h + ["inn"] * nf_h + ["vss"]
+    cols2, gates2 = cols1[::-1], gates1[::-1]
+    r1d0 = _s(yt_top + max(DT, 1.43 - wf))
+    r1top = _s(r1d0 + wf)
+    trk1 = {"xp": _s(r1top - 0.24), "xn": _s(r1top - 0.70), "tail": _s(r1top - 1.16)}
+    b1 = _s(r1top + GAP_N)
+    b2 = _s(b1 + 0.48)
+    M = (b1 + R.LICON_SIZE + b2) / 2                       # row 2 = mirror of row 1 about y = M
+    mir = lambda y: _s(2 * M - y)
+    r2d0, r2top = mir(r1top), mir(r1d0)
+    yb1c, yb2c = _s(b1 + HW), _s(b2 + HW)
+    dxs = [0.0, -0.25, 0.25, 0.0]          # row 1 pads outward, row 2 pads 0.4 um inward of them
+    isl1 = b.island(xl0, r1d0, wf, L, r1top, cols1, gates1, pad_dx=dxs, gap=GAP_N)
+    b.my = M
+    isl2 = b.island(xl0, r1d0, wf, L, r1top, cols2, gates2, pad_dx=[0.0, 0.15, -0.15, 0.0], gap=GAP_N)
+    b.my = None
+    m_lo, m_hi = isl1["m"]
+    row_m1 = {}
+    # row 2 swaps the xp/xn tracks: each drain net gets one track next to the gate bars and one
+    # in the middle of a row, so both see the same neighbours (equal parasitic C)
+    trk2 = {"xp": mir(trk1["xn"]), "xn": mir(trk1["xp"]), "tail": mir(trk1["tail"])}
+    for isl, cols, tr, lohi in ((isl1, cols1, trk1, (m_lo, m_hi)), (isl2, cols2, trk2, (mir(m_hi), mir(m_lo)))):
+        vias = {n: [tr[n]] for n in ("xp", "xn", "tail")}
+        row_m1[id(isl)] = b.cols_m1(isl["cx"], cols, lohi[0], lohi[1], vias)
+    r2_m1_hi = max(r[3] for _, r in row_m1[id(isl2)])
+    # trunks over the rows (equal extents for xp/xn), tail from the tail row up to row 1
+    tx = max(-xl0, -X_XP + 0.2)
+    for tr in (trk1, trk2):
+        for n in ("xp", "xn", "tail"):
+            b.rect("met2", -tx, tr[n] - TRUNK_W / 2, tx, tr[n] + TRUNK_W / 2, n)
+    for x in tail_v:
+        b.rect("met2", x - 0.13, cy[1] - 0.13, x + 0.13, trk1["tail"], "tail")
     for sg in (1, -1):
-        b.rect("lvtn", sg * (xd0 - e), yd0 - e - R.POLY_EXT_GATE, sg * (xl1 + e),
-               yc + e + R.POLY_EXT_GATE)
-    pads = {}
-    for k in ("T", "L", "R", "DL", "DR"):
-        for net, r, gi in isl[k][0]["pads"]:
-            pads[(k, net)] = r
-    gxL, gxR = isl["L"][0]["gx"], isl["R"][0]["gx"]
-    cen = lambda xs, l: _s(sum(x + l / 2 for x in xs) / len(xs))
-    info = {"MDUM_L": cen(isl["DL"][0]["gx"], L), "MDUM_R": cen(isl["DR"][0]["gx"], L),
-            "MINP_A": cen(gxL[:nf_h], L), "MINN_A": cen(gxL[nf_h:], L),
-            "MINN_B": cen(gxR[:nf_h], L), "MINP_B": cen(gxR[nf_h:], L), "MTAIL": 0.0}
-
-    # ---- row B (placed at y 0 first; shifted above the channel afterwards) -----------------
-    rowb = b.row([("MOPN", CELL_GAP), ("MNP", ROWB_NP_GAP), ("MOPP", CELL_GAP),
-                  ("MPRE3", CELL_GAP), ("MPRE1", CELL_GAP), ("MLP", 0)], 0.0, CELL_GAP)
-    i = b.insts
-    X_XPB = _cx(i["MNP"].pin("s"))
-    grid = [k * PIN_GRID for k in range(-80, 1)]
-    x_o = _cx(i["MOPP"].pin("d"))
-    X_OUTP = min((g for g in grid if abs(g - X_XPB) > 0.7 and abs(g) > 3 * PIN_PITCH),
-                 key=lambda g: abs(g - x_o))
-    ch = {
-        "inn": [_cx(pads[("L", "inn")]), _cx(pads[("R", "inn")]), -X_INP],
-        "inp": [_cx(pads[("L", "inp")]), _cx(pads[("R", "inp")]), X_INP],
-        "clk": [_cx(pads[("T", "clk")]), X_CLK] + [_cx(i[m].pin("g")) for m in
-                                                   ("MPRE1", "MPRE2", "MPRE3", "MPRE4")],
-        "xp": [X_XPA, _cx(i["MPRE3"].pin("d")), X_XPB],
-        "xn": [-X_XPA, _cx(i["MPRE4"].pin("d")), -X_XPB],
-        "lp": [_cx(i[m].pin(q)) for m, q in (("MNP", "d"), ("MNN", "g"), ("MOPN", "g"), ("MOPP", "g"),
-                                             ("MPRE1", "d"), ("MLP", "d"), ("MLN", "g"))],
-        "ln": [_cx(i[m].pin(q)) for m, q in (("MNN", "d"), ("MNP", "g"), ("MONN", "g"), ("MONP", "g"),
-                                             ("MPRE2", "d"), ("MLN", "d"), ("MLP", "g"))],
-        "outp": [_cx(i["MOPN"].pin("d")), _cx(i["MOPP"].pin("d")), X_OUTP],
-        "outn": [_cx(i["MONN"].pin("d")), _cx(i["MONP"].pin("d")), -X_OUTP],
-    }
-    y_b = b.channel(_s(yb1 + R.M1_ENC_MCON_1DIR), ch,
-                    pairs=[("inp", "inn"), ("xp", "xn"), ("lp", "ln"), ("outp", "outn")])
-    for x in rowb:
-        x.y = _s(x.y + y_b)
-    t = dict(b.track_y)
-    for k, net in (("L", "inp"), ("R", "inp"), ("L", "inn"), ("R", "inn"), ("T", "clk")):
-        b.stub(pads[(k, net)], net)
-    for m, q, net in (("MPRE1", "g", "clk"), ("MPRE2", "g", "clk"), ("MPRE3", "g", "clk"),
-                      ("MPRE4", "g", "clk"), ("MPRE3", "d", "xp"), ("MPRE4", "d", "xn"),
-                      ("MNP", "d", "lp"), ("MNN", "g", "lp"), ("MOPN", "g", "lp"), ("MOPP", "g", "lp"),
-                      ("MPRE1", "d", "lp"), ("MLP", "d", "lp"), ("MLN", "g", "lp"),
-                      ("MNN", "d", "ln"), ("MNP", "g", "ln"), ("MONN", "g", "ln"), ("MONP", "g", "ln"),
-                      ("MPRE2", "d", "ln"), ("MLN", "d", "ln"), ("MLP", "g", "ln"),
-                      ("MOPN", "d", "outp"), ("MOPP", "d", "outp"),
-                      ("MONN", "d", "outn"), ("MONP", "d", "outn")):
-        b.stub(i[m].pin(q), net)
-    for x, net in ((X_INP, "inp"), (-X_INP, "inn"), (X_CLK, "clk"), (X_XPA, "xp"), (-X_XPA, "xn"),
-                   (X_XPB, "xp"), (-X_XPB, "xn"), (X_OUTP, "outp"), (-X_OUTP, "outn")):
-        b.via2(x, t[net], net)
-    for x, net in ((X_XPA, "xp"), (-X_XPA, "xn")):     # row-A drain trunks up to the channel
-        b.via2(x, trk[net], net)
-        b.vertical(x, trk[net], t[net], net)
-    for m, x, net in (("MNP", X_XPB, "xp"), ("MNN", -X_XPB, "xn")):   # MNP/MNN source (top)
-        y = _cy(i[m].pin("s"))
-        b.via1(x, y, net, m1_long="x")
-        b.via2(x, y, net)
-        b.vertical(x, t[net], y, net)
-
-    # ---- top: n-tap band (vdd rail) in an nwell strip; p-tap bands bottom and sides ---------
-    pm = ("MOPP", "MPRE3", "MPRE1", "MLP", "MONP", "MPRE4", "MPRE2", "MLN")
-    nm = ("MOPN", "MNP", "MONN", "MNN")
-    ptop = max(i[m].layer_bbox("diff")[3] for m in pm)
-    ntop = max(i[m].layer_bbox("diff")[3] for m in nm)
-    m1top = max([i[x].layer_bbox("met1")[3] for x in nm] + [_cy(i["MNP"].pin("s")) + 0.16])
-    s_mopn = i["MOPN"].pin("s")
-    y_nb0 = _s(max(ptop + DIFF_TAP, ntop + R.NDIFF_NWELL_SPACE + NW_BELOW,
-                   m1top + R.M1_SPACE, s_mopn[3] + R.PTAP_NWELL_SPACE + NW_BELOW + 0.06))
-    y_nb1 = _s(y_nb0 + RW)
-    y_side1 = _s(y_nb0 - NW_BELOW - R.PTAP_NWELL_SPACE - 0.06)
-    xa = max([xr_a + DIFF_TAP] + [max(abs(x.bbox()[0]), abs(x.bbox()[2])) + 0.15 for x in rowb])
-    xin = _s(xa)
-    xout = _s(xin + RW)
-    half = _up(xout + R.NWELL_ENC_NTAP, PIN_GRID)
+        b.via2(sg * X_T, trk1["tail"], "tail")
+        b.via2(sg * X_T, mir(trk1["tail"]), "tail")
+        b.vertical(sg * X_T, trk1["tail"], mir(trk1["tail"]), "tail")
+    # gate pads: row-1 P_A and row-2 N_B land directly, the others by a met1 stub across
+    pad1 = [r for n, r in isl1["pads"]]
+    pad2 = [r for n, r in isl2["pads"]]
+    xin_pad = max(abs(_cx(r)) for r in pad1[1:3] + pad2[1:3]) + 0.16
+    ix = max(xin_pad, -X_INP + 0.2)
+    b.rect("met2", -ix, yb1c - TRUNK_W / 2, ix, yb1c + TRUNK_W / 2, "inp")
+    b.rect("met2", -ix, yb2c - TRUNK_W / 2, ix, yb2c + TRUNK_W / 2, "inn")
+    for r, net, y in ((pad1[1], "inp", yb1c), (pad2[1], "inn", yb2c),
+                      (pad1[2], "inn", yb2c), (pad2[2], "inp", yb1c)):
+        x = _cx(r)
+        b.rect("met1", x - STUB_W / 2, min(y, _cy(r)), x + STUB_W / 2, max(y, _cy(r)), net)
+        b.via1(x, y, net)
+    b.via2(X_INP, yb1c, "inp")
+    b.via2(-X_INP, yb2c, "inn")
     ybot = _s(-R.SDM_ENC_DIFF)
-    ytop_c = _s(y_nb1 + R.NWELL_ENC_NTAP)
+    b.vertical(X_INP, ybot + M3_W / 2, yb2c, "inp")
+    b.vertical(-X_INP, ybot + M3_W / 2, yb2c, "inn")
+    cen = lambda isl, a, z: _s(sum(g + L / 2 for g in isl["gx"][a:z]) / (z - a))
+    yc1, yc2 = _s((r1d0 + r1top) / 2), _s((r2d0 + r2top) / 2)
+    pos.update({"MINP_A": (cen(isl1, 1, 1 + nf_h), yc1), "MINN_A": (cen(isl1, 1 + nf_h, 1 + 2 * nf_h), yc1),
+                "MINN_B": (cen(isl2, 1, 1 + nf_h), yc2), "MINP_B": (cen(isl2, 1 + nf_h, 1 + 2 * nf_h), yc2),
+                "MDUM_L": (cen(isl1, 0, 1), yc1), "MDUM_R": (cen(isl1, ng - 1, ng), yc1),
+                "MDUM_L2": (cen(isl2, 0, 1), yc2), "MDUM_R2": (cen(isl2, ng - 1, ng), yc2)})
+    e = R.SDM_ENC_DIFF
+    b.rect("nsdm", xl0 - e, r1d0 - e, -xl0 + e, r2top + e)
+    b.rect("npc", xl0, b1 - R.NPC_ENC_PLICON, -xl0, b2 + R.LICON_SIZE + R.NPC_ENC_PLICON)
+    ev = R.LVTN_ENC_GATE
+    b.rect("lvtn", xl0 - ev, r1d0 - ev, -xl0 + ev, r2top + ev)
+
+    # ---- row N: MOPN MNP | MNN MONN (bars on top) -----------------------------------------
+    dn = {k: dv[k] for k in ("MNP", "MOPN")}
+    r2_m1_top = max(r2_m1_hi, r2top + 0.08)
+    # islands top-aligned at ytn (bars on top); the non-lvt MOPN keeps lvtn.3a from row 2
+    wn = max(d.w for d in dn.values())
+    ytn = _s(max(r2_m1_top + R.M1_SPACE + 0.09 + wn, r2top + 2 * R.POLY_EXT_GATE + R.POLY_SPACE + wn,
+                 r2top + R.LVTN_ENC_GATE + R.LVTN_FET_SPACE + dv["MOPN"].w))
+    yn0 = _s(ytn - wn)
+    upper: dict[str, dict] = {}
+    specs_n = (("MNP", x_mnp0, ["xp", "lp"], ["ln"]), ("MOPN", x_mopn0, ["vss", "outp"], ["lp"]))
+    for mirror in (False, True):
+        b.mx = mirror
+        for name, x0, cols, gates in specs_n:
+            d = dv[name]
+            nm = ({"MNP": "MNN", "MOPN": "MONN"}[name]) if mirror else name
+            cl = [SWAP.get(c, c) for c in cols] if mirror else cols
+            gl = [SWAP.get(g, g) for g in gates] if mirror else gates
+            isl = b.island(x0, _s(ytn - d.w), d.w, d.l, ytn, cl, gl, pad_dx=-PAD_DX, gap=GAP_N)
+            upper[nm] = {"isl": isl, "cols": cl, "mx": mirror, "w": d.w, "y0": _s(ytn - d.w)}
+        b.mx = False
+    b.rect("lvtn", x_mnp0 - ev, r2top + ev, -x_mnp0 + ev, ytn + ev)
+    b.rect("nsdm", x_mopn0 - e, r2top + e, -x_mopn0 + e, ytn + e)
+    n_ = R.NPC_ENC_PLICON
+    b.rect("npc", x_mopn0, ytn + GAP_N - n_, -x_mopn0, ytn + GAP_N + R.LICON_SIZE + n_)
+
+    # ---- ring crossing and row P geometry -----------------------------------------------------
+    pad_top_n = _s(ytn + GAP_N + R.LICON_SIZE + R.M1_ENC_MCON_1DIR)
+    y_pt0 = _s(ytn + GAP_N + R.LICON_SIZE + R.PLICON_PDIFF_SPACE)   # bar licon to p+ tap
+    y_pt1 = _s(y_pt0 + XBW)
+    y_nb0 = _s(y_pt1 + R.PTAP_NWELL_SPACE + R.NWELL_ENC_NTAP)
+    y_nb1 = _s(y_nb0 + XBW)
+
+    # row P devices (left half, axis outward): MLP, MPRE1+MPRE3 (shared vdd), MOPP
+    specs_p = (("MLP", x_mlp0, ["vdd", "lp"], ["ln"], dv["MLP"], -PAD_DX),
+               ("MPRE", x_pre0, ["xp", "vdd", "lp"], ["clk", "clk"], dv["MPRE1"], 0.0),
+               ("MOPP", x_opp0, ["vdd", "outp"], ["lp"], dv["MOPP"], -PAD_DX))
+
+    # ---- channel (row N pins, row P pins, the met3 verticals) -------------------------------
+    # row P is drawn after the channel (its y depends on the channel height); its pins' x are
+    # known now: compute them from the island geometry
+    def cols_x(x0, l, n):
+        p_ = _s(l + SD)
+        return [_s(x0 + R.DIFF_ENC_LICON_1DIR + HW + j * p_) for j in range(n + 1)]
+    pcx = {nm: cols_x(x0, d.l, len(g)) for nm, x0, _, g, d, _ in specs_p}
+    g_x = lambda nm: _cx(upper[nm]["isl"]["pads"][0][1])
+    pgx = lambda nm: _s(pcx[nm][0] + HW + R.LICON_GATE_SPACE + dv[nm].l / 2 - PAD_DX)   # 1-gate pad x
+    mcol = lambda nm, k: _s((-1 if upper[nm]["mx"] else 1) * upper[nm]["isl"]["cx"][k])
+    grid = [_s(-off - k * PIN_GRID) for k in range(2, int(half / PIN_GRID) + 1)]
+    X_OUTP = min((g for g in grid if abs(g - X_XP) >= 2 * PIN_GRID - 1e-6),
+                 key=lambda g: abs(g - pcx["MOPP"][1]))
+    ch = {   # bottom up: nets whose row-N pins overlap row-P pins of another net go lower
+        "outp": [mcol("MOPN", 1), pcx["MOPP"][1], X_OUTP], "outn": [mcol("MONN", 1), -pcx["MOPP"][1], -X_OUTP],
+        "lp": [mcol("MNP", 1), g_x("MNN"), g_x("MOPN"), pcx["MPRE"][2], pcx["MLP"][1], -pgx("MLP"),
+               pgx("MOPP")],
+        "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][2], -pcx["MLP"][1], pgx("MLP"),
+               -pgx("MOPP")],
+        "clk": [X_CLK, pcx["MPRE"][1], -pcx["MPRE"][1]],
+    }
+    # the first track sits at the row-N bar centre, the last one at the row-P bar centre
+    b.channel(_s(ytn + GAP_N + HW - CH_MARGIN), ch, pairs=[("lp", "ln")])
+    t = b.track_y
+    yp0 = _s(max(y_nb1 + GAP_P + R.LICON_SIZE + R.PLICON_DIFF_SPACE + 0.01,
+                 max(t.values()) + GAP_P + HW))
+    wp = max(d.w for *_, d, _ in specs_p)
+    for mirror in (False, True):
+        b.mx = mirror
+        b.my = yp0
+        for nm, x0, cols, gates, d, pdx in specs_p:
+            name = {"MLP": "MLN", "MPRE": "MPRE_R", "MOPP": "MONP"}[nm] if mirror else nm
+            cl = [SWAP.get(c, c) for c in cols] if mirror else cols
+            gl = [SWAP.get(g, g) for g in gates] if mirror else gates
+            isl = b.island(x0, _s(yp0 - d.w), d.w, d.l, yp0, cl, gl, pad_dx=pdx, gap=GAP_P)
+            upper[name] = {"isl": isl, "cols": cl, "mx": mirror, "w": d.w, "y0": yp0, "p": True}
+        b.my = None
+        b.mx = False
+    b.rect("lvtn", x_mlp0 - ev, yp0 - ev, -x_mlp0 + ev, yp0 + dv["MLP"].w + ev)
+    b.rect("psdm", x_opp0 - e, yp0 - e, -x_opp0 + e, yp0 + wp + e)
+    b.rect("npc", x_opp0, yp0 - GAP_P - R.LICON_SIZE - n_, -x_opp0, yp0 - GAP_P + n_)
+    for sg in (1, -1):
+        b.rect("lvtn", sg * (x_opp0 - ev), yp0 - ev, sg * (x_opp1 + ev), yp0 + dv["MOPP"].w + ev)
+    ptop = _s(yp0 + wp)
+    y_vd0 = _s(ptop + DT)
+    y_vd1 = _s(y_vd0 + RW)
+
+    # ---- column met1 of rows N and P; stubs to the channel --------------------------------------
+    col_rects: dict[str, list] = {}
+    for name, u in upper.items():
+        isl, sg = u["isl"], (-1 if u["mx"] else 1)
+        m0, m1 = isl["m"]
+        if u.get("p"):
+            m0, m1 = _s(2 * u["y0"] - m1), _s(2 * u["y0"] - m0)
+        cx = [_s(sg * c) for c in isl["cx"]]
+        ext = {"vdd": (m0, y_vd0 + 0.01)}
+        col_rects[name] = b.cols_m1(cx, u["cols"], m0, m1, ext=ext)
+    for name, sg in (("MOPN", -1), ("MONN", 1)):          # MOPN/MONN sources to the side bands
+        r = col_rects[name][0][1]
+        b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
+    for isl in (isl1, isl2):
+        for net, r in isl["pads"]:
+            if net == "vss":                                 # dummy gates to the side bands
+                sg = -1 if _cx(r) < 0 else 1
+                b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
+    for isl in (isl1, isl2):                                 # dummy outer columns
+        for net, r in row_m1[id(isl)]:
+            if net == "vss":
+                sg = -1 if _cx(r) < 0 else 1
+                b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
+    # MNP/MNN sources and MPRE3/MPRE4 drains: met2 jogs from the xp/xn met3 verticals
+    for name, sg, net in (("MNP", 1, "xp"), ("MNN", -1, "xn"), ("MPRE", 1, "xp"), ("MPRE_R", -1, "xn")):
+        r = col_rects[name][0][1]
+        y = _s((r[1] + r[3]) / 2)
+        b.via1(_cx(r), y, net, m1_long="y")
+        b.via2(sg * X_XP, y, net)
+        b.rect("met2", min(_cx(r), sg * X_XP), y - 0.13, max(_cx(r), sg * X_XP), y + 0.13, net)
+    for name, u in upper.items():
+        for k, (net, r) in enumerate(col_rects[name]):
+            if net in t and not (name in ("MNP", "MNN", "MPRE", "MPRE_R") and k == 0):   # met2 jogs
+                b.stub(r, net)
+        for net, r in u["isl"]["pads"]:
+            if net in t:
+                b.stub(r, net)
+    for sg in (1, -1):
+        b.via2(sg * X_XP, trk1["xp" if sg == 1 else "xn"], "xp" if sg == 1 else "xn")
+        b.via2(sg * X_XP, trk2["xp" if sg == 1 else "xn"], "xp" if sg == 1 else "xn")
+        yj = _cy(col_rects["MPRE" if sg == 1 else "MPRE_R"][0][1])
+        b.vertical(sg * X_XP, trk1["xp" if sg == 1 else "xn"], yj, "xp" if sg == 1 else "xn")
+    b.via2(X_CLK, t["clk"], "clk")
+    b.vertical(X_CLK, ybot + M3_W / 2, t["clk"], "clk")
+    ytop_c = _s(y_vd1 + R.NWELL_ENC_NTAP)
+    for sg, net in ((1, "outp"), (-1, "outn")):
+        b.via2(sg * X_OUTP, t[net], net)
+        b.vertical(sg * X_OUTP, t[net], ytop_c - M3_W / 2, net)
+
+    # ---- rings ------------------------------------------------------------------------------------
     b.band("ptap", -xout, 0.0, xout, RW, "vss")
     vss = b.rect("met1", -half, 0.0, half, RW, "vss")
     for sg in (-1, 1):
-        b.band("ptap", min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_side1, "vss")
-    b.band("ntap", -xout, y_nb0, xout, y_nb1, "vdd")
-    vdd = b.rect("met1", -half, y_nb0, half, y_nb1, "vdd")
-    b.rect("nwell", -half, y_nb0 - NW_BELOW, half, ytop_c)
-    wells = [i[m].layer_bbox("nwell") for m in pm]
-    b.rect("nwell", min(r[0] for r in wells), min(r[1] for r in wells), max(r[2] for r in wells), y_nb0)
-    for insts, lay in (((i["MOPN"], i["MNP"]), "nsdm"), ((i["MONN"], i["MNN"]), "nsdm"),
-                       ([i[m] for m in pm], "psdm"), ((i["MLP"], i["MLN"]), "lvtn"),
-                       ((i["MNP"], i["MOPP"]), "lvtn"), ((i["MNN"], i["MONP"]), "lvtn")):
-        bbs = [r for r in (x.layer_bbox(lay) for x in insts) if r]
-        b.rect(lay, min(r[0] for r in bbs), min(r[1] for r in bbs), max(r[2] for r in bbs),
-               max(r[3] for r in bbs))
-    for m in pm:                                   # PMOS sources up into the vdd band
-        s = i[m].pin("s")
-        b.rect("met1", s[0], s[1], s[2], y_nb0 + 0.01, "vdd")
-    for m, sg in (("MOPN", -1), ("MONN", 1)):      # inverter NMOS sources to the side bands
-        s = i[m].pin("s")
-        b.rect("met1", min(s[0], sg * xin), s[1], max(s[2], sg * xin), s[3], "vss")
-    for k, sg in (("DL", -1), ("DR", 1)):          # dummy gates to the side bands
-        r = pads[(k, "vss")]
-        b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
-    b.vertical(X_CLK, ybot, t["clk"], "clk")
-    for sg, sfx in ((1, "p"), (-1, "n")):
-        b.vertical(sg * X_INP, ybot, t["in" + sfx], "in" + sfx)
-        b.vertical(sg * X_OUTP, t["out" + sfx], ytop_c, "out" + sfx)
-    for sg in (1, -1):    # side bands to the rails (tagged for the short check)
-        b.tagged.append(("met1", (min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_side1), "vss"))
+        b.band("ptap", min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_pt0, "vss")
+        b.band("ntap", min(sg * xin_n, sg * xout_n), y_nb1, max(sg * xin_n, sg * xout_n), y_vd0, "vdd")
+    b.band("ptap", -xout, y_pt0, xout, y_pt1, "vss", metal=False)
+    b.band("ntap", -xout_n, y_nb0, xout_n, y_nb1, "vdd", metal=False)
+    b.band("ntap", -xout_n, y_vd0, xout_n, y_vd1, "vdd")
+    vdd = b.rect("met1", -half, y_vd0, half, y_vd1, "vdd")
+    b.rect("nwell", -half, y_nb0 - R.NWELL_ENC_NTAP, half, ytop_c)
 
-    # ---- pins --------------------------------------------------------------------------------
+    # ---- labels, pins ---------------------------------------------------------------------------
+    labels = [Label("tail", "met2", 0.0, trk1["tail"]), Label("xp", "met2", -0.5, trk1["xp"]),
+              Label("xn", "met2", 0.5, trk1["xn"]), Label("lp", "met2", _s(ch["lp"][0]), t["lp"]),
+              Label("ln", "met2", _s(ch["ln"][0]), t["ln"])]
     h = M3_W / 2
     prect = {
         "clk": (X_CLK - h, ybot, X_CLK + h, ybot + M3_W),
@@ -539,19 +642,30 @@ def build(cell: Cell, p) -> Cell:
         "outn": (-X_OUTP - h, ytop_c - M3_W, -X_OUTP + h, ytop_c),
         "vdd": vdd, "vss": vss,
     }
-    pins = [Pin(q.name, q.direction, q.use, "met1" if q.name in ("vdd", "vss") else "met3",
-                tuple(_s(v) for v in prect[q.name]), q.description) for q in cell.pins]
-    _check_shorts(b.tagged + b.inst_met1(), cell.name)
+    cell.pins = [Pin(q.name, q.direction, q.use, "met1" if q.name in ("vdd", "vss") else "met3",
+                     tuple(_s(v) for v in prect[q.name]), q.description) for q in cell.pins]
+    _check_shorts(b.tagged, cell.name)
     cell.shapes = b.shapes
-    cell.placements = [Placement(f"L_{x.name}", x.cell, x.x, x.y, x.orient) for x in b.insts.values()]
-    cell.pins = pins
+    cell.placements = []
+    cell.labels = labels
     cell.boundary = (-half, ybot, half, ytop_c)
-    cell.labels = []
     cell.validate()
-    # where the shared-diffusion input row put each device (gate centroid x, diffusion y), for
-    # the tests: these devices are drawn flat in the top cell, not as placements
-    cell.input_row = {k: (v, yd0) for k, v in info.items()}
+    for name, u in upper.items():
+        if name == "MPRE_R" or name == "MPRE":
+            continue
+        isl, sg = u["isl"], (-1 if u["mx"] else 1)
+        gxs = [sg * (g + dv[name].l / 2) for g in isl["gx"]]
+        pos[name] = (_s(sum(gxs) / len(gxs)), u["y0"])
+    for name, k, key in (("MPRE3", 0, "MPRE"), ("MPRE1", 1, "MPRE"), ("MPRE4", 0, "MPRE_R"), ("MPRE2", 1, "MPRE_R")):
+        u = upper[key]
+        sg = -1 if u["mx"] else 1
+        pos[name] = (_s(sg * (u["isl"]["gx"][k] + dv[name].l / 2)), u["y0"])
+    # device centres (gate centroid x, row y), for the tests: everything is drawn flat
+    cell.device_xy = pos
+    cell.area_rows = {"tail": (yt0, yt_top), "input": (r1d0, r2top), "row_n": (yn0, ytn),
+                      "channel": (pad_top_n, yp0), "row_p": (yp0, ptop), "top": (ptop, ytop_c)}
     return cell
+
 
 def _check_shorts(tagged: list[tuple[str, Rect, str]], cell: str) -> None:
     """Different nets on the same layer must not touch or come closer than the min spacing."""
@@ -589,8 +703,9 @@ def main() -> int:
     png = render(out / f"{cell.name}.gds", cell.name, out / f"{cell.name}.png")
     a = area_um2(cell)
     x0, y0, x1, y1 = cell.boundary
+    rows = "; ".join(f"{k} {v[1] - v[0]:.2f}" for k, v in cell.area_rows.items())
     note = (f"{x1 - x0:.2f} x {y1 - y0:.2f} um boundary; reference {REFERENCE_AREA_UM2} um2 "
-            f"(x{a / REFERENCE_AREA_UM2:.2f})")
+            f"(x{a / REFERENCE_AREA_UM2:.2f}); heights um: {rows}")
     results.record("latch_area", [results.Row("latch", "area", "tt", 27.0, "extracted", a, "um2",
                                               "python -m signlatchport.cells.strongarm_layout",
                                               note=note)])
