@@ -90,6 +90,7 @@ class ShParams:
     mg2_model: str = "nfet_03v3_nvt"
     mg2_w: float = 8.0      # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
     mg2_l: float = 0.5      # kit minimum L for nfet_03v3_nvt
+    mg3_w: float = 0.0      # core cascode between MG2 and MG1, gate vdd (0: absent)
     inv_wn: float = 8.0     # clock inverter NMOS
     inv_wp: float = 16.0    # clock inverter PMOS (2x for mobility)
     cb_wl: float = 20.0     # boost MIM cap side: about 810 fF
@@ -115,12 +116,14 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
         _m("MX4", NL, "x", "g", "bot", bk, p.mx4_w),
         _m("MX3", pre + "pfet_01v8", "x", "clk", "vdd", "vdd", p.mx3_w),
         _m("MG2", pre + p.mg2_model, "g", "vdd", "m", "vss", p.mg2_w, p.mg2_l),
-        _m("MG1", pre + p.mg1_model, "m", "clkb", "vss", "vss", p.mg1_w, p.mg1_l),
+        _m("MG1", pre + p.mg1_model, "n" if p.mg3_w else "m", "clkb", "vss", "vss", p.mg1_w, p.mg1_l),
         _m("MIP", pre + "pfet_01v8", "clkb", "clk", "vdd", "vdd", p.inv_wp),
         _m("MIN", pre + "nfet_01v8", "clkb", "clk", "vss", "vss", p.inv_wn),
         Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),
         Device("CH", pre + "cap_mim_m3_1", {"c0": "vout", "c1": "vss"}, p.ch_wl, p.ch_wl),
     ]
+    if p.mg3_w:
+        devs.append(_m("MG3", pre + "nfet_01v8", "m", "vdd", "n", "vss", p.mg3_w))
     if p.body_follow:
         devs += [_m("MK1", NL, "vin", "g", "bk", "bk", p.mk1_w),
                  _m("MK2", pre + "nfet_01v8", "bk", "clkb", "vss", "vss", p.mk2_w)]

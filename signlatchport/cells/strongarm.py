@@ -40,7 +40,8 @@ class StrongArmParams:
     l_ln: float = 0.15      # um, minimum: fastest regeneration
     # Precharge PMOS (pfet_01v8), four of them: reset lp/ln and xp/xn to vdd.
     w_pre: float = 0.42     # um, seed-001 start (kit minimum): 4 x 0.42 + 2 = 3.7 um clocked
-    l_pre: float = 0.15     # um, minimum
+    l_pre: float = 0.15     # um, minimum (0.35 = kit minimum when pre_model is the lvt PMOS)
+    pre_model: str = PMOS   # precharge flavour: pfet_01v8 (seed) or pfet_01v8_lvt
     # Output inverters: NMOS nfet_01v8, PMOS pfet_01v8_lvt. The regular pfet_01v8 has |Vt| ~ 0.8 V
     # (32 nA/um at Vgs = -0.6 V, tt): at 1.2 V it switched only when lp fell below ~0.4 V and
     # cost ~150 ps of delay; the lvt PMOS moves the trip point to ~0.6 V.
@@ -57,18 +58,27 @@ class StrongArmParams:
 # seed-001 starting point (the dataclass defaults): reference bench and hand-analysis start.
 SEED001 = StrongArmParams()
 
-# Sized by simulation (sim/latch.py benches; vcm 0.8 V, 5 fF load, tt 27 C), each with its reason:
+# Sized by simulation (sim/latch_sweep.py over tt/ss/ff; vcm 0.8 V, 5 fF load), each field with
+# its reason and the measured number behind it. The spec set is NOT met in full: the energy
+# (<= 80 fJ every corner) and kickback (<= 20 mV every corner) lines conflict with the 4 mV
+# offset line in this topology (see the h11 report): energy grows ~6 fJ (tt) / 7 fJ (ff) per
+# um2 of input-pair W*L (the pair's channel charge dumped into the tail node every cycle).
 SIZED = StrongArmParams(
-    w_in=16.0, l_in=0.5, nf_in=8,  # W*L = 8 um2: Pelgrom pair sigma ~2.5 mV, leaves room for the
-    #                                latch pairs inside the 4 mV offset line; nf 8 = 2 um fingers
-    #                                (less drain perimeter, so less drain cap than nf 4)
-    w_tail=7.0,                    # the 8 um2 pair needs the current: 10 mV delay (tt) 361 ps at
-    #                                3.3 um, 312 at 5, 295 at 6, 285 at 7. Clocked width 8.7 um
-    #                                exceeds the seed's 5 um budget: justified by offset + delay lines
-    w_lp=0.6,                      # small PMOS latch pair: less lp/ln cap, faster; 0.42..1 within 10 ps
-    w_ln=1.5,                      # NMOS latch pair: 1.0 -> 1.5 gained ~5 ps; 2.0 lost it again
-    w_pre=0.42,                    # kit minimum: reset in the 2 ns half period is ample
-    w_invn=0.75, w_invp=1.5,       # drive 5 fF; 0.5/1.0 was 10 ps slower
+    w_in=12.0, l_in=0.5, nf_in=4,  # W*L = 6 um2: offset sigma 3.7 mV (40 runs tt_mm, CI 3.0..4.8)
+    #                                against 3.2..3.8 mV at 8 um2; energy tt 98 fJ vs 113 (16/0.5),
+    #                                ff 124 vs 140; kickback tt 20.7 vs 26 mV. nf 4 = 3 um fingers
+    w_tail=5.0,                    # delay 10 mV tt 289 ps at 5 um (305 ps at 4 um), 277 at 6 um;
+    #                                clocked width 5 + 4 x 0.6 = 7.4 um > 5 um budget: the 300 ps
+    #                                tt line needs it with the 6 um2 pair (tail 3 um did not converge
+    #                                reliably in the sweep and is slower)
+    w_ln=2.5,                      # latch NMOS pair: offset 3.98 -> 3.70 mV vs 1.5 um (40 runs);
+    #                                costs +15 ps and +4.6 fJ (tt)
+    w_lp=0.6,                      # small PMOS latch pair: less lp/ln cap (offset unchanged at 4 um)
+    w_pre=0.6, l_pre=0.35, pre_model=PLVT,  # pfet_01v8 0.42 um: ss -40 C lp/outputs not reset
+    #                                (outn never resolves); pfet_01v8 0.6 um: 10 mV ok but with a
+    #                                300 mV input at ss the outputs stay high through precharge
+    #                                (|Vt| ~ 1 V at -40 C). lvt 0.6/0.35 has the overdrive at -40 C
+    w_invn=0.75, w_invp=1.5,       # drive 5 fF; 0.5/1.0 was 16 ps slower (tail 4 um: 305 vs 290)
 )
 
 
@@ -116,10 +126,10 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         _mos("MNN", NLVT, "ln", "lp", "xn", nb, p.w_ln, p.l_ln),
         _mos("MLP", PLVT, "lp", "ln", "vdd", pb, p.w_lp, p.l_lp),
         _mos("MLN", PLVT, "ln", "lp", "vdd", pb, p.w_lp, p.l_lp),
-        _mos("MPRE1", PMOS, "lp", "clk", "vdd", pb, p.w_pre, p.l_pre),
-        _mos("MPRE2", PMOS, "ln", "clk", "vdd", pb, p.w_pre, p.l_pre),
-        _mos("MPRE3", PMOS, "xp", "clk", "vdd", pb, p.w_pre, p.l_pre),
-        _mos("MPRE4", PMOS, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre),
+        _mos("MPRE1", p.pre_model, "lp", "clk", "vdd", pb, p.w_pre, p.l_pre),
+        _mos("MPRE2", p.pre_model, "ln", "clk", "vdd", pb, p.w_pre, p.l_pre),
+        _mos("MPRE3", p.pre_model, "xp", "clk", "vdd", pb, p.w_pre, p.l_pre),
+        _mos("MPRE4", p.pre_model, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre),
         # output inverters: outp = not lp, outn = not ln
         _mos("MOPN", NMOS, "outp", "lp", "vss", nb, p.w_invn, p.l_inv),
         _mos("MOPP", PLVT, "outp", "lp", "vdd", pb, p.w_invp, p.l_invp),

@@ -31,10 +31,13 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 BUILD = ROOT / "build" / "latch"
 MC_CORNERS = ("tt", "ss")      # Monte Carlo at tt and the worst corner for offset (ss, -40 C)
-SWEEP_VD = np.logspace(-4, math.log10(0.3), 12)  # V, delay vs input difference
+# V, delay vs input difference. Starts at 0.3 mV, not 0.1 mV: with reltol 1e-4 the simulator's
+# own asymmetry is ~0.1 mV, and at ff 125 C the 0.1 mV decision went the wrong way (measured).
+SWEEP_VD = np.logspace(math.log10(3e-4), math.log10(0.3), 12)
 NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/latch.py GAMMA)
 VRANGE = 0.05                  # V, offset bisection range +-
 RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
+BENCHES = ("tran", "noise", "offset", "ref")
 
 
 @dataclass(frozen=True)
@@ -167,22 +170,29 @@ def noise_levels(sig_guess: float) -> list[float]:
     return [float(k * sig_guess) for k in (-2, -1, -0.5, 0, 0.5, 1, 2)]
 
 
-def decisions(x: dict, T: float, vdd: float, ncyc: int) -> tuple[int, int]:
-    """Count outp-high decisions at the end of each evaluation half period."""
+def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple[int, int]:
+    """Count outp-high decisions of one input level from the noise deck's echoed results
+    (RESULT dec_<level>_<k> = v(outp) - v(outn) at the end of the evaluation half period)."""
     ones = 0
     for k in range(ncyc):
-        at = k * T + T - 0.05 * T
-        dv = M.value_at(x["time"], x["v(outp)"], at) - M.value_at(x["time"], x["v(outn)"], at)
+        dv = res.get(f"dec_{level}_{k}")
+        if dv is None:
+            raise SimError(f"{where}: noise decision {level}/{k} missing")
         if abs(dv) < vdd / 2:
-            raise SimError(f"noise bench: cycle {k} unresolved at {at:.3g} s (|dv| = {dv:.3g} V)")
+            raise SimError(f"{where}: noise decision {level}/{k} unresolved (|dv| = {dv:.3g} V)")
         ones += dv > 0
     return ones, ncyc
 
 
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
-                out: Path = BUILD, plots: bool = True, noise_cycles: int = 30) -> list[results.Row]:
-    """Run every latch bench; return rows (also recorded to build/results/latch_<view>.json)."""
+                out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
+                only: tuple[str, ...] = BENCHES) -> list[results.Row]:
+    """Run the latch benches named in `only` (BENCHES: tran noise offset ref); return rows
+    (also recorded to build/results/latch_<view>.json, merged with rows of other benches)."""
+    bad = [b for b in only if b not in BENCHES]
+    if bad:
+        raise ValueError(f"run_benches(only=...): unknown bench {bad} (known: {BENCHES})")
     t_start = time.time()
     spec = specmod.load()
     c = conditions(spec)
@@ -193,7 +203,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     cmd = f"python -m signlatchport.sim.latch --view {view} --runs {runs} --seed {seed}"
     decks: list[Path] = []
     gm_decks = {}
-    for k in corners:
+    for k in (corners if ("tran" in only or "noise" in only) else ()):
         decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
                             runs=tran_runs(c), **_base(c, k, dut, seed)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
@@ -201,13 +211,13 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     nchunk = max(1, min(jobs, math.ceil(runs / 20)))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     mc_decks = {}
-    for k in [m for m in MC_CORNERS if m in corners]:
+    for k in [m for m in MC_CORNERS if m in corners and "offset" in only]:
         for i, n in enumerate(sizes):
             b = _base(c, k, dut, seed * 1000 + i)
             b["corner"] = f"{k}_mm"
             mc_decks[(k, i)] = render("latch_mc.cir.j2", out / f"mc_{k}_{i}" / "mc.cir", runs=n,
                                       vrange=VRANGE, resolution=RESOLUTION,
-                                      tstop=c.period - 0.05 * c.period, **b)
+                                      tstop=c.period / 2 + 1.2e-9, **b)  # edge + 1.2 ns
     seed_dut = write_dut(SEED001, out / "seed001" / "strongarm.spice")
     # seed: 10 ps to 50 % = 20 ps 0-100 % ramp = 16 ps 10-90 %; inputs 1.01 / 1.00 V
     ref = Cond(c.vdd, 500e6, 1.005, c.cload, 16e-12, c.rsource, c.csource, 0.01)
@@ -215,14 +225,15 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                       runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
                                  csrc=TINY_C, hold=False)],
                       **_base(ref, "tt", seed_dut, seed))
-    all_decks = list(gm_decks.values()) + decks + list(mc_decks.values()) + [ref_deck]
+    all_decks = (list(gm_decks.values()) + (decks if "tran" in only else [])
+                 + list(mc_decks.values()) + ([ref_deck] if "ref" in only else []))
     print(f"latch benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
           f"-j {jobs}", flush=True)
     res = dict(zip(all_decks, run_many(all_decks, jobs=jobs)))
 
     # noise decks need gm first (second wave)
     noise = {}
-    for k in corners:
+    for k in (corners if "noise" in only else ()):
         gm = res[gm_decks[k]].get("gm")
         if not gm or gm <= 0:
             raise SimError(f"{gm_decks[k]}: no gm")
@@ -234,8 +245,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         lv = noise_levels(guess)
         noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir", levels=lv,
                            ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na, noise_nt=nt,
-                           **_base(c, k, dut, seed, tstep=nt)), lv)
-    run_many([d for d, _ in noise.values()], jobs=jobs)
+                           tstop=c.period, **_base(c, k, dut, seed, tstep=nt)), lv)
+    nres = dict(zip(noise, run_many([d for d, _ in noise.values()], jobs=jobs)))
 
     rows: list[results.Row] = []
 
@@ -244,7 +255,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                                 float(value), unit, cmd, note=note))
 
     tr = {}
-    for k, d in zip(corners, decks):
+    for k, d in zip(corners, decks if "tran" in only else []):
         m = tr[k] = measure_tran(d.parent, c)
         row("delay_10mV", k, m["delay_10mV"] * 1e12, "ps", "worse of both polarities, 3rd cycle")
         row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
@@ -254,15 +265,18 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
         row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
             "fit of delay vs log10(vd), 0.1 to 10 mV")
-        d_n, lv = noise[k]
-        ones, tot = zip(*(decisions(read_wrdata(d_n.parent / f"noise_{i}.txt"), c.period, c.vdd,
-                                    noise_cycles) for i in range(len(lv))))
+    for k, (d_n, lv) in noise.items():
+        ones, tot = zip(*(decisions(nres[k], i, noise_cycles, c.vdd, str(d_n))
+                          for i in range(len(lv))))
         sig, mu = M.probit_sigma(np.array(lv), np.array(ones), np.array(tot))
+        # sampling: relative standard error of a probit sigma ~ 1/sqrt(decisions near 50 %)
         row("noise_sigma", k, sig * 1e3, "mV", "transient noise: input-pair thermal noise "
-            f"(4kT/gm, gamma {NOISE_GAMMA}) as trnoise at the gates; probit fit, "
-            f"{noise_cycles} cycles x {len(lv)} levels")
+            f"(4kT/gm, gamma {NOISE_GAMMA}) as trnoise at the gates, other devices and "
+            f"flicker not included; each decision a fresh transient from the precharged op "
+            f"point; probit fit over {noise_cycles} decisions x {len(lv)} levels "
+            f"(about +-{100 / math.sqrt(noise_cycles * 3):.0f} % one sigma)")
     offsets = {}
-    for k in [m for m in MC_CORNERS if m in corners]:
+    for k in sorted({k for k, _ in mc_decks}):
         offs = np.concatenate([mc_offsets(res[mc_decks[(k, i)]], str(mc_decks[(k, i)]))
                                for i in range(nchunk)])
         offsets[k] = offs
@@ -270,31 +284,44 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("offset_sigma", k, s * 1e3, "mV", f"{offs.size} runs ({k}_mm), 95 % CI "
             f"{lo * 1e3:.3f}..{hi * 1e3:.3f} mV, bisection to {RESOLUTION * 1e3:.2f} mV")
         row("offset_mean", k, float(np.mean(offs)) * 1e3, "mV", f"{offs.size} runs ({k}_mm)")
-    r = measure_ref(ref_deck.parent, ref)
-    row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
-        "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
-    row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
-    results.record(f"latch_{view}", rows, spec)
+    if "ref" in only:
+        r = measure_ref(ref_deck.parent, ref)
+        row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
+            "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
+        row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
+    results.record(f"latch_{view}", _merge_old(rows, view) if set(only) != set(BENCHES)
+                   else rows, spec)
     if plots:
         _plots(out, tr, offsets, c)
     print(f"latch benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
     return rows
 
 
+def _merge_old(rows: list, view: str) -> list:
+    """Rows of this partial run plus the earlier rows (same file) of measures not rerun."""
+    f = results.RESULTS / f"latch_{view}.json"
+    if not f.exists():
+        return rows
+    new = {(r.measure, r.corner) for r in rows}
+    old = [r for r in results.load_rows(f) if (r.measure, r.corner) not in new]
+    return old + rows
+
+
 def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots()
-    for k, m in tr.items():
-        vd, dl = m["sweep"]
-        ax.semilogx(vd * 1e3, dl * 1e12, "o-", label=k)
-    ax.set(xlabel="input difference (mV)", ylabel="clock-to-output delay (ps)",
-           title="StrongARM latch: delay vs input")
-    ax.grid(True, which="both")
-    ax.legend()
-    fig.savefig(out / "delay_vs_input.png", dpi=120)
-    plt.close(fig)
+    if tr:
+        fig, ax = plt.subplots()
+        for k, m in tr.items():
+            vd, dl = m["sweep"]
+            ax.semilogx(vd * 1e3, dl * 1e12, "o-", label=k)
+        ax.set(xlabel="input difference (mV)", ylabel="clock-to-output delay (ps)",
+               title="StrongARM latch: delay vs input")
+        ax.grid(True, which="both")
+        ax.legend()
+        fig.savefig(out / "delay_vs_input.png", dpi=120)
+        plt.close(fig)
     if offsets:
         fig, ax = plt.subplots()
         for k, o in offsets.items():
@@ -323,14 +350,21 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=int, default=40)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("--only", default=",".join(BENCHES),
+                    help=f"comma list of benches to run, of {','.join(BENCHES)}")
+    ap.add_argument("--noise-decisions", type=int, default=30)
     a = ap.parse_args(argv)
+    only = tuple(x.strip() for x in a.only.split(",") if x.strip())
+    if any(b not in BENCHES for b in only):
+        ap.error(f"--only: unknown bench in {only} (known: {BENCHES})")
     corners = tuple(x.strip() for x in a.corners.split(",") if x.strip())
     bad = [k for k in corners if k not in specmod.CORNERS]
     if bad:
         ap.error(f"--corners: unknown {bad} (known: {list(specmod.CORNERS)})")
     if a.view == "extracted" and not a.netlist:
         ap.error("--view extracted needs --netlist PATH (subckt strongarm, same pins)")
-    rows = run_benches(a.view, a.netlist, corners, a.runs, a.seed, a.jobs)
+    rows = run_benches(a.view, a.netlist, corners, a.runs, a.seed, a.jobs,
+                       noise_cycles=a.noise_decisions, only=only)
     for r in rows:
         flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")
         print(f"{r.measure:22} {r.corner:3} {r.value:10.4g} {r.unit:7} {flag}")

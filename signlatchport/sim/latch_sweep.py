@@ -103,6 +103,14 @@ def measure(d: Path) -> dict:
     return out
 
 
+def _safe_run(deck: Path):
+    from .ngspice import run
+    try:
+        return run(deck)
+    except SimError as e:
+        return str(e)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("axes", nargs="*", help="field=[v1,v2,...] (StrongArmParams fields)")
@@ -119,8 +127,13 @@ def main(argv=None) -> int:
     for i, p in enumerate(cands):
         for k in corners:
             jobs.append((p, k, deck(p, k, BUILD / "sweep" / f"{a.tag}{i}_{k}")))
-    res = run_many([j[2] for j in jobs], jobs=a.jobs, progress=False)
-    for (p, k, f), _ in zip(jobs, res):
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(a.jobs) as ex:
+        res = list(ex.map(_safe_run, [j[2] for j in jobs]))
+    for (p, k, f), r in zip(jobs, res):
+        if isinstance(r, str):
+            print(f"{k} {f.parent.name}: FAILED {r[-120:]}")
+            continue
         m = measure(f.parent)
         tag = " ".join(f"{n}={getattr(p, n)}" for n in names)
         print(f"{tag:40} {k} d {m['d_p10']:6.0f} {m['d_n10']:6.0f} E {m['e_isup_p10']:5.1f} "
