@@ -33,6 +33,8 @@ VARIANTS = {
     "nf4_l1": dataclasses.replace(SIZED, w_in=8.0, l_in=1.0, nf_in=4, w_tail=2.0, nf_tail=1,
                                   w_lp=1.2, w_ln=0.8, w_pre=0.8, w_invn=0.5, w_invp=1.0),
     "seed": StrongArmParams(),
+    # a sizing helper may still move w_lp / w_invp: MLP then gets its own island
+    "lp1_invp1": dataclasses.replace(SIZED, w_invp=1.0, w_lp=1.0),
 }
 AREA_CHECKED = ("default", "tail2")
 PINS = ["clk", "inp", "inn", "outp", "outn", "vdd", "vss"]

@@ -12,16 +12,19 @@ Floorplan (bottom to top; x = 0 is the axis of symmetry, the right half mirrors 
             P and the N centroids both sit on the axis (2-D common centroid)
             xp, xn, tail met2 trunks over each row (xp/xn swap tracks in row 2: equal C);
             met3 verticals join the rows and carry xp/xn up to MNP/MNN and MPRE3/MPRE4
-    row N : MOPN MNP | MNN MONN  (top-aligned, gate bars on top)
+    row N : MOPN MNP | MNN MONN  (top-aligned, gate bars on top; MNP/MNN > 1.3 um: 2 fingers)
     p-tap ring top band | n-tap ring bottom band (li1 only): the met2 channel (outp|outn, lp,
             ln, clk) runs over them from the row-N bar level to the row-P bar level; met1 stubs
-    row P : MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP  (nwell, gate bars at the bottom)
+    row P : MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP  (nwell, gate bars at the bottom;
+            MPRE3 MPRE1 MLP share one diffusion when the precharge is lvt with MLP's W and L)
     n-tap ring top = vdd rail (met1, full width); outp/outn pins (met3) at the top
 
 Both guard rings are closed: the p-tap ring (bottom band, side bands, top band) around every
 NMOS, the n-tap ring (bottom band, side bands, vdd band) in the nwell around every PMOS.
 Paired nets (inp/inn, xp/xn, lp/ln, outp/outn) get the same layers and mirrored routes.
 Internal nets xp xn lp ln tail carry label-purpose text so extracted netlists name them.
+Layout folding (_refold): input halves get fingers <= 2 um, MNP/MNN fingers <= 1.3 um; the
+cell netlist carries the drawn nf (total W, L unchanged), so LVS and the device table are exact.
 Pins sit on a 0.46 um grid from the lower-left corner (boundary width a multiple of 0.46).
 """
 from __future__ import annotations
@@ -304,6 +307,38 @@ def _dummies(cell: Cell, end_net: str, wf: float) -> list[Device]:
     return out
 
 
+FW_IN_MAX = 2.0     # um: widest input-pair finger drawn (wider halves are refolded)
+FW_LN_MAX = 1.3     # um: widest MNP/MNN finger drawn (a wider device gets two or more fingers)
+PLVT = "pfet_01v8_lvt"
+
+
+def _fingers(w: float, nf: int, fw_max: float) -> int:
+    """Smallest finger count >= nf with fingers <= fw_max um wide and on the 5 nm grid."""
+    n = nf
+    while n < 64 and (w / n > fw_max + 1e-9 or abs(w / n - _s(w / n)) > 1e-9):
+        n += 1
+    return n if abs(w / n - _s(w / n)) < 1e-9 else nf
+
+
+def _refold(cell: Cell, dv: dict[str, Device]) -> None:
+    """Layout folding (the cell netlist follows the drawing, so LVS and the device table stay
+    exact): input-pair halves get fingers of at most FW_IN_MAX um (12 um / nf 4 = 3 um fingers
+    made the two input rows 7 um tall: 3 fingers of 2 um per half instead), MNP/MNN fingers of
+    at most FW_LN_MAX um (2.5 um -> 2 x 1.25 um). Total W and L are unchanged."""
+    new = {}
+    for n in ("MINP_A", "MINP_B", "MINN_A", "MINN_B"):
+        d = dv[n]
+        new[n] = replace(d, nf=_fingers(d.w, d.nf, FW_IN_MAX))
+    for n in ("MNP", "MNN"):
+        d = dv[n]
+        new[n] = replace(d, nf=_fingers(d.w, d.nf, FW_LN_MAX))
+    if new["MNP"].nf > 2:
+        raise DescriptionError(f"strongarm layout: w_ln={dv['MNP'].w} um needs "
+                               f"{new['MNP'].nf} fingers; the row-N island draws 1 or 2")
+    cell.devices = [new.get(d.name, d) for d in cell.devices]
+    dv.update(new)
+
+
 def build(cell: Cell, p) -> Cell:
     """Return `cell` with its layout (shapes, labels, pins with rects, boundary).
 
@@ -313,6 +348,7 @@ def build(cell: Cell, p) -> Cell:
     if set(dv) != DRAWN:
         raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(dv) ^ DRAWN)} "
                                f"differ from the drawn set")
+    _refold(cell, dv)
     b = Builder(cell)
     nf_h, L = dv["MINP_A"].nf, dv["MINP_A"].l
     wf = _s(dv["MINP_A"].w / nf_h)
@@ -336,13 +372,23 @@ def build(cell: Cell, p) -> Cell:
     xl0 = _s(-w_main / 2)
     w_isl = lambda l: _s(2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + _s(l + SD))
     x_mnp1 = -0.135
-    x_mnp0 = _s(x_mnp1 - w_isl(dv["MNP"].l))
+    nf_ln = dv["MNP"].nf
+    x_mnp0 = _s(x_mnp1 - w_isl(dv["MNP"].l) - (nf_ln - 1) * _s(dv["MNP"].l + SD))
     x_mopn1 = _s(x_mnp0 - DT)
     x_mopn0 = _s(x_mopn1 - w_isl(dv["MOPN"].l))
+    # MLP shares the precharge island (xp clk vdd clk lp ln vdd) when it has the same flavour,
+    # W and L: one diffusion instead of two saves a diff gap and two end contacts per side
+    pre, mlp = dv["MPRE1"], dv["MLP"]
+    all_lvt = pre.model.endswith(PLVT) and mlp.model.endswith(PLVT) and dv["MOPP"].model.endswith(PLVT)
+    merged = all_lvt and abs(pre.w - mlp.w) < 1e-9 and abs(pre.l - mlp.l) < 1e-9
     x_mlp1 = -0.135
-    x_mlp0 = _s(x_mlp1 - w_isl(dv["MLP"].l))
-    x_pre1 = _s(x_mlp0 - DT)
-    x_pre0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + 2 * _s(dv["MPRE1"].l + SD)))
+    if merged:
+        x_pre1 = x_mlp1
+        x_pre0 = x_mlp0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + 3 * _s(pre.l + SD)))
+    else:
+        x_mlp0 = _s(x_mlp1 - w_isl(dv["MLP"].l))
+        x_pre1 = _s(x_mlp0 - DT)
+        x_pre0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + 2 * _s(dv["MPRE1"].l + SD)))
     x_opp1 = _s(x_pre0 - DT)
     x_opp0 = _s(x_opp1 - w_isl(dv["MOPP"].l))
     xin = _s(max(tail_need, -xl0 + DT, -x_mopn0 + DT))        # p-tap ring (NMOS region)
@@ -488,12 +534,14 @@ def build(cell: Cell, p) -> Cell:
     dn = {k: dv[k] for k in ("MNP", "MOPN")}
     r2_m1_top = max(r2_m1_hi, r2top + 0.08)
     # islands top-aligned at ytn (bars on top); the non-lvt MOPN keeps lvtn.3a from row 2
-    wn = max(d.w for d in dn.values())
+    fw = {k: _s(d.w / d.nf) for k, d in dn.items()}        # finger widths
+    wn = max(fw.values())
     ytn = _s(max(r2_m1_top + R.M1_SPACE + 0.09 + wn, r2top + 2 * R.POLY_EXT_GATE + R.POLY_SPACE + wn,
-                 r2top + R.LVTN_ENC_GATE + R.LVTN_FET_SPACE + dv["MOPN"].w))
+                 r2top + R.LVTN_ENC_GATE + R.LVTN_FET_SPACE + fw["MOPN"]))
     yn0 = _s(ytn - wn)
     upper: dict[str, dict] = {}
-    specs_n = (("MNP", x_mnp0, ["xp", "lp"], ["ln"]), ("MOPN", x_mopn0, ["vss", "outp"], ["lp"]))
+    mnp_cols = ["xp", "lp"] if nf_ln == 1 else ["xp", "lp", "xp"]    # 2 fingers: xp both ends
+    specs_n = (("MNP", x_mnp0, mnp_cols, ["ln"] * nf_ln), ("MOPN", x_mopn0, ["vss", "outp"], ["lp"]))
     for mirror in (False, True):
         b.mx = mirror
         for name, x0, cols, gates in specs_n:
@@ -501,8 +549,11 @@ def build(cell: Cell, p) -> Cell:
             nm = ({"MNP": "MNN", "MOPN": "MONN"}[name]) if mirror else name
             cl = [SWAP.get(c, c) for c in cols] if mirror else cols
             gl = [SWAP.get(g, g) for g in gates] if mirror else gates
-            isl = b.island(x0, _s(ytn - d.w), d.w, d.l, ytn, cl, gl, pad_dx=-PAD_DX, gap=GAP_N)
-            upper[nm] = {"isl": isl, "cols": cl, "mx": mirror, "w": d.w, "y0": _s(ytn - d.w)}
+            w_f = fw[name]
+            # 2-finger MNP: the run centre is the lp column; the pad moves clear of its stub
+            pdx = -PAD_DX if len(gl) == 1 else 0.37
+            isl = b.island(x0, _s(ytn - w_f), w_f, d.l, ytn, cl, gl, pad_dx=pdx, gap=GAP_N)
+            upper[nm] = {"isl": isl, "cols": cl, "mx": mirror, "w": w_f, "y0": _s(ytn - w_f)}
         b.mx = False
     b.rect("lvtn", x_mnp0 - ev, r2top + ev, -x_mnp0 + ev, ytn + ev)
     b.rect("nsdm", x_mopn0 - e, r2top + e, -x_mopn0 + e, ytn + e)
@@ -517,9 +568,23 @@ def build(cell: Cell, p) -> Cell:
     y_nb1 = _s(y_nb0 + XBW)
 
     # row P devices (left half, axis outward): MLP, MPRE1+MPRE3 (shared vdd), MOPP
-    specs_p = (("MLP", x_mlp0, ["vdd", "lp"], ["ln"], dv["MLP"], -PAD_DX),
-               ("MPRE", x_pre0, ["xp", "vdd", "lp"], ["clk", "clk"], dv["MPRE1"], 0.0),
-               ("MOPP", x_opp0, ["vdd", "outp"], ["lp"], dv["MOPP"], -PAD_DX))
+    # 2-finger MNP (pad inward): MLP flips to lp column outward, vdd column at the axis; its ln pad moves inward (the lp column
+    # keeps its stub), onto the x of the MNP ln pad if near (one shared stub line)
+    g_mlp = _s((x_pre0 + 2 * _s(pre.l + SD) if merged else x_mlp0) + R.DIFF_ENC_LICON_1DIR + HW
+               + HW + R.LICON_GATE_SPACE + mlp.l / 2)
+    dx_ln = _s(_cx(upper["MNP"]["isl"]["pads"][0][1]) - g_mlp)
+    dx_ln = dx_ln if 0.1 <= dx_ln <= 0.3 else PAD_DX
+    mlp_pad = _s(g_mlp + dx_ln)
+    flip = merged or nf_ln > 1
+    if merged:   # "MPRE" = MPRE3 MPRE1 MLP
+        specs_p = (("MPRE", x_pre0, ["xp", "vdd", "lp", "vdd"], ["clk", "clk", "ln"], pre,
+                    [0.0, dx_ln]),
+                   ("MOPP", x_opp0, ["vdd", "outp"], ["lp"], dv["MOPP"], -PAD_DX))
+    else:
+        specs_p = (("MLP", x_mlp0, ["lp", "vdd"] if flip else ["vdd", "lp"], ["ln"], dv["MLP"],
+                    dx_ln if flip else -PAD_DX),
+                   ("MPRE", x_pre0, ["xp", "vdd", "lp"], ["clk", "clk"], dv["MPRE1"], 0.0),
+                   ("MOPP", x_opp0, ["vdd", "outp"], ["lp"], dv["MOPP"], -PAD_DX))
 
     # ---- channel (row N pins, row P pins, the met3 verticals) -------------------------------
     # row P is drawn after the channel (its y depends on the channel height); its pins' x are
@@ -530,15 +595,20 @@ def build(cell: Cell, p) -> Cell:
     pcx = {nm: cols_x(x0, d.l, len(g)) for nm, x0, _, g, d, _ in specs_p}
     g_x = lambda nm: _cx(upper[nm]["isl"]["pads"][0][1])
     pgx = lambda nm: _s(pcx[nm][0] + HW + R.LICON_GATE_SPACE + dv[nm].l / 2 - PAD_DX)   # 1-gate pad x
+    if merged:   # MLP: lp column and ln gate pad inside the "MPRE" island
+        pcx["MLP"] = pcx["MPRE"][2:]
+    elif not flip:
+        pcx["MLP"] = pcx["MLP"][1:]
+        mlp_pad = pgx("MLP")
     mcol = lambda nm, k: _s((-1 if upper[nm]["mx"] else 1) * upper[nm]["isl"]["cx"][k])
     grid = [_s(-off - k * PIN_GRID) for k in range(2, int(half / PIN_GRID) + 1)]
     X_OUTP = min((g for g in grid if abs(g - X_XP) >= 2 * PIN_GRID - 1e-6),
                  key=lambda g: abs(g - pcx["MOPP"][1]))
     ch = {   # bottom up: nets whose row-N pins overlap row-P pins of another net go lower
         "outp": [mcol("MOPN", 1), pcx["MOPP"][1], X_OUTP], "outn": [mcol("MONN", 1), -pcx["MOPP"][1], -X_OUTP],
-        "lp": [mcol("MNP", 1), g_x("MNN"), g_x("MOPN"), pcx["MPRE"][2], pcx["MLP"][1], -pgx("MLP"),
+        "lp": [mcol("MNP", 1), g_x("MNN"), g_x("MOPN"), pcx["MPRE"][2], pcx["MLP"][0], -mlp_pad,
                pgx("MOPP")],
-        "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][2], -pcx["MLP"][1], pgx("MLP"),
+        "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][2], -pcx["MLP"][0], mlp_pad,
                -pgx("MOPP")],
         "clk": [X_CLK, pcx["MPRE"][1], -pcx["MPRE"][1]],
     }
@@ -559,10 +629,13 @@ def build(cell: Cell, p) -> Cell:
             upper[name] = {"isl": isl, "cols": cl, "mx": mirror, "w": d.w, "y0": yp0, "p": True}
         b.my = None
         b.mx = False
-    b.rect("lvtn", x_mlp0 - ev, yp0 - ev, -x_mlp0 + ev, yp0 + dv["MLP"].w + ev)
+    if all_lvt:   # every PMOS is lvt: one lvtn over the row
+        b.rect("lvtn", x_opp0 - ev, yp0 - ev, -x_opp0 + ev, yp0 + wp + ev)
+    else:
+        b.rect("lvtn", x_mlp0 - ev, yp0 - ev, -x_mlp0 + ev, yp0 + dv["MLP"].w + ev)
     b.rect("psdm", x_opp0 - e, yp0 - e, -x_opp0 + e, yp0 + wp + e)
     b.rect("npc", x_opp0, yp0 - GAP_P - R.LICON_SIZE - n_, -x_opp0, yp0 - GAP_P + n_)
-    for sg in (1, -1):
+    for sg in (1, -1) if not all_lvt else ():
         b.rect("lvtn", sg * (x_opp0 - ev), yp0 - ev, sg * (x_opp1 + ev), yp0 + dv["MOPP"].w + ev)
     ptop = _s(yp0 + wp)
     y_vd0 = _s(ptop + DT)
@@ -595,9 +668,12 @@ def build(cell: Cell, p) -> Cell:
     for name, sg, net in (("MNP", 1, "xp"), ("MNN", -1, "xn"), ("MPRE", 1, "xp"), ("MPRE_R", -1, "xn")):
         r = col_rects[name][0][1]
         y = _s((r[1] + r[3]) / 2)
-        b.via1(_cx(r), y, net, m1_long="y")
+        xs = [_cx(rc) for k, (n_, rc) in enumerate(col_rects[name]) if n_ == net and
+              (k == 0 or name in ("MNP", "MNN"))]          # 2-finger MNP: both xp columns
+        for x in xs:
+            b.via1(x, y, net, m1_long="y")
         b.via2(sg * X_XP, y, net)
-        b.rect("met2", min(_cx(r), sg * X_XP), y - 0.13, max(_cx(r), sg * X_XP), y + 0.13, net)
+        b.rect("met2", min(xs + [sg * X_XP]), y - 0.13, max(xs + [sg * X_XP]), y + 0.13, net)
     for name, u in upper.items():
         for k, (net, r) in enumerate(col_rects[name]):
             if net in t and not (name in ("MNP", "MNN", "MPRE", "MPRE_R") and k == 0):   # met2 jogs
@@ -621,7 +697,11 @@ def build(cell: Cell, p) -> Cell:
     b.band("ptap", -xout, 0.0, xout, RW, "vss")
     vss = b.rect("met1", -half, 0.0, half, RW, "vss")
     for sg in (-1, 1):
-        b.band("ptap", min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_pt0, "vss")
+        # side bands: met1 only up to below row N's top (the channel stubs pass above it)
+        y_m = _s(ytn - 0.1)
+        b.band("ptap", min(sg * xin, sg * xout), RW, max(sg * xin, sg * xout), y_m, "vss")
+        b.band("ptap", min(sg * xin, sg * xout), y_m, max(sg * xin, sg * xout), y_pt0, "vss",
+               metal=False)
         b.band("ntap", min(sg * xin_n, sg * xout_n), y_nb1, max(sg * xin_n, sg * xout_n), y_vd0, "vdd")
     b.band("ptap", -xout, y_pt0, xout, y_pt1, "vss", metal=False)
     b.band("ntap", -xout_n, y_nb0, xout_n, y_nb1, "vdd", metal=False)
@@ -656,7 +736,9 @@ def build(cell: Cell, p) -> Cell:
         isl, sg = u["isl"], (-1 if u["mx"] else 1)
         gxs = [sg * (g + dv[name].l / 2) for g in isl["gx"]]
         pos[name] = (_s(sum(gxs) / len(gxs)), u["y0"])
-    for name, k, key in (("MPRE3", 0, "MPRE"), ("MPRE1", 1, "MPRE"), ("MPRE4", 0, "MPRE_R"), ("MPRE2", 1, "MPRE_R")):
+    merged_lp = (("MLP", 2, "MPRE"), ("MLN", 2, "MPRE_R")) if merged else ()
+    for name, k, key in (("MPRE3", 0, "MPRE"), ("MPRE1", 1, "MPRE"), ("MPRE4", 0, "MPRE_R"),
+                         ("MPRE2", 1, "MPRE_R")) + merged_lp:
         u = upper[key]
         sg = -1 if u["mx"] else 1
         pos[name] = (_s(sg * (u["isl"]["gx"][k] + dv[name].l / 2)), u["y0"])
