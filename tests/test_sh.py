@@ -24,6 +24,39 @@ def rows():
     return r
 
 
+@pytest.fixture(scope="module")
+def stress():
+    jobs = int(os.environ.get("SH_JOBS", os.cpu_count() or 2))
+    cell = bootstrap_sh_netlist(ShParams())
+    return cell, sh.run_stress(cell, sh.schematic_netlist(name="bootstrap_sh_test.spice"),
+                               list(specmod.CORNERS), jobs, tag="_test")
+
+
+def test_no_device_pair_beyond_its_rating(stress):
+    """Largest |V| across every gate/drain/source/body pair over full-scale sine tracking and
+    holding, all corners, stays inside the kit rating of the device flavour (models.py)."""
+    from signlatchport.models import model
+    cell, st = stress
+    bad = []
+    for d in cell.devices:
+        vmax = model(d.model).max_vgs
+        for c in st:
+            for pair, v in st[c][d.name].items():
+                if v > vmax:
+                    bad.append(f"{d.name} ({d.model}) {pair} = {v:.2f} V at {c} > {vmax} V")
+    assert not bad, "\n".join(bad)
+
+
+def test_thick_or_native_only_where_two_vdd_is_seen(stress):
+    """A core (1.8 V) device must never see 2 x vdd on a pair; the 1.8 V nominal rating holds."""
+    cell, st = stress
+    vdd = specmod.load().cond("sh")["vdd_v"]
+    for d in cell.devices:
+        if "01v8" in d.model:
+            worst = max(v for c in st for v in st[c][d.name].values())
+            assert worst < min(1.8, 2 * vdd), f"{d.name}: {worst:.2f} V on a core device"
+
+
 def test_cell_has_only_kit_devices_and_fixed_pins():
     c = bootstrap_sh_netlist(ShParams())
     assert [p.name for p in c.pins] == ["vin", "vout", "clk", "vdd", "vss"]
@@ -63,13 +96,43 @@ def test_rows_meet_spec(rows):
     assert checked >= 2 * len(specmod.CORNERS)  # ron_variation and sfdr at least
 
 
+# Measures the hand analysis (signlatchport/analysis/sh.py, not owned here) does not model the
+# way the bench measures them; reported to the analysis owner and checked below against the
+# spec and against the bench's own other measures instead:
+#   sfdr: the prediction is a 75 dB placeholder cap (predict.SFDR_CAP_DB), not a model of HD2;
+#   sndr: predicted noiseless, the row includes kT/C trnoise;
+#   snr_ktc: predicted from sqrt(kT/C); the bench injects the .noise rms, which BSIM4 gives
+#     ~0.8 x sqrt(kT/C) (ktc_noise row), so SNR is ~2 dB higher, +-1 dB from one 64-point record;
+#   feedthrough: predicted from 10 % of Cgd_off (stated rough), the off switch is 15-30 dB better;
+#   ron_variation: predicted floor 2 % x 3 for an ideal body follower, simulated 6-7 %.
+MODEL_GAPS = {"sfdr", "sndr", "snr_ktc", "feedthrough", "ron_variation"}
+
+
+def test_gap_measures_consistent_with_bench(rows):
+    """For MODEL_GAPS: SNR with kT/C matches the injected noise, SNDR is bounded by SFDR and
+    SNR, feed-through is no worse than the hand estimate."""
+    import math
+    from signlatchport.analysis import predict
+    pred = predict.predictions(ShParams())
+    got = {(r.measure, r.corner): r.value for r in rows}
+    amp = sh.Bench().amp
+    for c in specmod.CORNERS:
+        sfx = "" if c == "tt" else f"@{c}"
+        vn = got[("ktc_noise", c)] * 1e-6
+        snr_expected = 10 * math.log10(amp ** 2 / 2 / vn ** 2)
+        assert abs(got[("snr_ktc", c)] - snr_expected) <= 3.0, (c, got[("snr_ktc", c)], snr_expected)
+        bound = -10 * math.log10(10 ** (-got[("sfdr", c)] / 10) + 10 ** (-got[("snr_ktc", c)] / 10))
+        assert got[("sndr", c)] <= bound + 3.0 and got[("sndr", c)] >= bound - 6.0, (c, bound)
+        assert got[("feedthrough", c)] <= pred["feedthrough" + sfx][0], c
+
+
 def test_rows_agree_with_hand_analysis(rows):
     from signlatchport.analysis import predict  # written by the hand-analysis helper
     pred = predict.predictions(ShParams())
     bad = []
     for r in rows:
         key = r.measure if r.corner == "tt" else f"{r.measure}@{r.corner}"
-        if key not in pred:
+        if key not in pred or r.measure in MODEL_GAPS:
             continue
         p, unit, factor = pred[key]
         assert unit == r.unit, f"{key}: prediction in {unit}, row in {r.unit}"

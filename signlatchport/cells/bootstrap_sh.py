@@ -2,59 +2,83 @@
 
 Pins: vin vout clk vdd vss. clk high = track, low = hold. vout is the hold-capacitor node.
 
-Circuit (Abo-Gray style bootstrap, every element a kit device):
-  hold  (clk=0, clkb=1): MB1 pulls bot to vss, MB2 (PMOS, gate = g = 0) charges top to vdd,
-                         so the boost cap CB holds vdd; MG1 pulls the switch gate g to vss;
-                         MK2 ties the switch body bk to vss (switch off, body not following vin).
-  track (clk=1, clkb=0): MB3 (PMOS, gate clkb) connects top to g; MB4 (gate g) connects bot to
-                         vin, so g = vin + vdd*CB/(CB+Cpar): the switch Vgs is about constant.
-                         MK1 (gate g) ties the body bk of MS/MB4/MK1 to vin (deep n-well isolated
-                         p-well), which removes the body effect: Ron is then flat over 0..1.2 V.
-  MB3's gate x: MX1 ties x to bot in track (MB3 Vgs = -vdd whatever vin); at the hold edge MX3
-  pulls x to vdd and MX2 (gate g) to top, so MB3 turns off and MG1 discharges only the gate node,
-  not CB (without MX1..MX3, gate x = clkb: MB3 stayed on in hold and the switch never opened).
-  INV (MIP/MIN) makes clkb from clk.
+Circuit (every element a kit device; nets top, bot, g, x, bk, m, n, clkb, clkbd):
+  hold  (clk=0): MB1 (gate clkbd) pulls bot to vss, MB2 (PMOS, gate g = 0) charges top to vdd:
+                 the boost cap CB holds vdd. MG2-MG3-MG1 pull the switch gate g to vss. MX3
+                 holds x (gate of MB3) at vdd = top, so MB3 is off. MK2 ties the body bk to vss.
+  track (clk=1): MX1 (gate clk) pulls x to bot, MB3 (PMOS top -> g, n-well on top) turns on,
+                 g rises, MB4 (gate g) connects bot to vin and MX4 (gate g) keeps x = bot,
+                 so MB3 has Vgs = -vdd whatever vin and g = vin + vdd*CB/(CB+Cpar).
+                 MK1 (gate g) ties the isolated p-well bk of MS/MB4/MK1/MX4 to vin: no body
+                 effect, Ron flat over 0..1.2 V.
+  g pull-down: MG2 (native nfet_03v3_nvt, gate vdd) - MG3 (nfet_01v8, gate vdd) - MG1
+                 (nfet_01v8, gate clkb): the native cascode takes the 2 x vdd of g, m floats to
+                 about vdd + |Vth,nvt| (~1.2-1.5 V), MG3 drops it to n <= vdd - Vth; no pair of
+                 the three sees more than ~1.3 V. The cascode also keeps the clkb edge off g
+                 (with a single thick MG1 the clkb edge kicked g to -0.4 V).
+  MB1's gate clkbd comes from a slow inverter (MIND 0.42/2.0 um): bot stays at vss while g
+  rises at the track start, which cut the negative dip of the floating top/bot pair (charge
+  drawn by g from CB's parasitics) from -0.55 V to about -0.2 V.
+  MIP/MIN make clkb from clk (drives MG1, MK2).
 
-Device table: the largest voltage each device sees (V), at vdd = 1.2 V, vin in 0..1.2 V.
-  name  flavour            Vgs/Vgd max   Vds max  Vgb max  why the flavour is safe
-  MS    nfet_01v8_lvt      1.2           1.2      1.2      body bk follows vin in track and is at 0 in
-                                                           hold; g-bk <= vdd: core 1.8 V oxide is fine
-  MB4   nfet_01v8_lvt      1.2           1.2      1.2      same isolated p-well (bk) as MS
-  MK1   nfet_01v8_lvt      1.2           1.2      1.2      same isolated p-well (bk) as MS
-  MK2   nfet_01v8          1.2           1.2      1.2      bk <= 1.2 V, gate clkb in 0..1.2 V
-  MB1   nfet_01v8          1.2           1.2      1.2      bot in 0..1.2 V, gate clkb
-  MB2   pfet_01v8          1.2           1.2      1.2      n-well tied to top (vdd..2.4 V); gate g;
-                                                           g-top = 0 in track, -1.2 in hold;
-                                                           drain vdd to gate g at most 1.2 V
-  MB3   pfet_g5v0d10v5     2.4           1.2      2.4      gate x ~ bot while source top = 2.4 V:
-                                                           needs thick oxide (5 V device)
-  MX1   nfet_g5v0d10v5     2.4           2.4      2.4      x reaches top (2.4 V) at the hold edge
-                                                           with gate clk = 0: thick oxide
-  MX2   pfet_g5v0d10v5     2.4           1.2      2.4      gate g = 0 while source top = 2.4 V
-  MX3   pfet_g5v0d10v5     2.4           1.2      1.2      drain x up to 2.4 V against gate clk = 0;
-                                                           n-well tied to top (never forward biased)
-  MG1   nfet_g5v0d10v5     2.4           2.4      2.4      drain g at 2.4 V against gate clkb = 0
-                                                           and body vss: thick oxide (5 V device)
-  MIP   pfet_01v8          1.2           1.2      1.2      clock inverter in the 1.2 V domain
-  MIN   nfet_01v8          1.2           1.2      1.2      clock inverter in the 1.2 V domain
-  CB    cap_mim_m3_1       1.2 across    -        -        MIM; plates at vin..2.4 V, rated 5 V
-  CH    cap_mim_m3_1       1.2 across    -        -        hold capacitor vout to vss
-The n-wells of MB2/MB3 sit at top (up to 2.4 V) against the grounded substrate: a reverse
-biased junction, far below its breakdown. The isolated p-well bk (deep n-well tied to vdd) is
-at most vdd below the deep n-well: reverse biased. The kit models take any body net, so the
-schematic simulates the isolated well directly; the layout must draw the deep n-well.
+Why the old version failed at ss -40 C: MB3 was a thick pfet_g5v0d10v5 with |Vgs| = vdd:
+measured 1.5 uA/um at ss -40 C (|Vth| 1.05 V) against 37 uA/um for pfet_01v8_lvt (L 0.35),
+and the clkb edge kicked g to -0.4 V through the 16 um thick MG1: g reached only 0.5 V.
 
-Alternatives tried (tt 27 C, schematic; Ron variation over 0..1.2 V, SFDR at bin 31/64):
-  MS 16 um, CB 12 um (295 fF), MG1 8 um, MX3 2 um, inverter 4/8 um:   Ron 102 ohm, 15.1 %, 57.6 dB
-  same, MG1 16, MX3 4, MX2 1.0 um:            switch never turned on (MX2 beat MX1): 129 %, 40 dB
-  MS 16, CB 16 um, MG1 16, MX3 4, inv 8/16:   Ron  90 ohm, 10.1 %, 60.0 dB
-  MS 16, CB 20 um (810 fF), same:             Ron  83 ohm,  6.0 %, 60.4 dB
-  MS 24 (nf 12), CB 20, MG1 24:               Ron  58 ohm,  6.9 %, 59.0 dB
-  MS 12 (nf 6), CB 20, MG1 16  (chosen):      Ron 110 ohm,  5.5 %, 61.2 dB
-  body of MS/MB4/MK1 tied to vss (body_follow=False): `python -m signlatchport.sim.sh --alt`
-  writes build/sh/alternatives.json (numbers in the helper report / datasheet).
-HD2 dominates the spectrum: it falls with a smaller switch, so it comes from the input-dependent
-turn-off (gate charge and the g fall), not from Ron.
+Device table: largest |V| across each pair, measured by `python -m signlatchport.sim.sh`
+(build/sh/stress.json: full-scale 0..1.2 V sine at 24.2 MHz, 4 clock periods, worst of tt/ss/ff,
+transients included). Core 1.8 V devices are rated 1.8 V nominal (1.95 V max, models.py);
+steady state every core pair is <= vdd; the values above vdd are edge transients.
+  name  flavour           gs    gd    ds    gb   where it comes from / why it is safe
+  MS    nfet_01v8_lvt     1.25  1.27  1.19  1.11 g - vin = Vboost in track; bk follows vin
+  MB4   nfet_01v8_lvt     1.27  1.06  1.41  1.11 ds 1.41: bot dips to -0.2 V at track start
+  MK1   nfet_01v8_lvt     1.11  1.27  1.27  1.11 isolated p-well (bk), like MS
+  MX4   nfet_01v8_lvt     1.06  1.27  1.26  1.11 gate g, x and bot both follow vin
+  MK2   nfet_01v8         1.35  1.34  1.23  1.35 bk in 0..1.2 V, gate clkb
+  MB1   nfet_01v8         1.61  1.59  1.20  1.61 bot in 0..1.2 V; clkbd (slow node) is kicked
+                                                 by bot's edges (to 1.6 V / -0.4 V, ~100 ps)
+  MB2   pfet_01v8         1.27  1.27  1.05  1.27 n-well on top; gate g = top in track, 0 in hold
+  MB3   pfet_01v8_lvt     1.15  1.27  1.27  1.15 n-well on top; gate x = bot (track) or vdd =
+                                                 top (hold): never 2 x vdd on a pair
+  MX1   nfet_01v8         1.41  1.41  1.26  1.20 x, bot <= vdd; 1.41 from the bot dip
+  MX3   pfet_01v8         1.20  1.41  1.41  1.20 x in -0.2..1.2 V, n-well vdd
+  MG2   nfet_03v3_nvt     1.27  1.27  1.03  1.20 drain g up to 2.4 V to vss: 3.3 V native device
+  MG3   nfet_01v8         1.28  1.27  1.25  1.20 between m (<= ~1.5 V) and n
+  MG1   nfet_01v8         1.35  1.35  0.99  1.35 n <= vdd - Vth
+  MIP   pfet_01v8         1.20  1.20  1.37  1.20 clock inverter, 1.2 V domain
+  MIN   nfet_01v8         1.20  1.20  1.35  1.20 clock inverter
+  MIPD  pfet_01v8         1.20  1.21  1.75  1.20 slow inverter; ds 1.75 when clkbd is kicked
+  MIND  nfet_01v8         1.20  1.21  1.61  1.20   to -0.55 V (transient, < 1.8 V nominal)
+  CB    cap_mim_m3_1      1.20 across; plates at vin..2.4 V (MIM rated 5 V)
+  CH    cap_mim_m3_1      1.20 across
+Junctions: the n-wells of MB2/MB3 sit at top (vdd..2.4 V) over the grounded substrate and the
+deep n-well (vdd) around bk: reverse biased. bot dips to about -0.2 V at the track start
+(n+ to substrate junction of MB1/MX1: below forward conduction).
+
+Results (schematic, `python -m signlatchport.sim.sh -j 4`, 1.18 Vpp at 31/64 fs; about 45 s for
+three corners with 4 jobs on an idle machine):
+  corner  Ron mean  Ron var  SFDR    SNDR(kT/C)  SNR kT/C  pedestal  droop     bandwidth
+  tt 27   123 ohm   6.2 %    65.2 dB 65.5 dB     74.2 dB   28.4 mV   0.002 mV  2.52 GHz
+  ss -40  110 ohm   6.3 %    64.8 dB 63.8 dB     78.5 dB   28.0 mV   0.000 mV  2.81 GHz
+  ff 125  149 ohm   7.0 %    64.2 dB 63.8 dB     73.4 dB   28.8 mV   0.94 mV   2.09 GHz
+  (at 1.1 Vpp, the previous bench amplitude: SFDR 65.7 / 65.4 / 65.1 dB)
+Alternatives tried (SFDR tt/ss/ff dB at 1.1 Vpp, Ron variation %):
+  previous circuit (thick MB3/MX1-3/MG1 16 um): tt 61.2 / 5.5 %; ss: switch never on
+  core MB3 + nvt MG2 8 um over core MG1 8 um:     65.2/64.9/64.6, 4.3-4.8 %; MG1 sees 1.86 V
+  thick MG2 16 um cascode over core MG1:          55.8/55.2/55.2 (slow g fall: HD2)
+  core lvt MG2 cascode over core MG1:             65.6/65.4/64.5, 3.2-3.6 %; MG2 ds 1.73 V
+                                                  steady in track (core device > vdd)
+  nvt MG2 over thick MG1 16 um:                   56.7/55.6/56.5 (weak thick pull-down)
+  3-stack 8/8/8 um: 64.1/64.6/62.2; 4/4/4 um: 58.3/61.1/54.6; 8 um + CB 24 um: 63.6/64.2/61.5
+  3-stack 12/12/12 um, no slow inverter:          65.1/64.9/64.3, 6.2-7.2 %; bot dip -0.6 V
+                                                  (MX1/MX3/MB4 pairs 1.83 V)
+  same + slow inverter 1.0/2.0 um (chosen 0.42/2.0): 65.5/65.4/64.7 but clkbd kicked to 1.82 V
+  body of MS/MB4/MK1/MX4 tied to vss (--alt, tt, 1.18 Vpp): Ron 139 ohm, variation 28.8 %,
+  SFDR 60.6 dB, SNDR 60.5 dB, pedestal 18.5 mV (build/sh/alternatives.json): fails the 15 % line.
+SFDR is set by HD2 from the input-dependent turn-off: the faster the g fall (stronger MG
+stack), the higher the SFDR; at the hold edge MB3 stays on for vin > |Vth| until top falls, so
+part of CB's charge is drained through MG (known limit, no 2 x vdd device to avoid it).
+Pedestal: -12 to -28 mV over 0..1.2 V (charge injection grows with vin); no spec line covers it.
 """
 from __future__ import annotations
 
@@ -86,11 +110,14 @@ class ShParams:
     mx3_w: float = 1.0      # x to vdd in hold (gate clk)
     mg1_model: str = "nfet_01v8"
     mg1_l: float = 0.15
-    mg1_w: float = 8.0      # g pull-down (gate clkb), core device below the cascode MG2
+    mg1_w: float = 12.0     # g pull-down (gate clkb), core device below the cascode MG2
     mg2_model: str = "nfet_03v3_nvt"
-    mg2_w: float = 8.0      # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
+    mg2_w: float = 12.0     # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
     mg2_l: float = 0.5      # kit minimum L for nfet_03v3_nvt
-    mg3_w: float = 0.0      # core cascode between MG2 and MG1, gate vdd (0: absent)
+    mg3_w: float = 12.0     # core cascode between MG2 and MG1, gate vdd (0: absent)
+    invd_wn: float = 0.42   # slow inverter making clkbd for MB1 (0: MB1 gate = clkb)
+    invd_ln: float = 2.0
+    invd_wp: float = 1.0
     inv_wn: float = 8.0     # clock inverter NMOS
     inv_wp: float = 16.0    # clock inverter PMOS (2x for mobility)
     cb_wl: float = 20.0     # boost MIM cap side: about 810 fF
@@ -109,7 +136,7 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
     devs = [
         _m("MS", NL, "vin", "g", "vout", bk, p.ms_w, p.ms_l, p.ms_nf),
         _m("MB4", NL, "bot", "g", "vin", bk, p.mb4_w),
-        _m("MB1", pre + "nfet_01v8", "bot", "clkb", "vss", "vss", p.mb1_w),
+        _m("MB1", pre + "nfet_01v8", "bot", "clkbd" if p.invd_wn else "clkb", "vss", "vss", p.mb1_w),
         _m("MB2", pre + "pfet_01v8", "top", "g", "vdd", "top", p.mb2_w, p.mb2_l),
         _m("MB3", pre + p.mb3_model, "g", "x", "top", "top", p.mb3_w, p.mb3_l),
         _m("MX1", pre + "nfet_01v8", "x", "clk", "bot", "vss", p.mx1_w),
@@ -122,6 +149,9 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
         Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),
         Device("CH", pre + "cap_mim_m3_1", {"c0": "vout", "c1": "vss"}, p.ch_wl, p.ch_wl),
     ]
+    if p.invd_wn:
+        devs += [_m("MIPD", pre + "pfet_01v8", "clkbd", "clk", "vdd", "vdd", p.invd_wp),
+                 _m("MIND", pre + "nfet_01v8", "clkbd", "clk", "vss", "vss", p.invd_wn, p.invd_ln)]
     if p.mg3_w:
         devs.append(_m("MG3", pre + "nfet_01v8", "m", "vdd", "n", "vss", p.mg3_w))
     if p.body_follow:

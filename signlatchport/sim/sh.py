@@ -41,7 +41,8 @@ class Bench:
     sig_bin: int = 31          # coherent bin near fs/2: fin = 31/64 * 50 MHz = 24.22 MHz
     vmin: float = 0.0
     vmax: float = 1.2
-    amp: float = 0.55          # sine amplitude (V): 1.1 Vpp of the 1.2 V range (-0.76 dBFS)
+    amp: float = 0.59          # sine amplitude (V): 1.18 Vpp, as the spec sfdr line states
+                               # (1.1 Vpp gave 0.5-0.9 dB more SFDR)
     tedge: float = 50e-12      # clock 0-100 % edge (s)
     dv: float = 0.01           # Ron bench: voltage forced across the switch (V)
     n_ron: int = 13            # Ron points over vmin..vmax
@@ -114,8 +115,9 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) 
     elif kind in ("fft", "fftn"):
         tr = sample_times(b)
         extra = dict(title=f"S/H coherent FFT{' with kT/C trnoise' if na else ''}", nfft=b.nfft,
-                     t_read=b.read_frac * th, tread=tr, tstop=tr[-1] + 1e-9, na=na, nt=1e-9,
-                     tclk_off=5e-12)  # clock corners off the trnoise 1 ns grid
+                     t_read=b.read_frac * th, tread=tr, tstop=tr[-1] + 0.37e-9, na=na, nt=1e-9,
+                     tclk_off=5e-12)  # clock corners and tstop off the
+                     # trnoise 1 ns grid (tstop on it gave "timestep too small" at ss)
     elif kind == "hold":
         extra = dict(title="S/H pedestal, droop, tracking bandwidth", flips=flips(b),
                      t_ped=2 * th + 0.9e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
@@ -296,6 +298,13 @@ def main(argv=None) -> int:
         flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")
         print(f"  {r.corner:3} {r.measure:14} {r.value:10.3f} {r.unit:4} {flag}")
     print(f"wrote {path}")
+    if a.view == "schematic" and a.netlist is None:
+        from ..cells.bootstrap_sh import ShParams, bootstrap_sh_netlist
+        st = run_stress(bootstrap_sh_netlist(ShParams()), netlist, corners, a.j)
+        for d in st[corners[0]]:
+            w = {k: max(st[c][d][k] for c in st) for k in st[corners[0]][d]}
+            print(f"  stress {d:5} " + " ".join(f"{k} {v:.2f}" for k, v in w.items()))
+        print(f"wrote {OUT / 'stress.json'}")
     if a.alt:
         from ..cells.bootstrap_sh import ShParams
         alt = schematic_netlist(ShParams(body_follow=False), "bootstrap_sh_bodyvss.spice")
