@@ -68,7 +68,7 @@ def test_hold_cap_is_the_spec_value(views):
     ch = next(d for d in views["cell"].devices if d.name == "CH")
     capm = [p for p in views["top"].polygons if (p.layer, p.datatype) == LAYERS["capm"]]
     areas = sorted(round(p.area(), 3) for p in capm)
-    assert round(ch.w * ch.l, 3) in areas
+    assert any(abs(ch.w * ch.l - a) < 2e-3 for a in areas), (ch.w * ch.l, areas)
     # 2 fF/um2 (kit MIM density) +- perimeter term: the drawn area is within 20 % of chold
     assert abs(ch.w * ch.l * 2e-15 - chold) / chold < 0.2
 
@@ -103,7 +103,7 @@ def test_pins_round_trip_and_on_boundary(views):
 def test_hold_node_clear_of_clock_lines(views):
     lay = L.build(views["cell"], views["cell"].params)
     nets = {n for n, _ in lay.routes}
-    assert {"vout", "clk", "clkb"} <= nets
+    assert {"vout", "clk", "clkb", "clkbd"} <= nets and set(L.CLOCKS) == {"clk", "clkb", "clkbd"}
     assert L.clock_clearance(lay.routes) >= L.CLK_VOUT_MIN_UM
     # vout has no channel track: its metal stays below the channel, clear of every clock wire
     vmax = max(s.bbox()[3] for n, s in lay.routes if n == "vout")
@@ -118,25 +118,30 @@ def _polys(top, layer):
 def test_isolated_well_and_thick_oxide_layers(views):
     top, cell = views["top"], views["cell"]
     dn = gdstk.boolean(_polys(top, "dnwell"), [], "or")
-    assert len(dn) == 1, "one deep n-well (isolated p-well of MS/MB4/MK1)"
-    # the switch devices' diffusion is inside it, every other diffusion outside
+    assert len(dn) == 1, "one deep n-well (isolated p-well of the body-bk devices)"
+    # the devices with body bk (MS/MB4/MK1/MX4) are inside it, every other MOS outside
     pl = {p.name[2:]: p for p in cell.placements}
-    for name in ("MS", "MB4", "MK1", "MB1", "MIN", "MG1"):
-        c = pl[name].cell
+    iso = {d.name for d in cell.devices if d.terminals.get("b") == "bk"}
+    assert iso == {"MS", "MB4", "MK1", "MX4"}
+    for d in cell.devices:
+        if d.kind == "cap":
+            continue
+        c = pl[d.name].cell
         diff = [s.bbox() for s in c.shapes if s.layer == "diff"][0]
-        pt = (pl[name].x + (diff[0] + diff[2]) / 2, pl[name].y + (diff[1] + diff[3]) / 2)
-        assert dn[0].contain(pt) == (name in ("MS", "MB4", "MK1")), name
-    # every thick-oxide device is covered by hvi; the thick NMOS also by hvntm
+        pt = (pl[d.name].x + (diff[0] + diff[2]) / 2, pl[d.name].y + (diff[1] + diff[3]) / 2)
+        assert dn[0].contain(pt) == (d.name in iso), d.name
+    # every thick-oxide device (5 V and the 3.3 V native MG2) is covered by hvi; the thick
+    # NMOS also by hvntm
     hvi = gdstk.boolean(_polys(top, "hvi"), [], "or")
     hvntm = gdstk.boolean(_polys(top, "hvntm"), [], "or")
-    thick = [d for d in cell.devices if "g5v0d10v5" in d.model]
-    assert {d.name for d in thick} >= {"MB3", "MG1"}
+    thick = [d for d in cell.devices if "g5v0d10v5" in d.model or "03v3" in d.model]
+    assert {d.name for d in thick} >= {"MG2"}
     for d in thick:
         c = pl[d.name].cell
         diff = [s.bbox() for s in c.shapes if s.layer == "diff"][0]
         pt = (pl[d.name].x + (diff[0] + diff[2]) / 2, pl[d.name].y + (diff[1] + diff[3]) / 2)
         assert any(h.contain(pt) for h in hvi), d.name
-        assert any(h.contain(pt) for h in hvntm) == d.model.endswith("nfet_g5v0d10v5"), d.name
+        assert any(h.contain(pt) for h in hvntm) == ("nfet_" in d.model), d.name
 
 
 def test_layout_follows_params():

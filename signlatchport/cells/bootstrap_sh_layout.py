@@ -6,22 +6,30 @@ caps by devices/mim.py. Floorplan (x to the right, um):
 
     pins vin clk vdd vss (met2, top edge)            CB (boost cap, top/bot)
     channel: one met3 track per net, met2 stubs      |
-    -------------------- p+ guard ring (vss) ----------------------------------
-    | MG1 MX1 | MB3 MX2 MX3 | MB2 | MIP | MIN MB1 MK2 | [dnwell: MK1 MB4 MS] |  vout  CH
-    |  HV n   |  HV p (top) | top | vdd |   LV n      |  n+ ring (vdd)       |  stack (hold
-    --------------------------------------------------------------------------  cap, 500 fF)
+    -------------------- p+ guard ring (vss) ------------------------------------------
+    | MG2 | MB3 MB2 | MX3 MIPD MIP | MG3 MG1 MX1 MIN MIND MB1 MK2 | [dnwell: MX4 MK1 MB4 MS] |
+    | nvt | n-well  | n-well (vdd) |   core NMOS (substrate, vss) |  n+ ring (vdd)           |
+    |     |  (top)  |              |                              |                 vout  CH (hold
+    ------------------------------------------------------------------------------------  cap)
                                                                    vout pin (met2, bottom edge)
 
-Each device row group shares one well and one body net: its body taps (b straps, centred on
-y = 0) are joined by a met1 bar with one met2 stub. Every other terminal has its own met2
-stub (0.28 um wide) straight up to its net's met3 track. The switch MS, MB4 and MK1 sit in an
-isolated p-well (body bk): deep n-well with an n+ tap ring in an nwell band tied to vdd
-(nwell 0.45 outside and 1.15 inside the dnwell edge, nwell.5a / nwell.6), p+ tap = bk.
+Groups are derived from each MOS Device (_group_key: polarity, thick oxide, lvt for NMOS,
+body net): thick NMOS (MG2, hvi/hvntm/lvid), PMOS with n-well on top (MB3 lvt + MB2 core,
+one merged n-well), PMOS on vdd, core NMOS, and the isolated p-well (every device with body
+bk). Each group shares one well and one body net: its body taps (b straps, centred on
+y = 0) are joined by a met1 bar with one met2 stub. PMOS groups get one n-well over the
+group, an nsdm bar over the abutted taps, and an n+ tap strip beyond the far finger end
+(LU.3: the 16 um single-finger MIP is longer than 15 um from its own tap). Every other
+terminal has its own met2 stub (0.28 um wide) straight up to its net's met3 track (only the
+nets in use get a track). The switch devices sit in an isolated p-well (body bk): deep
+n-well with an n+ tap ring in an nwell band tied to vdd (nwell 0.45 outside and 1.15 inside
+the dnwell edge, nwell.5a / nwell.6), p+ tap = bk. Fingers follow Device.nf (the LVS device
+table counts them), so the 12 um single-finger MG1/MG2/MG3 set the row height.
 
 Hold node shield: vout never enters the channel. It leaves MS's source strap on met2 to
 the right (crossing only the vdd n-ring and the vss p-ring, both met1), climbs to met4 and
 lands on CH's top plate; CH's bottom plate (met3) is vss and lies under it, and the vout pin
-runs down to the bottom edge. No clk/clkb shape comes within CLK_VOUT_MIN_UM of a vout shape
+runs down to the bottom edge. No clk/clkb/clkbd shape comes within CLK_VOUT_MIN_UM of a vout shape
 (checked by clock_clearance(); tests/test_sh_layout.py asserts it).
 """
 from __future__ import annotations
@@ -40,20 +48,53 @@ TRACK_W, TRACK_PITCH = 0.40, 0.80  # met3 tracks: m3.1 0.3, m3.2 0.3; via2 enc 0
 PAD3 = 0.50                        # met3 landing pad (m3.6 min area 0.24 um^2)
 CLK_VOUT_MIN_UM = 2.0              # required clearance of clock nets from the hold node
 
-ORDER = [  # (group, devices left to right, gap inside the group um)
-    ("hvn", ["MG1", "MX1"], 0.8),          # thick NMOS, substrate (vss); hvntm.2 0.7
-    ("hvp", ["MB3", "MX2", "MX3"], 0.0),   # thick PMOS, one n-well (top): abutted wells merge
-    ("lvp_top", ["MB2"], 0.0),             # PMOS, own n-well (top)
-    ("lvp_vdd", ["MIP"], 0.0),             # PMOS, n-well (vdd)
-    ("lvn", ["MIN", "MB1", "MK2"], 0.4),   # NMOS, substrate (vss)
-    ("iso", ["MK1", "MB4", "MS"], 0.5),    # NMOS lvt, isolated p-well (bk) in deep n-well
-]
-GROUP_GAP = {"hvp": 1.2, "lvp_top": 2.1, "lvp_vdd": 1.4, "lvn": 1.0, "iso": 0.8}
-TRACKS = ["vss", "vdd", "clk", "clkb", "x", "g", "bk", "vin", "bot", "top"]  # bottom to top
-CLOCKS = ("clk", "clkb")
+# Device groups are derived from each MOS device (see _groups): one group per (polarity,
+# oxide, lvt for NMOS, body net); the switch group (body bk) is the isolated p-well.
+# Groups left to right (key order), devices inside a group in PREFER order (MS last: vout
+# leaves its source to the right).
+GROUP_ORDER = ["hvn", "lvp_top", "lvp_vdd", "lvp", "lvn", "lvtn", "iso"]
+PREFER = ["MG2", "MB3", "MB2", "MX3", "MIPD", "MIP", "MG3", "MG1", "MX1", "MIN", "MIND",
+          "MB1", "MK2", "MX4", "MK1", "MB4", "MS"]
+GAP_IN = {"hvn": 0.8, "lvn": 0.4, "lvtn": 0.4, "iso": 0.5}   # p groups abut (one n-well)
+GROUP_GAP = {"lvp_top": 2.1, "lvp_vdd": 1.4, "lvp": 1.4, "lvn": 1.0, "lvtn": 1.0, "iso": 0.8}
+TRACKS = ["vss", "vdd", "clk", "clkb", "clkbd", "x", "m", "n", "g", "bk", "vin", "bot",
+          "top"]                                                          # bottom to top
+CLOCKS = ("clk", "clkb", "clkbd")
 # internal nets named by label-purpose text on their track ("g" is left out: the flattened
 # mos sub-cells keep pin texts that equal a top-level text, and their gate pins are "g")
-INTERNAL = ("top", "bot", "x", "bk", "clkb")
+INTERNAL = ("top", "bot", "x", "bk", "clkb", "clkbd", "m", "n")
+
+
+def _group_key(d) -> str:
+    """Group name of a MOS device from its model and body net."""
+    from ..devices.mos import FLAVOURS
+    pol, thick, extra = FLAVOURS[d.model]
+    body = d.terminals["b"]
+    if body == "bk":
+        return "iso"
+    if thick:
+        if body != "vss" or pol != "n":
+            raise DescriptionError(f"bootstrap_sh layout: thick device {d.name} ({d.model}, "
+                                   f"body {body}) has no floorplan slot")
+        return "hvn"
+    if pol == "p":
+        return {"top": "lvp_top", "vdd": "lvp_vdd"}.get(body, "lvp")
+    if body != "vss":
+        raise DescriptionError(f"bootstrap_sh layout: NMOS {d.name} body {body} not vss or bk")
+    return "lvtn" if "lvtn" in extra else "lvn"
+
+
+def _groups(devices) -> list[tuple[str, list[str], float]]:
+    """(group, device names left to right, gap inside the group um) for every MOS device."""
+    mos_devs = [d for d in devices if d.kind != "cap"]
+    rank = {n: i for i, n in enumerate(PREFER)}
+    out = []
+    for g in GROUP_ORDER:
+        names = sorted((d.name for d in mos_devs if _group_key(d) == g),
+                       key=lambda n: (rank.get(n, len(PREFER)), n))
+        if names:
+            out.append((g, names, GAP_IN.get(g, 0.0)))
+    return out
 
 
 @dataclass
@@ -116,6 +157,28 @@ def _grow(r: Rect, d: float) -> Rect:
     return (snap(r[0] - d), snap(r[1] - d), snap(r[2] + d), snap(r[3] + d))
 
 
+STRIP_W = 0.41                     # n+ tap strip: licon 0.17 + 2 x 0.12 (licon.5)
+
+
+def _moved(pl: Placement, q: Shape) -> Rect:
+    b = q.bbox()
+    return (pl.x + b[0], pl.y + b[1], pl.x + b[2], pl.y + b[3])
+
+
+def _ntap_strip(x0: float, y0: float, x1: float, y1: float) -> list[Shape]:
+    """Horizontal n+ tap (tap, nsdm, licon1, li1); it joins the n-well it sits in."""
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    out = [Shape.rect("tap", x0, y0, x1, y1),
+           Shape.rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125),
+           Shape.rect("li1", x0 + 0.04, y0 + 0.08, x1 - 0.04, y1 - 0.08)]
+    cy = snap((y0 + y1) / 2 - 0.085)
+    n = int((x1 - x0 - 0.24 - 0.17) // 0.34) + 1
+    for i in range(n):
+        cx = snap(x0 + 0.12 + i * 0.34)
+        out.append(Shape.rect("licon1", cx, cy, cx + 0.17, cy + 0.17))
+    return out
+
+
 def build(cell: Cell, p) -> Layout:
     """The layout of `cell` (the bootstrap_sh netlist Cell built from ShParams `p`)."""
     devs = {d.name: d for d in cell.devices}
@@ -124,17 +187,11 @@ def build(cell: Cell, p) -> Layout:
     placements: list[Placement] = []
     shapes: list[Shape] = []
     stubs: list[tuple[str, float, float]] = []          # (net, x, y of via1) -> up to track
-    iso = "MK1" in devs                                  # body_follow: isolated p-well
     x = 0.0
     prev_nwell_right = None                              # right edge of the last LV n-well
     row_boxes: list[Rect] = []
     ms_info = None
-    for gname, names, gap_in in ORDER:
-        names = [n for n in names if n in devs]
-        if not names:
-            continue
-        if gname == "iso" and not iso:                   # body = vss: a plain substrate group
-            gname = "lvn_sw"
+    for gname, names, gap_in in _groups(cell.devices):
         cells = [mos(devs[n], tap=True, name=f"bootstrap_sh_{n}") for n in names]
         dy = [-_c(c.pin("b").rect)[1] for c in cells]   # b strap centre on y = 0
         x += GROUP_GAP.get(gname, 1.0) if placements else 0.0
@@ -179,8 +236,27 @@ def build(cell: Cell, p) -> Layout:
         gboxes.append((x0 - 0.52, -0.145, br[2], 0.145))
         gbox = _bbox(gboxes)
         x = gbox[2]
-        if gname in ("lvp_top", "lvp_vdd"):
+        if gname.startswith("lvp"):
             prev_nwell_right = gbox[2]
+            taps = [_moved(pl, q) for pl in placements[-len(names):] for q in pl.cell.shapes
+                    if q.layer == "nsdm"]
+            shapes.append(Shape.rect("nsdm", *_bbox([t for t in taps if t[1] < 0 < t[3]])))
+            # one n-well over the whole group (abutted device wells, lvt and core PMOS)
+            pls = placements[-len(names):]
+            wells = [_moved(pl, q) for pl in pls for q in pl.cell.shapes if q.layer == "nwell"]
+            stuff = _bbox([_moved(pl, q) for pl in pls for q in pl.cell.shapes
+                           if q.layer not in ("nwell", "hvi")])
+            # n+ tap strip beyond the far end of the fingers (LU.3: p+ diff within 15 um of
+            # an n-tap; a tall single-finger PMOS such as MIP is longer than that)
+            up = stuff[3] > -stuff[1]
+            y0 = snap(stuff[3] + 0.5) if up else snap(stuff[1] - 0.5 - STRIP_W)
+            strip = _ntap_strip(pls[0].x + 0.3, y0, pls[-1].x + pls[-1].cell.boundary[2] - 0.3,
+                                 y0 + STRIP_W)
+            shapes += strip
+            wells.append(_grow(_bbox([q.bbox() for q in strip if q.layer == "tap"]), 0.18))
+            well = _bbox(wells)
+            shapes.append(Shape.rect("nwell", *well))
+            gbox = _bbox([gbox, well])
         if gname == "iso":
             inner = _grow(gbox, 0.6)                     # nwell inner edge (n+ diff 0.34 away)
             outer = _grow(inner, 1.6)
@@ -211,8 +287,10 @@ def build(cell: Cell, p) -> Layout:
     r.via1("vss", gx, gy)
     stubs.append(("vss", gx, gy))
 
-    # channel: tracks and stubs
-    yt = {n: snap(ro[3] + 0.8 + i * TRACK_PITCH) for i, n in enumerate(TRACKS)}
+    # channel: tracks (only the nets used) and stubs
+    used = {n for n, _, _ in stubs} | {"vin", "clk", "vdd", "vss", "top", "bot"}
+    yt = {n: snap(ro[3] + 0.8 + i * TRACK_PITCH)
+          for i, n in enumerate(t for t in TRACKS if t in used)}
     xs = {}
     for net, sx, sy in stubs:
         if net not in yt:
@@ -236,7 +314,9 @@ def build(cell: Cell, p) -> Layout:
     xv = snap(ro[2] + 0.6)                               # vout via stack
     cap_x = snap(xv + PAD3 / 2 + 0.5)
     ch_top = snap(yt[TRACKS[0]] - TRACK_W / 2 - 1.2)
-    ch_y = snap(ch_top - ch.boundary[3])
+    # below the channel, and low enough that MS's source row (y = ms_info[1]) lands on CH's
+    # top plate 1 um above the plate's lower edge (tall devices raise the channel)
+    ch_y = snap(min(ch_top - ch.boundary[3], ms_info[1] - ch.pin("c0").rect[1] - 1.0))
     cb_y = snap(yt[TRACKS[0]] - TRACK_W / 2)
     placements += [Placement("L_CH", ch, cap_x, ch_y), Placement("L_CB", cb, cap_x, cb_y)]
     ch_c0, ch_c1 = _pin(ch, "c0", cap_x, ch_y), _pin(ch, "c1", cap_x, ch_y)
