@@ -15,11 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DOCS = ROOT / "docs"
 IMG = DOCS / "img"
 PLOTS = {  # figure title -> build product copied into docs/img
-    "Latch delay against input difference": "latch/delay_vs_input.png",
-    "Latch offset histogram (Monte Carlo)": "latch/offset_hist.png",
-    "Latch decision waveform": "latch/decision.png",
-    "Held-output spectrum (64-point coherent FFT)": "sh/spectrum.png",
-    "Switch Ron against input": "sh/ron_vs_vin.png",
+    "Latch delay against input difference (schematic)": "latch/schematic/delay_vs_input.png",
+    "Latch delay against input difference (extracted)": "latch/extracted/delay_vs_input.png",
+    "Latch offset histogram (Monte Carlo, schematic)": "latch/schematic/offset_hist.png",
+    "Latch decision waveform (schematic)": "latch/schematic/decision_waveform.png",
+    "Held-output spectrum, 64-point coherent FFT (schematic)": "sh/schematic_spectrum.png",
+    "Held-output spectrum, 64-point coherent FFT (extracted)": "sh/extracted_spectrum.png",
+    "Switch Ron against input (schematic)": "sh/schematic_ron.png",
     "Latch layout": "layout/strongarm.png",
     "Sample-and-hold layout": "layout/bootstrap_sh.png",
 }
@@ -74,7 +76,7 @@ def copy_plots() -> list[str]:
     for title, rel in PLOTS.items():
         src = results.BUILD / rel
         if src.exists():
-            dst = IMG / f"{rel.split('/')[0]}_{src.name}"
+            dst = IMG / rel.replace("/", "_")
             shutil.copyfile(src, dst)
             out += [f"### {title}", f"![{title}](img/{dst.name})", ""]
         else:

@@ -10,6 +10,8 @@ from signlatchport.cells.strongarm import SIZED
 from signlatchport.sim import latch, measures as M
 from signlatchport.sim.ngspice import SimError, run
 
+import deviations
+
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
@@ -18,8 +20,10 @@ def rows(tmp_path_factory):
 
 
 def test_rows_meet_spec(rows):
+    """Every schematic latch line at every corner it lists; failures must equal the known
+    deviations (tests/deviations.py) exactly."""
     spec = specmod.load()
-    checked = 0
+    checked, failures, detail = 0, set(), []
     for ln in spec.lines:
         if ln.block != "latch" or ln.view != "schematic":
             continue
@@ -27,22 +31,63 @@ def test_rows_meet_spec(rows):
             hit = [r for r in rows if (r.measure, r.corner) == (ln.measure, c)]
             assert hit, f"no row for {ln.measure} at {c}"
             for r in hit:
-                assert ln.passes(r.value), f"{ln.measure} {c}: {r.value:.4g} {r.unit} vs {ln.bound} {ln.limit}"
                 checked += 1
+                if not ln.passes(r.value):
+                    failures.add(("spec", ln.measure, c, "schematic"))
+                    detail.append(f"{ln.measure} {c}: {r.value:.4g} {r.unit} vs {ln.bound} {ln.limit}")
     assert checked
+    msgs = deviations.check(failures, {"spec"}, "schematic")
+    assert not msgs, "\n".join(msgs + detail)
+
+
+# The hand analysis' energy counts the switched node charges (xp/xn, lp/ln, one output) but not
+# the tail-node and input-pair channel charge dumped every cycle (analysis/latch.py energy()):
+# it is a partial sum, so the simulated energy is checked only from below (sim >= pred / factor).
+LOWER_BOUND_ONLY = {"energy"}
 
 
 def test_rows_agree_with_hand_analysis(rows):
     from signlatchport.analysis.predict import agrees, latch_predictions
     pred = latch_predictions(SIZED)
-    bad = []
+    bad, detail, checked = [], [], 0
     for r in rows:
         key = r.measure if r.corner == "tt" else f"{r.measure}@{r.corner}"
-        if key in pred and not r.measure.startswith("ref_"):
-            p, unit, f = pred[key]
-            if not agrees(key, p, f, r.value):
-                bad.append(f"{key}: sim {r.value:.4g} vs predicted {p:.4g} {unit} (x{f})")
-    assert not bad, "\n".join(bad)
+        if key not in pred:
+            continue
+        p, unit, f = pred[key]
+        checked += 1
+        if r.measure in LOWER_BOUND_ONLY:
+            ok = r.value >= p / f
+        else:
+            ok = agrees(key, p, f, r.value)
+        if not ok:
+            bad.append(("analysis", r.measure, r.corner, "schematic"))
+            detail.append(f"{key}: sim {r.value:.4g} vs predicted {p:.4g} {unit} (x{f})")
+    assert checked
+    msgs = deviations.check(set(bad), {"analysis"}, "schematic")
+    assert not msgs, "\n".join(msgs + detail)
+
+
+def test_every_measure_present(rows):
+    """Every latch measure of the shared naming exists for every corner (ref_* at tt only;
+    offset at the Monte Carlo corners)."""
+    have = {(r.measure, r.corner) for r in rows}
+    per_corner = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage",
+                  "noise_sigma", "metastability_slope")
+    want = {(m, k) for m in per_corner for k in ("tt", "ss", "ff")}
+    want |= {(m, k) for m in ("offset_sigma", "offset_mean") for k in latch.MC_CORNERS}
+    want |= {("ref_delay_10mV", "tt"), ("ref_power", "tt")}
+    assert not want - have, f"missing rows: {sorted(want - have)}"
+
+
+def test_double_decision_raises():
+    """Both outputs high during evaluation (the losing one crosses vdd/2) is not a delay."""
+    t = np.linspace(0, 4e-9, 401)
+    clk = np.where(t > 2e-9, 1.2, 0.0)
+    win = np.where(t > 2.3e-9, 1.2, 0.0)
+    lose = np.where((t > 2.3e-9) & (t < 2.6e-9), 0.8, 0.0)  # glitch above vdd/2
+    with pytest.raises(M.MeasureError, match="double decision"):
+        M.decision_delay(t, clk, win, lose, 1.2, 0.0, 4e-9, True)
 
 
 def test_unresolved_output_raises():

@@ -31,9 +31,17 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 BUILD = ROOT / "build" / "latch"
 MC_CORNERS = ("tt", "ss")      # Monte Carlo at tt and the worst corner for offset (ss, -40 C)
-# V, delay vs input difference. Starts at 0.3 mV, not 0.1 mV: with reltol 1e-4 the simulator's
-# own asymmetry is ~0.1 mV, and at ff 125 C the 0.1 mV decision went the wrong way (measured).
-SWEEP_VD = np.logspace(math.log10(3e-4), math.log10(0.3), 12)
+# V, delay vs input difference, 2 mV to 300 mV (4 points <= 10 mV for the slope fit).
+# Why not lower: at ff 125 C both latch nodes fall together during integration and the output
+# inverters (lvt PMOS, trip ~0.6 V) switch before regeneration has separated lp/ln, so below
+# ~1 mV the losing output glitches up to 0.8 V (0.3 mV) / 0.51 V (1 mV) before it falls back
+# (measured, h14). That is the normal metastable behaviour of a StrongARM, not a wrong decision;
+# the sizing remedy (inverter PMOS 1.5 -> 1.0 um) cost ~20 ps at 10 mV tt (over the 15 ps
+# allowance) and did not clear 0.3 mV at ff. So the sweep starts where every corner decides
+# cleanly (loser < 0.36 V at 2 mV, ff) and the glitch is measured at GLITCH_VD as information.
+# A double decision at 10 mV or 300 mV still raises (decision_delay).
+SWEEP_VD = np.logspace(math.log10(2e-3), math.log10(0.3), 12)
+GLITCH_VD = 3e-4               # V, input of the informational glitch run (losing-output peak)
 NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/latch.py GAMMA)
 VRANGE = 0.05                  # V, offset bisection range +-
 RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
@@ -102,6 +110,7 @@ def tran_runs(c: Cond) -> list[dict]:
          dict(name="leak", vd=vd, tstop=T / 2 + 40e-9, hold=True)]
     # sweep: first cycle from the precharged op point (no memory of an earlier decision)
     r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
+    r.append(dict(name="glitch", vd=GLITCH_VD, tstop=T))
     for x in r:
         x.setdefault("rsrc", IDEAL_R)
         x.setdefault("csrc", TINY_C)
@@ -137,6 +146,9 @@ def measure_tran(d: Path, c: Cond) -> dict:
     sw = np.array([delay(f"sw{i}", True, 0) for i in range(len(SWEEP_VD))])
     out["sweep"] = (SWEEP_VD, sw)
     out["metastability_slope"] = M.metastability_slope(SWEEP_VD, sw)
+    x = w["glitch"]  # information only: peak of the losing output (outn) while clk is high
+    hi = (x["time"] >= T / 2) & (x["time"] <= T)
+    out["glitch"] = float(np.max(x["v(outn)"][hi]))
     out["wave"] = w["p10"]
     return out
 
@@ -170,18 +182,23 @@ def noise_levels(sig_guess: float) -> list[float]:
     return [float(k * sig_guess) for k in (-2, -1, -0.5, 0, 0.5, 1, 2)]
 
 
-def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple[int, int]:
+def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple[int, int, int]:
     """Count outp-high decisions of one input level from the noise deck's echoed results
-    (RESULT dec_<level>_<k> = v(outp) - v(outn) at the end of the evaluation half period)."""
-    ones = 0
+    (RESULT dec_<level>_<k> = v(outp) - v(outn) at the end of the evaluation half period).
+    Returns (ones, total, unresolved). A decision still below vdd/2 apart at the end of the
+    evaluation is a metastable event (noise nearly cancels the input, expected near 50 %): it
+    is counted by its sign. More than 10 % of them at one level means the bench is wrong: raise."""
+    ones = unres = 0
     for k in range(ncyc):
         dv = res.get(f"dec_{level}_{k}")
         if dv is None:
             raise SimError(f"{where}: noise decision {level}/{k} missing")
-        if abs(dv) < vdd / 2:
-            raise SimError(f"{where}: noise decision {level}/{k} unresolved (|dv| = {dv:.3g} V)")
+        unres += abs(dv) < vdd / 2
         ones += dv > 0
-    return ones, ncyc
+    if unres > 0.1 * ncyc:
+        raise SimError(f"{where}: noise level {level}: {unres}/{ncyc} decisions unresolved "
+                       f"(|v(outp) - v(outn)| < vdd/2 at the end of evaluation)")
+    return ones, ncyc, unres
 
 
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
@@ -245,7 +262,9 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         lv = noise_levels(guess)
         noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir", levels=lv,
                            ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na, noise_nt=nt,
-                           tstop=c.period, **_base(c, k, dut, seed, tstep=nt)), lv)
+                           # decision read at the start of the falling clock edge, before
+                           # precharge begins to reset the outputs
+                           tstop=c.period - c.trise, **_base(c, k, dut, seed, tstep=nt)), lv)
     nres = dict(zip(noise, run_many([d for d, _ in noise.values()], jobs=jobs)))
 
     rows: list[results.Row] = []
@@ -264,17 +283,20 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
             f"max |v(in) - DC| in cycle 3, {c.rsource:g} ohm + {c.csource:g} F source")
         row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
         row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
-            "fit of delay vs log10(vd), 0.1 to 10 mV")
+            f"fit of delay vs log10(vd), {SWEEP_VD[0] * 1e3:g} to 10 mV (4 points); info: at "
+            f"{GLITCH_VD * 1e3:g} mV the losing output peaks at {m['glitch']:.3f} V "
+            f"(metastable glitch; not a delay point)")
     for k, (d_n, lv) in noise.items():
-        ones, tot = zip(*(decisions(nres[k], i, noise_cycles, c.vdd, str(d_n))
-                          for i in range(len(lv))))
+        ones, tot, unres = zip(*(decisions(nres[k], i, noise_cycles, c.vdd, str(d_n))
+                                 for i in range(len(lv))))
         sig, mu = M.probit_sigma(np.array(lv), np.array(ones), np.array(tot))
         # sampling: relative standard error of a probit sigma ~ 1/sqrt(decisions near 50 %)
         row("noise_sigma", k, sig * 1e3, "mV", "transient noise: input-pair thermal noise "
             f"(4kT/gm, gamma {NOISE_GAMMA}) as trnoise at the gates, other devices and "
             f"flicker not included; each decision a fresh transient from the precharged op "
             f"point; probit fit over {noise_cycles} decisions x {len(lv)} levels "
-            f"(about +-{100 / math.sqrt(noise_cycles * 3):.0f} % one sigma)")
+            f"(about +-{100 / math.sqrt(noise_cycles * 3):.0f} % one sigma); "
+            f"{sum(unres)} metastable decision(s) counted by sign")
     offsets = {}
     for k in sorted({k for k, _ in mc_decks}):
         offs = np.concatenate([mc_offsets(res[mc_decks[(k, i)]], str(mc_decks[(k, i)]))

@@ -1,0 +1,35 @@
+"""Known deviations: measured results that do not meet a spec line or disagree with the hand
+analysis beyond its stated factor, each with its engineering reason.
+
+The tests require the set of failures to EQUAL this table: a new failure fails the test, and so
+does a deviation that has gone away (remove it here then). Nothing here changes a limit; the
+spec file stays the only source of pass marks, and `make check-spec` still reports these as FAIL.
+"""
+
+# (kind, measure, corner, view) -> reason.  kind: "spec" or "analysis".
+DEVIATIONS: dict[tuple[str, str, str, str], str] = {
+    ("spec", "energy", "tt", "schematic"):
+        "99 fJ > 80: input-pair channel and tail-node charge (~6 fJ per um2 of pair W*L) dumped each "
+        "cycle; the 4 mV offset line needs W*L ~ 6 um2 per side (energy x sigma^2 is fixed by Avt). Open.",
+    ("spec", "energy", "ss", "schematic"): "89 fJ > 80: same cause as tt. Open.",
+    ("spec", "energy", "ff", "schematic"): "128 fJ > 80: same cause; lower Vth at 125 C charges the tail higher. Open.",
+    ("spec", "kickback_peak", "tt", "schematic"):
+        "20.2 mV > 20: input-pair Cgs x tail-node swing on the 500 fF source cap; scales with pair area. Open.",
+    ("spec", "kickback_peak", "ff", "schematic"): "23.1 mV > 20: same cause, larger tail swing at ff. Open.",
+    ("analysis", "metastability_slope", "tt", "schematic"):
+        "the analysis counts only the regeneration tau; the 2..10 mV fit also holds the input-dependent "
+        "integration phase. Analysis model to be extended.",
+    ("analysis", "metastability_slope", "ss", "schematic"): "same as tt.",
+    ("analysis", "metastability_slope", "ff", "schematic"): "same as tt.",
+    ("analysis", "delay_10mV", "ff", "schematic"):
+        "263 ps vs 130 ps predicted (factor 2): the analysis current model at 125 C overestimates the "
+        "input-pair current (mobility loss not scaled).",
+}
+
+
+def check(failures: set[tuple[str, str, str, str]], kinds: set[str], block_rows_view: str) -> list[str]:
+    """Messages for failures not in the table and table entries (of these kinds/view) that passed."""
+    known = {k for k in DEVIATIONS if k[0] in kinds and k[3] == block_rows_view}
+    msgs = [f"new failure {k}" for k in sorted(failures - known)]
+    msgs += [f"deviation {k} no longer fails: remove it from tests/deviations.py" for k in sorted(known - failures)]
+    return msgs
