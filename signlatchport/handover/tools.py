@@ -27,6 +27,17 @@ def compile_va(module: str, out: Path = BUILD / "osdi") -> Path:
     return osdi
 
 
+def schematic_cell(name: str, reg):
+    """The schematic netlist the benches simulate (the layout form splits and folds devices)."""
+    if name == "strongarm":
+        from ..cells.strongarm import SIZED, strongarm
+        return strongarm(SIZED, layout=False)
+    if name == "bootstrap_sh":
+        from ..cells.bootstrap_sh import ShParams, bootstrap_sh_netlist
+        return bootstrap_sh_netlist(ShParams())
+    return reg[name]()
+
+
 def write_transistor_netlists(out: Path = BUILD / "gen") -> Path:
     """Write <cell>.spice for both cells from their descriptions (same writer as `gen`)."""
     from ..cells import load_all
@@ -35,7 +46,7 @@ def write_transistor_netlists(out: Path = BUILD / "gen") -> Path:
     for name in CELLS:
         if name not in reg:
             raise ToolError(f"cell '{name}' is not registered (signlatchport/cells/{name}.py)")
-        spice.write(reg[name](), out / f"{name}.spice")
+        spice.write(schematic_cell(name, reg), out / f"{name}.spice")
     return out
 
 
