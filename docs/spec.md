@@ -151,3 +151,28 @@ period, hold feed-through about -59 dB (rough: Cds taken as 10 % of Cgd overlap,
 - **Energy**: vdd supply charge x vdd over whole periods per decision; clock-source energy excluded.
 - S/H: 1.2 V, 50 MS/s, 500 fF, input 0..1.2 V, 64-point coherent FFT.
 - Corners tt 27 C, ss -40 C, ff 125 C; Monte Carlo 40 fixed-seed runs in CI, 500 by `make mc`.
+
+## After milestone 1: what the benches found (2026-12-16, no limit changed)
+
+The schematic benches (`python -m signlatchport.sim.latch --view schematic --runs 40 -j 8`)
+showed that milestone 1's energy figure left out one term: every precharge, the input pair
+charges the tail node from 0 V to about vcm - Vth (0.34 V tt, 0.44 V ff), and that channel and
+tail charge is dumped to ground at the next evaluation. Measured in the sizing sweeps
+(`python -m signlatchport.sim.latch_sweep`), it costs about 6 fJ (tt) to 7 fJ (ff) per um2 of
+input-pair W*L, and it also sets the common-mode kickback (Cgs x tail swing on the 500 fF source).
+Offset scales as 1/sqrt(W*L), so energy x sigma^2 is bounded below in this topology:
+
+| input pair (lvt) | energy tt/ss/ff (fJ) | kickback tt/ss/ff (mV) | offset sigma tt (mV, 40 runs) |
+|---|---|---|---|
+| 16/0.5 nf8 (W*L 8) | 113 / 91 / 140 | 26 / 17 / 32 | 3.82 |
+| 12/0.5 nf4 (W*L 6, shipped) | 99 / 89 / 128 | 20.2 / 16.4 / 23.1 | 3.46 (95 % CI 2.84..4.45) |
+| 10/0.5 nf4 (W*L 5) | 79 / 70 / 98 | 17 / 13 / 20.5 | not run (pair alone ~3.5) |
+
+So the schematic energy line (80 fJ) and the kickback line (20 mV at ff) cannot be met together
+with the 4 mV offset line by sizing this latch. The limits stay as decided: a user who asked
+for a low-offset cell keeps the offset line, and the failing lines are reported as FAIL by
+`make check-spec` and listed with their causes in `tests/deviations.py`. The remedies are
+architectural and belong to phase 2: the double-tail latch (the input stage does not charge the
+regenerating nodes) and a capacitive offset trim (lets the input pair shrink to W*L ~ 2 um2).
+The hand analysis (`signlatchport/analysis/latch.py` energy()) still omits this term; the
+latch test therefore checks its energy only from below.
