@@ -120,7 +120,11 @@ def test_gap_measures_consistent_with_bench(rows):
         sfx = "" if c == "tt" else f"@{c}"
         vn = got[("ktc_noise", c)] * 1e-6
         snr_expected = 10 * math.log10(amp ** 2 / 2 / vn ** 2)
-        assert abs(got[("snr_ktc", c)] - snr_expected) <= 3.0, (c, got[("snr_ktc", c)], snr_expected)
+        # One 64-point record: noise-power estimate sigma ~ sqrt(2/62) = 0.8 dB (3 sigma 2.5 dB).
+        # trnoise is linearly interpolated between its 1 ns points, so a sample between two
+        # points sees between 0.5x and 1x the set variance: SNR up to 3 dB above the estimate.
+        d = got[("snr_ktc", c)] - snr_expected
+        assert -2.5 <= d <= 3.0 + 2.5, (c, got[("snr_ktc", c)], snr_expected)
         bound = -10 * math.log10(10 ** (-got[("sfdr", c)] / 10) + 10 ** (-got[("snr_ktc", c)] / 10))
         assert got[("sndr", c)] <= bound + 3.0 and got[("sndr", c)] >= bound - 6.0, (c, bound)
         assert got[("feedthrough", c)] <= pred["feedthrough" + sfx][0], c
