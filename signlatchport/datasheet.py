@@ -58,9 +58,13 @@ def spec_table(rows: list[results.Row], spec: specmod.Spec, block: str) -> list[
     for r in sorted((r for r in rows if r.block == block),
                     key=lambda r: (r.measure, r.view, list(specmod.CORNERS).index(r.corner)
                                    if r.corner in specmod.CORNERS else 9)):
-        res = "" if r.passed is None else ("pass" if r.passed else "**FAIL**")
+        if r.passed is None:  # no spec line at this corner/view: information only
+            out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value)} | "
+                       f"{r.unit} | info | - | | |")
+            continue
+        res = "pass" if r.passed else "**FAIL**"
         out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value)} | "
-                   f"{r.unit} | {r.bound or 'info'} | {_fmt(r.limit)} | {margin(r)} | {res} |")
+                   f"{r.unit} | {r.bound} | {_fmt(r.limit)} | {margin(r)} | {res} |")
     return out
 
 
