@@ -36,3 +36,12 @@ Carlo count of `make sim`.
 Results: every bench writes rows to `build/results/`, merged into `build/summary.json`
 (block, measure, corner, temperature, view, value, unit, limit, bound, pass, command);
 `make check-spec` prints the table and fails on any failing or missing spec line.
+
+## Status
+
+`make` ends with `make check-spec`, which exits non-zero while any spec line fails or has no row.
+Today the latch fails its energy lines and the kickback line at tt and ff (the energy/offset
+trade-off of this topology, docs/spec.md), and the extracted S/H and most extracted latch rows are
+not produced yet. The measured figures are in docs/datasheet.md (written by `make datasheet`),
+schematic against extracted in docs/postlayout.md (`make report`), the port from seed 001 in
+docs/port_report.md; known deviations with their causes are listed in tests/deviations.py.
