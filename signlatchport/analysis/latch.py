@@ -48,14 +48,19 @@ class LatchSizes:
     l_inv: float = 0.15
 
 
+def from_params(cls, params=None):
+    """An instance of the sizes dataclass `cls` from a cell's params object (fields of the same
+    name are taken), or its defaults when params is None."""
+    if params is None:
+        return cls()
+    if isinstance(params, cls):
+        return params
+    return cls(**{f.name: getattr(params, f.name) for f in fields(cls) if hasattr(params, f.name)})
+
+
 def sizes(params=None) -> LatchSizes:
     """LatchSizes from a StrongArmParams (or any object with the same fields), or defaults."""
-    if params is None:
-        return LatchSizes()
-    if isinstance(params, LatchSizes):
-        return params
-    kw = {f.name: getattr(params, f.name) for f in fields(LatchSizes) if hasattr(params, f.name)}
-    return LatchSizes(**kw)
+    return from_params(LatchSizes, params)
 
 
 @dataclass(frozen=True)

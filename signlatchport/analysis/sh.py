@@ -8,7 +8,7 @@ Ron ~ 1 / (Vgs - Vth(vsb)) (first order, stated).
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -29,12 +29,9 @@ class ShSizes:
 
 
 def sizes(params=None) -> ShSizes:
-    if params is None:
-        return ShSizes()
-    if isinstance(params, ShSizes):
-        return params
-    kw = {f.name: getattr(params, f.name) for f in fields(ShSizes) if hasattr(params, f.name)}
-    return ShSizes(**kw)
+    """ShSizes from a ShParams (or any object with the same fields), or defaults."""
+    from .latch import from_params
+    return from_params(ShSizes, params)
 
 
 @dataclass(frozen=True)

@@ -16,6 +16,12 @@ def register(name: str):
     return deco
 
 
+def register_examples(examples: dict[str, tuple[float, float]], make) -> None:
+    """Register one factory per example size: name -> (w, l) in um, built by make(w, l, name)."""
+    for name, (w, l) in examples.items():
+        register(name)(lambda w=w, l=l, name=name: make(w, l, name))
+
+
 def generate(cell: Cell, out: Path) -> list[Path]:
     """Write <cell>.spice, <cell>.gds (if it has a layout) and <cell>.lef into out."""
     from ..writers import spice, gds, lef

@@ -13,7 +13,7 @@ Layout (origin at the lower-left of met3):
 """
 from __future__ import annotations
 
-from ..cells import register
+from ..cells import register_examples
 from ..describe import Cell, Device, DescriptionError, Pin, Shape, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -77,10 +77,4 @@ def make(w: float, l: float, name: str | None = None) -> Cell:
 EXAMPLES = {"cap_mim_m3_1": (2.0, 2.0), "cap_mim_m3_1_min": (1.0, 1.0),
             "cap_mim_m3_1_med": (5.0, 3.0), "cap_mim_m3_1_large": (20.0, 20.0)}
 
-
-def _reg(cell: str, w: float, l: float):
-    register(cell)(lambda: make(w, l, cell))
-
-
-for _n, (_w, _l) in EXAMPLES.items():
-    _reg(_n, _w, _l)
+register_examples(EXAMPLES, make)

@@ -17,7 +17,7 @@ from __future__ import annotations
 
 import math
 
-from ..cells import register
+from ..cells import register_examples
 from ..describe import Cell, Device, DescriptionError, Pin, Shape, snap
 
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -130,10 +130,4 @@ def make(w: float, l: float, name: str | None = None) -> Cell:
 EXAMPLES = {"res_xhigh_po": (0.35, 2.0), "res_xhigh_po_min": (0.35, 0.51),
             "res_xhigh_po_med": (1.41, 5.0), "res_xhigh_po_large": (5.73, 20.0)}
 
-
-def _reg(cell: str, w: float, l: float):
-    register(cell)(lambda: make(w, l, cell))
-
-
-for _n, (_w, _l) in EXAMPLES.items():
-    _reg(_n, _w, _l)
+register_examples(EXAMPLES, make)
