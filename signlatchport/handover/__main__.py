@@ -1,11 +1,20 @@
 """python -m signlatchport.handover: run the model-vs-transistor comparison and print it;
 the calibrated Verilog-A parameters go to build/handover/va_params.json."""
 import json
+from pathlib import Path
 
+from ..checks.lef import compare as lef_compare, read_back
 from . import benches, tools
+
+GEN = Path(__file__).resolve().parents[2] / "build" / "gen"
 
 
 def main() -> None:
+    for cell in ("strongarm", "bootstrap_sh"):   # LEF read back by KLayout, against the GDS
+        views = read_back(GEN / f"{cell}.lef", GEN / f"{cell}.gds", cell, tools.BUILD / "lef")
+        lef_compare(views, cell)
+        print(f"LEF {cell}: KLayout read {len(views['lef']['pins'])} pins, size "
+              f"{views['lef']['size'][0]:.3f} x {views['lef']['size'][1]:.3f} um, equal to the GDS")
     c = benches.compare()
     (tools.BUILD / "va_params.json").write_text(
         json.dumps({"strongarm_va": c.latch_pars, "bootstrap_sw_va": c.switch_pars}, indent=1))
