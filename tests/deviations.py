@@ -6,7 +6,8 @@ does a deviation that has gone away (remove it here then). Nothing here changes 
 spec file stays the only source of pass marks, and `make check-spec` still reports these as FAIL.
 """
 
-# (kind, measure, corner, view) -> reason.  kind: "spec" or "analysis".
+# (kind, measure, corner, view) -> reason.  kind: "spec", "analysis" (simulation vs prediction)
+# or "analysis-spec" (the milestone-1 proposed sizing against the spec, by hand analysis alone).
 DEVIATIONS: dict[tuple[str, str, str, str], str] = {
     ("spec", "energy", "tt", "schematic"):
         "99 fJ > 80: input-pair channel and tail-node charge (~6 fJ per um2 of pair W*L) dumped each "
@@ -21,9 +22,22 @@ DEVIATIONS: dict[tuple[str, str, str, str], str] = {
         "integration phase. Analysis model to be extended.",
     ("analysis", "metastability_slope", "ss", "schematic"): "same as tt.",
     ("analysis", "metastability_slope", "ff", "schematic"): "same as tt.",
+    ("analysis", "offset_sigma", "tt", "schematic"):
+        "predicted 6.0 mV vs 3.5 measured (x1.7): the model refers the latch PMOS Vt mismatch "
+        "through the phase-2 gain a_l only (4.5 mV of it); the NMOS regeneration already under way "
+        "when the PMOS turn on is not counted. The input pair alone gives 3.2 mV, as measured.",
     ("analysis", "delay_10mV", "ff", "schematic"):
         "263 ps vs 130 ps predicted (factor 2): the analysis current model at 125 C overestimates the "
         "input-pair current (mobility loss not scaled).",
+    # The energy model now counts the tail-node/channel charge and the static current (it missed
+    # them at milestone 1, when it predicted 69 fJ); with them the proposed 16/0.5 pair misses:
+    **{("analysis-spec", "latch.energy", k, v):
+       "tail-node and input-pair channel charge (~20 fJ tt, 28 fJ ff) on top of the node charges"
+       for k in ("tt", "ss", "ff") for v in ("schematic", "extracted")},
+    **{("analysis-spec", "latch.offset_sigma", "tt", v):
+       "the corrected cross-coupled NMOS flavour (lvt, Avt 5.6 mV um) and the PMOS term referred "
+       "through a_l only give 4.2 mV (the same model overpredicts the measured offset, see above)"
+       for v in ("schematic", "extracted")},
 }
 
 

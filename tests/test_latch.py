@@ -40,12 +40,6 @@ def test_rows_meet_spec(rows):
     assert not msgs, "\n".join(msgs + detail)
 
 
-# The hand analysis' energy counts the switched node charges (xp/xn, lp/ln, one output) but not
-# the tail-node and input-pair channel charge dumped every cycle (analysis/latch.py energy()):
-# it is a partial sum, so the simulated energy is checked only from below (sim >= pred / factor).
-LOWER_BOUND_ONLY = {"energy"}
-
-
 def test_rows_agree_with_hand_analysis(rows):
     from signlatchport.analysis.predict import agrees, latch_predictions
     pred = latch_predictions(SIZED)
@@ -56,10 +50,7 @@ def test_rows_agree_with_hand_analysis(rows):
             continue
         p, unit, f = pred[key]
         checked += 1
-        if r.measure in LOWER_BOUND_ONLY:
-            ok = r.value >= p / f
-        else:
-            ok = agrees(key, p, f, r.value)
+        ok = agrees(key, p, f, r.value)
         if not ok:
             bad.append(("analysis", r.measure, r.corner, "schematic"))
             detail.append(f"{key}: sim {r.value:.4g} vs predicted {p:.4g} {unit} (x{f})")

@@ -46,6 +46,8 @@ class LatchSizes:
     w_invn: float = 0.42
     w_invp: float = 0.84
     l_inv: float = 0.15
+    l_invp: float = 0.35            # inverter PMOS (pfet_01v8_lvt: kit minimum L 0.35)
+    pre_model: str = "pfet_01v8"    # precharge flavour, as StrongArmParams.pre_model
 
 
 def from_params(cls, params=None):
@@ -133,19 +135,20 @@ def avt(model: str) -> float:
     return kit.params()["devices"][_key(model, 1.0)]["avt_v_um"]
 
 
-NIN, NCC, PCC, PPRE, NINV, PINV, NTAIL = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt",
-                                          "pfet_01v8", "nfet_01v8", "pfet_01v8", "nfet_01v8")
+# Flavours as the cell draws them (cells/strongarm.py); the precharge flavour is s.pre_model.
+NIN, NCC, PCC, NINV, PINV, NTAIL = ("nfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8_lvt",
+                                    "nfet_01v8", "pfet_01v8_lvt", "nfet_01v8")
 
 
 # ---- node capacitances ----------------------------------------------------------------------
 def node_caps(s: LatchSizes, c: Cond) -> dict[str, float]:
     """C_x (xp), C_l (lp), C_out (outp incl. load), per side [F]."""
     k = c.corner
-    c_x = (cdb(NIN, s.w_in, k) + cdb(PPRE, s.w_pre, k) + cdb(NCC, s.w_ln, k)
+    c_x = (cdb(NIN, s.w_in, k) + cdb(s.pre_model, s.w_pre, k) + cdb(NCC, s.w_ln, k)
            + 2 / 3 * cgg(NCC, s.w_ln, s.l_ln, k))
-    c_l = (cdb(NCC, s.w_ln, k) + cdb(PCC, s.w_lp, k) + cdb(PPRE, s.w_pre, k)
+    c_l = (cdb(NCC, s.w_ln, k) + cdb(PCC, s.w_lp, k) + cdb(s.pre_model, s.w_pre, k)
            + cgg(NCC, s.w_ln, s.l_ln, k) + cgg(PCC, s.w_lp, s.l_lp, k)
-           + cgg(NINV, s.w_invn, s.l_inv, k) + cgg(PINV, s.w_invp, s.l_inv, k))
+           + cgg(NINV, s.w_invn, s.l_inv, k) + cgg(PINV, s.w_invp, s.l_invp, k))
     c_out = c.cload + cdb(NINV, s.w_invn, k) + cdb(PINV, s.w_invp, k)
     return {"c_x": c_x, "c_l": c_l, "c_out": c_out}
 
@@ -178,11 +181,11 @@ def phases(s: LatchSizes, c: Cond) -> dict[str, float]:
     gm_n = gm_at_current(NCC, s.w_ln, s.l_ln, ih, k)
     gm_p = gm_at_current(PCC, s.w_lp, s.l_lp, ih, k)
     tau = cap["c_l"] / (gm_n + gm_p)
-    t_inv = cap["c_out"] * c.vdd / 2 / ids(PINV, s.w_invp, s.l_inv, c.vdd, k)
+    t_inv = cap["c_out"] * c.vdd / 2 / ids(PINV, s.w_invp, s.l_invp, c.vdd, k)
     # precharge, linear Ron of one precharge PMOS: lp/ln carry the differential memory of the
     # last decision (one at 0, one at vdd): 7 tau leaves 1.1 mV of 1.2 V (exp(-7) * 1.2 V).
     # xp/xn both fall to ~0 every cycle (common mode): 3 tau (5 %) is enough there.
-    r_pre = kit.dev(_key(PPRE, s.l_pre), k)["ron_ohm_um"] / s.w_pre
+    r_pre = kit.dev(_key(s.pre_model, s.l_pre), k)["ron_ohm_um"] / s.w_pre
     t_pre = max(7 * r_pre * cap["c_l"], 3 * r_pre * cap["c_x"])
     return {**cap, **b, "t1": t1, "t2": t2, "a1": a1, "a_l": a_l, "gm_n": gm_n, "gm_p": gm_p,
             "tau": tau, "t_inv": t_inv, "r_pre": r_pre, "t_pre": t_pre}
@@ -205,12 +208,26 @@ def energy_seed(s: LatchSizes, c: Cond) -> float:
     return 2 * (cap["c_x"] + cap["c_l"] + cap["c_out"]) * c.vdd ** 2
 
 
+def energy_parts(s: LatchSizes, c: Cond) -> dict[str, float]:
+    """Energy per decision [J] drawn from vdd, by where the charge goes:
+    - nodes: both xp/xn (to ~0), the losing lp fully, the winning lp by |Vthp|, one output;
+    - tail: in precharge the tail node and the input-pair sources follow the gates up to
+      vcm - Vth_in through the pair (drains at vdd); at evaluation the pair's inverted channel
+      (2/3 Cgg per device, the source share) and those junctions return to v_tail: charge
+      C_t * (vcm - Vth_in - v_tail) from vdd to ground every cycle;
+    - static: leakage after the decision (clk high, half a period) at vdd."""
+    cap, k = node_caps(s, c), c.corner
+    vthp = vth(PCC, s.l_lp, k)
+    nodes = (2 * cap["c_x"] + cap["c_l"] * (1 + vthp / c.vdd) + cap["c_out"]) * c.vdd ** 2
+    c_t = cdb(NTAIL, s.w_tail, k) + 2 * cdb(NIN, s.w_in, k) + 2 * 2 / 3 * cgg(NIN, s.w_in, s.l_in, k)
+    swing = max(c.vcm - vth(NIN, s.l_in, k) - bias(s, c)["v_tail"], 0.0)
+    static = leakage(s, c) * c.vdd * 0.5 / c.fclk
+    return {"nodes": nodes, "tail": c_t * swing * c.vdd, "static": static}
+
+
 def energy(s: LatchSizes, c: Cond) -> float:
-    """Energy per decision [J] drawn from vdd, counting what really swings each cycle: both xp/xn
-    (to ~0), the losing lp fully, the winning lp by |Vthp|, one output (0 -> vdd)."""
-    cap = node_caps(s, c)
-    vthp = vth(PCC, s.l_lp, c.corner)
-    return (2 * cap["c_x"] + cap["c_l"] * (1 + vthp / c.vdd) + cap["c_out"]) * c.vdd ** 2
+    """Energy per decision [J] drawn from vdd (sum of energy_parts)."""
+    return sum(energy_parts(s, c).values())
 
 
 def offset(s: LatchSizes, c: Cond) -> dict[str, float]:
@@ -252,7 +269,7 @@ def kickback(s: LatchSizes, c: Cond) -> dict[str, float]:
 def leakage(s: LatchSizes, c: Cond) -> float:
     """Static supply current [A] after the decision, clk high: every off device with Vds = Vdd."""
     il = lambda m, w: kit.dev(_key(m, 0.15 if m != PCC else 0.35), c.corner)["ileak_a_per_um"] * w
-    return (il(NCC, s.w_ln) + il(PCC, s.w_lp) + 3 * il(PPRE, s.w_pre)
+    return (il(NCC, s.w_ln) + il(PCC, s.w_lp) + 3 * il(s.pre_model, s.w_pre)
             + il(NINV, s.w_invn) + il(PINV, s.w_invp))
 
 
@@ -260,7 +277,7 @@ def devices(s: LatchSizes) -> list[tuple[float, float, int]]:
     """(W, L, nf) of the 15 devices."""
     return ([(s.w_tail, s.l_tail, 1)] + [(s.w_in, s.l_in, s.nf_in)] * 2 + [(s.w_ln, s.l_ln, 1)] * 2
             + [(s.w_lp, s.l_lp, 1)] * 2 + [(s.w_pre, s.l_pre, 1)] * 4
-            + [(s.w_invn, s.l_inv, 1), (s.w_invp, s.l_inv, 1)] * 2)
+            + [(s.w_invn, s.l_inv, 1), (s.w_invp, s.l_invp, 1)] * 2)
 
 
 def area(s: LatchSizes) -> float:
