@@ -160,7 +160,8 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
     pins = [Pin("vin", "input", "analog", description="analog input"),
             Pin("vout", "output", "analog", description="hold-capacitor node"),
             Pin("clk", "input", "clock", description="high = track, low = hold"),
-            Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
+            Pin("vdd", "inout", "power", description="1.2 V supply"),
+            Pin("vss", "inout", "ground", description="ground and substrate")]
     return Cell("bootstrap_sh", pins, devs, params=p)
 
 

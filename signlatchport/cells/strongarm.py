@@ -136,9 +136,13 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         _mos("MONN", NMOS, "outn", "ln", "vss", nb, p.w_invn, p.l_inv),
         _mos("MONP", PLVT, "outn", "ln", "vdd", pb, p.w_invp, p.l_invp),
     ]
-    pins = [Pin("clk", "input", "clock"), Pin("inp", "input", "analog"),
-            Pin("inn", "input", "analog"), Pin("outp", "output"), Pin("outn", "output"),
-            Pin("vdd", "inout", "power"), Pin("vss", "inout", "ground")]
+    pins = [Pin("clk", "input", "clock", description="high = evaluate, low = precharge (outputs low)"),
+            Pin("inp", "input", "analog", description="positive input (gate of MINP)"),
+            Pin("inn", "input", "analog", description="negative input (gate of MINN)"),
+            Pin("outp", "output", description="high when v(inp) > v(inn) after the clock rises"),
+            Pin("outn", "output", description="high when v(inn) > v(inp) after the clock rises"),
+            Pin("vdd", "inout", "power", description="1.2 V supply"),
+            Pin("vss", "inout", "ground", description="ground and substrate")]
     if not layout:  # plain netlist (MINP/MINN as single devices)
         return Cell("strongarm", pins, devs, params=p)
     # with the layout: the netlist equals the drawing device for device (input pair split)
