@@ -5,16 +5,21 @@ Floorplan (bottom to top; x = 0 is the axis of symmetry, the right half mirrors 
     p-tap ring bottom = vss rail (met1, full width); clk, inp, inn pins (met3) at the bottom
     tail  : MTAIL with horizontal gates (a thin row: W_tail/nf wide, 0.29 + nf_seg x (L + 0.28)
             tall). Odd nf: one segment, clk bar left, vss met1 bar right; even nf: two mirrored
-            segments sharing one clk bar on the axis, vss bars outside. Tail rows go up on met2.
+            segments sharing one clk bar on the axis, vss bars outside. The top S/D strip is
+            tail; its met1 runs across to every input-row tail column.
     row 1 : DUM MINP_A MINN_A DUM          one shared diffusion; dummies are the end fingers
     bars  : the inp/inn gate bars of both rows face each other; inp, inn met2 trunks over them
     row 2 : DUM MINN_B MINP_B DUM          (row 1 mirrored in y): a cross-coupled quad, so the
             P and the N centroids both sit on the axis (2-D common centroid)
-            xp, xn, tail met2 trunks over each row (xp/xn swap tracks in row 2: equal C);
-            met3 verticals join the rows and carry xp/xn up to MNP/MNN and MPRE3/MPRE4
+            tail: each tail column is one met1 line from the tail strip through row 1, the bar
+            gap (gate pads sit between the columns) and row 2 -- no tail trunk or vertical.
+            xp/xn: short min-width met2 straps over their own columns only (row 1 xp at ya,
+            xn at yb; row 2 xn at mir(ya), xp at mir(yb): point-symmetric, equal C); one met3
+            vertical each at x = -/+ X_V (next to the axis) joins the rows and goes on up to
+            MNP/MNN and MPRE3/MPRE4. clk goes up the axis on met4 (off the xp/xn verticals).
     row N : MOPN MNP | MNN MONN  (top-aligned, gate bars on top; MNP/MNN > 1.3 um: 2 fingers)
     p-tap ring top band | n-tap ring bottom band (li1 only): the met2 channel (outp|outn, lp,
-            ln, clk) runs over them from the row-N bar level to the row-P bar level; met1 stubs
+            clk, ln: clk between the latch nodes) runs over them from the row-N bar level to the row-P bar level; met1 stubs
     row P : MOPP MPRE3 MPRE1 MLP | MLN MPRE2 MPRE4 MONP  (nwell, gate bars at the bottom;
             MPRE3 MPRE1 MLP share one diffusion when the precharge is lvt with MLP's W and L)
     n-tap ring top = vdd rail (met1, full width); outp/outn pins (met3) at the top
@@ -23,7 +28,8 @@ Both guard rings are closed: the p-tap ring (bottom band, side bands, top band) 
 NMOS, the n-tap ring (bottom band, side bands, vdd band) in the nwell around every PMOS.
 Paired nets (inp/inn, xp/xn, lp/ln, outp/outn) get the same layers and mirrored routes.
 Internal nets xp xn lp ln tail carry label-purpose text so extracted netlists name them.
-Layout folding (_refold): input halves get fingers <= 2 um, MNP/MNN fingers <= 1.3 um; the
+Layout folding (_refold): input halves get >= 2 fingers of <= 2 um, MNP/MNN fingers <= 1.3 um,
+MTAIL fingers <= 2.5 um (gate poly R); the
 cell netlist carries the drawn nf (total W, L unchanged), so LVS and the device table are exact.
 Pins sit on a 0.46 um grid from the lower-left corner (boundary width a multiple of 0.46).
 """
@@ -40,7 +46,7 @@ G = R.GRID
 PIN_GRID = 0.46        # um: signal-pin grid (met2/met3 routing pitch class of the kit)
 V1, V1_E, V1_E1 = 0.15, 0.055, 0.085        # via1 size, met1/met2 enclosures (via.4a/5a, m2.4/5)
 V2, V2_E, V2_E1, V2_M3 = 0.20, 0.04, 0.085, 0.065   # via2 (via2.1a/4/4a/5)
-TRUNK_W = V2 + 2 * V2_E           # 0.28 met2 trunk width
+TRUNK_W = 0.14                    # met2 wire width (m2.1 minimum: less C); via pads are local
 TRACK = 0.46                      # channel track pitch
 M3_W = V2 + 2 * V2_M3             # 0.33 met3 vertical width
 STUB_W = 0.17                     # met1 stub width
@@ -111,6 +117,13 @@ class Builder:
         self.rect("via2", x - h, y - h, x + h, y + h)
         self.rect("met2", x - h - V2_E1, y - h - V2_E, x + h + V2_E1, y + h + V2_E, net)
         self.rect("met3", x - h - V2_M3, y - h - V2_M3, x + h + V2_M3, y + h + V2_M3, net)
+
+    def via3(self, x: float, y: float, net: str) -> None:
+        """via3 0.2 with met3 0.09 (x) / 0.22 (y) and met4 0.065 enclosure (via3.1/4/4a, m4.3)."""
+        h = 0.1
+        self.rect("via3", x - h, y - h, x + h, y + h)
+        self.rect("met3", x - h - 0.09, y - 0.32, x + h + 0.09, y + 0.32, net)   # 0.24 um2 (m3.6)
+        self.rect("met4", x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065, net)
 
     def vertical(self, x: float, y0: float, y1: float, net: str) -> Rect:
         h = M3_W / 2
@@ -220,6 +233,22 @@ class Builder:
                 self.via1(c, y, net)
         return out
 
+    def fill_notches(self, layer: str = "met2", gap: float = 0.3) -> None:
+        """Via pads of one net closer than `gap` side by side (on min-width wires): fill the
+        slot between them (m2.2 counts same-net notches)."""
+        pads = [(r, n) for la, r, n in self.tagged if la == layer
+                and r[2] - r[0] <= 0.4 + 1e-9 and r[3] - r[1] <= 0.4 + 1e-9]
+        for k, (a, na) in enumerate(pads):
+            for c, nc in pads[k + 1:]:
+                if na != nc:
+                    continue
+                y0, y1 = max(a[1], c[1]), min(a[3], c[3])
+                x0, x1 = max(a[0], c[0]), min(a[2], c[2])
+                if y1 > y0 and 0 < max(a[0], c[0]) - min(a[2], c[2]) < gap:
+                    self.rect(layer, min(a[2], c[2]), y0, max(a[0], c[0]), y1, na)
+                elif x1 > x0 and 0 < max(a[1], c[1]) - min(a[3], c[3]) < gap:
+                    self.rect(layer, x0, min(a[3], c[3]), x1, max(a[1], c[1]), na)
+
     # ---- routing ----------------------------------------------------------------------------
     def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=()) -> float:
         """Tracks (greedy by x interval, insertion order bottom up) for the trunks of a channel
@@ -309,6 +338,7 @@ def _dummies(cell: Cell, end_net: str, wf: float) -> list[Device]:
 
 FW_IN_MAX = 2.0     # um: widest input-pair finger drawn (wider halves are refolded)
 FW_LN_MAX = 1.3     # um: widest MNP/MNN finger drawn (a wider device gets two or more fingers)
+FW_TAIL_MAX = 2.5   # um: longest MTAIL gate finger drawn (poly gate resistance)
 PLVT = "pfet_01v8_lvt"
 
 
@@ -327,11 +357,13 @@ def _refold(cell: Cell, dv: dict[str, Device]) -> None:
     at most FW_LN_MAX um (2.5 um -> 2 x 1.25 um). Total W and L are unchanged."""
     new = {}
     for n in ("MINP_A", "MINP_B", "MINN_A", "MINN_B"):
-        d = dv[n]
-        new[n] = replace(d, nf=_fingers(d.w, d.nf, FW_IN_MAX))
+        d = dv[n]   # >= 2 fingers: room for the gate pads between the tail columns (input rows)
+        new[n] = replace(d, nf=_fingers(d.w, max(2, d.nf), FW_IN_MAX))
     for n in ("MNP", "MNN"):
         d = dv[n]
         new[n] = replace(d, nf=_fingers(d.w, d.nf, FW_LN_MAX))
+    d = dv["MTAIL"]   # horizontal tail gates: <= 2.5 um long (gate poly R; 5 um -> 2 x 2.5 um)
+    new["MTAIL"] = replace(d, nf=_fingers(d.w, d.nf, FW_TAIL_MAX))
     if new["MNP"].nf > 2:
         raise DescriptionError(f"strongarm layout: w_ln={dv['MNP'].w} um needs "
                                f"{new['MNP'].nf} fingers; the row-N island draws 1 or 2")
@@ -397,18 +429,32 @@ def build(cell: Cell, p) -> Cell:
     xout_n = _s(xin_n + SBW)
     half = _up(max(xout, xout_n + R.NWELL_ENC_NTAP), PIN_GRID / 2)
     off = 0.0 if round(2 * half / PIN_GRID) % 2 == 0 else PIN_GRID / 2   # pins at -half + k grid
-    X_CLK, X_INP, X_T, X_XP = off, -(2 * PIN_GRID + off), -4 * PIN_GRID, -6 * PIN_GRID
+    # input-row columns (row 2 = row 1 reversed: tail columns at the same x in both rows)
+    cols1 = ["vss"] + pa + na[1:] + ["vss"]
+    gates1 = ["vss"] + ["inp"] * nf_h + ["inn"] * nf_h + ["vss"]
+    cols2, gates2 = cols1[::-1], gates1[::-1]
+    ccx = [_s(xl0 + R.DIFF_ENC_LICON_1DIR + HW + k * pitch) for k in range(ng + 1)]
+    tcx = [c for c, n in zip(ccx, cols1) if n == "tail"]
+    # xp/xn met3 verticals at -/+ X_V (the xp column next to the axis, clear of the clk vertical)
+    X_CLK = off                            # clk pin; its vertical runs up on the axis (x = 0)
+    X_V = _s(max(pitch, M3_W / 2 + 0.30 + 0.19))   # 0.3 from the clk via3 met3 pad (0.38 wide)
+    X_XP = -X_V
+    X_INP = max(g for g in (_s(-k * PIN_GRID - off) for k in range(1, 40)) if g <= X_XP - M3_W - 0.30)
 
     # ---- tail: horizontal gates, segments of f fingers ----------------------------------------
+    # the top S/D strip is always tail; it runs on met1 across to every input-row tail column
+    # (those columns go straight down to it on met1: no tail trunks, no tail verticals)
     f = nft // nseg
     pt = _s(lt + SD)
     yt0 = _s(RW + DT)
     cy = [_s(yt0 + R.DIFF_ENC_LICON_1DIR + HW + j * pt) for j in range(f + 1)]
+    tnet = lambda j: "tail" if (f - j) % 2 == 0 else "vss"
     yt_top = _s(cy[-1] + HW + R.DIFF_ENC_LICON_1DIR)
-    tail_v: list[float] = []               # x of the tail met2 verticals
+    tail_v: list[float] = []               # x of the met2 joins of several tail strips
     bar_x = []
     e = R.SDM_ENC_DIFF
     b.rect("nsdm", (-xb if nseg == 2 else xa) - e, yt0 - e, xb + e, _s(yt_top + max(DT, 1.43 - wf)) - e)
+    mw = HW + R.M1_ENC_MCON
     for mirror in ((False, True) if nseg == 2 else (False,)):
         b.mx = mirror
         sg = -1 if mirror else 1
@@ -434,10 +480,10 @@ def build(cell: Cell, p) -> Cell:
         lic = _fill(xa + R.DIFF_ENC_LICON_1DIR, xb - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
         la, lb = _s(lic[0] - R.LI_ENC_LICON_1DIR), _s(lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR)
         # mcons keep their met1 0.14 clear of the clk pad (left) and the vss bar (right)
-        mc = _fill(_s(xa + R.M1_ENC_MCON_1DIR), _s(xb - R.M1_SPACE - R.M1_ENC_MCON_1DIR),
-                   R.MCON_SIZE, R.MCON_SPACE)
+        mc = _fill(_s(max(la, xa + R.M1_ENC_MCON_1DIR)), _s(min(lb, xb - R.M1_SPACE - R.M1_ENC_MCON_1DIR)),
+                   R.MCON_SIZE, R.MCON_SPACE)   # and on the li1 (ct.4)
         for j in range(f + 1):
-            net = "vss" if j % 2 == 0 else "tail"
+            net = tnet(j)
             c = cy[j]
             b.rect("li1", la, c - HW, lb, c + HW)
             for x in lic:
@@ -447,61 +493,82 @@ def build(cell: Cell, p) -> Cell:
             m0, m1 = _s(mc[0] - R.M1_ENC_MCON_1DIR), _s(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
             b.rect("met1", m0, c - HW - R.M1_ENC_MCON, vbar[1] if net == "vss" else m1,
                    c + HW + R.M1_ENC_MCON, net)
-        top_vss = max(cy[j] for j in range(0, f + 1, 2))
+        top_vss = max(cy[j] for j in range(f + 1) if tnet(j) == "vss")
         b.rect("met1", vbar[0], 0.0, vbar[1], top_vss + HW + R.M1_ENC_MCON, "vss")
         b.mx = False
-        xs = [_s(sg * (xa + xb) / 2)] if nseg == 2 or wt < 1.2 else [_s(xa + wt / 4), _s(xb - wt / 4)]
-        xs = [x for x in xs if not any(abs(x - v) < 0.5 for v in tail_v)]
-        for x in xs:
-            tail_v.append(x)
-            for j in range(1, f + 1, 2):
-                b.via1(x, cy[j], "tail", m1_long="x", m2_long="x")
+        ts = [j for j in range(f + 1) if tnet(j) == "tail"]
+        if len(ts) > 1:                   # several tail strips: short met2 joins
+            xs = [_s(sg * (xa + xb) / 2)] if nseg == 2 or wt < 1.2 else [_s(xa + wt / 4), _s(xb - wt / 4)]
+            for x in xs:
+                tail_v.append(x)
+                for j in ts:
+                    b.via1(x, cy[j], "tail", m1_long="x", m2_long="x")
+                b.rect("met2", x - 0.13, cy[ts[0]] - 0.13, x + 0.13, cy[ts[-1]] + 0.13, "tail")
     b.mx = False
+    lo_t = min(tcx + [-xb if nseg == 2 else xa]) - mw
+    hi_t = max(tcx + [xb]) + mw
+    b.rect("met1", lo_t, cy[f] - mw, hi_t, cy[f] + mw, "tail")
     clk_lo = min(bar_x + [X_CLK]) - 0.16
     clk_hi = max(bar_x + [X_CLK]) + 0.16
     b.rect("met2", clk_lo, cy[0] - 0.13, clk_hi, cy[0] + 0.13, "clk")
-    b.via2(X_CLK, cy[0], "clk")
+    b.via2(0.0, cy[0], "clk")
+    b.rect("met3", min(X_CLK, 0.0) - M3_W / 2, cy[0] - M3_W / 2, max(X_CLK, 0.0) + M3_W / 2,
+           cy[0] + M3_W / 2, "clk")
     pos["MTAIL"] = (0.0, _s((yt0 + yt_top) / 2))
 
     # ---- input rows: row 1 and its y-mirror row 2 ---------------------------------------------
-    cols1 = ["vss"] + pa + na[1:] + ["vss"]
-    gates1 = ["vss"] + ["inp"] * nf_h + ["inn"] * nf_h + ["vss"]
-    cols2, gates2 = cols1[::-1], gates1[::-1]
     r1d0 = _s(yt_top + max(DT, 1.43 - wf))
     r1top = _s(r1d0 + wf)
-    trk1 = {"xp": _s(r1top - 0.24), "xn": _s(r1top - 0.70), "tail": _s(r1top - 1.16)}
+    # xp/xn met2 straps: row 1 xp at ya, xn at yb; row 2 (mirror) xn at mir(ya), xp at mir(yb):
+    # the quad is point-symmetric for xp/xn (equal parasitics), each strap only spans its columns
+    ya = _s(r1top - 0.24)
+    yb = _s(ya - min(1.2, max(0.46, wf - 0.5)))
     b1 = _s(r1top + GAP_N)
     b2 = _s(b1 + 0.48)
     M = (b1 + R.LICON_SIZE + b2) / 2                       # row 2 = mirror of row 1 about y = M
     mir = lambda y: _s(2 * M - y)
     r2d0, r2top = mir(r1top), mir(r1d0)
     yb1c, yb2c = _s(b1 + HW), _s(b2 + HW)
-    dxs = [0.0, -0.25, 0.25, 0.0]          # row 1 pads outward, row 2 pads 0.4 um inward of them
-    isl1 = b.island(xl0, r1d0, wf, L, r1top, cols1, gates1, pad_dx=dxs, gap=GAP_N)
+    # gate pads between the tail columns (which cross the bar gap on met1): the inn pad of row 1
+    # and the inp pad of row 2 (right half) carry the crossing stubs; the left pads mirror them
+    span = (_s(ccx[nf_h + 1] + HW + R.LICON_GATE_SPACE + 0.085), _s(ccx[ng - 1] - HW - R.LICON_GATE_SPACE - 0.085))
+    keep = 0.39                                            # pad/via met1 to a tail column
+    free = [_s(span[0] + k * G) for k in range(int(round((span[1] - span[0]) / G)) + 1)]
+    free = [x for x in free if all(abs(x - t) >= keep - 1e-9 for t in tcx)]
+    xs1 = [x for x in free][:1]
+    xs2 = [x for x in free if xs1 and x >= xs1[0] + 0.40 - 1e-9][:1]
+    if not xs1 or not xs2:
+        raise DescriptionError(f"{cell.name} layout: no room for the input gate pads between the "
+                               f"tail columns (L={L}, {nf_h} fingers per half)")
+    x_s1, x_s2 = xs1[0], xs2[0]
+    run_c = lambda k0, k1: _s((ccx[k0] + ccx[k1]) / 2)    # run centre between columns k0, k1
+    cd = run_c(nf_h + 1, ng - 1)                               # right run centre (= -left run centre)
+    # dummy pads: outward, 0.39 clear of the next column (a tail column for even nf_h)
+    dd = _s(min(0.0, (ccx[1] - keep) - run_c(0, 1)))
+    isl1 = b.island(xl0, r1d0, wf, L, r1top, cols1, gates1,
+                    pad_dx=[dd, _s(-x_s1 + cd), _s(x_s1 - cd), -dd], gap=GAP_N)
     b.my = M
-    isl2 = b.island(xl0, r1d0, wf, L, r1top, cols2, gates2, pad_dx=[0.0, 0.15, -0.15, 0.0], gap=GAP_N)
+    isl2 = b.island(xl0, r1d0, wf, L, r1top, cols2, gates2,
+                    pad_dx=[dd, _s(-x_s2 + cd), _s(x_s2 - cd), -dd], gap=GAP_N)
     b.my = None
     m_lo, m_hi = isl1["m"]
     row_m1 = {}
-    # row 2 swaps the xp/xn tracks: each drain net gets one track next to the gate bars and one
-    # in the middle of a row, so both see the same neighbours (equal parasitic C)
-    trk2 = {"xp": mir(trk1["xn"]), "xn": mir(trk1["xp"]), "tail": mir(trk1["tail"])}
+    trk1 = {"xp": ya, "xn": yb}
+    trk2 = {"xn": mir(ya), "xp": mir(yb)}
     for isl, cols, tr, lohi in ((isl1, cols1, trk1, (m_lo, m_hi)), (isl2, cols2, trk2, (mir(m_hi), mir(m_lo)))):
-        vias = {n: [tr[n]] for n in ("xp", "xn", "tail")}
+        vias = {n: [tr[n]] for n in ("xp", "xn")}
         row_m1[id(isl)] = b.cols_m1(isl["cx"], cols, lohi[0], lohi[1], vias)
     r2_m1_hi = max(r[3] for _, r in row_m1[id(isl2)])
-    # trunks over the rows (equal extents for xp/xn), tail from the tail row up to row 1
-    tx = max(-xl0, -X_XP + 0.2)
-    for tr in (trk1, trk2):
-        for n in ("xp", "xn", "tail"):
-            b.rect("met2", -tx, tr[n] - TRUNK_W / 2, tx, tr[n] + TRUNK_W / 2, n)
-    for x in tail_v:
-        b.rect("met2", x - 0.13, cy[1] - 0.13, x + 0.13, trk1["tail"], "tail")
-    for sg in (1, -1):
-        b.via2(sg * X_T, trk1["tail"], "tail")
-        b.via2(sg * X_T, mir(trk1["tail"]), "tail")
-        b.vertical(sg * X_T, trk1["tail"], mir(trk1["tail"]), "tail")
-    # gate pads: row-1 P_A and row-2 N_B land directly, the others by a met1 stub across
+    # tail columns: one met1 line each from the tail strip through row 1, the bar gap and row 2
+    for x in tcx:
+        b.rect("met1", x - mw, cy[f] - mw, x + mw, mir(m_lo), "tail")
+    # xp/xn straps and the via2 landings of the verticals
+    for cols, tr in ((cols1, trk1), (cols2, trk2)):
+        for n, xv in (("xp", X_XP), ("xn", -X_XP)):
+            xs = [c for c, m in zip(ccx, cols) if m == n] + [xv]
+            b.rect("met2", min(xs) - 0.13, tr[n] - TRUNK_W / 2, max(xs) + 0.13, tr[n] + TRUNK_W / 2, n)
+            b.via2(xv, tr[n], n)
+    # gate pads: row-1 inp and row-2 inn land directly on their trunks, the others by a stub
     pad1 = [r for n, r in isl1["pads"]]
     pad2 = [r for n, r in isl2["pads"]]
     xin_pad = max(abs(_cx(r)) for r in pad1[1:3] + pad2[1:3]) + 0.16
@@ -610,8 +677,10 @@ def build(cell: Cell, p) -> Cell:
                pgx("MOPP")],
         "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][2], -pcx["MLP"][0], mlp_pad,
                -pgx("MOPP")],
-        "clk": [X_CLK, pcx["MPRE"][1], -pcx["MPRE"][1]],
+        "clk": [0.0, pcx["MPRE"][1], -pcx["MPRE"][1]],
     }
+    # clk between lp and ln: the latch nodes (which swing against each other) get a wider gap
+    ch = {k: ch[k] for k in ("outp", "outn", "lp", "clk", "ln")}
     # the first track sits at the row-N bar centre, the last one at the row-P bar centre
     b.channel(_s(ytn + GAP_N + HW - CH_MARGIN), ch, pairs=[("lp", "ln")])
     t = b.track_y
@@ -673,7 +742,7 @@ def build(cell: Cell, p) -> Cell:
         for x in xs:
             b.via1(x, y, net, m1_long="y")
         b.via2(sg * X_XP, y, net)
-        b.rect("met2", min(xs + [sg * X_XP]), y - 0.13, max(xs + [sg * X_XP]), y + 0.13, net)
+        b.rect("met2", min(xs + [sg * X_XP]), y - TRUNK_W / 2, max(xs + [sg * X_XP]), y + TRUNK_W / 2, net)
     for name, u in upper.items():
         for k, (net, r) in enumerate(col_rects[name]):
             if net in t and not (name in ("MNP", "MNN", "MPRE", "MPRE_R") and k == 0):   # met2 jogs
@@ -682,12 +751,14 @@ def build(cell: Cell, p) -> Cell:
             if net in t:
                 b.stub(r, net)
     for sg in (1, -1):
-        b.via2(sg * X_XP, trk1["xp" if sg == 1 else "xn"], "xp" if sg == 1 else "xn")
-        b.via2(sg * X_XP, trk2["xp" if sg == 1 else "xn"], "xp" if sg == 1 else "xn")
         yj = _cy(col_rects["MPRE" if sg == 1 else "MPRE_R"][0][1])
         b.vertical(sg * X_XP, trk1["xp" if sg == 1 else "xn"], yj, "xp" if sg == 1 else "xn")
-    b.via2(X_CLK, t["clk"], "clk")
-    b.vertical(X_CLK, ybot + M3_W / 2, t["clk"], "clk")
+    b.via2(0.0, t["clk"], "clk")
+    b.vertical(X_CLK, ybot + M3_W / 2, cy[0], "clk")      # pin to the tail gate level
+    # up the axis on met4 (equal to xp and xn, and away from their met3 verticals)
+    for y in (cy[0], t["clk"]):
+        b.via3(0.0, y, "clk")
+    b.rect("met4", -M3_W / 2, cy[0] - M3_W / 2, M3_W / 2, t["clk"] + M3_W / 2, "clk")
     ytop_c = _s(y_vd1 + R.NWELL_ENC_NTAP)
     for sg, net in ((1, "outp"), (-1, "outn")):
         b.via2(sg * X_OUTP, t[net], net)
@@ -710,8 +781,8 @@ def build(cell: Cell, p) -> Cell:
     b.rect("nwell", -half, y_nb0 - R.NWELL_ENC_NTAP, half, ytop_c)
 
     # ---- labels, pins ---------------------------------------------------------------------------
-    labels = [Label("tail", "met2", 0.0, trk1["tail"]), Label("xp", "met2", -0.5, trk1["xp"]),
-              Label("xn", "met2", 0.5, trk1["xn"]), Label("lp", "met2", _s(ch["lp"][0]), t["lp"]),
+    labels = [Label("tail", "met1", tcx[len(tcx) // 2], _s((r1top + r2d0) / 2)),
+              Label("xp", "met2", X_XP, trk1["xp"]), Label("xn", "met2", -X_XP, trk1["xn"]), Label("lp", "met2", _s(ch["lp"][0]), t["lp"]),
               Label("ln", "met2", _s(ch["ln"][0]), t["ln"])]
     h = M3_W / 2
     prect = {
@@ -724,6 +795,7 @@ def build(cell: Cell, p) -> Cell:
     }
     cell.pins = [Pin(q.name, q.direction, q.use, "met1" if q.name in ("vdd", "vss") else "met3",
                      tuple(_s(v) for v in prect[q.name]), q.description) for q in cell.pins]
+    b.fill_notches("met2")
     _check_shorts(b.tagged, cell.name)
     cell.shapes = b.shapes
     cell.placements = []
@@ -751,7 +823,7 @@ def build(cell: Cell, p) -> Cell:
 
 def _check_shorts(tagged: list[tuple[str, Rect, str]], cell: str) -> None:
     """Different nets on the same layer must not touch or come closer than the min spacing."""
-    space = {"met1": R.M1_SPACE, "met2": 0.14, "met3": 0.30}
+    space = {"met1": R.M1_SPACE, "met2": 0.14, "met3": 0.30, "met4": 0.30}
     bad = []
     for k, (la, ra, na) in enumerate(tagged):
         for lb, rb, nb in tagged[k + 1:]:
