@@ -16,7 +16,7 @@ alter @vclk[pulse] = [ 0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} 1 2 
 {% else %}
 alter @vclk[pulse] = [ 0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }} ]
 {% endif %}
-tran {{ tstep }} {{ r.tstop }} 0 {{ tstep }}
+tran {{ tstep }} {{ r.tstop }} 0 {{ r.tmax | default(tstep) }}
 let isup = -i(vsup)
 wrdata {{ r.name }}.txt v(clk) v(inp) v(inn) v(outp) v(outn) isup
 destroy all

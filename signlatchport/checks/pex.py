@@ -1,7 +1,27 @@
-"""RC extraction with Magic (extresist + ext2spice cthresh 0 rthresh 0), then proof that the
-netlist is a .subckt with the schematic's ports and that it simulates with the combined lib."""
+"""RC extraction with Magic (extresist + ext2spice cthresh 0 rthresh 0), reduction of the RC
+network by node elimination (reduce_rc), then proof that the netlist is a .subckt with the
+schematic's ports and that it simulates with the combined lib.
+
+Why a reduction: Magic writes every tile of every net, 4565 R / 971 C for the S/H, 3192 R of them
+on vss and 1029 on vdd (guard rings, taps, the hold-cap plate). Most nodes carry no or a few aF
+of capacitance behind 0.03..30 ohm. ngspice took the same number of time steps as the schematic
+but ~1 ms to factor the matrix at each Newton iteration (12x the schematic's run time). Magic's
+own `extresist threshold` does not help: nets whose wire RC is below the driver's RC are written
+unsimplified under `extresist all`.
+
+reduce_rc eliminates each internal node (not a port, not a device terminal) whose own time
+constant tau = C_node / sum(G_node) is below TAU_MAX = 0.1 ps (TICER, Sheehan 1999): its
+resistors become the exact star-mesh equivalent among its neighbours and its capacitors move to
+the neighbours in proportion to their conductance. The result is exact at DC (every wire
+resistance between device terminals and ports is kept) and each net keeps its total
+capacitance; the error is of order TAU_MAX, 1/200 of the fastest edge of any bench (20 ps latch
+clock). Measured on the S/H: 4565 R -> 265 R, held samples within 4 uV of the full netlist,
+run time 56 s -> 7.6 s for 100 ns of the FFT bench (build/pex_h, see the report)."""
 from __future__ import annotations
 
+import heapq
+import json
+from collections import defaultdict
 from pathlib import Path
 from typing import Optional
 
@@ -17,16 +37,23 @@ def magic_pex(gds: Path, cell: str, workdir: Path, schematic_spice: Optional[Pat
     gds_cell(gds, cell)
     workdir = Path(workdir)
     out = workdir / f"{cell}.pex.spice"
+    full = workdir / f"{cell}.pex_full.spice"  # Magic's netlist before reduce_rc
     out.unlink(missing_ok=True)
+    full.unlink(missing_ok=True)
     script = magic_load(gds, cell) + f"""extract all
 extresist tolerance 10
 extresist all
 ext2spice lvs
 ext2spice cthresh 0 rthresh 0
 ext2spice extresist on
-ext2spice -o {{{out.name}}}
+ext2spice -o {{{full.name}}}
 """
     run_magic(script, workdir, f"{cell}.pex", cell)
+    if not full.exists():
+        raise CheckError(f"magic: RC netlist {full} of cell {cell} was not written")
+    text, stats = reduce_rc(full.read_text())
+    out.write_text(text)
+    (workdir / f"{cell}.pex_reduce.json").write_text(json.dumps(stats, indent=1))
     ports = subckt_ports(out, cell)
     if not ports:
         raise CheckError(f"magic: RC netlist {out} has cell {cell} without ports")
@@ -67,3 +94,96 @@ echo RESULT done 1
         return run(deck)
     except SimError as e:
         raise CheckError(f"ngspice: RC netlist of cell {cell} does not simulate: {e}") from None
+
+
+TAU_MAX = 0.1e-12  # s, nodes faster than this are eliminated (1/200 of a 20 ps clock edge)
+DEG_MAX = 30       # a node with more resistor neighbours is kept (limits fill-in)
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _num(s: str) -> float:
+    s = s.lower()
+    return float(s[:-1]) * _SI[s[-1]] if s[-1] in _SI else float(s)
+
+
+def _add(d: dict, a: str, b: str, v: float) -> None:
+    d[a][b] = d[a].get(b, 0.0) + v
+    d[b][a] = d[b].get(a, 0.0) + v
+
+
+def reduce_rc(text: str, tau_max: float = TAU_MAX, deg_max: int = DEG_MAX) -> tuple[str, dict]:
+    """Eliminate internal RC nodes with C/G < tau_max from one flat .subckt of Magic (R, C, X
+    lines); return (netlist text, statistics). Ports and device terminals are never removed;
+    zero-valued capacitors are dropped (exact)."""
+    head, devs, tail = [], [], []
+    g: dict = defaultdict(dict)   # node -> {neighbour: conductance}
+    c: dict = defaultdict(dict)   # node -> {other node: capacitance}
+    keep: set = set()
+    n_r = n_c = 0
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0][0].upper()
+        if t[0].lower() == ".subckt":
+            head.append(ln)
+            keep |= set(t[2:])
+        elif t[0].lower() == ".ends":
+            tail.append(ln)
+        elif k == "X":
+            devs.append(ln)
+            keep |= {w for w in t[1:-1] if "=" not in w}
+        elif k == "R":
+            n_r += 1
+            if t[1] != t[2]:
+                _add(g, t[1], t[2], 1.0 / _num(t[3]))
+        elif k == "C":
+            n_c += 1
+            if t[1] != t[2] and _num(t[3]) > 0:
+                _add(c, t[1], t[2], _num(t[3]))
+        else:
+            raise ValueError(f"reduce_rc: unexpected line '{ln}'")
+    if len(head) != 1 or len(tail) != 1:
+        raise ValueError("reduce_rc: expected exactly one .subckt ... .ends")
+
+    def tau(n):
+        return sum(c[n].values()) / sum(g[n].values()) if g[n] else float("inf")
+
+    heap = [(tau(n), n) for n in g if n not in keep]
+    heapq.heapify(heap)
+    gone = 0
+    while heap:
+        t0, n = heapq.heappop(heap)
+        if n not in g or not g[n] or len(g[n]) > deg_max:
+            continue
+        tn = tau(n)
+        if tn > t0 * (1 + 1e-9):      # changed since queued: requeue with its new value
+            heapq.heappush(heap, (tn, n))
+            continue
+        if tn >= tau_max:
+            break
+        nb = g.pop(n)
+        gsum = sum(nb.values())
+        for i in nb:
+            del g[i][n]
+        items = list(nb.items())
+        for x, (i, gi) in enumerate(items):          # star-mesh: exact for the resistors
+            for j, gj in items[x + 1:]:
+                _add(g, i, j, gi * gj / gsum)
+        for m, cm in c.pop(n, {}).items():            # capacitors split by conductance
+            del c[m][n]
+            for i, gi in nb.items():
+                if i != m:
+                    _add(c, i, m, cm * gi / gsum)
+        gone += 1
+        for i in nb:
+            if i not in keep:
+                heapq.heappush(heap, (tau(i), i))
+    out = head + devs
+    pairs = [(a, b, v) for a in g for b, v in g[a].items() if a < b]
+    out += [f"R{i} {a} {b} {1.0 / v:.6g}" for i, (a, b, v) in enumerate(pairs)]
+    caps = [(a, b, v) for a in c for b, v in c[a].items() if a < b]
+    out += [f"C{i} {a} {b} {v:.6g}" for i, (a, b, v) in enumerate(caps)]
+    stats = dict(tau_max_s=tau_max, deg_max=deg_max, r_in=n_r, c_in=n_c, r_out=len(pairs),
+                 c_out=len(caps), nodes_eliminated=gone)
+    return "\n".join(out + tail) + "\n", stats

@@ -46,6 +46,20 @@ NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/
 VRANGE = 0.05                  # V, offset bisection range +-
 RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
 BENCHES = ("tran", "noise", "offset", "ref")
+# Extracted view: only what its spec lines need (delay_10mV, energy, kickback_peak, leakage at
+# every corner; offset_sigma at tt). Noise, the delay sweep and the seed reference are schematic
+# information: they would triple the extracted run time and add no spec row.
+EXTRACTED_BENCHES = ("tran", "offset")
+# Offset Monte Carlo on the extracted view: max time step 10 ps instead of 2 ps. Each run only
+# reads the sign of v(outp) - v(outn) 1.2 ns after the clock edge, when the outputs are at the
+# rails; the local-error control (reltol 1e-4) still refines the step at the clock edge
+# (a breakpoint) and during regeneration. Checked on the schematic: same 40 offsets within the
+# 0.08 mV bisection resolution (see tests/test_extracted.py).
+MC_TSTEP_EXTRACTED = 10e-12
+# Leakage run on the extracted view: max step 20 ps (2 ps elsewhere). 40 ns of a static state
+# (clock held high) took 20000 steps; the decision edge is still resolved by the local-error
+# control and the current is averaged over the last 5 ns (checked in tests/test_extracted.py).
+LEAK_TMAX_EXTRACTED = 20e-12
 
 
 @dataclass(frozen=True)
@@ -102,15 +116,20 @@ def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12) -> d
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
 
 
-def tran_runs(c: Cond) -> list[dict]:
+def tran_runs(c: Cond, full: bool = True) -> list[dict]:
+    """Runs of one corner's transient deck; full=False (extracted view) keeps those of the spec
+    lines: +-10 mV and +-300 mV decisions, kickback, leakage (no delay sweep, no glitch run)."""
     T, vd = c.period, c.vd
     r = [dict(name="p10", vd=vd, tstop=3 * T), dict(name="n10", vd=-vd, tstop=3 * T),
          dict(name="p300", vd=0.3, tstop=3 * T), dict(name="n300", vd=-0.3, tstop=3 * T),
          dict(name="kick", vd=vd, tstop=3 * T, rsrc=c.rsource, csrc=max(c.csource, TINY_C)),
          dict(name="leak", vd=vd, tstop=T / 2 + 40e-9, hold=True)]
     # sweep: first cycle from the precharged op point (no memory of an earlier decision)
-    r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
-    r.append(dict(name="glitch", vd=GLITCH_VD, tstop=T))
+    if not full:  # extracted: the static part of the leakage run with a 20 ps max step
+        next(x for x in r if x["name"] == "leak")["tmax"] = LEAK_TMAX_EXTRACTED
+    if full:
+        r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
+        r.append(dict(name="glitch", vd=GLITCH_VD, tstop=T))
     for x in r:
         x.setdefault("rsrc", IDEAL_R)
         x.setdefault("csrc", TINY_C)
@@ -118,10 +137,11 @@ def tran_runs(c: Cond) -> list[dict]:
     return r
 
 
-def measure_tran(d: Path, c: Cond) -> dict:
-    """All transient measures of one corner deck's waveforms (SI units)."""
+def measure_tran(d: Path, c: Cond, full: bool = True) -> dict:
+    """All transient measures of one corner deck's waveforms (SI units); full=False: the runs
+    of tran_runs(c, False), without sweep, metastability slope and glitch."""
     T, half = c.period, c.vdd / 2
-    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c)}
+    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full)}
 
     def delay(name, positive, cycle):
         x = w[name]
@@ -143,13 +163,15 @@ def measure_tran(d: Path, c: Cond) -> dict:
     x = w["leak"]
     delay("leak", True, 0)
     out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9, x["time"][-1])
+    out["wave"] = w["p10"]
+    if not full:
+        return out
     sw = np.array([delay(f"sw{i}", True, 0) for i in range(len(SWEEP_VD))])
     out["sweep"] = (SWEEP_VD, sw)
     out["metastability_slope"] = M.metastability_slope(SWEEP_VD, sw)
     x = w["glitch"]  # information only: peak of the losing output (outn) while clk is high
     hi = (x["time"] >= T / 2) & (x["time"] <= T)
     out["glitch"] = float(np.max(x["v(outn)"][hi]))
-    out["wave"] = w["p10"]
     return out
 
 
@@ -204,9 +226,15 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
-                only: tuple[str, ...] = BENCHES) -> list[results.Row]:
-    """Run the latch benches named in `only` (BENCHES: tran noise offset ref); return rows
-    (also recorded to build/results/latch_<view>.json, merged with rows of other benches)."""
+                only: tuple[str, ...] | None = None) -> list[results.Row]:
+    """Run the latch benches named in `only` (BENCHES: tran noise offset ref; default all of
+    them for the schematic, EXTRACTED_BENCHES for the extracted view); return rows (also
+    recorded to build/results/latch_<view>.json, merged with rows of other benches).
+    The extracted view runs the short transient set (tran_runs full=False), the offset Monte
+    Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED."""
+    ext = view == "extracted"
+    if only is None:
+        only = EXTRACTED_BENCHES if ext else BENCHES
     bad = [b for b in only if b not in BENCHES]
     if bad:
         raise ValueError(f"run_benches(only=...): unknown bench {bad} (known: {BENCHES})")
@@ -222,15 +250,16 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     gm_decks = {}
     for k in (corners if ("tran" in only or "noise" in only) else ()):
         decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
-                            runs=tran_runs(c), **_base(c, k, dut, seed)))
+                            runs=tran_runs(c, not ext), **_base(c, k, dut, seed)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
                              l_in=params.l_in, nf_in=params.nf_in, **_base(c, k, dut, seed))
     nchunk = max(1, min(jobs, math.ceil(runs / 20)))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     mc_decks = {}
-    for k in [m for m in MC_CORNERS if m in corners and "offset" in only]:
+    mc_corners = spec_corners(spec, "offset_sigma", view) if ext else MC_CORNERS
+    for k in [m for m in mc_corners if m in corners and "offset" in only]:
         for i, n in enumerate(sizes):
-            b = _base(c, k, dut, seed * 1000 + i)
+            b = _base(c, k, dut, seed * 1000 + i, MC_TSTEP_EXTRACTED if ext else 2e-12)
             b["corner"] = f"{k}_mm"
             mc_decks[(k, i)] = render("latch_mc.cir.j2", out / f"mc_{k}_{i}" / "mc.cir", runs=n,
                                       vrange=VRANGE, resolution=RESOLUTION,
@@ -275,13 +304,15 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
 
     tr = {}
     for k, d in zip(corners, decks if "tran" in only else []):
-        m = tr[k] = measure_tran(d.parent, c)
+        m = tr[k] = measure_tran(d.parent, c, not ext)
         row("delay_10mV", k, m["delay_10mV"] * 1e12, "ps", "worse of both polarities, 3rd cycle")
         row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
         row("energy", k, m["energy"] * 1e15, "fJ", "vdd supply over 2 whole periods / 2, 10 mV")
         row("kickback_peak", k, m["kickback_peak"] * 1e3, "mV",
             f"max |v(in) - DC| in cycle 3, {c.rsource:g} ohm + {c.csource:g} F source")
         row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
+        if ext:
+            continue
         row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
             f"fit of delay vs log10(vd), {SWEEP_VD[0] * 1e3:g} to 10 mV (4 points); info: at "
             f"{GLITCH_VD * 1e3:g} mV the losing output peaks at {m['glitch']:.3f} V "
@@ -311,12 +342,20 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
             "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
         row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
-    results.record(f"latch_{view}", _merge_old(rows, view) if set(only) != set(BENCHES)
+    results.record(f"latch_{view}", _merge_old(rows, view)
+                   if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
                    else rows, spec)
     if plots:
         _plots(out, tr, offsets, c)
     print(f"latch benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
     return rows
+
+
+def spec_corners(spec, measure: str, view: str) -> tuple[str, ...]:
+    """Corners of the latch spec line(s) of this measure and view."""
+    return tuple(k for k in specmod.CORNERS
+                 if any(ln.block == "latch" and ln.measure == measure and ln.view == view
+                        and k in ln.corners for ln in spec.lines))
 
 
 def _merge_old(rows: list, view: str) -> list:
@@ -333,9 +372,11 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    if tr:
+    if any("sweep" in m for m in tr.values()):
         fig, ax = plt.subplots()
         for k, m in tr.items():
+            if "sweep" not in m:
+                continue
             vd, dl = m["sweep"]
             ax.semilogx(vd * 1e3, dl * 1e12, "o-", label=k)
         ax.set(xlabel="input difference (mV)", ylabel="clock-to-output delay (ps)",
@@ -372,12 +413,13 @@ def main(argv=None) -> int:
     ap.add_argument("--runs", type=int, default=40)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("-j", "--jobs", type=int, default=4)
-    ap.add_argument("--only", default=",".join(BENCHES),
-                    help=f"comma list of benches to run, of {','.join(BENCHES)}")
+    ap.add_argument("--only", default=None,
+                    help=f"comma list of benches to run, of {','.join(BENCHES)} (default: all "
+                         f"for schematic, {','.join(EXTRACTED_BENCHES)} for extracted)")
     ap.add_argument("--noise-decisions", type=int, default=30)
     a = ap.parse_args(argv)
-    only = tuple(x.strip() for x in a.only.split(",") if x.strip())
-    if any(b not in BENCHES for b in only):
+    only = None if a.only is None else tuple(x.strip() for x in a.only.split(",") if x.strip())
+    if only is not None and any(b not in BENCHES for b in only):
         ap.error(f"--only: unknown bench in {only} (known: {BENCHES})")
     corners = tuple(x.strip() for x in a.corners.split(",") if x.strip())
     bad = [k for k in corners if k not in specmod.CORNERS]

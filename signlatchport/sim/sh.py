@@ -2,10 +2,11 @@
 without kT/C trnoise), .noise, pedestal, droop, feed-through, tracking bandwidth.
 
 Run: python -m signlatchport.sim.sh [--view schematic|extracted] [--netlist PATH]
-                                    [--corners tt,ss,ff] [-j N] [--alt]
+                                    [--corners tt,ss,ff] [-j N] [--alt] [--full]
 Decks are rendered from templates/sh_*.cir.j2 into build/sh/<view>/<corner>/, run in parallel
 (phase 1: ron, fft, hold, noise; phase 2: fft with trnoise sized by phase 1's .noise), and the
-rows go to build/results/sh_<view>.json. Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
+rows go to build/results/sh_<view>.json. The extracted view runs ron and fft only (its spec
+lines; EXTRACTED_KINDS) unless --full. Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
 """
 from __future__ import annotations
 
@@ -30,6 +31,14 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 OUT = ROOT / "build" / "sh"
 CMD = "python -m signlatchport.sim.sh"
+KINDS = ("ron", "fft", "hold", "noise")   # phase 1 decks; phase 2 (fftn) needs "noise"
+# Extracted view: the decks of its spec lines (ron_variation, sfdr) only, the FFT with a 50 ps
+# max step. Measured at tt on both views (build/pex_h): 10 -> 50 ps moved SFDR by 0.12 dB
+# (schematic 65.17 -> 65.05 dB) and 0.08 dB (extracted 51.25 -> 51.17 dB); the held samples are
+# read 7 ns after the sampling edge, a breakpoint the step control lands on exactly.
+# `--full` runs every bench on the extracted view too (pedestal, droop, bandwidth, kT/C).
+EXTRACTED_KINDS = ("ron", "fft")
+TSTEP_FFT_EXTRACTED = 50e-12
 
 
 @dataclass(frozen=True)
@@ -175,26 +184,34 @@ def _vals(res: dict, prefix: str, n: int, deck: str) -> np.ndarray:
 
 
 def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
-        plots: bool = True, tag: str = "") -> tuple[list[Row], dict]:
+        plots: bool = True, tag: str = "", kinds: tuple[str, ...] | None = None
+        ) -> tuple[list[Row], dict]:
+    """Run the benches `kinds` (default KINDS; EXTRACTED_KINDS on the extracted view) per corner."""
     sp = sp or specmod.load()
     b = Bench.from_spec(sp)
     t0 = time.time()
     base = OUT / (view + tag)
+    ext = view == "extracted"
+    kinds = kinds or (EXTRACTED_KINDS if ext else KINDS)
+    if set(kinds) - set(KINDS) or "ron" not in kinds or "fft" not in kinds:
+        raise ValueError(f"sh.run: kinds {kinds} must hold ron and fft, of {KINDS}")
     ps = {c: deck_params(b, netlist, c, specmod.CORNERS[c], view) for c in corners}
-    decks = {(c, k): render(k, b, ps[c], base / c) for c in corners
-             for k in ("ron", "fft", "hold", "noise")}
+    pf = {c: dict(ps[c], tstep=TSTEP_FFT_EXTRACTED) if ext else ps[c] for c in corners}
+    decks = {(c, k): render(k, b, pf[c] if k == "fft" else ps[c], base / c) for c in corners
+             for k in kinds}
     print(f"sh[{view}{tag}]: phase 1, {len(decks)} decks, -j {jobs}", flush=True)
     res = dict(zip(decks, run_many(list(decks.values()), jobs)))
     ktc = {}
-    for c in corners:
+    for c in (corners if "noise" in kinds else ()):
         vn = math.sqrt(res[(c, "noise")]["onoise_total"] ** 2) if "onoise_total" in res[(c, "noise")] \
             else None
         if vn is None:
             raise SimError(f"{decks[(c, 'noise')]}: onoise_total missing")
         ktc[c] = vn
-    d2 = {(c, "fftn"): render("fftn", b, ps[c], base / c, na=ktc[c]) for c in corners}
-    print(f"sh[{view}{tag}]: phase 2, {len(d2)} decks (trnoise)", flush=True)
-    res.update(dict(zip(d2, run_many(list(d2.values()), jobs))))
+    d2 = {(c, "fftn"): render("fftn", b, pf[c], base / c, na=ktc[c]) for c in ktc}
+    if d2:
+        print(f"sh[{view}{tag}]: phase 2, {len(d2)} decks (trnoise)", flush=True)
+        res.update(dict(zip(d2, run_many(list(d2.values()), jobs))))
 
     rows: list[Row] = []
     raw: dict = {"bench": b.__dict__, "corners": {}}
@@ -204,8 +221,19 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         vins = ron_vins(b)
         ron = ms.ron_ohm(b.dv, _vals(res[(c, "ron")], "iron", len(vins), decks[(c, "ron")]))
         s0 = _vals(res[(c, "fft")], "s", b.nfft, decks[(c, "fft")])
+        f0 = ms.fft_metrics(s0, b.sig_bin)
+        r("ron_variation", ms.ron_variation_pct(ron), "%", f"(max-min)/mean, {len(vins)} points "
+          f"{b.vmin}..{b.vmax} V, {b.dv * 1e3:g} mV forced mid-track")
+        r("ron_mean", ron.mean(), "ohm", f"min {ron.min():.1f} max {ron.max():.1f}")
+        r("sfdr", f0["sfdr"], "dB", f"noiseless run, fin bin {b.sig_bin}/{b.nfft} "
+          f"({b.fin / 1e6:.2f} MHz), {2 * b.amp:g} Vpp about {b.vcm:g} V"
+          + (f", max step {TSTEP_FFT_EXTRACTED * 1e12:g} ps" if ext else ""))
+        r("snr_noiseless", f0["snr"], "dB", "no noise source: limited by numerical error")
+        raw["corners"][c] = dict(vin=vins, ron=ron.tolist(), samples=s0.tolist())
+        if "hold" not in kinds or "noise" not in kinds:
+            continue
         s1 = _vals(res[(c, "fftn")], "s", b.nfft, d2[(c, "fftn")])
-        f0, f1 = ms.fft_metrics(s0, b.sig_bin), ms.fft_metrics(s1, b.sig_bin)
+        f1 = ms.fft_metrics(s1, b.sig_bin)
         h = res[(c, "hold")]
         fl = flips(b)
         ped = _vals(h, "ped", len(fl), decks[(c, "hold")]) - np.array([v for v, _ in fl])
@@ -215,14 +243,8 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         bw = min(ms.bandwidth_hz(t) for t in taus)
         nz = res[(c, "noise")]
         ft = 20 * np.log10(max(nz["ftpp"], 1e-12) / nz["inpp"])
-        r("ron_variation", ms.ron_variation_pct(ron), "%", f"(max-min)/mean, {len(vins)} points "
-          f"{b.vmin}..{b.vmax} V, {b.dv * 1e3:g} mV forced mid-track")
-        r("ron_mean", ron.mean(), "ohm", f"min {ron.min():.1f} max {ron.max():.1f}")
-        r("sfdr", f0["sfdr"], "dB", f"noiseless run, fin bin {b.sig_bin}/{b.nfft} "
-          f"({b.fin / 1e6:.2f} MHz), {2 * b.amp:g} Vpp about {b.vcm:g} V")
         r("sndr", f1["sndr"], "dB", f"with kT/C trnoise; noiseless {f0['sndr']:.1f} dB")
         r("snr_ktc", f1["snr"], "dB", "trnoise of the .noise rms on vin, one 64-point record")
-        r("snr_noiseless", f0["snr"], "dB", "no noise source: limited by numerical error")
         r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..10 THz on vout, "
           f"equivalent C {ms.ktc_equivalent_f(ktc[c], T) * 1e15:.0f} fF")
         r("droop", np.abs(droop_per_hold).max() * 1e3, "mV", "worst over held value, vin moved "
@@ -232,8 +254,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         r("feedthrough", ft, "dB", f"hold, {2 * b.amp:g} Vpp at {b.fin / 1e6:.2f} MHz")
         r("bandwidth", bw / 1e6, "MHz", "1/(2 pi tau), 10 mV step in track, worst of "
           f"{bw_vins(b)} V")
-        raw["corners"][c] = dict(vin=vins, ron=ron.tolist(), samples=s0.tolist(),
-                                 samples_noisy=s1.tolist(), pedestal=ped.tolist(),
+        raw["corners"][c].update(samples_noisy=s1.tolist(), pedestal=ped.tolist(),
                                  droop=droop_per_hold.tolist(), tau=taus.tolist())
     print(f"sh[{view}{tag}]: done in {time.time() - t0:.0f} s", flush=True)
     _write(base / "raw.json", json.dumps(raw, indent=1))
@@ -256,6 +277,8 @@ def plot(raw: dict, b: Bench, stem: Path) -> None:
     fig, axs = plt.subplots(len(cs), 1, figsize=(7, 2.6 * len(cs)), squeeze=False)
     for ax, c in zip(axs[:, 0], cs):
         for key, lab in (("samples_noisy", "with kT/C"), ("samples", "noiseless")):
+            if key not in raw["corners"][c]:
+                continue
             p = ms.spectrum(np.array(raw["corners"][c][key]))
             db = 10 * np.log10(np.maximum(p / p[b.sig_bin], 1e-20))
             ax.plot(np.arange(len(p)), db, "o-" if key == "samples" else "x--", ms=3, label=lab)
@@ -280,6 +303,8 @@ def main(argv=None) -> int:
                     "(default: schematic from the cell description)")
     ap.add_argument("--corners", default=",".join(specmod.CORNERS))
     ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--full", action="store_true", help="extracted view: run every bench "
+                    f"(default there: {','.join(EXTRACTED_KINDS)})")
     ap.add_argument("--alt", action="store_true", help="also run the alternative with the switch "
                     "body tied to vss (tt), written to build/sh/alternatives.json, not recorded")
     a = ap.parse_args(argv)
@@ -292,7 +317,7 @@ def main(argv=None) -> int:
     if a.view == "extracted" and a.netlist is None:
         ap.error("--view extracted needs --netlist")
     netlist = a.netlist or schematic_netlist()
-    rows, _ = run(netlist, a.view, corners, a.j)
+    rows, _ = run(netlist, a.view, corners, a.j, kinds=KINDS if a.full else None)
     path = results.record(f"sh_{a.view}", rows)
     for r in rows:
         flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")

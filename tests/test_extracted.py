@@ -1,0 +1,149 @@
+"""Extracted view (issues 6, 7): Magic RC extraction of the latch and the S/H from their
+generated GDS, reduced by checks/pex.reduce_rc, then every spec line with view = "extracted" at
+every corner it lists, checked like tests/test_latch.py (failures must equal tests/deviations.py).
+Needs magic, ngspice and PDK_ROOT: a missing one fails (never skips).
+Runtime: 5 min 23 s wall at SIM_JOBS=3 on a loaded 8-core machine (14 min CPU); SIM_JOBS sets
+the process count (default: all cores)."""
+from __future__ import annotations
+
+import math
+import os
+from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from signlatchport import spec as specmod
+from signlatchport.cells import generate
+from signlatchport.cells.bootstrap_sh import bootstrap_sh
+from signlatchport.cells.strongarm import SIZED, strongarm
+from signlatchport.checks import pex
+from signlatchport.results import BUILD
+from signlatchport.sim import latch, sh
+from signlatchport.sim.ngspice import run_many
+
+import deviations
+
+OUT = BUILD / "pex_test"
+JOBS = int(os.environ.get("SIM_JOBS", os.cpu_count() or 2))
+SPEC = specmod.load()
+LINES = [ln for ln in SPEC.lines if ln.view == "extracted"]
+SIM_MEASURES = {("latch", m) for m in ("delay_10mV", "energy", "kickback_peak", "leakage",
+                                       "offset_sigma")} | {("sh", "ron_variation"), ("sh", "sfdr")}
+
+
+def corners(block: str) -> list[str]:
+    """Every corner an extracted simulation line of this block lists, in CORNERS order."""
+    want = {c for ln in LINES if (ln.block, ln.measure) in SIM_MEASURES and ln.block == block
+            for c in ln.corners}
+    return [c for c in specmod.CORNERS if c in want]
+
+
+@pytest.fixture(scope="module")
+def netlists() -> dict:
+    """GDS of both cells as generated, extracted with magic_pex (ports checked, op run)."""
+    out = {}
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {}
+        for block, cell in (("latch", strongarm(SIZED)), ("sh", bootstrap_sh())):
+            paths = {p.suffix: p for p in generate(cell, OUT / cell.name)}
+            jobs[block] = ex.submit(pex.magic_pex, paths[".gds"], cell.name,
+                                    OUT / cell.name / "pex", paths[".spice"])
+        out = {k: f.result() for k, f in jobs.items()}
+    return out
+
+
+@pytest.fixture(scope="module")
+def rows(netlists) -> list:
+    r = latch.run_benches("extracted", netlists["latch"], corners=tuple(corners("latch")),
+                          runs=40, jobs=JOBS, out=OUT / "latch", plots=False)
+    s, _ = sh.run(netlists["sh"], "extracted", corners("sh"), JOBS, SPEC, plots=False,
+                  tag="_test")
+    return r + s
+
+
+def test_every_extracted_line_has_rows_and_meets_spec(rows):
+    """Every extracted simulation line at every corner it lists has a row; failures must equal
+    the known deviations (view extracted) exactly."""
+    failures, detail, checked = set(), [], 0
+    for ln in LINES:
+        if (ln.block, ln.measure) not in SIM_MEASURES:
+            continue  # drc/lvs/area lines: tests/test_*_layout.py
+        for c in ln.corners:
+            hit = [r for r in rows if (r.block, r.measure, r.corner, r.view)
+                   == (ln.block, ln.measure, c, "extracted")]
+            assert len(hit) == 1, f"{ln.block} {ln.measure} {c}: {len(hit)} extracted rows"
+            r = hit[0]
+            assert r.unit == ln.unit and math.isfinite(r.value), r
+            checked += 1
+            if not ln.passes(r.value):
+                failures.add(("spec", ln.measure, c, "extracted"))
+                detail.append(f"{ln.block} {ln.measure} {c}: {r.value:.4g} {r.unit} "
+                              f"vs {ln.bound} {ln.limit}")
+    assert checked == sum(len(ln.corners) for ln in LINES if (ln.block, ln.measure) in SIM_MEASURES)
+    msgs = deviations.check(failures, {"spec"}, "extracted")
+    assert not msgs, "\n".join(msgs + detail)
+
+
+def _net_caps(text: str) -> dict[str, float]:
+    tot: dict = defaultdict(float)
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Cc" and t[1].split(".")[0] != t[2].split(".")[0]:
+            v = pex._num(t[3])
+            tot[t[1].split(".")[0]] += v
+            tot[t[2].split(".")[0]] += v
+    return tot
+
+
+@pytest.mark.parametrize("block", ["latch", "sh"])
+def test_reduction_keeps_devices_and_net_capacitance(netlists, block):
+    """The reduced netlist has Magic's devices unchanged, fewer R and C, wire R on every net
+    that had it, and the same total capacitance per net (coupling counted on both nets)."""
+    red = netlists[block].read_text()
+    full = netlists[block].with_name(netlists[block].name.replace(".pex.", ".pex_full.")).read_text()
+    dev = lambda t: sorted(ln for ln in t.splitlines() if ln[:1] in ("X", "x"))
+    assert dev(red) == dev(full)
+    count = lambda t, k: sum(ln[:1] == k for ln in t.splitlines())
+    assert count(red, "R") < count(full, "R") and count(red, "C") <= count(full, "C")
+    rnets = lambda t: {ln.split()[1].split(".")[0] for ln in t.splitlines() if ln[:1] == "R"}
+    assert rnets(red) == rnets(full), "a net lost all its wire resistance"
+    a, b = _net_caps(full), _net_caps(red)
+    assert a.keys() == b.keys()
+    for n in a:
+        assert b[n] == pytest.approx(a[n], rel=1e-4, abs=1e-21), n
+
+
+def test_reduce_rc_is_exact_for_resistors():
+    """Chain a - n1 - n2 - b (zero-C inner nodes) becomes one series R; a star of three
+    resistors becomes its mesh; capacitance moves to the neighbours by conductance."""
+    net = (".subckt t a b c\nX1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+           "R1 a a.n1 10\nR2 a.n1 a.n2 20\nR3 a.n2 b 30\n"
+           "R4 c c.n1 100\nR5 c.n1 a 100\nR6 c.n1 b 200\nC1 c.n1 b 1f\n.ends\n")
+    text, st = pex.reduce_rc(net, tau_max=1e-9)
+    r = {tuple(sorted(t.split()[1:3])): float(t.split()[3]) for t in text.splitlines() if t[0] == "R"}
+    # series 60 ohm in parallel with the mesh arm a-b of the star (100*200/(1/100+1/100+1/200)...)
+    g = {"c": 1 / 100, "a": 1 / 100, "b": 1 / 200}
+    gs = sum(g.values())
+    assert 1 / r[("a", "b")] == pytest.approx(1 / 60 + g["a"] * g["b"] / gs, rel=1e-5)
+    assert r[("a", "c")] == pytest.approx(gs / (g["a"] * g["c"]), rel=1e-5)
+    caps = {tuple(sorted(t.split()[1:3])): pex._num(t.split()[3]) for t in text.splitlines() if t[0] == "C"}
+    assert caps == pytest.approx({("b", "c"): 1e-15 * g["c"] / gs, ("a", "b"): 1e-15 * g["a"] / gs})
+    assert st["nodes_eliminated"] == 3 and "X1 a b c c" in text
+
+
+def test_extracted_mc_step_matches_2ps_on_schematic(tmp_path):
+    """MC_TSTEP_EXTRACTED gives the same offsets as the schematic's 2 ps step (same seed, 8
+    runs): within two bisection steps."""
+    c = latch.conditions(SPEC)
+    dut = latch.write_dut(SIZED, tmp_path / "strongarm.spice")
+    decks = []
+    for ts in (2e-12, latch.MC_TSTEP_EXTRACTED):
+        b = latch._base(c, "tt", dut, 1000, ts)
+        b["corner"] = "tt_mm"
+        decks.append(latch.render("latch_mc.cir.j2", tmp_path / f"mc_{ts:g}" / "mc.cir", runs=8,
+                                  vrange=latch.VRANGE, resolution=latch.RESOLUTION,
+                                  tstop=c.period / 2 + 1.2e-9, **b))
+    a, b = (latch.mc_offsets(r, str(d)) for r, d in zip(run_many(decks, 2, progress=False), decks))
+    assert np.abs(a - b).max() <= 2 * latch.RESOLUTION, (a, b)
