@@ -59,26 +59,28 @@ class StrongArmParams:
 SEED001 = StrongArmParams()
 
 # Sized by simulation (sim/latch_sweep.py over tt/ss/ff; vcm 0.8 V, 5 fF load), each field with
-# its reason and the measured number behind it. The spec set is NOT met in full: the energy
-# (<= 80 fJ every corner) and kickback (<= 20 mV every corner) lines conflict with the 4 mV
-# offset line in this topology (see the h11 report): energy grows ~6 fJ (tt) / 7 fJ (ff) per
-# um2 of input-pair W*L (the pair's channel charge dumped into the tail node every cycle).
+# its reason and the measured number behind it (120-run Monte Carlo, seed 7, schematic).
+# The spec set is NOT met in full: energy <= 80 fJ (tt, ff) conflicts with the 4 mV offset line.
+# Measured (sim/latch_sweep.py energy split by phase and device group): 82 of 99 fJ (old SIZED, tt)
+# is drawn in precharge, mostly re-supplying the input pair's inverted channel charge
+# Cox W L (vcm - Vt) through xp/xn: ~10 fJ (tt) / 11 fJ (ff) per um2 of pair W*L, while the
+# offset follows sigma^2 = 66.3 / (W*L) + 0.92 mV^2. 80 fJ at tt needs W*L ~ 4.25 um2 (sigma ~4.1 mV).
 SIZED = StrongArmParams(
-    w_in=12.0, l_in=0.5, nf_in=4,  # W*L = 6 um2: offset sigma 3.7 mV (40 runs tt_mm, CI 3.0..4.8)
-    #                                against 3.2..3.8 mV at 8 um2; energy tt 98 fJ vs 113 (16/0.5),
-    #                                ff 124 vs 140; kickback tt 20.7 vs 26 mV. nf 4 = 3 um fingers
-    w_tail=5.0,                    # delay 10 mV tt 289 ps at 5 um (305 ps at 4 um), 277 at 6 um;
-    #                                clocked width 5 + 4 x 0.6 = 7.4 um > 5 um budget: the 300 ps
-    #                                tt line needs it with the 6 um2 pair (tail 3 um did not converge
-    #                                reliably in the sweep and is slower)
-    w_ln=2.5,                      # latch NMOS pair: offset 3.98 -> 3.70 mV vs 1.5 um (40 runs);
-    #                                costs +15 ps and +4.6 fJ (tt)
-    w_lp=0.6,                      # small PMOS latch pair: less lp/ln cap (offset unchanged at 4 um)
-    w_pre=0.6, l_pre=0.35, pre_model=PLVT,  # pfet_01v8 0.42 um: ss -40 C lp/outputs not reset
-    #                                (outn never resolves); pfet_01v8 0.6 um: 10 mV ok but with a
-    #                                300 mV input at ss the outputs stay high through precharge
-    #                                (|Vt| ~ 1 V at -40 C). lvt 0.6/0.35 has the overdrive at -40 C
-    w_invn=0.75, w_invp=1.5,       # drive 5 fF; 0.5/1.0 was 16 ps slower (tail 4 um: 305 vs 290)
+    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um
+    #                                gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff;
+    #                                12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV.
+    #                                Longer L at the same area: delay > 300 ps (8/0.75: 337 ps)
+    w_tail=5.0,                    # delay 10 mV tt 280 ps; 4 um was 305 ps (> 300) with the 6 um2 pair;
+    #                                clocked width 5 + 4 x 1.5 = 11 um > the 5 um reference budget
+    w_ln=2.0,                      # latch NMOS width lowers offset (1.0/2.5/6 um: 4.13/3.55/3.38 mV,
+    #                                40 runs) at ~0.6 mV2 per fJ, cheaper than pair area (0.25 mV2/fJ);
+    #                                its own mismatch is negligible (L 0.15 -> 0.3: offset unchanged)
+    w_lp=0.42,                     # latch PMOS: width does not move offset; minimum saves 0.6 fJ
+    w_pre=1.5, l_pre=0.35, pre_model=PLVT,  # precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV
+    #                                (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8
+    #                                did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt
+    #                                leakage at 125 C (~4 uA after the decision, ~10 fJ at ff)
+    w_invn=0.42, w_invp=1.0,       # 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load)
 )
 
 

@@ -1,11 +1,15 @@
 """Sizing sweeps for the StrongARM latch (exploration tool; the benches are sim/latch.py).
 
-python -m signlatchport.sim.latch_sweep 'w_tail=[2,3]' 'w_pre=[0.6]' --corners tt,ss,ff -j 8
+python -m signlatchport.sim.latch_sweep 'w_tail=[2,3]' 'w_pre=[0.6]' --corners tt,ss,ff -j 3
+python -m signlatchport.sim.latch_sweep offset 'l_ln=[0.25,0.35]' --runs 40 --seed 1 -j 3
+(--base FIELD=V,... changes the base point (default SIZED) for every candidate.)
 
-Each candidate x corner is one ngspice process (parse once, three transients): +10 mV and
--10 mV for delay/energy/reset, +10 mV behind the kickback source. Supply current is split per
-device group by 0 V sources inside a bench copy of the subckt (bench only), so the energy of
-precharge, latch PMOS and inverters is reported separately. Prints one line per run.
+Each candidate x corner is one ngspice process (parse once, four transients): +10 mV and
+-10 mV for delay/energy/reset, +10 mV behind the kickback source, and clock held high for the
+static current. Supply current is split per device group by 0 V sources inside a bench copy of
+the subckt (bench only): precharge of lp/ln (prel) and of xp/xn (prex), latch PMOS (lat),
+inverter PMOS (inv); energy is also split by clock phase (precharge = clk low, eval = clk high).
+Scratch decks go to build/sweep_size/. Prints one line per run.
 """
 from __future__ import annotations
 
@@ -26,18 +30,19 @@ from .latch import BUILD, conditions
 from .ngspice import SimError, read_wrdata, run_many
 from . import measures as M
 
-GROUPS = {"MPRE": "vpre", "MLP": "vlat", "MLN": "vlat", "MOPP": "vinv", "MONP": "vinv"}
+OUT = BUILD.parent / "sweep_size"
+GROUPS = {"MPRE1": "vprel", "MPRE2": "vprel", "MPRE3": "vprex", "MPRE4": "vprex",
+          "MLP": "vlat", "MLN": "vlat", "MOPP": "vinv", "MONP": "vinv"}
+CUR = ("isup", "iprel", "iprex", "ilat", "iinv")
 
 
 def split_dut(p: StrongArmParams) -> str:
     """Subckt text with the vdd source terminal of each group on its own net + 0 V source."""
     out = []
     for ln in spice.subckt(strongarm(p, layout=False)).splitlines():
-        m = re.match(r"X(M[A-Z]+?)(\d*) ", ln)
-        if m:
-            for pre, net in GROUPS.items():
-                if ln.startswith("X" + pre):
-                    ln = ln.replace(" vdd vdd ", f" {net} vdd ")
+        for pre, net in GROUPS.items():
+            if ln.startswith("X" + pre + " "):
+                ln = ln.replace(" vdd vdd ", f" {net} vdd ")
         if ln.startswith(".ends"):
             out += [f"V{n} vdd {n} 0" for n in sorted(set(GROUPS.values()))]
         out.append(ln)
@@ -50,7 +55,7 @@ def deck(p: StrongArmParams, corner: str, d: Path) -> Path:
     (d / "dut.spice").write_text(split_dut(p))
     T, tr = c.period, c.trise
     runs = [("p10", c.vd, 1.0, 1e-16), ("n10", -c.vd, 1.0, 1e-16),
-            ("kick", c.vd, c.rsource, c.csource)]
+            ("kick", c.vd, c.rsource, c.csource), ("leak", c.vd, 1.0, 1e-16)]
     body = [f"* sweep {corner}", f".lib {spice_lib()} {corner}", ".include dut.spice",
             f".temp {CORNERS[corner]}", ".option method=gear reltol=1e-4",
             f"vsup vdd 0 {c.vdd}",
@@ -61,14 +66,17 @@ def deck(p: StrongArmParams, corner: str, d: Path) -> Path:
             f"cloadp outp 0 {c.cload}", f"cloadn outn 0 {c.cload}",
             ".control", "set wr_singlescale", "set wr_vecnames"]
     vec = ("v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.lp) v(xdut.ln) v(xdut.xp) v(xdut.xn) "
-           "v(xdut.tail) isup ipre ilat iinv")
+           "v(xdut.tail) " + " ".join(CUR))
     for name, vd, r, cs in runs:
+        hold = name == "leak"  # clock held high after its first rising edge
+        per = f"1 2" if hold else f"{T / 2 - tr} {T}"
         body += [f"alter vsp dc = {c.vcm + vd / 2}", f"alter vsn dc = {c.vcm - vd / 2}",
                  f"alter rsp resistance = {r}", f"alter rsn resistance = {r}",
                  f"alter csp capacitance = {cs}", f"alter csn capacitance = {cs}",
-                 f"tran 2e-12 {3 * T} 0 2e-12", "let isup = -i(vsup)",
-                 "let ipre = i(v.xdut.vvpre)", "let ilat = i(v.xdut.vvlat)",
-                 "let iinv = i(v.xdut.vvinv)", f"wrdata {name}.txt {vec}", "destroy all"]
+                 f"alter @vclk[pulse] = [ 0 {c.vdd} {T / 2} {tr} {tr} {per} ]",
+                 f"tran 2e-12 {T / 2 + 20e-9 if hold else 3 * T} 0 2e-12", "let isup = -i(vsup)"]
+        body += [f"let {k} = i(v.xdut.vv{k[1:]})" for k in CUR[1:]]
+        body += [f"wrdata {name}.txt {vec}", "destroy all"]
     body += ["echo RESULT done 1", ".endc", ".end"]
     f = d / "sweep.cir"
     f.write_text("\n".join(body) + "\n")
@@ -88,8 +96,12 @@ def measure(d: Path) -> dict:
         except M.MeasureError as e:
             out[f"d_{name}"] = float("nan")
             out["err"] = str(e)[:60]
-        for k in ("isup", "ipre", "ilat", "iinv"):
+        for k in CUR:
             out[f"e_{k}_{name}"] = M.energy_per_decision(t, x[k], v, T, T, 2) * 1e15
+        # by phase: precharge (clk low) [T, 1.5T] + [2T, 2.5T]; eval the other halves
+        out[f"e_pre_{name}"] = sum(M.energy_per_decision(t, x["isup"], v, t0, T / 2, 1)
+                                   for t0 in (T, 2 * T)) * 1e15 / 2
+        out[f"e_eval_{name}"] = out[f"e_isup_{name}"] - out[f"e_pre_{name}"]
         # reset check just before the third clock edge: worst residue (V)
         at = 2.5 * T - 0.02e-9
         out.setdefault("reset", 0.0)
@@ -97,6 +109,10 @@ def measure(d: Path) -> dict:
         res += [v - M.value_at(t, x[n], at) for n in ("v(xdut.lp)", "v(xdut.ln)")]
         out["reset"] = max(out["reset"], max(res) * 1e3)
         out["xres"] = max(v - M.value_at(t, x[n], at) for n in ("v(xdut.xp)", "v(xdut.xn)")) * 1e3
+    x = read_wrdata(d / "leak.txt")
+    t = x["time"]
+    for k in CUR:
+        out[f"l_{k}"] = M.static_current(t, x[k], t[-1] - 5e-9, t[-1]) * 1e9
     x = read_wrdata(d / "kick.txt")
     out["kick"] = max(M.kickback_peak(x["time"], x["v(inp)"], c.vcm + c.vd / 2, 2 * T, 3 * T),
                       M.kickback_peak(x["time"], x["v(inn)"], c.vcm - c.vd / 2, 2 * T, 3 * T)) * 1e3
@@ -115,18 +131,16 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("axes", nargs="*", help="field=[v1,v2,...] (StrongArmParams fields)")
     ap.add_argument("--corners", default="tt,ss,ff")
-    ap.add_argument("-j", "--jobs", type=int, default=8)
+    ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--tag", default="s")
+    ap.add_argument("--base", default="", help="FIELD=V,FIELD=V: base point (default SIZED)")
     a = ap.parse_args(argv)
-    axes = [(k, ast.literal_eval(v)) for k, v in (s.split("=", 1) for s in a.axes)]
-    names = [k for k, _ in axes]
-    cands = [replace(SIZED, **dict(zip(names, vals)))
-             for vals in itertools.product(*[v for _, v in axes])]
+    names, cands = candidates(a.axes, a.base)
     corners = a.corners.split(",")
     jobs = []
     for i, p in enumerate(cands):
         for k in corners:
-            jobs.append((p, k, deck(p, k, BUILD / "sweep" / f"{a.tag}{i}_{k}")))
+            jobs.append((p, k, deck(p, k, OUT / f"{a.tag}{i}_{k}")))
     from concurrent.futures import ProcessPoolExecutor
     with ProcessPoolExecutor(a.jobs) as ex:
         res = list(ex.map(_safe_run, [j[2] for j in jobs]))
@@ -136,22 +150,35 @@ def main(argv=None) -> int:
             continue
         m = measure(f.parent)
         tag = " ".join(f"{n}={getattr(p, n)}" for n in names)
-        print(f"{tag:40} {k} d {m['d_p10']:6.0f} {m['d_n10']:6.0f} E {m['e_isup_p10']:5.1f} "
-              f"(pre {m['e_ipre_p10']:5.1f} lat {m['e_ilat_p10']:4.1f} inv {m['e_iinv_p10']:4.1f}) "
-              f"kick {m['kick']:5.1f} reset {m['reset']:6.1f} x {m['xres']:6.1f} {m.get('err', '')}")
+        print(f"{tag:40} {k} d {m['d_p10']:4.0f} {m['d_n10']:4.0f} E {m['e_isup_p10']:5.1f} "
+              f"[clk-lo {m['e_pre_p10']:5.1f} hi {m['e_eval_p10']:5.1f}] (prel {m['e_iprel_p10']:4.1f} "
+              f"prex {m['e_iprex_p10']:4.1f} lat {m['e_ilat_p10']:4.1f} inv {m['e_iinv_p10']:4.1f}) "
+              f"kick {m['kick']:4.1f} leak {m['l_isup']:7.1f} nA (lat {m['l_ilat']:6.1f} inv "
+              f"{m['l_iinv']:6.1f}) reset {m['reset']:4.0f} {m.get('err', '')}", flush=True)
     return 0
 
 
+def candidates(axes_args: list, base: str) -> tuple[list, list]:
+    """(axis names, StrongArmParams list): product of the axes over the base point."""
+    kw = {k: ast.literal_eval(v) for k, v in (s.split("=", 1) for s in base.split(",") if s)}
+    b = replace(SIZED, **kw)
+    axes = [(k, ast.literal_eval(v)) for k, v in (s.split("=", 1) for s in axes_args)]
+    names = [k for k, _ in axes]
+    return names, [replace(b, **dict(zip(names, vals)))
+                   for vals in itertools.product(*[v for _, v in axes])]
 
-def offset_decks(p: StrongArmParams, corner: str, runs: int, d: Path, chunks: int = 4) -> list:
-    """Mismatch MC offset decks (the bench template), runs split in chunks (seeds 1000+i)."""
+
+def offset_decks(p: StrongArmParams, corner: str, runs: int, d: Path, chunks: int = 4,
+                 seed: int = 1) -> list:
+    """Mismatch MC offset decks (the bench template), runs split in chunks (seeds
+    1000 x seed + i, as the bench)."""
     from .latch import RESOLUTION, VRANGE, _base, render, write_dut
     c = conditions()
     dut = write_dut(p, d / "strongarm.spice")
     out = []
     n = [runs // chunks + (i < runs % chunks) for i in range(chunks)]
     for i, r in enumerate(n):
-        b = _base(c, corner, dut, 1000 + i, tstep=3e-12)
+        b = _base(c, corner, dut, 1000 * seed + i, tstep=3e-12)
         b["corner"] = f"{corner}_mm"
         out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=r, vrange=VRANGE,
                           resolution=RESOLUTION, tstop=c.period / 2 + 0.8e-9, **b))
@@ -163,14 +190,14 @@ def offset_main(argv=None) -> int:
     ap.add_argument("axes", nargs="*")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--runs", type=int, default=40)
-    ap.add_argument("-j", "--jobs", type=int, default=8)
+    ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--tag", default="o")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--chunks", type=int, default=2)
+    ap.add_argument("--base", default="", help="FIELD=V,FIELD=V: base point (default SIZED)")
     a = ap.parse_args(argv)
-    axes = [(k, ast.literal_eval(v)) for k, v in (s.split("=", 1) for s in a.axes)]
-    names = [k for k, _ in axes]
-    cands = [replace(SIZED, **dict(zip(names, vals)))
-             for vals in itertools.product(*[v for _, v in axes])]
-    groups = [offset_decks(p, a.corner, a.runs, BUILD / "sweep" / f"{a.tag}{i}_{a.corner}")
+    names, cands = candidates(a.axes, a.base)
+    groups = [offset_decks(p, a.corner, a.runs, OUT / f"{a.tag}{i}_{a.corner}", a.chunks, a.seed)
               for i, p in enumerate(cands)]
     res = run_many([d for g in groups for d in g], jobs=a.jobs, progress=False)
     k = 0
@@ -180,7 +207,7 @@ def offset_main(argv=None) -> int:
         s, lo, hi = M.sigma_ci(offs)
         tag = " ".join(f"{n}={getattr(p, n)}" for n in names)
         print(f"{tag:50} {a.corner} sigma {s * 1e3:5.2f} mV ({lo * 1e3:.2f}..{hi * 1e3:.2f}) "
-              f"mean {offs.mean() * 1e3:5.2f} n {offs.size}")
+              f"mean {offs.mean() * 1e3:5.2f} n {offs.size}", flush=True)
     return 0
 
 
