@@ -10,13 +10,12 @@ spec file stays the only source of pass marks, and `make check-spec` still repor
 # or "analysis-spec" (the milestone-1 proposed sizing against the spec, by hand analysis alone).
 DEVIATIONS: dict[tuple[str, str, str, str], str] = {
     ("spec", "energy", "tt", "schematic"):
-        "99 fJ > 80: input-pair channel and tail-node charge (~6 fJ per um2 of pair W*L) dumped each "
-        "cycle; the 4 mV offset line needs W*L ~ 6 um2 per side (energy x sigma^2 is fixed by Avt). Open.",
-    ("spec", "energy", "ss", "schematic"): "89 fJ > 80: same cause as tt. Open.",
-    ("spec", "energy", "ff", "schematic"): "128 fJ > 80: same cause; lower Vth at 125 C charges the tail higher. Open.",
-    ("spec", "kickback_peak", "tt", "schematic"):
-        "20.2 mV > 20: input-pair Cgs x tail-node swing on the 500 fF source cap; scales with pair area. Open.",
-    ("spec", "kickback_peak", "ff", "schematic"): "23.1 mV > 20: same cause, larger tail swing at ff. Open.",
+        "85 fJ > 80: in precharge the xp/xn precharge re-supplies the input pair's inverted channel "
+        "charge Cox W L (vcm - Vt): ~10 fJ per um2 of pair W*L (sim/latch_sweep.py energy split), "
+        "while sigma^2 = 66.3/(W L) + 0.92 mV^2; 80 fJ needs W*L ~ 4.25 um2 (sigma ~4.1 mV > 4). Open.",
+    ("spec", "energy", "ff", "schematic"):
+        "110 fJ > 80: same cause (11 fJ/um2 at ff: lower Vt), plus ~10 fJ of lvt PMOS leakage at "
+        "125 C after the decision and the losing inverter's partial switching (20 fJ vs 10 at tt). Open.",
     ("analysis", "metastability_slope", "tt", "schematic"):
         "the analysis counts only the regeneration tau; the 2..10 mV fit also holds the input-dependent "
         "integration phase. Analysis model to be extended.",

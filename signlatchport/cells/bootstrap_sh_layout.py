@@ -7,8 +7,9 @@ caps by devices/mim.py. Floorplan (x to the right, um):
     pins vin clk vdd vss (met2, top edge)            CB (boost cap, top/bot)
     channel: one met3 track per net, met2 stubs      |
     -------------------- p+ guard ring (vss) ------------------------------------------
-    | MG2 | MB3 MB2 | MX3 MIPD MIP | MG3 MG1 MX1 MIN MIND MB1 MK2 | [dnwell: MX4 MK1 MB4 MS] |
-    | nvt | n-well  | n-well (vdd) |   core NMOS (substrate, vss) |  n+ ring (vdd)           |
+    | MX3 MIPD MIP | MG3 MG1 MX1 MIN MIND MB1 MK2 | MG2 | MB3 MB2 | [dnwell: MX4 MK1 MB4 MS] |
+    | n-well (vdd) |   core NMOS (substrate, vss) | nvt | n-well  |  n+ ring (vdd)           |
+    |              |                              |     | (top)   |                          |
     |     |  (top)  |              |                              |                 vout  CH (hold
     ------------------------------------------------------------------------------------  cap)
                                                                    vout pin (met2, bottom edge)
@@ -25,6 +26,13 @@ nets in use get a track). The switch devices sit in an isolated p-well (body bk)
 n-well with an n+ tap ring in an nwell band tied to vdd (nwell 0.45 outside and 1.15 inside
 the dnwell edge, nwell.5a / nwell.6), p+ tap = bk. Fingers follow Device.nf (the LVS device
 table counts them), so the 12 um single-finger MG1/MG2/MG3 set the row height.
+
+Switch nets (issue 7, extracted Ron and SFDR): every device on the gate net g (MG2, MB3, MB2
+and the iso group) sits in one span; g is a short met3 bus just above the iso group with
+short met2 stubs (MG2's drain jogs right on met3 first), no channel track. top (MB3/MB2) uses
+short stubs to a met3 bus and one met4 riser to its track. vin reaches MS through a via stack
+on every drain column and one wide met4 strap to the vin pin above the channel; vout leaves
+through a via1 on every source column, a tall met2 bar and a via2/via3 pair to CH.
 
 Hold node shield: vout never enters the channel. It leaves MS's source strap on met2 to
 the right (crossing only the vdd n-ring and the vss p-ring, both met1), climbs to met4 and
@@ -52,17 +60,24 @@ CLK_VOUT_MIN_UM = 2.0              # required clearance of clock nets from the h
 # oxide, lvt for NMOS, body net); the switch group (body bk) is the isolated p-well.
 # Groups left to right (key order), devices inside a group in PREFER order (MS last: vout
 # leaves its source to the right).
-GROUP_ORDER = ["hvn", "lvp_top", "lvp_vdd", "lvp", "lvn", "lvtn", "iso"]
-PREFER = ["MG2", "MB3", "MB2", "MX3", "MIPD", "MIP", "MG3", "MG1", "MX1", "MIN", "MIND",
-          "MB1", "MK2", "MX4", "MK1", "MB4", "MS"]
+# hvn (MG2) and lvp_top (MB3, MB2) sit next to iso: every device on the gate net g is in
+# one span of about 15 um, joined by a short local bus (no channel track for g).
+GROUP_ORDER = ["lvp_vdd", "lvp", "lvn", "lvtn", "hvn", "lvp_top", "iso"]
+PREFER = ["MX3", "MIPD", "MIP", "MG3", "MG1", "MX1", "MIN", "MIND", "MB1", "MK2", "MG2",
+          "MB3", "MB2", "MX4", "MK1", "MB4", "MS"]
 GAP_IN = {"hvn": 0.8, "lvn": 0.4, "lvtn": 0.4, "iso": 0.5}   # p groups abut (one n-well)
-GROUP_GAP = {"lvp_top": 2.1, "lvp_vdd": 1.4, "lvp": 1.4, "lvn": 1.0, "lvtn": 1.0, "iso": 0.8}
-TRACKS = ["vss", "vdd", "clk", "clkb", "clkbd", "x", "m", "n", "g", "bk", "vin", "bot",
+GROUP_GAP = {"hvn": 2.1, "lvp_top": 2.1, "lvp_vdd": 1.4, "lvp": 1.4, "lvn": 1.0, "lvtn": 1.0,
+             "iso": 0.8}
+TRACKS = ["vss", "vdd", "clk", "clkb", "clkbd", "x", "m", "n", "bk", "vin", "bot",
           "top"]                                                          # bottom to top
 CLOCKS = ("clk", "clkb", "clkbd")
-# internal nets named by label-purpose text on their track ("g" is left out: the flattened
-# mos sub-cells keep pin texts that equal a top-level text, and their gate pins are "g")
+# internal nets named by label-purpose text on their track; "g" gets its text on its local
+# bus (the mos sub-cells' gate pin is renamed GATE so that its text cannot merge with it)
 INTERNAL = ("top", "bot", "x", "bk", "clkb", "clkbd", "m", "n")
+GATE = "gate"
+GBUS_W = 0.40                      # g bus (met3): via2 enclosure 0.1 (m3.4); short, not wide
+VIN_W = 1.60                       # vin strap (met4) from the pin to MS's drain columns
+VOUT_H = 0.80                      # vout bar (met2) over MS's source strap to the CH via stack
 
 
 def _group_key(d) -> str:
@@ -179,6 +194,17 @@ def _ntap_strip(x0: float, y0: float, x1: float, y1: float) -> list[Shape]:
     return out
 
 
+def _mos(dev, name: str) -> Cell:
+    """mos() cell with its gate pin (and net) named GATE instead of "g"."""
+    from dataclasses import replace as rp
+    c = mos(dev, tap=True, name=name)
+    ren = lambda n: GATE if n == "g" else n
+    return Cell(c.name, [rp(q, name=ren(q.name)) for q in c.pins],
+                devices=[rp(d, terminals={k: ren(v) for k, v in d.terminals.items()})
+                         for d in c.devices],
+                shapes=c.shapes, boundary=c.boundary, params=c.params)
+
+
 def build(cell: Cell, p) -> Layout:
     """The layout of `cell` (the bootstrap_sh netlist Cell built from ShParams `p`)."""
     devs = {d.name: d for d in cell.devices}
@@ -191,8 +217,10 @@ def build(cell: Cell, p) -> Layout:
     prev_nwell_right = None                              # right edge of the last LV n-well
     row_boxes: list[Rect] = []
     ms_info = None
+    gvias: list[tuple[float, float, float]] = []        # via1 of every g terminal, device right
+    iso_top = None                                       # top of the iso group's devices
     for gname, names, gap_in in _groups(cell.devices):
-        cells = [mos(devs[n], tap=True, name=f"bootstrap_sh_{n}") for n in names]
+        cells = [_mos(devs[n], f"bootstrap_sh_{n}") for n in names]
         dy = [-_c(c.pin("b").rect)[1] for c in cells]   # b strap centre on y = 0
         x += GROUP_GAP.get(gname, 1.0) if placements else 0.0
         if gname == "iso":   # ring + wells on the left, and nwell.7: 4.5 um n-well to dnwell
@@ -212,7 +240,7 @@ def build(cell: Cell, p) -> Layout:
             gboxes.append((x + b[0], ddy + b[1], x + b[2], ddy + b[3]))
             t = devs[n].terminals
             for term in ("g", "d", "s"):
-                pr = _pin(c, term, x, ddy)
+                pr = _pin(c, GATE if term == "g" else term, x, ddy)
                 cx, cy = _c(pr)
                 if term == "g":      # via left of the gate pad (keeps 0.14 to the s stub)
                     cx = snap(cx - 0.2)
@@ -224,8 +252,14 @@ def build(cell: Cell, p) -> Layout:
                 if n == "MS" and term == "s":
                     ms_info = (pr, cy)
                     continue
+                if n == "MS" and term == "d":
+                    ms_d = pr
+                    continue
                 r.via1(t[term], cx, cy)
-                stubs.append((t[term], cx, cy))
+                if t[term] == "g":
+                    gvias.append((cx, cy, snap(x + b[2])))
+                else:
+                    stubs.append((t[term], cx, cy))
             x = snap(x + b[2] + gap_in)
         # body bar joining the b straps, via at its left end
         bl = _pin(cells[0], "b", x0, snap(dy[0]))
@@ -258,6 +292,7 @@ def build(cell: Cell, p) -> Layout:
             shapes.append(Shape.rect("nwell", *well))
             gbox = _bbox([gbox, well])
         if gname == "iso":
+            iso_top = max(q[3] for q in gboxes)
             inner = _grow(gbox, 0.6)                     # nwell inner edge (n+ diff 0.34 away)
             outer = _grow(inner, 1.6)
             dn = _grow(inner, 1.15)
@@ -287,6 +322,40 @@ def build(cell: Cell, p) -> Layout:
     r.via1("vss", gx, gy)
     stubs.append(("vss", gx, gy))
 
+    # gate net g: a short met3 bus just above the iso group, met2 stubs up or down to it from
+    # each g terminal (MG2 and MB3 drains, MB2 gate, the iso gates): no channel track, so the
+    # boost charge sees little wiring capacitance
+    if not gvias or iso_top is None:
+        raise DescriptionError(f"{where}: no g terminals or no iso group")
+    gy_bus = snap(iso_top + 0.5)
+    for gxv, gyv, right in gvias:
+        if gyv > gy_bus + 3.0:   # tall device (MG2): met3 right into the gap, then down, so
+            jx = snap(right + 1.0)  # no long g stub runs beside the device's own m/vdd stubs
+            r.via2("g", gxv, gyv, pad3=True)
+            r.rect("g", "met3", gxv - PAD3 / 2, gyv - GBUS_W / 2, jx + GBUS_W / 2, gyv + GBUS_W / 2)
+            r.rect("g", "met3", jx - GBUS_W / 2, gy_bus, jx + GBUS_W / 2, gyv + GBUS_W / 2)
+            continue
+        r.vline2("g", gxv, gyv, gy_bus)
+        r.via2("g", gxv, gy_bus)
+    gx0 = min(v[0] if v[1] <= gy_bus + 3.0 else snap(v[2] + 1.0) for v in gvias)
+    gx1 = max(v[0] for v in gvias)
+    r.rect("g", "met3", gx0 - 0.2, gy_bus - GBUS_W / 2, gx1 + 0.2, gy_bus + GBUS_W / 2)
+
+    # top (MB3 source, MB2 drain, their n-well): short met2 stubs to a met3 bus below the g
+    # bus, one met4 riser from it to the top track (not one long met2 stub per terminal)
+    tv = [(sx, sy) for n, sx, sy in stubs if n == "top"]
+    stubs = [q for q in stubs if q[0] != "top"]
+    ty_bus = snap(gy_bus - 1.0)
+    if any(sy > ty_bus - 0.3 for _, sy in tv):
+        raise DescriptionError(f"{where}: a top terminal lies above its bus y={ty_bus}")
+    for sx, sy in tv:
+        r.vline2("top", sx, sy - 0.16, ty_bus)
+        r.via2("top", sx, ty_bus)
+    trx = snap(sum(sx for sx, _ in tv) / len(tv))
+    r.rect("top", "met3", min(sx for sx, _ in tv) - 0.25, ty_bus - TRACK_W / 2,
+           max(sx for sx, _ in tv) + 0.25, ty_bus + TRACK_W / 2)
+    r.via3("top", trx, ty_bus)
+
     # channel: tracks (only the nets used) and stubs
     used = {n for n, _, _ in stubs} | {"vin", "clk", "vdd", "vss", "top", "bot"}
     yt = {n: snap(ro[3] + 0.8 + i * TRACK_PITCH)
@@ -300,7 +369,7 @@ def build(cell: Cell, p) -> Layout:
         xs.setdefault(net, []).append(sx)
     # pins at the top edge: risers left of every stub
     xl = snap(min(ro[0], min(s[1] for s in stubs)) - 0.6)
-    top_pins = ["vin", "clk", "vdd", "vss"]
+    top_pins = ["clk", "vdd", "vss"]
     riser = {n: snap(xl - 0.8 * i) for i, n in enumerate(top_pins)}
     for n, rx in riser.items():
         r.via2(n, rx, yt[n])
@@ -332,25 +401,53 @@ def build(cell: Cell, p) -> Layout:
     xs["bot"].append(snap(cb_c1[0] + 0.5))
     # top: track ends 0.35 before the tab; met4 strap from CB's top plate to a via3 on it
     tx = snap(cap_x - 0.7)                       # 0.45 from the tab (m3.3d 0.4)
-    xs["top"].append(tx)
+    xs.setdefault("top", []).extend([tx, trx])
+    r.via3("top", trx, yt["top"])
+    r.rect("top", "met4", trx - PAD3 / 2, ty_bus, trx + PAD3 / 2, yt["top"])
     r.rect("top", "met3", tx - PAD3 / 2, yt["top"] - TRACK_W / 2, tx + PAD3 / 2, yt["top"] + TRACK_W / 2)
     r.rect("top", "via3", tx - V3 / 2, yt["top"] - V3 / 2, tx + V3 / 2, yt["top"] + V3 / 2)
     r.rect("top", "met4", tx - PAD3 / 2, yt["top"] - PAD3 / 2, cb_c0[0] + 1.0, yt["top"] + PAD3 / 2)
+
+    # vin: a via1..via3 stack on every MS drain column, one wide met4 strap from them straight
+    # up over the channel (via3 onto the vin track for MB4/MK1) to a via stack above the top
+    # track, met2 from there to the vin pin on the top edge
+    pitch2 = snap(2 * (devs["MS"].l + 0.28))             # same-kind column pitch (mos.py)
+    dxs = [snap(ms_d[0] + 0.115 + k * pitch2) for k in range(devs["MS"].nf // 2)]
+    dy_ = _c(ms_d)[1]
+    for cx in dxs:
+        r.via1("vin", cx, dy_)
+        r.via2("vin", cx, dy_)
+        r.via3("vin", cx, dy_)
+    vx0, vx1 = snap(dxs[0] - PAD3 / 2), snap(max(dxs[-1] + PAD3 / 2, dxs[0] - PAD3 / 2 + VIN_W))
+    vy_top = snap(max(yt.values()) + 1.2)
+    if vx1 > tx - PAD3 / 2 - 0.5:
+        raise DescriptionError(f"{where}: vin strap x={vx1} runs into the top strap at {tx}")
+    r.rect("vin", "met4", vx0, dy_ - PAD3 / 2, vx1, vy_top + PAD3 / 2)
+    vcs = [snap(vx0 + PAD3 / 2 + k * 0.45) for k in range(int((vx1 - vx0 - PAD3) / 0.45) + 1)]
+    for cx in vcs:
+        r.via3("vin", cx, yt["vin"])
+        r.via3("vin", cx, vy_top)
+        r.via2("vin", cx, vy_top)
+    xs["vin"] += vcs
+    r.rect("vin", "met3", vx0, vy_top - PAD3 / 2, vx1, vy_top + PAD3 / 2)
     for net, xx in xs.items():
         y = yt[net]
         r.rect(net, "met3", min(xx) - (PAD3 / 2 if net == "top" else 0.25), y - TRACK_W / 2,
                max(xx) + 0.25, y + TRACK_W / 2)
 
-    # vout: MS source strap -> met2 right -> via2/via3 -> met4 strap onto CH top plate
+    # vout: a via1 on every MS source column, a tall met2 bar right to a via2/via3 pair,
+    # a wide met4 strap onto CH's top plate
     spr, sy = ms_info
-    sx = snap(spr[2] - 0.115)                             # last source column
-    r.via1("vout", sx, sy)
-    r.rect("vout", "met2", sx, sy - 0.16, xv + M2W / 2, sy + 0.16)
-    r.via2("vout", xv, sy)
-    r.via3("vout", xv, sy)
-    if not ch_c0[1] + 0.3 <= sy <= ch_c0[3] - 0.3:
+    sxs = [snap(spr[0] + 0.115 + k * pitch2) for k in range(devs["MS"].nf // 2 + 1)]
+    for cx in sxs:
+        r.via1("vout", cx, sy)
+    r.rect("vout", "met2", sxs[0] - M2W / 2, sy - 0.16, xv + M2W / 2, sy - 0.16 + VOUT_H)
+    for yy in (sy, snap(sy + 0.4)):
+        r.via2("vout", xv, yy)
+        r.via3("vout", xv, yy)
+    if not ch_c0[1] + 0.3 <= sy <= ch_c0[3] - 1.0:
         raise DescriptionError(f"{where}: MS source y={sy} outside CH top plate {ch_c0}")
-    r.rect("vout", "met4", xv - PAD3 / 2, sy - PAD3 / 2, ch_c0[0] + 1.0, sy + PAD3 / 2)
+    r.rect("vout", "met4", xv - PAD3 / 2, sy - PAD3 / 2, ch_c0[0] + 1.0, sy + 0.4 + PAD3 / 2)
     # vss: outer ring right side -> met2 -> CH bottom-plate tab
     ly = snap(sy + 1.5)
     if not (ch_c1[1] + 0.5 <= ly <= ch_c1[3] - 0.5 and ring_open[1] < ly < ring_open[3]):
@@ -373,13 +470,15 @@ def build(cell: Cell, p) -> Layout:
     for n, rx in riser.items():
         r.vline2(n, rx, yt[n], top_y)
         pins.append((n, (snap(rx - M2W / 2), snap(top_y - 0.5), snap(rx + M2W / 2), top_y)))
+    r.rect("vin", "met2", vx0, vy_top - PAD3 / 2, vx1, top_y)
+    pins.append(("vin", (vx0, snap(top_y - 0.5), vx1, top_y)))
     r.vline2("vout", xv, sy, bot_y)
     pins.append(("vout", (snap(xv - M2W / 2), bot_y, snap(xv + M2W / 2), snap(bot_y + 0.5))))
     rects = dict(pins)
     newpins = [Pin(q.name, q.direction, q.use, "met2", rects[q.name], q.description)
                for q in cell.pins]
     labels = [Label(n, "met3", snap(min(xs[n]) + 0.1), yt[n]) for n in INTERNAL
-              if n in xs]
+              if n in xs] + [Label("g", "met3", snap(gx0), gy_bus)]
     return Layout(shapes + [s for _, s in r.items], placements, labels, newpins, bx, r.items)
 
 
