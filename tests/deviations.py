@@ -16,6 +16,10 @@ DEVIATIONS: dict[tuple[str, str, str, str], str] = {
     ("spec", "energy", "ff", "schematic"):
         "110 fJ > 80: same cause (11 fJ/um2 at ff: lower Vt), plus ~10 fJ of lvt PMOS leakage at "
         "125 C after the decision and the losing inverter's partial switching (20 fJ vs 10 at tt). Open.",
+    ("spec", "energy", "tt", "extracted"):
+        "108 fJ > 100: the schematic's 85 fJ (same cause as the schematic line) plus ~5 fF of wiring "
+        "on each of xp, xn, lp, ln (Magic C-only extraction), ~22 fJ. Open.",
+    ("spec", "energy", "ff", "extracted"): "134 fJ > 100: schematic 110 fJ plus the same wiring. Open.",
     ("analysis", "metastability_slope", "tt", "schematic"):
         "the analysis counts only the regeneration tau; the 2..10 mV fit also holds the input-dependent "
         "integration phase. Analysis model to be extended.",

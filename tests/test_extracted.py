@@ -102,7 +102,9 @@ def test_reduction_keeps_devices_and_net_capacitance(netlists, block):
     """The reduced netlist has Magic's devices unchanged, fewer R and C, wire R on every net
     that had it, and the same total capacitance per net (coupling counted on both nets)."""
     red = netlists[block].read_text()
-    full = netlists[block].with_name(netlists[block].name.replace(".pex.", ".pex_full.")).read_text()
+    raw = netlists[block].with_name(netlists[block].name.replace(".pex.", ".pex_full.")).read_text()
+    conly = netlists[block].with_name(netlists[block].name.replace(".pex.", ".pex_c.")).read_text()
+    full, _ = pex.rescale_ground(raw, pex.ground_caps(conly, pex.GROUND), pex.GROUND)
     dev = lambda t: sorted(ln for ln in t.splitlines() if ln[:1] in ("X", "x"))
     assert dev(red) == dev(full)
     count = lambda t, k: sum(ln[:1] == k for ln in t.splitlines())
@@ -113,6 +115,38 @@ def test_reduction_keeps_devices_and_net_capacitance(netlists, block):
     assert a.keys() == b.keys()
     for n in a:
         assert b[n] == pytest.approx(a[n], rel=1e-4, abs=1e-21), n
+
+
+@pytest.mark.parametrize("block", ["latch", "sh"])
+def test_ground_c_follows_the_c_only_extraction(netlists, block):
+    """Magic's extresist adds each coupling C once more to ground (magic #550); after
+    rescale_ground every net's C to vss equals the C-only extraction, couplings are unchanged,
+    and the raw netlist really had more ground C (the correction did something)."""
+    d = netlists[block]
+    raw = d.with_name(d.name.replace(".pex.", ".pex_full.")).read_text()
+    conly = d.with_name(d.name.replace(".pex.", ".pex_c.")).read_text()
+    target = pex.ground_caps(conly, pex.GROUND)
+    fixed, scale = pex.rescale_ground(raw, target, pex.GROUND)
+    got = pex.ground_caps("\n".join(
+        " ".join([t[0], pex._net(t[1]), pex._net(t[2]), t[3]]) for t in
+        (ln.split() for ln in fixed.splitlines()) if t and t[0][:1] == "C"), pex.GROUND)
+    for n, v in target.items():
+        if n in scale:
+            assert got[n] == pytest.approx(v, rel=1e-4), n
+    assert min(scale.values()) < 0.5   # at least one net lost more than half: the double count
+
+    def coupling(text):
+        out = defaultdict(float)
+        for t in (ln.split() for ln in text.splitlines()):
+            if t and t[0][:1] == "C":
+                a, b = sorted((pex._net(t[1]), pex._net(t[2])))
+                if pex.GROUND not in (a, b) and a != b:
+                    out[(a, b)] += pex._num(t[3])
+        return out
+    ca, cb = coupling(conly), coupling(fixed)
+    assert ca.keys() == cb.keys()
+    for k in ca:
+        assert cb[k] == pytest.approx(ca[k], rel=1e-3, abs=1e-19), k
 
 
 def test_reduce_rc_is_exact_for_resistors():
