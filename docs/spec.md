@@ -174,5 +174,30 @@ for a low-offset cell keeps the offset line, and the failing lines are reported 
 `make check-spec` and listed with their causes in `tests/deviations.py`. The remedies are
 architectural and belong to phase 2: the double-tail latch (the input stage does not charge the
 regenerating nodes) and a capacitive offset trim (lets the input pair shrink to W*L ~ 2 um2).
-The hand analysis (`signlatchport/analysis/latch.py` energy()) still omits this term; the
-latch test therefore checks its energy only from below.
+The hand analysis now counts this term (`signlatchport/analysis/latch.py` energy_parts(): tail
+and channel charge, and the static current after the decision) and the latch test checks its
+energy both ways again.
+
+## Session 2 (2026-12-16): the re-sized latch and a decision for the spec owner (no limit changed)
+
+The energy split by clock phase and device group (`python -m signlatchport.sim.latch_sweep`,
+new) showed where the charge goes: of 99 fJ (tt, 12/0.5 pair), 82 fJ is drawn in precharge,
+61.5 fJ of it through the xp/xn precharge devices. At the end of evaluation tail, xp and xn are at
+0 V under gates at 0.8 V, so the pair's channel is fully inverted; the precharge re-supplies
+Cox W L (vcm - Vt) from vdd: ~10 fJ (tt) / 11 fJ (ff) per um2 of pair W*L. The latch devices'
+own mismatch is negligible (MNP/MNN L 0.15 -> 0.3: sigma unchanged); the 40-run fit over 4, 6
+and 12 um2 pairs is sigma^2 = 66.3 / (W L) + 0.92 mV^2. Widths that help the pair's gain during
+integration (latch NMOS, precharge) buy offset at 0.35..0.6 mV^2 per fJ, more cheaply than area.
+
+Shipped sizing (cells/strongarm.py SIZED, pair 9.5/0.5): schematic tt/ss/ff energy 85 / 77 / 110 fJ,
+kickback 16.7 / 13.7 / 19.3 mV (now passing), offset 3.58 mV (40 runs, CI seed) and 3.90 mV
+(120 runs, another seed, CI 3.46..4.47), delay 280 ps tt
+(`python -m signlatchport.sim.latch --view schematic --runs 40`). What is left:
+
+- 80 fJ at tt needs W*L ~ 4.25 um2, sigma ~ 4.1 mV; 80 fJ at ff needs ~3.5 um2 (sigma ~4.5 mV):
+  with vcm 0.8 V and the kit's Avt and Cox, the energy lines and the 4 mV offset line exclude
+  each other in this topology, by ~5 fJ at tt and ~30 fJ at ff.
+- Decision asked of the spec owner (not taken here): either (a) keep offset 4 mV and set the
+  schematic energy line from the measured bound (~86 fJ tt, ~112 fJ ff, extracted +22 fJ), or
+  (b) keep 80 fJ and accept offset ~4.5 mV with a trim (phase 2), or (c) a lower vcm (less
+  channel charge, slower at ss). Until then the lines stay and report FAIL.
