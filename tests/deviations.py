@@ -26,12 +26,10 @@ DEVIATIONS: dict[tuple[str, str, str, str], str] = {
     ("analysis", "metastability_slope", "ss", "schematic"): "same as tt.",
     ("analysis", "metastability_slope", "ff", "schematic"): "same as tt.",
     ("analysis", "offset_sigma", "tt", "schematic"):
-        "predicted 6.0 mV vs 3.5 measured (x1.7): the model refers the latch PMOS Vt mismatch "
-        "through the phase-2 gain a_l only (4.5 mV of it); the NMOS regeneration already under way "
-        "when the PMOS turn on is not counted. The input pair alone gives 3.2 mV, as measured.",
-    ("analysis", "delay_10mV", "ff", "schematic"):
-        "263 ps vs 130 ps predicted (factor 2): the analysis current model at 125 C overestimates the "
-        "input-pair current (mobility loss not scaled).",
+        "predicted 6.9 mV vs 3.6 measured (x1.9): the model refers the latch PMOS Vt mismatch "
+        "through the phase-2 gain a_l only (most of it); the NMOS regeneration already under way "
+        "when the PMOS turn on is not counted. Sweeps show the latch devices' own mismatch is "
+        "negligible (L 0.15 -> 0.3 left sigma unchanged); the input pair alone gives 3.6 mV.",
     # The energy model now counts the tail-node/channel charge and the static current (it missed
     # them at milestone 1, when it predicted 69 fJ); with them the proposed 16/0.5 pair misses:
     **{("analysis-spec", "latch.energy", k, v):
