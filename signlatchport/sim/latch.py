@@ -45,6 +45,7 @@ GLITCH_VD = 3e-4               # V, input of the informational glitch run (losin
 NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/latch.py GAMMA)
 VRANGE = 0.05                  # V, offset bisection range +-
 RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
+MC_CHUNK = 20                  # Monte Carlo runs per deck (seed * 1000 + deck index); 500 runs = 25 decks
 BENCHES = ("tran", "noise", "offset", "ref")
 # Extracted view: only what its spec lines need (delay_10mV, energy, kickback_peak, leakage at
 # every corner; offset_sigma at tt). Noise, the delay sweep and the seed reference are schematic
@@ -253,7 +254,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                             runs=tran_runs(c, not ext), **_base(c, k, dut, seed)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
                              l_in=params.l_in, nf_in=params.nf_in, **_base(c, k, dut, seed))
-    nchunk = max(1, min(jobs, math.ceil(runs / 20)))
+    nchunk = max(1, math.ceil(runs / MC_CHUNK))   # fixed by runs, never by -j: same seeds, same result
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     mc_decks = {}
     mc_corners = spec_corners(spec, "offset_sigma", view) if ext else MC_CORNERS
