@@ -38,6 +38,21 @@ CHANGES = [  # (item, reference, port, reason)
      "at 1.2 V the regular Vt (~0.5-0.6 V) leaves too little overdrive at the input common mode"),
     ("cross-coupled PMOS", "core PMOS", "sky130_fd_pr__pfet_01v8_lvt, L 0.35 um",
      "low Vt keeps regeneration strong at 1.2 V; 0.35 um is the kit minimum L for this flavour"),
+    ("cross-coupled NMOS", "core NMOS", "sky130_fd_pr__nfet_01v8_lvt, L 0.15 um",
+     "with the regular nfet_01v8 (source at xp, body effect) regeneration started late at 1.2 V "
+     "(10 mV delay 772 -> 715 ps at seed sizes; cells/strongarm.py)"),
+    ("precharge flavour", "PMOS 0.42 um (mission: pfet_01v8)", "sky130_fd_pr__pfet_01v8_lvt 1.5/0.35 um",
+     "pfet_01v8 (|Vt| ~ 1 V at ss -40 C) did not reset lp and the outputs within the 2 ns "
+     "precharge at 1.2 V; the lvt device does, at the cost of leakage at 125 C"),
+    ("clocked width", "5 um budget (4 x 0.42 + 2 = 3.68 um)", "11 um (tail 5 + 4 x 1.5)",
+     "the 300 ps tt line needs the 5 um tail with the 4.75 um2 pair; wider precharge buys offset "
+     "(0.35 mV2 per fJ) more cheaply than pair area; the budget is exceeded, stated"),
+    ("input common mode", "1.0 V", "0.8 V (spec conditions)",
+     "1.0 V leaves the lvt pair in strong inversion with little gm/Id at 1.2 V; 0.7 V is too slow at ss"),
+    ("output load", "not stated", "5 fF per output (spec conditions)",
+     "a SAR logic flip-flop input plus wire; 10 fF alone cost 200 ps and 29 fJ"),
+    ("input pair size", "3 um (L not stated)", "9.5/0.5 um, nf 4, ABBA with dummies",
+     "the 4 mV offset line (Pelgrom: sigma^2 = 66.3/(W L) + 0.92 mV^2, measured)"),
     ("tool flow", "Virtuoso, Calibre", "generator + ngspice, Magic, netgen, KLayout",
      "open flow; layouts drawn by the project from one description"),
 ]
@@ -63,17 +78,40 @@ def field_comments(cls) -> dict[str, str]:
     return out
 
 
+def sized_comments(module, name: str = "SIZED") -> dict[str, str]:
+    """The comment beside each field set in `NAME = Params(...)` of a module's source, with its
+    comment-only continuation lines (the shipped sizes and why)."""
+    import inspect
+    import re
+    lines = inspect.getsource(module).splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.startswith(f"{name} = "))
+    out, cur = {}, []
+    for ln in lines[start + 1:]:
+        if ln.startswith(")"):
+            break
+        code, _, com = ln.partition("#")
+        names = re.findall(r"(\w+)\s*=", code)
+        if names:
+            cur = names
+            for n in names:
+                out[n] = com.strip()
+        elif com.strip() and cur:
+            for n in cur:
+                out[n] += " " + com.strip()
+    return out
+
+
 def size_rows() -> list[str]:
-    from .cells.strongarm import StrongArmParams
-    p = StrongArmParams()
-    why = field_comments(StrongArmParams)
+    from .cells import strongarm
+    seed, p = strongarm.SEED001, strongarm.SIZED
+    why, field_why = sized_comments(strongarm), field_comments(strongarm.StrongArmParams)
     ref = {"w_in": "3", "w_tail": "2", "w_pre": "0.42"}
     out = []
     for f in fields(p):
-        out.append(f"| {f.name} | {ref.get(f.name, 'not stated')} | {getattr(p, f.name)} | "
-                   f"{why.get(f.name, '')} |")
+        out.append(f"| {f.name} | {ref.get(f.name, 'not stated')} (seed start {getattr(seed, f.name)}) | "
+                   f"{getattr(p, f.name)} | {why.get(f.name) or field_why.get(f.name, '')} |")
     out.append(f"| clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | {p.clocked_width():.3g} | "
-               f"reference budget 5 um |")
+               f"reference budget 5 um; see w_tail and w_pre |")
     return out
 
 
