@@ -39,6 +39,10 @@ the right (crossing only the vdd n-ring and the vss p-ring, both met1), climbs t
 lands on CH's top plate; CH's bottom plate (met3) is vss and lies under it, and the vout pin
 runs down to the bottom edge. No clk/clkb/clkbd shape comes within CLK_VOUT_MIN_UM of a vout shape
 (checked by clock_clearance(); tests/test_sh_layout.py asserts it).
+
+Hold-cap ground (Kelvin): CH's bottom plate reaches the vss pin by its own met3 strap (under the
+row, up the left edge, into the widened vss riser just below the pin); no other vss current
+shares it (through the p+ ring it shared ~13 ohm with MG1's input-dependent g discharge: HD2).
 """
 from __future__ import annotations
 
@@ -77,6 +81,8 @@ INTERNAL = ("top", "bot", "x", "bk", "clkb", "clkbd", "m", "n")
 GATE = "gate"
 GBUS_W = 0.40                      # g bus (met3): via2 enclosure 0.1 (m3.4); short, not wide
 VIN_W = 1.60                       # vin strap (met4) from the pin to MS's drain columns
+KELVIN_W, KELVIN_H = 1.0, 1.5      # CH bottom-plate strap to the vss pin (met3): left, bottom
+RISER_VSS_W = 1.0                  # vss riser (met2) width, widened to the left
 VOUT_H = 0.80                      # vout bar (met2) over MS's source strap to the CH via stack
 
 
@@ -448,15 +454,25 @@ def build(cell: Cell, p) -> Layout:
     if not ch_c0[1] + 0.3 <= sy <= ch_c0[3] - 1.0:
         raise DescriptionError(f"{where}: MS source y={sy} outside CH top plate {ch_c0}")
     r.rect("vout", "met4", xv - PAD3 / 2, sy - PAD3 / 2, ch_c0[0] + 1.0, sy + 0.4 + PAD3 / 2)
-    # vss: outer ring right side -> met2 -> CH bottom-plate tab
-    ly = snap(sy + 1.5)
-    if not (ch_c1[1] + 0.5 <= ly <= ch_c1[3] - 0.5 and ring_open[1] < ly < ring_open[3]):
-        raise DescriptionError(f"{where}: vss link y={ly} misses the ring or CH's tab")
-    rxm = snap(ring_open[2] + RING_WIDTH / 2)
-    r.via1("vss", rxm, ly)
-    tabx = snap((ch_c1[0] + ch_c1[2]) / 2)
-    r.rect("vss", "met2", rxm, ly - 0.16, tabx, ly + 0.16)
-    r.via2("vss", tabx, ly)
+    # vss of the hold cap (Kelvin, issue 7 round 2): CH's bottom plate has its own met3 path
+    # to the vss pin and nothing else joins it on the way. Through the p+ ring (old link) it
+    # shared ~13 ohm with the g pull-down current (MG1), which grows with g = vin + vdd: the
+    # plate bounced by an input-dependent amount at the sampling edge (HD2, ff 60.0 dB).
+    # Path: CH's c1 tab extended down, a strap over the ring's bottom side, up the left edge
+    # (left of every track), into the vss riser just below the pin.
+    kx1 = snap(riser["vss"] - 0.25 - 0.35)               # left of the vss track end (m3.2)
+    kx0 = snap(kx1 - KELVIN_W)
+    ky0, ky1 = snap(ro[1]), snap(ro[1] + KELVIN_H)
+    kyt = snap(cb_y + cb.boundary[3] - 1.0)               # join, below the top edge
+    r.rect("vss", "met3", ch_c1[0], ky0, ch_c1[2], ch_c1[1] + 0.5)
+    r.rect("vss", "met3", kx0, ky0, ch_c1[2], ky1)
+    r.rect("vss", "met3", kx0, ky0, kx1, kyt + 0.5)
+    rcx = snap(riser["vss"] - (RISER_VSS_W - M2W) / 2)   # centre of the wide vss riser
+    r.rect("vss", "met3", kx0, kyt - 0.5, rcx + 0.4, kyt + 0.5)
+    for ddx in (-0.2, 0.2):
+        for ddy in (-0.2, 0.2):
+            r.rect("vss", "via2", rcx + ddx - V2 / 2, kyt + ddy - V2 / 2,
+                   rcx + ddx + V2 / 2, kyt + ddy + V2 / 2)
 
     # boundary = bbox of everything; pins reach its edge
     allr = [s.bbox() for s in shapes] + [s.bbox() for _, s in r.items]
@@ -469,6 +485,8 @@ def build(cell: Cell, p) -> Layout:
     pins = []
     for n, rx in riser.items():
         r.vline2(n, rx, yt[n], top_y)
+        if n == "vss":     # widened to the left: low R from the track and the CH join to the pin
+            r.rect(n, "met2", rx + M2W / 2 - RISER_VSS_W, yt[n] - 0.2, rx + M2W / 2, top_y)
         pins.append((n, (snap(rx - M2W / 2), snap(top_y - 0.5), snap(rx + M2W / 2), top_y)))
     r.rect("vin", "met2", vx0, vy_top - PAD3 / 2, vx1, top_y)
     pins.append(("vin", (vx0, snap(top_y - 0.5), vx1, top_y)))
