@@ -26,6 +26,7 @@ gen: toolcheck
 
 layout: gen
 	$(PY) -m signlatchport.cells.strongarm_layout
+	$(PY) -m signlatchport.cells.bootstrap_sh_layout
 
 handover: gen
 	$(PY) -m signlatchport.handover

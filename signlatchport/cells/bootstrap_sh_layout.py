@@ -561,3 +561,10 @@ def render_png(gds, png) -> None:
                        timeout=300, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not png.is_file():
         raise RuntimeError(f"klayout: picture of {gds} failed (exit {p.returncode}): {p.stderr[-500:]}")
+
+
+if __name__ == "__main__":  # `make layout`: picture of the generated GDS for the datasheet
+    from pathlib import Path
+    _root = Path(__file__).resolve().parents[2] / "build"
+    render_png(_root / "gen" / "bootstrap_sh.gds", _root / "layout" / "bootstrap_sh.png")
+    print(f"bootstrap_sh picture {_root / 'layout' / 'bootstrap_sh.png'}")

@@ -40,8 +40,19 @@ Results: every bench writes rows to `build/results/`, merged into `build/summary
 ## Status
 
 `make` ends with `make check-spec`, which exits non-zero while any spec line fails or has no row.
-Today the latch fails its energy lines and the kickback line at tt and ff (the energy/offset
-trade-off of this topology, docs/spec.md), and the extracted S/H and most extracted latch rows are
-not produced yet. The measured figures are in docs/datasheet.md (written by `make datasheet`),
-schematic against extracted in docs/postlayout.md (`make report`), the port from seed 001 in
-docs/port_report.md; known deviations with their causes are listed in tests/deviations.py.
+Measured by `make` on main (build/summary.json): every schematic and extracted line has a row at
+every corner; all pass except the latch energy lines (schematic 85 / 110 fJ at tt / ff against
+80 fJ, extracted 108 / 134 fJ against 100 fJ). That is the energy/offset conflict of this
+topology at vcm 0.8 V (the input pair's channel charge, ~10 fJ per um2 of pair area, against
+Pelgrom offset), recorded with a decision asked of the spec owner in docs/spec.md; no limit was
+changed. The offset line passes in CI's 40 runs (3.58 mV) but `make mc` (500 runs, seed 1) gives
+4.12 mV: the true sigma is at the 4 mV limit. The measured figures are in docs/datasheet.md
+(written by `make datasheet`), schematic against extracted in docs/postlayout.md (`make report`),
+the port from seed 001 in docs/port_report.md; known deviations with their causes are listed in
+tests/deviations.py.
+
+Wall times on the 8-core development machine (shared with other jobs, so upper bounds):
+`make` 19 min at J=4 while the test suite ran beside it; `make test` 18 min 51 s (173 tests);
+`make mc` (500 runs at tt and ss, 50 decks of 20 runs) 12 min 5 s at J=3, against 1 min 49 s for
+the whole schematic latch bench set with 40 runs at J=4; Monte Carlo time grows linearly with
+the run count (decks of 20 runs each, run in parallel).

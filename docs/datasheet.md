@@ -9,13 +9,13 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 
 | pin | direction | use | description |
 |---|---|---|---|
-| clk | input | clock |  |
-| inp | input | analog |  |
-| inn | input | analog |  |
-| outp | output | signal |  |
-| outn | output | signal |  |
-| vdd | inout | power |  |
-| vss | inout | ground |  |
+| clk | input | clock | high = evaluate, low = precharge (outputs low) |
+| inp | input | analog | positive input (gate of MINP) |
+| inn | input | analog | negative input (gate of MINN) |
+| outp | output | signal | high when v(inp) > v(inn) after the clock rises |
+| outn | output | signal | high when v(inn) > v(inp) after the clock rises |
+| vdd | inout | power | 1.2 V supply |
+| vss | inout | ground | ground and substrate |
 
 ### Operating conditions (spec/signlatchport.toml)
 
@@ -34,41 +34,52 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 
 | measure | view | corner | value | unit | bound | limit | margin | result |
 |---|---|---|---|---|---|---|---|---|
-| area | extracted | tt (27 C) | 111 | um2 | max | 120 | +8.96 | pass |
-| delay_10mV | extracted | tt (27 C) | 632.1 | ps | max | 700 | +67.9 | pass |
+| area | extracted | tt (27 C) | 116.6 | um2 | max | 120 | +3.36 | pass |
+| delay_10mV | extracted | tt (27 C) | 471.1 | ps | max | 700 | +229 | pass |
+| delay_10mV | extracted | ss (-40 C) | 611.7 | ps | max | 700 | +88.3 | pass |
+| delay_10mV | extracted | ff (125 C) | 397.3 | ps | max | 700 | +303 | pass |
 | delay_10mV | schematic | tt (27 C) | 280 | ps | max | 300 | +20 | pass |
-| delay_10mV | schematic | ss (-40 C) | 341.1 | ps | info | - | | |
-| delay_10mV | schematic | ff (125 C) | 263.4 | ps | info | - | | |
-| delay_300mV | extracted | tt (27 C) | 405.6 | ps | info | - | | |
-| delay_300mV | schematic | tt (27 C) | 205.4 | ps | info | - | | |
-| delay_300mV | schematic | ss (-40 C) | 244.7 | ps | info | - | | |
-| delay_300mV | schematic | ff (125 C) | 194.7 | ps | info | - | | |
+| delay_10mV | schematic | ss (-40 C) | 342.2 | ps | info | - | | |
+| delay_10mV | schematic | ff (125 C) | 267.5 | ps | info | - | | |
+| delay_300mV | extracted | tt (27 C) | 316.8 | ps | info | - | | |
+| delay_300mV | extracted | ss (-40 C) | 387.5 | ps | info | - | | |
+| delay_300mV | extracted | ff (125 C) | 277.1 | ps | info | - | | |
+| delay_300mV | schematic | tt (27 C) | 205.5 | ps | info | - | | |
+| delay_300mV | schematic | ss (-40 C) | 245 | ps | info | - | | |
+| delay_300mV | schematic | ff (125 C) | 197.3 | ps | info | - | | |
 | drc_klayout | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
 | drc_magic | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
-| energy | extracted | tt (27 C) | 158.3 | fJ | max | 100 | -58.3 | **FAIL** |
-| energy | schematic | tt (27 C) | 99.06 | fJ | max | 80 | -19.1 | **FAIL** |
-| energy | schematic | ss (-40 C) | 88.64 | fJ | max | 80 | -8.64 | **FAIL** |
-| energy | schematic | ff (125 C) | 127.7 | fJ | max | 80 | -47.7 | **FAIL** |
-| kickback_peak | extracted | tt (27 C) | 14.64 | mV | max | 20 | +5.36 | pass |
-| kickback_peak | schematic | tt (27 C) | 20.17 | mV | max | 20 | -0.175 | **FAIL** |
-| kickback_peak | schematic | ss (-40 C) | 16.41 | mV | max | 20 | +3.59 | pass |
-| kickback_peak | schematic | ff (125 C) | 23.05 | mV | max | 20 | -3.05 | **FAIL** |
-| leakage | extracted | tt (27 C) | 11.67 | nA | max | 50 | +38.3 | pass |
-| leakage | schematic | tt (27 C) | 11.67 | nA | max | 50 | +38.3 | pass |
-| leakage | schematic | ss (-40 C) | 0.009176 | nA | info | - | | |
-| leakage | schematic | ff (125 C) | 3254 | nA | info | - | | |
+| energy | extracted | tt (27 C) | 107.5 | fJ | max | 100 | -7.47 | **FAIL** |
+| energy | extracted | ss (-40 C) | 97.74 | fJ | max | 100 | +2.26 | pass |
+| energy | extracted | ff (125 C) | 134.2 | fJ | max | 100 | -34.2 | **FAIL** |
+| energy | schematic | tt (27 C) | 85.44 | fJ | max | 80 | -5.44 | **FAIL** |
+| energy | schematic | ss (-40 C) | 76.66 | fJ | max | 80 | +3.34 | pass |
+| energy | schematic | ff (125 C) | 109.7 | fJ | max | 80 | -29.7 | **FAIL** |
+| kickback_peak | extracted | tt (27 C) | 15.92 | mV | max | 20 | +4.08 | pass |
+| kickback_peak | extracted | ss (-40 C) | 12.68 | mV | max | 20 | +7.32 | pass |
+| kickback_peak | extracted | ff (125 C) | 19.29 | mV | max | 20 | +0.714 | pass |
+| kickback_peak | schematic | tt (27 C) | 16.69 | mV | max | 20 | +3.31 | pass |
+| kickback_peak | schematic | ss (-40 C) | 13.7 | mV | max | 20 | +6.3 | pass |
+| kickback_peak | schematic | ff (125 C) | 19.27 | mV | max | 20 | +0.728 | pass |
+| leakage | extracted | tt (27 C) | 17.27 | nA | max | 50 | +32.7 | pass |
+| leakage | extracted | ss (-40 C) | 0.01138 | nA | info | - | | |
+| leakage | extracted | ff (125 C) | 3937 | nA | info | - | | |
+| leakage | schematic | tt (27 C) | 17.27 | nA | max | 50 | +32.7 | pass |
+| leakage | schematic | ss (-40 C) | 0.01019 | nA | info | - | | |
+| leakage | schematic | ff (125 C) | 3955 | nA | info | - | | |
 | lvs_match | extracted | tt (27 C) | 1 | bool | min | 1 | +0 | pass |
-| metastability_slope | extracted | tt (27 C) | 64.22 | ps/dec | info | - | | |
-| metastability_slope | schematic | tt (27 C) | 110.6 | ps/dec | info | - | | |
-| metastability_slope | schematic | ss (-40 C) | 164.2 | ps/dec | info | - | | |
-| metastability_slope | schematic | ff (125 C) | 62.92 | ps/dec | info | - | | |
-| noise_sigma | schematic | tt (27 C) | 0.257 | mV | info | - | | |
-| noise_sigma | schematic | ss (-40 C) | 0.1752 | mV | info | - | | |
-| noise_sigma | schematic | ff (125 C) | 0.3176 | mV | info | - | | |
-| offset_mean | schematic | tt (27 C) | 0.3833 | mV | info | - | | |
-| offset_mean | schematic | ss (-40 C) | 0.2942 | mV | info | - | | |
-| offset_sigma | schematic | tt (27 C) | 3.464 | mV | max | 4 | +0.536 | pass |
-| offset_sigma | schematic | ss (-40 C) | 3.243 | mV | info | - | | |
+| metastability_slope | schematic | tt (27 C) | 96.33 | ps/dec | info | - | | |
+| metastability_slope | schematic | ss (-40 C) | 120.7 | ps/dec | info | - | | |
+| metastability_slope | schematic | ff (125 C) | 69.3 | ps/dec | info | - | | |
+| noise_sigma | schematic | tt (27 C) | 0.3405 | mV | info | - | | |
+| noise_sigma | schematic | ss (-40 C) | 0.2605 | mV | info | - | | |
+| noise_sigma | schematic | ff (125 C) | 0.405 | mV | info | - | | |
+| offset_mean | extracted | tt (27 C) | -1.385 | mV | info | - | | |
+| offset_mean | schematic | tt (27 C) | 0.3784 | mV | info | - | | |
+| offset_mean | schematic | ss (-40 C) | 0.2588 | mV | info | - | | |
+| offset_sigma | extracted | tt (27 C) | 3.899 | mV | max | 4 | +0.101 | pass |
+| offset_sigma | schematic | tt (27 C) | 3.583 | mV | max | 4 | +0.417 | pass |
+| offset_sigma | schematic | ss (-40 C) | 3.47 | mV | info | - | | |
 | pex_ok | extracted | tt (27 C) | 1 | bool | info | - | | |
 | ref_delay_10mV | schematic | tt (27 C) | 342.1 | ps | info | - | | |
 | ref_power | schematic | tt (27 C) | 22.87 | uW | info | - | | |
@@ -82,8 +93,8 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | vin | input | analog | analog input |
 | vout | output | analog | hold-capacitor node |
 | clk | input | clock | high = track, low = hold |
-| vdd | inout | power |  |
-| vss | inout | ground |  |
+| vdd | inout | power | 1.2 V supply |
+| vss | inout | ground | ground and substrate |
 
 ### Operating conditions (spec/signlatchport.toml)
 
@@ -119,21 +130,33 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | pedestal | schematic | ss (-40 C) | 28.03 | mV | info | - | | |
 | pedestal | schematic | ff (125 C) | 28.8 | mV | info | - | | |
 | pex_ok | extracted | tt (27 C) | 1 | bool | info | - | | |
+| ron_mean | extracted | tt (27 C) | 177.6 | ohm | info | - | | |
+| ron_mean | extracted | ss (-40 C) | 173.3 | ohm | info | - | | |
+| ron_mean | extracted | ff (125 C) | 193 | ohm | info | - | | |
 | ron_mean | schematic | tt (27 C) | 123.3 | ohm | info | - | | |
 | ron_mean | schematic | ss (-40 C) | 110.4 | ohm | info | - | | |
 | ron_mean | schematic | ff (125 C) | 148.6 | ohm | info | - | | |
+| ron_variation | extracted | tt (27 C) | 10.24 | % | max | 15 | +4.76 | pass |
+| ron_variation | extracted | ss (-40 C) | 11.51 | % | max | 15 | +3.49 | pass |
+| ron_variation | extracted | ff (125 C) | 10.5 | % | max | 15 | +4.5 | pass |
 | ron_variation | schematic | tt (27 C) | 6.248 | % | max | 15 | +8.75 | pass |
 | ron_variation | schematic | ss (-40 C) | 6.286 | % | max | 15 | +8.71 | pass |
 | ron_variation | schematic | ff (125 C) | 6.958 | % | max | 15 | +8.04 | pass |
+| sfdr | extracted | tt (27 C) | 65.01 | dB | min | 60 | +5.01 | pass |
+| sfdr | extracted | ss (-40 C) | 65.46 | dB | min | 60 | +5.46 | pass |
+| sfdr | extracted | ff (125 C) | 62.97 | dB | min | 60 | +2.97 | pass |
 | sfdr | schematic | tt (27 C) | 65.17 | dB | min | 60 | +5.17 | pass |
 | sfdr | schematic | ss (-40 C) | 64.81 | dB | min | 60 | +4.81 | pass |
 | sfdr | schematic | ff (125 C) | 64.18 | dB | min | 60 | +4.18 | pass |
-| sndr | schematic | tt (27 C) | 65.46 | dB | info | - | | |
-| sndr | schematic | ss (-40 C) | 63.8 | dB | info | - | | |
-| sndr | schematic | ff (125 C) | 63.79 | dB | info | - | | |
-| snr_ktc | schematic | tt (27 C) | 74.21 | dB | info | - | | |
-| snr_ktc | schematic | ss (-40 C) | 78.52 | dB | info | - | | |
-| snr_ktc | schematic | ff (125 C) | 73.44 | dB | info | - | | |
+| sndr | schematic | tt (27 C) | 64.67 | dB | info | - | | |
+| sndr | schematic | ss (-40 C) | 64.37 | dB | info | - | | |
+| sndr | schematic | ff (125 C) | 63.19 | dB | info | - | | |
+| snr_ktc | schematic | tt (27 C) | 76.17 | dB | info | - | | |
+| snr_ktc | schematic | ss (-40 C) | 78.37 | dB | info | - | | |
+| snr_ktc | schematic | ff (125 C) | 74.7 | dB | info | - | | |
+| snr_noiseless | extracted | tt (27 C) | 85.57 | dB | info | - | | |
+| snr_noiseless | extracted | ss (-40 C) | 84.07 | dB | info | - | | |
+| snr_noiseless | extracted | ff (125 C) | 83.88 | dB | info | - | | |
 | snr_noiseless | schematic | tt (27 C) | 93.53 | dB | info | - | | |
 | snr_noiseless | schematic | ss (-40 C) | 91.18 | dB | info | - | | |
 | snr_noiseless | schematic | ff (125 C) | 89.28 | dB | info | - | | |
@@ -144,7 +167,7 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 ![Latch delay against input difference (schematic)](img/latch_schematic_delay_vs_input.png)
 
 ### Latch delay against input difference (extracted)
-![Latch delay against input difference (extracted)](img/latch_extracted_delay_vs_input.png)
+(not produced in this run: build/latch/extracted/delay_vs_input.png missing)
 
 ### Latch offset histogram (Monte Carlo, schematic)
 ![Latch offset histogram (Monte Carlo, schematic)](img/latch_schematic_offset_hist.png)
@@ -156,7 +179,7 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 ![Held-output spectrum, 64-point coherent FFT (schematic)](img/sh_schematic_spectrum.png)
 
 ### Held-output spectrum, 64-point coherent FFT (extracted)
-(not produced in this run: build/sh/extracted_spectrum.png missing)
+![Held-output spectrum, 64-point coherent FFT (extracted)](img/sh_extracted_spectrum.png)
 
 ### Switch Ron against input (schematic)
 ![Switch Ron against input (schematic)](img/sh_schematic_ron.png)

@@ -25,39 +25,45 @@ reference figures are those of seed 001 and are compared only, never used as pas
 | clock | 500 MHz | 250 MHz (spec); 500 MHz kept as the compare-only ref bench | half period 2 ns leaves margin for extracted worst-corner delay at 1.2 V |
 | input pair flavour | core NMOS | sky130_fd_pr__nfet_01v8_lvt | at 1.2 V the regular Vt (~0.5-0.6 V) leaves too little overdrive at the input common mode |
 | cross-coupled PMOS | core PMOS | sky130_fd_pr__pfet_01v8_lvt, L 0.35 um | low Vt keeps regeneration strong at 1.2 V; 0.35 um is the kit minimum L for this flavour |
+| cross-coupled NMOS | core NMOS | sky130_fd_pr__nfet_01v8_lvt, L 0.15 um | with the regular nfet_01v8 (source at xp, body effect) regeneration started late at 1.2 V (10 mV delay 772 -> 715 ps at seed sizes; cells/strongarm.py) |
+| precharge flavour | PMOS 0.42 um (mission: pfet_01v8) | sky130_fd_pr__pfet_01v8_lvt 1.5/0.35 um | pfet_01v8 (|Vt| ~ 1 V at ss -40 C) did not reset lp and the outputs within the 2 ns precharge at 1.2 V; the lvt device does, at the cost of leakage at 125 C |
+| clocked width | 5 um budget (4 x 0.42 + 2 = 3.68 um) | 11 um (tail 5 + 4 x 1.5) | the 300 ps tt line needs the 5 um tail with the 4.75 um2 pair; wider precharge buys offset (0.35 mV2 per fJ) more cheaply than pair area; the budget is exceeded, stated |
+| input common mode | 1.0 V | 0.8 V (spec conditions) | 1.0 V leaves the lvt pair in strong inversion with little gm/Id at 1.2 V; 0.7 V is too slow at ss |
+| output load | not stated | 5 fF per output (spec conditions) | a SAR logic flip-flop input plus wire; 10 fF alone cost 200 ps and 29 fJ |
+| input pair size | 3 um (L not stated) | 9.5/0.5 um, nf 4, ABBA with dummies | the 4 mV offset line (Pelgrom: sigma^2 = 66.3/(W L) + 0.92 mV^2, measured) |
 | tool flow | Virtuoso, Calibre | generator + ngspice, Magic, netgen, KLayout | open flow; layouts drawn by the project from one description |
 
 ## Sizes (um)
 
 | parameter | reference | port | reason |
 |---|---|---|---|
-| w_in | 3 | 3.0 | um, seed-001 start; offset sigma ~ 1/sqrt(W*L) |
-| l_in | not stated | 0.5 | um, > min L to cut Vth mismatch and kickback-causing Cgd ratio |
-| nf_in | not stated | 2 | fingers: shorter diffusion, common-centroid friendly |
-| w_tail | 2 | 2.0 | um, seed-001 start; part of the 5 um clocked-width budget |
-| l_tail | not stated | 0.15 | um, minimum: a switch, fast turn-on |
-| nf_tail | not stated | 1 | fingers of the tail: keeps its layout row short when W grows |
-| w_lp | not stated | 1.0 | um, its mismatch is referred to the input by gm ratio |
-| l_lp | not stated | 0.35 | um, kit minimum L for pfet_01v8_lvt |
-| w_ln | not stated | 1.0 | um, regeneration gm with the PMOS pair |
-| l_ln | not stated | 0.15 | um, minimum: fastest regeneration |
-| w_pre | 0.42 | 0.42 | um, seed-001 start (kit minimum): 4 x 0.42 + 2 = 3.7 um clocked |
-| l_pre | not stated | 0.15 | um, minimum (0.35 = kit minimum when pre_model is the lvt PMOS) |
-| pre_model | not stated | pfet_01v8 | precharge flavour: pfet_01v8 (seed) or pfet_01v8_lvt |
-| w_invn | not stated | 0.42 | um |
-| w_invp | not stated | 0.84 | um, 2x NMOS for roughly balanced edges |
-| l_inv | not stated | 0.15 | um, NMOS of the inverters (minimum) |
-| l_invp | not stated | 0.35 | um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt |
-| clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | 3.68 | reference budget 5 um |
+| w_in | 3 (seed start 3.0) | 9.5 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| l_in | not stated (seed start 0.5) | 0.5 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| nf_in | not stated (seed start 2) | 4 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| w_tail | 2 (seed start 2.0) | 5.0 | delay 10 mV tt 280 ps; 4 um was 305 ps (> 300) with the 6 um2 pair; clocked width 5 + 4 x 1.5 = 11 um > the 5 um reference budget |
+| l_tail | not stated (seed start 0.15) | 0.15 | um, minimum: a switch, fast turn-on |
+| nf_tail | not stated (seed start 1) | 1 | fingers of the tail: keeps its layout row short when W grows |
+| w_lp | not stated (seed start 1.0) | 0.42 | latch PMOS: width does not move offset; minimum saves 0.6 fJ |
+| l_lp | not stated (seed start 0.35) | 0.35 | um, kit minimum L for pfet_01v8_lvt |
+| w_ln | not stated (seed start 1.0) | 2.0 | latch NMOS width lowers offset (1.0/2.5/6 um: 4.13/3.55/3.38 mV, 40 runs) at ~0.6 mV2 per fJ, cheaper than pair area (0.25 mV2/fJ); its own mismatch is negligible (L 0.15 -> 0.3: offset unchanged) |
+| l_ln | not stated (seed start 0.15) | 0.15 | um, minimum: fastest regeneration |
+| w_pre | 0.42 (seed start 0.42) | 1.5 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
+| l_pre | not stated (seed start 0.15) | 0.35 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
+| pre_model | not stated (seed start pfet_01v8) | pfet_01v8_lvt | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
+| w_invn | not stated (seed start 0.42) | 0.42 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
+| w_invp | not stated (seed start 0.84) | 1.0 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
+| l_inv | not stated (seed start 0.15) | 0.15 | um, NMOS of the inverters (minimum) |
+| l_invp | not stated (seed start 0.35) | 0.35 | um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt |
+| clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | 11 | reference budget 5 um; see w_tail and w_pre |
 
 ## Figures: reference beside the port (tt row where several corners exist)
 
 | figure | reference | port (measured) | command |
 |---|---|---|---|
 | delay at 10 mV, schematic | 153 ps | 280 ps (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
-| delay at 10 mV, extracted | 287 ps | 632.1 ps (tt) | `python -m signlatchport.sim.latch --view extracted --runs 40 --seed 1` |
+| delay at 10 mV, extracted | 287 ps | 471.1 ps (tt) | `python -m signlatchport.sim.latch --view extracted --runs 40 --seed 1` |
 | power at 10 mV, schematic (ref bench 500 MHz) | 32.2 uW | 22.87 uW (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
 | power at 10 mV, extracted (ref bench 500 MHz) | 58.4 uW | not measured in this run |  |
 | seed-001 bench delay at 1.2 V, schematic | 153 ps | 342.1 ps (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
 | seed-001 bench delay at 1.2 V, extracted | 287 ps | not measured in this run |  |
-| layout area | 50.54 um2 | 111 um2 (tt) | `python -m signlatchport.cells.strongarm_layout` |
+| layout area | 50.54 um2 | 116.6 um2 (tt) | `python -m signlatchport.cells.strongarm_layout` |

@@ -7,32 +7,32 @@ Magic RC-extracted netlists (`make pex`). Shift = extracted / schematic - 1.
 
 | measure | corner | schematic | extracted | shift | unit | limit (extracted) |
 |---|---|---|---|---|---|---|
-| area | tt | - | 111 |  | um2 | max 120 |
-| delay_10mV | ff | 263.4 | - | | ps | |
-| delay_10mV | ss | 341.1 | - | | ps | |
-| delay_10mV | tt | 280 | 632.1 | +126 % | ps | max 700 |
-| delay_300mV | ff | 194.7 | - | | ps | |
-| delay_300mV | ss | 244.7 | - | | ps | |
-| delay_300mV | tt | 205.4 | 405.6 | +97 % | ps |  |
-| energy | ff | 127.7 | - | | fJ | |
-| energy | ss | 88.64 | - | | fJ | |
-| energy | tt | 99.06 | 158.3 | +60 % | fJ | max 100 |
-| kickback_peak | ff | 23.05 | - | | mV | |
-| kickback_peak | ss | 16.41 | - | | mV | |
-| kickback_peak | tt | 20.17 | 14.64 | -27 % | mV | max 20 |
-| leakage | ff | 3254 | - | | nA | |
-| leakage | ss | 0.009176 | - | | nA | |
-| leakage | tt | 11.67 | 11.67 | -0 % | nA | max 50 |
-| metastability_slope | ff | 62.92 | - | | ps/dec | |
-| metastability_slope | ss | 164.2 | - | | ps/dec | |
-| metastability_slope | tt | 110.6 | 64.22 | -42 % | ps/dec |  |
-| noise_sigma | ff | 0.3176 | - | | mV | |
-| noise_sigma | ss | 0.1752 | - | | mV | |
-| noise_sigma | tt | 0.257 | - | | mV | |
-| offset_mean | ss | 0.2942 | - | | mV | |
-| offset_mean | tt | 0.3833 | - | | mV | |
-| offset_sigma | ss | 3.243 | - | | mV | |
-| offset_sigma | tt | 3.464 | - | | mV | |
+| area | tt | - | 116.6 |  | um2 | max 120 |
+| delay_10mV | ff | 267.5 | 397.3 | +49 % | ps | max 700 |
+| delay_10mV | ss | 342.2 | 611.7 | +79 % | ps | max 700 |
+| delay_10mV | tt | 280 | 471.1 | +68 % | ps | max 700 |
+| delay_300mV | ff | 197.3 | 277.1 | +40 % | ps |  |
+| delay_300mV | ss | 245 | 387.5 | +58 % | ps |  |
+| delay_300mV | tt | 205.5 | 316.8 | +54 % | ps |  |
+| energy | ff | 109.7 | 134.2 | +22 % | fJ | max 100 |
+| energy | ss | 76.66 | 97.74 | +28 % | fJ | max 100 |
+| energy | tt | 85.44 | 107.5 | +26 % | fJ | max 100 |
+| kickback_peak | ff | 19.27 | 19.29 | +0 % | mV | max 20 |
+| kickback_peak | ss | 13.7 | 12.68 | -7 % | mV | max 20 |
+| kickback_peak | tt | 16.69 | 15.92 | -5 % | mV | max 20 |
+| leakage | ff | 3955 | 3937 | -0 % | nA | max 50 |
+| leakage | ss | 0.01019 | 0.01138 | +12 % | nA | max 50 |
+| leakage | tt | 17.27 | 17.27 | -0 % | nA | max 50 |
+| metastability_slope | ff | 69.3 | - | | ps/dec | |
+| metastability_slope | ss | 120.7 | - | | ps/dec | |
+| metastability_slope | tt | 96.33 | - | | ps/dec | |
+| noise_sigma | ff | 0.405 | - | | mV | |
+| noise_sigma | ss | 0.2605 | - | | mV | |
+| noise_sigma | tt | 0.3405 | - | | mV | |
+| offset_mean | ss | 0.2588 | - | | mV | |
+| offset_mean | tt | 0.3784 | -1.385 | -466 % | mV |  |
+| offset_sigma | ss | 3.47 | - | | mV | |
+| offset_sigma | tt | 3.583 | 3.899 | +9 % | mV | max 4 |
 | ref_delay_10mV | tt | 342.1 | - | | ps | |
 | ref_power | tt | 22.87 | - | | uW | |
 
@@ -40,18 +40,18 @@ Extracted wiring capacitance per net (sum of Magic's C elements on the net; larg
 
 | net | C (fF) | wire R sum (Ohm) |
 |---|---|---|
-| vss | 63.52 | 121835 |
-| tail | 17.77 | 2972 |
-| xn | 16.04 | 1062 |
-| xp | 15.83 | 1062 |
-| vdd | 11.99 | 34719 |
-| ln | 9.08 | 2529 |
-| lp | 8.87 | 2529 |
-| inn | 8.75 | 1435 |
-| inp | 8.57 | 1435 |
-| clk | 8.53 | 1666 |
-| outp | 3.94 | 394 |
-| outn | 3.94 | 394 |
+| vss | 14.73 | 135409599 |
+| vdd | 10.48 | 57416762 |
+| xn | 5.40 | 701171 |
+| inn | 5.32 | 36850 |
+| inp | 5.22 | 60192 |
+| xp | 5.11 | 700976 |
+| tail | 5.08 | 502591 |
+| lp | 4.98 | 11062937 |
+| ln | 4.87 | 36946551 |
+| clk | 4.54 | 22217985 |
+| outp | 1.78 | 15443 |
+| outn | 1.78 | 15443 |
 
 ## sh (bootstrap_sh)
 
@@ -72,39 +72,39 @@ Extracted wiring capacitance per net (sum of Magic's C elements on the net; larg
 | pedestal | ff | 28.8 | - | | mV | |
 | pedestal | ss | 28.03 | - | | mV | |
 | pedestal | tt | 28.35 | - | | mV | |
-| ron_mean | ff | 148.6 | - | | ohm | |
-| ron_mean | ss | 110.4 | - | | ohm | |
-| ron_mean | tt | 123.3 | - | | ohm | |
-| ron_variation | ff | 6.958 | - | | % | |
-| ron_variation | ss | 6.286 | - | | % | |
-| ron_variation | tt | 6.248 | - | | % | |
-| sfdr | ff | 64.18 | - | | dB | |
-| sfdr | ss | 64.81 | - | | dB | |
-| sfdr | tt | 65.17 | - | | dB | |
-| sndr | ff | 63.79 | - | | dB | |
-| sndr | ss | 63.8 | - | | dB | |
-| sndr | tt | 65.46 | - | | dB | |
-| snr_ktc | ff | 73.44 | - | | dB | |
-| snr_ktc | ss | 78.52 | - | | dB | |
-| snr_ktc | tt | 74.21 | - | | dB | |
-| snr_noiseless | ff | 89.28 | - | | dB | |
-| snr_noiseless | ss | 91.18 | - | | dB | |
-| snr_noiseless | tt | 93.53 | - | | dB | |
+| ron_mean | ff | 148.6 | 193 | +30 % | ohm |  |
+| ron_mean | ss | 110.4 | 173.3 | +57 % | ohm |  |
+| ron_mean | tt | 123.3 | 177.6 | +44 % | ohm |  |
+| ron_variation | ff | 6.958 | 10.5 | +51 % | % | max 15 |
+| ron_variation | ss | 6.286 | 11.51 | +83 % | % | max 15 |
+| ron_variation | tt | 6.248 | 10.24 | +64 % | % | max 15 |
+| sfdr | ff | 64.18 | 62.97 | -2 % | dB | min 60 |
+| sfdr | ss | 64.81 | 65.46 | +1 % | dB | min 60 |
+| sfdr | tt | 65.17 | 65.01 | -0 % | dB | min 60 |
+| sndr | ff | 63.19 | - | | dB | |
+| sndr | ss | 64.37 | - | | dB | |
+| sndr | tt | 64.67 | - | | dB | |
+| snr_ktc | ff | 74.7 | - | | dB | |
+| snr_ktc | ss | 78.37 | - | | dB | |
+| snr_ktc | tt | 76.17 | - | | dB | |
+| snr_noiseless | ff | 89.28 | 83.88 | -6 % | dB |  |
+| snr_noiseless | ss | 91.18 | 84.07 | -8 % | dB |  |
+| snr_noiseless | tt | 93.53 | 85.57 | -9 % | dB |  |
 
 Extracted wiring capacitance per net (sum of Magic's C elements on the net; largest first):
 
 | net | C (fF) | wire R sum (Ohm) |
 |---|---|---|
-| vss | 454.41 | 590727 |
-| vdd | 131.63 | 95049 |
-| bot | 127.43 | 1481 |
-| top | 110.71 | 6535 |
-| clk | 51.19 | 6099 |
-| bk | 50.54 | 20178 |
-| x | 43.21 | 1280 |
-| vin | 39.72 | 1457 |
-| vout | 32.53 | 2535 |
-| clkb | 32.13 | 2778 |
-| a_274_165 | 30.99 | 6687 |
-| m | 22.50 | 53 |
+| vss | 143.79 | 132412 |
+| vdd | 88.03 | 15127684 |
+| bot | 71.95 | 69917 |
+| top | 54.13 | 25661 |
+| bk | 30.89 | 83250 |
+| vout | 29.75 | 36181 |
+| clk | 27.46 | 1217039 |
+| x | 22.65 | 126204 |
+| clkb | 20.55 | 3280342 |
+| vin | 18.35 | 69704 |
+| m | 14.48 | 53 |
+| g | 14.11 | 4415523 |
 
