@@ -81,9 +81,12 @@ def report(rows) -> str:
             L += [f"(no extracted netlist at {pex.relative_to(ROOT)}: run `make pex`)", ""]
             continue
         caps = net_capacitance(pex)
-        res = net_resistance(pex)
+        full = pex.with_name(pex.name.replace(".pex.", ".pex_full."))  # before reduce_rc
+        res = net_resistance(full if full.exists() else pex)
         top = sorted(caps.items(), key=lambda kv: -kv[1])[:12]
-        L += ["Extracted wiring capacitance per net (sum of Magic's C elements on the net; largest first):",
+        L += ["Extracted wiring capacitance per net (C elements on the net after the ground-C",
+              "correction, coupling counted on both nets; largest first) and the sum of Magic's wire",
+              "resistors on the net before reduction (a size indication, not a path resistance):",
               "", "| net | C (fF) | wire R sum (Ohm) |", "|---|---|---|"]
         L += [f"| {n} | {c * 1e15:.2f} | {res.get(n, 0):.0f} |" for n, c in top] + [""]
     return "\n".join(L) + "\n"

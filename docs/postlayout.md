@@ -36,22 +36,24 @@ Magic RC-extracted netlists (`make pex`). Shift = extracted / schematic - 1.
 | ref_delay_10mV | tt | 342.1 | - | | ps | |
 | ref_power | tt | 22.87 | - | | uW | |
 
-Extracted wiring capacitance per net (sum of Magic's C elements on the net; largest first):
+Extracted wiring capacitance per net (C elements on the net after the ground-C
+correction, coupling counted on both nets; largest first) and the sum of Magic's wire
+resistors on the net before reduction (a size indication, not a path resistance):
 
 | net | C (fF) | wire R sum (Ohm) |
 |---|---|---|
-| vss | 14.73 | 135409599 |
-| vdd | 10.48 | 57416762 |
-| xn | 5.40 | 701171 |
-| inn | 5.32 | 36850 |
-| inp | 5.22 | 60192 |
-| xp | 5.11 | 700976 |
-| tail | 5.08 | 502591 |
-| lp | 4.98 | 11062937 |
-| ln | 4.87 | 36946551 |
-| clk | 4.54 | 22217985 |
-| outp | 1.78 | 15443 |
-| outn | 1.78 | 15443 |
+| vss | 14.73 | 129604 |
+| vdd | 10.48 | 38176 |
+| xn | 5.40 | 1333 |
+| inn | 5.32 | 3656 |
+| inp | 5.22 | 3656 |
+| xp | 5.11 | 1333 |
+| tail | 5.08 | 3313 |
+| lp | 4.98 | 2571 |
+| ln | 4.87 | 2566 |
+| clk | 4.54 | 1960 |
+| outp | 1.78 | 481 |
+| outn | 1.78 | 481 |
 
 ## sh (bootstrap_sh)
 
@@ -91,20 +93,22 @@ Extracted wiring capacitance per net (sum of Magic's C elements on the net; larg
 | snr_noiseless | ss | 91.18 | 84.07 | -8 % | dB |  |
 | snr_noiseless | tt | 93.53 | 85.57 | -9 % | dB |  |
 
-Extracted wiring capacitance per net (sum of Magic's C elements on the net; largest first):
+Extracted wiring capacitance per net (C elements on the net after the ground-C
+correction, coupling counted on both nets; largest first) and the sum of Magic's wire
+resistors on the net before reduction (a size indication, not a path resistance):
 
 | net | C (fF) | wire R sum (Ohm) |
 |---|---|---|
-| vss | 143.79 | 132412 |
-| vdd | 88.03 | 15127684 |
-| bot | 71.95 | 69917 |
-| top | 54.13 | 25661 |
-| bk | 30.89 | 83250 |
-| vout | 29.75 | 36181 |
-| clk | 27.46 | 1217039 |
-| x | 22.65 | 126204 |
-| clkb | 20.55 | 3280342 |
-| vin | 18.35 | 69704 |
+| vss | 143.79 | 631003 |
+| vdd | 88.03 | 95049 |
+| bot | 71.95 | 1481 |
+| top | 54.13 | 6509 |
+| bk | 30.89 | 20179 |
+| vout | 29.75 | 2537 |
+| clk | 27.46 | 6098 |
+| x | 22.65 | 1281 |
+| clkb | 20.55 | 2778 |
+| vin | 18.35 | 1445 |
 | m | 14.48 | 53 |
-| g | 14.11 | 4415523 |
+| g | 14.11 | 6625 |
 
