@@ -52,7 +52,7 @@ sim: gen
 
 sim-pex: pex
 	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
-	$(PY) -m signlatchport.sim.sh --view extracted --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
+	$(PY) -m signlatchport.sim.sh --view extracted --full --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
 
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)

@@ -111,21 +111,36 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 
 | measure | view | corner | value | unit | bound | limit | margin | result |
 |---|---|---|---|---|---|---|---|---|
+| bandwidth | extracted | tt (27 C) | 1651 | MHz | info | - | | |
+| bandwidth | extracted | ss (-40 C) | 1681 | MHz | info | - | | |
+| bandwidth | extracted | ff (125 C) | 1517 | MHz | info | - | | |
 | bandwidth | schematic | tt (27 C) | 2518 | MHz | info | - | | |
 | bandwidth | schematic | ss (-40 C) | 2807 | MHz | info | - | | |
 | bandwidth | schematic | ff (125 C) | 2086 | MHz | info | - | | |
 | drc_klayout | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
 | drc_magic | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
+| droop | extracted | tt (27 C) | 0.07176 | mV | info | - | | |
+| droop | extracted | ss (-40 C) | 0.08565 | mV | info | - | | |
+| droop | extracted | ff (125 C) | 0.6067 | mV | info | - | | |
 | droop | schematic | tt (27 C) | 0.001882 | mV | info | - | | |
 | droop | schematic | ss (-40 C) | 0.0002353 | mV | info | - | | |
 | droop | schematic | ff (125 C) | 0.9394 | mV | info | - | | |
+| feedthrough | extracted | tt (27 C) | -46.47 | dB | info | - | | |
+| feedthrough | extracted | ss (-40 C) | -46.48 | dB | info | - | | |
+| feedthrough | extracted | ff (125 C) | -46.5 | dB | info | - | | |
 | feedthrough | schematic | tt (27 C) | -90.14 | dB | info | - | | |
 | feedthrough | schematic | ss (-40 C) | -94.87 | dB | info | - | | |
 | feedthrough | schematic | ff (125 C) | -76.27 | dB | info | - | | |
+| ktc_noise | extracted | tt (27 C) | 383.3 | uV | info | - | | |
+| ktc_noise | extracted | ss (-40 C) | 335.9 | uV | info | - | | |
+| ktc_noise | extracted | ff (125 C) | 442.4 | uV | info | - | | |
 | ktc_noise | schematic | tt (27 C) | 80.78 | uV | info | - | | |
 | ktc_noise | schematic | ss (-40 C) | 65.25 | uV | info | - | | |
 | ktc_noise | schematic | ff (125 C) | 97.09 | uV | info | - | | |
 | lvs_match | extracted | tt (27 C) | 1 | bool | min | 1 | +0 | pass |
+| pedestal | extracted | tt (27 C) | 28.99 | mV | info | - | | |
+| pedestal | extracted | ss (-40 C) | 28.44 | mV | info | - | | |
+| pedestal | extracted | ff (125 C) | 29.31 | mV | info | - | | |
 | pedestal | schematic | tt (27 C) | 28.35 | mV | info | - | | |
 | pedestal | schematic | ss (-40 C) | 28.03 | mV | info | - | | |
 | pedestal | schematic | ff (125 C) | 28.8 | mV | info | - | | |
@@ -148,9 +163,15 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | sfdr | schematic | tt (27 C) | 65.17 | dB | min | 60 | +5.17 | pass |
 | sfdr | schematic | ss (-40 C) | 64.81 | dB | min | 60 | +4.81 | pass |
 | sfdr | schematic | ff (125 C) | 64.18 | dB | min | 60 | +4.18 | pass |
+| sndr | extracted | tt (27 C) | 60.95 | dB | info | - | | |
+| sndr | extracted | ss (-40 C) | 61.54 | dB | info | - | | |
+| sndr | extracted | ff (125 C) | 58.78 | dB | info | - | | |
 | sndr | schematic | tt (27 C) | 64.67 | dB | info | - | | |
 | sndr | schematic | ss (-40 C) | 64.37 | dB | info | - | | |
 | sndr | schematic | ff (125 C) | 63.19 | dB | info | - | | |
+| snr_ktc | extracted | tt (27 C) | 65.08 | dB | info | - | | |
+| snr_ktc | extracted | ss (-40 C) | 65.54 | dB | info | - | | |
+| snr_ktc | extracted | ff (125 C) | 62.92 | dB | info | - | | |
 | snr_ktc | schematic | tt (27 C) | 76.17 | dB | info | - | | |
 | snr_ktc | schematic | ss (-40 C) | 78.37 | dB | info | - | | |
 | snr_ktc | schematic | ff (125 C) | 74.7 | dB | info | - | | |

@@ -59,21 +59,21 @@ resistors on the net before reduction (a size indication, not a path resistance)
 
 | measure | corner | schematic | extracted | shift | unit | limit (extracted) |
 |---|---|---|---|---|---|---|
-| bandwidth | ff | 2086 | - | | MHz | |
-| bandwidth | ss | 2807 | - | | MHz | |
-| bandwidth | tt | 2518 | - | | MHz | |
-| droop | ff | 0.9394 | - | | mV | |
-| droop | ss | 0.0002353 | - | | mV | |
-| droop | tt | 0.001882 | - | | mV | |
-| feedthrough | ff | -76.27 | - | | dB | |
-| feedthrough | ss | -94.87 | - | | dB | |
-| feedthrough | tt | -90.14 | - | | dB | |
-| ktc_noise | ff | 97.09 | - | | uV | |
-| ktc_noise | ss | 65.25 | - | | uV | |
-| ktc_noise | tt | 80.78 | - | | uV | |
-| pedestal | ff | 28.8 | - | | mV | |
-| pedestal | ss | 28.03 | - | | mV | |
-| pedestal | tt | 28.35 | - | | mV | |
+| bandwidth | ff | 2086 | 1517 | -27 % | MHz |  |
+| bandwidth | ss | 2807 | 1681 | -40 % | MHz |  |
+| bandwidth | tt | 2518 | 1651 | -34 % | MHz |  |
+| droop | ff | 0.9394 | 0.6067 | -35 % | mV |  |
+| droop | ss | 0.0002353 | 0.08565 | +36300 % | mV |  |
+| droop | tt | 0.001882 | 0.07176 | +3713 % | mV |  |
+| feedthrough | ff | -76.27 | -46.5 | -39 % | dB |  |
+| feedthrough | ss | -94.87 | -46.48 | -51 % | dB |  |
+| feedthrough | tt | -90.14 | -46.47 | -48 % | dB |  |
+| ktc_noise | ff | 97.09 | 442.4 | +356 % | uV |  |
+| ktc_noise | ss | 65.25 | 335.9 | +415 % | uV |  |
+| ktc_noise | tt | 80.78 | 383.3 | +374 % | uV |  |
+| pedestal | ff | 28.8 | 29.31 | +2 % | mV |  |
+| pedestal | ss | 28.03 | 28.44 | +1 % | mV |  |
+| pedestal | tt | 28.35 | 28.99 | +2 % | mV |  |
 | ron_mean | ff | 148.6 | 193 | +30 % | ohm |  |
 | ron_mean | ss | 110.4 | 173.3 | +57 % | ohm |  |
 | ron_mean | tt | 123.3 | 177.6 | +44 % | ohm |  |
@@ -83,12 +83,12 @@ resistors on the net before reduction (a size indication, not a path resistance)
 | sfdr | ff | 64.18 | 62.97 | -2 % | dB | min 60 |
 | sfdr | ss | 64.81 | 65.46 | +1 % | dB | min 60 |
 | sfdr | tt | 65.17 | 65.01 | -0 % | dB | min 60 |
-| sndr | ff | 63.19 | - | | dB | |
-| sndr | ss | 64.37 | - | | dB | |
-| sndr | tt | 64.67 | - | | dB | |
-| snr_ktc | ff | 74.7 | - | | dB | |
-| snr_ktc | ss | 78.37 | - | | dB | |
-| snr_ktc | tt | 76.17 | - | | dB | |
+| sndr | ff | 63.19 | 58.78 | -7 % | dB |  |
+| sndr | ss | 64.37 | 61.54 | -4 % | dB |  |
+| sndr | tt | 64.67 | 60.95 | -6 % | dB |  |
+| snr_ktc | ff | 74.7 | 62.92 | -16 % | dB |  |
+| snr_ktc | ss | 78.37 | 65.54 | -16 % | dB |  |
+| snr_ktc | tt | 76.17 | 65.08 | -15 % | dB |  |
 | snr_noiseless | ff | 89.28 | 83.88 | -6 % | dB |  |
 | snr_noiseless | ss | 91.18 | 84.07 | -8 % | dB |  |
 | snr_noiseless | tt | 93.53 | 85.57 | -9 % | dB |  |
