@@ -4,44 +4,22 @@ capacitance per net read from the RC-extracted netlist (the parasitic behind the
 python -m signlatchport.postlayout  ->  docs/postlayout.md"""
 from __future__ import annotations
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 from . import results
+from .checks.pex import caps_per_net, net_of
 from .writers import atomic_write
 
 ROOT = Path(__file__).resolve().parent.parent
 PEX = {"latch": ("strongarm", results.BUILD / "checks/strongarm/pex/strongarm.pex.spice"),
        "sh": ("bootstrap_sh", results.BUILD / "checks/bootstrap_sh/pex/bootstrap_sh.pex.spice")}
-_UNIT = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
-
-
-def _value(tok: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)F?", tok)
-    if not m:
-        raise ValueError(f"cannot read capacitance '{tok}'")
-    return float(m.group(1)) * _UNIT[m.group(2)]
-
-
-def net_of(node: str) -> str:
-    """Magic's extresist names sub-nodes net.n3 / net.t2: the net is the part before the dot."""
-    return node.split(".")[0]
 
 
 def net_capacitance(pex: Path) -> dict[str, float]:
     """Total extracted capacitance (F) on each net: coupling caps count on both nets."""
-    tot: dict[str, float] = defaultdict(float)
-    for line in Path(pex).read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 4 and tok[0][:1] in "Cc":
-            c = _value(tok[3])
-            a, b = net_of(tok[1]), net_of(tok[2])
-            if a != b:
-                tot[a] += c
-                tot[b] += c
-    return dict(tot)
+    return caps_per_net(Path(pex).read_text())
 
 
 def net_resistance(pex: Path) -> dict[str, float]:

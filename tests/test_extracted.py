@@ -86,17 +86,6 @@ def test_every_extracted_line_has_rows_and_meets_spec(rows):
     assert not msgs, "\n".join(msgs + detail)
 
 
-def _net_caps(text: str) -> dict[str, float]:
-    tot: dict = defaultdict(float)
-    for ln in text.splitlines():
-        t = ln.split()
-        if t and t[0][0] in "Cc" and t[1].split(".")[0] != t[2].split(".")[0]:
-            v = pex._num(t[3])
-            tot[t[1].split(".")[0]] += v
-            tot[t[2].split(".")[0]] += v
-    return tot
-
-
 @pytest.mark.parametrize("block", ["latch", "sh"])
 def test_reduction_keeps_devices_and_net_capacitance(netlists, block):
     """The reduced netlist has Magic's devices unchanged, fewer R and C, wire R on every net
@@ -111,7 +100,7 @@ def test_reduction_keeps_devices_and_net_capacitance(netlists, block):
     assert count(red, "R") < count(full, "R") and count(red, "C") <= count(full, "C")
     rnets = lambda t: {ln.split()[1].split(".")[0] for ln in t.splitlines() if ln[:1] == "R"}
     assert rnets(red) == rnets(full), "a net lost all its wire resistance"
-    a, b = _net_caps(full), _net_caps(red)
+    a, b = pex.caps_per_net(full), pex.caps_per_net(red)
     assert a.keys() == b.keys()
     for n in a:
         assert b[n] == pytest.approx(a[n], rel=1e-4, abs=1e-21), n
@@ -127,9 +116,7 @@ def test_ground_c_follows_the_c_only_extraction(netlists, block):
     conly = d.with_name(d.name.replace(".pex.", ".pex_c.")).read_text()
     target = pex.ground_caps(conly, pex.GROUND)
     fixed, scale = pex.rescale_ground(raw, target, pex.GROUND)
-    got = pex.ground_caps("\n".join(
-        " ".join([t[0], pex._net(t[1]), pex._net(t[2]), t[3]]) for t in
-        (ln.split() for ln in fixed.splitlines()) if t and t[0][:1] == "C"), pex.GROUND)
+    got = pex.ground_caps(fixed, pex.GROUND)
     for n, v in target.items():
         if n in scale:
             assert got[n] == pytest.approx(v, rel=1e-4), n
@@ -139,7 +126,7 @@ def test_ground_c_follows_the_c_only_extraction(netlists, block):
         out = defaultdict(float)
         for t in (ln.split() for ln in text.splitlines()):
             if t and t[0][:1] == "C":
-                a, b = sorted((pex._net(t[1]), pex._net(t[2])))
+                a, b = sorted((pex.net_of(t[1]), pex.net_of(t[2])))
                 if pex.GROUND not in (a, b) and a != b:
                     out[(a, b)] += pex._num(t[3])
         return out
@@ -172,12 +159,7 @@ def test_extracted_mc_step_matches_2ps_on_schematic(tmp_path):
     runs): within two bisection steps."""
     c = latch.conditions(SPEC)
     dut = latch.write_dut(SIZED, tmp_path / "strongarm.spice")
-    decks = []
-    for ts in (2e-12, latch.MC_TSTEP_EXTRACTED):
-        b = latch._base(c, "tt", dut, 1000, ts)
-        b["corner"] = "tt_mm"
-        decks.append(latch.render("latch_mc.cir.j2", tmp_path / f"mc_{ts:g}" / "mc.cir", runs=8,
-                                  vrange=latch.VRANGE, resolution=latch.RESOLUTION,
-                                  tstop=c.period / 2 + 1.2e-9, **b))
+    decks = [latch.offset_decks(c, "tt", dut, 8, 1, tmp_path / f"mc_{ts:g}", ts)[0]
+             for ts in (2e-12, latch.MC_TSTEP_EXTRACTED)]
     a, b = (latch.mc_offsets(r, str(d)) for r, d in zip(run_many(decks, 2, progress=False), decks))
     assert np.abs(a - b).max() <= 2 * latch.RESOLUTION, (a, b)

@@ -59,14 +59,15 @@ class StrongArmParams:
 SEED001 = StrongArmParams()
 
 # Sized by simulation (sim/latch_sweep.py over tt/ss/ff; vcm 0.8 V, 5 fF load), each field with
-# its reason and the measured number behind it (120-run Monte Carlo, seed 7, schematic).
+# its reason and the measured number behind it (schematic; offsets by latch_sweep offset / make mc).
 # The spec set is NOT met in full: energy <= 80 fJ (tt, ff) conflicts with the 4 mV offset line.
 # Measured (sim/latch_sweep.py energy split by phase and device group): 82 of 99 fJ (old SIZED, tt)
 # is drawn in precharge, mostly re-supplying the input pair's inverted channel charge
 # Cox W L (vcm - Vt) through xp/xn: ~10 fJ (tt) / 11 fJ (ff) per um2 of pair W*L, while the
 # offset follows sigma^2 = 66.3 / (W*L) + 0.92 mV^2. 80 fJ at tt needs W*L ~ 4.25 um2 (sigma ~4.1 mV).
 SIZED = StrongArmParams(
-    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um
+    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV
+    #                                in CI's 40 runs): at the 4 mV line; 11 um
     #                                gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff;
     #                                12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV.
     #                                Longer L at the same area: delay > 300 ps (8/0.75: 337 ps)

@@ -114,18 +114,36 @@ TAU_MAX = 0.1e-12  # s, nodes faster than this are eliminated (1/200 of a 20 ps 
 GROUND = "vss"     # substrate / ground net of every cell (taps and rings)
 
 
-def _net(node: str) -> str:
+def net_of(node: str) -> str:
     """Net of an extresist subnode (xp.n3, xp.t0 -> xp)."""
     return re.sub(r"\.[nt]\d+$", "", node).rstrip("#")   # ext2spice drops '#' under extresist
 
 
-def ground_caps(conly: str, gnd: str) -> dict[str, float]:
-    """Net -> capacitance to the ground net [F], from a C-only (no extresist) Magic netlist."""
-    out: dict[str, float] = defaultdict(float)
-    for ln in conly.splitlines():
+def _caps(text: str):
+    """(net a, net b, F) of every capacitor between two different nets of a Magic netlist."""
+    for ln in text.splitlines():
         t = ln.split()
-        if t and t[0][0].upper() == "C" and gnd in (t[1], t[2]) and t[1] != t[2]:
-            out[_net(t[2] if t[1] == gnd else t[1])] += _num(t[3])
+        if len(t) >= 4 and t[0][:1] in "Cc":
+            a, b = net_of(t[1]), net_of(t[2])
+            if a != b:
+                yield a, b, _num(t[3])
+
+
+def caps_per_net(text: str) -> dict[str, float]:
+    """Total capacitance [F] on each net; a coupling capacitor counts on both of its nets."""
+    out: dict[str, float] = defaultdict(float)
+    for a, b, v in _caps(text):
+        out[a] += v
+        out[b] += v
+    return dict(out)
+
+
+def ground_caps(text: str, gnd: str) -> dict[str, float]:
+    """Net -> capacitance to the ground net [F] (any Magic netlist, subnodes merged)."""
+    out: dict[str, float] = defaultdict(float)
+    for a, b, v in _caps(text):
+        if gnd in (a, b):
+            out[b if a == gnd else a] += v
     return dict(out)
 
 
@@ -143,7 +161,7 @@ def rescale_ground(full: str, target: dict[str, float], gnd: str) -> tuple[str, 
     for i, ln in enumerate(lines):
         t = ln.split()
         if t and t[0][0].upper() == "C" and len(t) >= 4:
-            a, b = _net(t[1]), _net(t[2])
+            a, b = net_of(t[1]), net_of(t[2])
             if (a == gnd) != (b == gnd):
                 n = b if a == gnd else a
                 have[n] += _num(t[3])

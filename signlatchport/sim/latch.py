@@ -224,6 +224,21 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
     return ones, ncyc, unres
 
 
+def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
+                 tstep: float = 2e-12) -> list[Path]:
+    """Mismatch Monte Carlo decks ({corner}_mm): MC_CHUNK runs each, deck i seeded
+    seed * 1000 + i, so a seed gives the same offsets whatever -j is."""
+    nchunk = max(1, math.ceil(runs / MC_CHUNK))
+    sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
+    out = []
+    for i, n in enumerate(sizes):
+        b = _base(c, corner, dut, seed * 1000 + i, tstep)
+        b["corner"] = f"{corner}_mm"
+        out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=n, vrange=VRANGE,
+                          resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9, **b))  # edge + 1.2 ns
+    return out
+
+
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
@@ -254,17 +269,12 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                             runs=tran_runs(c, not ext), **_base(c, k, dut, seed)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
                              l_in=params.l_in, nf_in=params.nf_in, **_base(c, k, dut, seed))
-    nchunk = max(1, math.ceil(runs / MC_CHUNK))   # fixed by runs, never by -j: same seeds, same result
-    sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     mc_decks = {}
     mc_corners = spec_corners(spec, "offset_sigma", view) if ext else MC_CORNERS
     for k in [m for m in mc_corners if m in corners and "offset" in only]:
-        for i, n in enumerate(sizes):
-            b = _base(c, k, dut, seed * 1000 + i, MC_TSTEP_EXTRACTED if ext else 2e-12)
-            b["corner"] = f"{k}_mm"
-            mc_decks[(k, i)] = render("latch_mc.cir.j2", out / f"mc_{k}_{i}" / "mc.cir", runs=n,
-                                      vrange=VRANGE, resolution=RESOLUTION,
-                                      tstop=c.period / 2 + 1.2e-9, **b)  # edge + 1.2 ns
+        for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
+                                           MC_TSTEP_EXTRACTED if ext else 2e-12)):
+            mc_decks[(k, i)] = d
     seed_dut = write_dut(SEED001, out / "seed001" / "strongarm.spice")
     # seed: 10 ps to 50 % = 20 ps 0-100 % ramp = 16 ps 10-90 %; inputs 1.01 / 1.00 V
     ref = Cond(c.vdd, 500e6, 1.005, c.cload, 16e-12, c.rsource, c.csource, 0.01)
@@ -331,8 +341,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
             f"{sum(unres)} metastable decision(s) counted by sign")
     offsets = {}
     for k in sorted({k for k, _ in mc_decks}):
-        offs = np.concatenate([mc_offsets(res[mc_decks[(k, i)]], str(mc_decks[(k, i)]))
-                               for i in range(nchunk)])
+        offs = np.concatenate([mc_offsets(res[d], str(d)) for (kk, _), d in mc_decks.items()
+                               if kk == k])
         offsets[k] = offs
         s, lo, hi = M.sigma_ci(offs)
         row("offset_sigma", k, s * 1e3, "mV", f"{offs.size} runs ({k}_mm), 95 % CI "

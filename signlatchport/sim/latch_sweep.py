@@ -168,23 +168,6 @@ def candidates(axes_args: list, base: str) -> tuple[list, list]:
                    for vals in itertools.product(*[v for _, v in axes])]
 
 
-def offset_decks(p: StrongArmParams, corner: str, runs: int, d: Path, chunks: int = 4,
-                 seed: int = 1) -> list:
-    """Mismatch MC offset decks (the bench template), runs split in chunks (seeds
-    1000 x seed + i, as the bench)."""
-    from .latch import RESOLUTION, VRANGE, _base, render, write_dut
-    c = conditions()
-    dut = write_dut(p, d / "strongarm.spice")
-    out = []
-    n = [runs // chunks + (i < runs % chunks) for i in range(chunks)]
-    for i, r in enumerate(n):
-        b = _base(c, corner, dut, 1000 * seed + i, tstep=3e-12)
-        b["corner"] = f"{corner}_mm"
-        out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=r, vrange=VRANGE,
-                          resolution=RESOLUTION, tstop=c.period / 2 + 0.8e-9, **b))
-    return out
-
-
 def offset_main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("axes", nargs="*")
@@ -193,11 +176,13 @@ def offset_main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--tag", default="o")
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--chunks", type=int, default=2)
     ap.add_argument("--base", default="", help="FIELD=V,FIELD=V: base point (default SIZED)")
     a = ap.parse_args(argv)
     names, cands = candidates(a.axes, a.base)
-    groups = [offset_decks(p, a.corner, a.runs, OUT / f"{a.tag}{i}_{a.corner}", a.chunks, a.seed)
+    from .latch import offset_decks, write_dut
+    c = conditions()
+    groups = [offset_decks(c, a.corner, write_dut(p, OUT / f"{a.tag}{i}_{a.corner}" / "strongarm.spice"),
+                           a.runs, a.seed, OUT / f"{a.tag}{i}_{a.corner}")
               for i, p in enumerate(cands)]
     res = run_many([d for g in groups for d in g], jobs=a.jobs, progress=False)
     k = 0

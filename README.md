@@ -52,7 +52,8 @@ the port from seed 001 in docs/port_report.md; known deviations with their cause
 tests/deviations.py.
 
 Wall times on the 8-core development machine (shared with other jobs, so upper bounds):
-`make` 19 min at J=4 while the test suite ran beside it; `make test` 18 min 51 s (173 tests);
+`make` 19 min at J=4 while the test suite ran beside it; `make test` 8 min 59 s on a clean clone
+(173 tests, nothing else running; 50 min of CPU, so about 25 min on 2 cores);
 `make mc` (500 runs at tt and ss, 50 decks of 20 runs) 12 min 5 s at J=3, against 1 min 49 s for
 the whole schematic latch bench set with 40 runs at J=4; Monte Carlo time grows linearly with
 the run count (decks of 20 runs each, run in parallel).

@@ -37,9 +37,9 @@ reference figures are those of seed 001 and are compared only, never used as pas
 
 | parameter | reference | port | reason |
 |---|---|---|---|
-| w_in | 3 (seed start 3.0) | 9.5 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
-| l_in | not stated (seed start 0.5) | 0.5 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
-| nf_in | not stated (seed start 2) | 4 | W*L = 4.75 um2: offset 3.90 mV (120 runs, CI 3.46..4.47); 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| w_in | 3 (seed start 3.0) | 9.5 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| l_in | not stated (seed start 0.5) | 0.5 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
+| nf_in | not stated (seed start 2) | 4 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
 | w_tail | 2 (seed start 2.0) | 5.0 | delay 10 mV tt 280 ps; 4 um was 305 ps (> 300) with the 6 um2 pair; clocked width 5 + 4 x 1.5 = 11 um > the 5 um reference budget |
 | l_tail | not stated (seed start 0.15) | 0.15 | um, minimum: a switch, fast turn-on |
 | nf_tail | not stated (seed start 1) | 1 | fingers of the tail: keeps its layout row short when W grows |

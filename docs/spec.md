@@ -190,8 +190,8 @@ and 12 um2 pairs is sigma^2 = 66.3 / (W L) + 0.92 mV^2. Widths that help the pai
 integration (latch NMOS, precharge) buy offset at 0.35..0.6 mV^2 per fJ, more cheaply than area.
 
 Shipped sizing (cells/strongarm.py SIZED, pair 9.5/0.5): schematic tt/ss/ff energy 85 / 77 / 110 fJ,
-kickback 16.7 / 13.7 / 19.3 mV (now passing), offset 3.58 mV (40 runs, CI seed) and 3.90 mV
-(120 runs, another seed, CI 3.46..4.47), delay 280 ps tt
+kickback 16.7 / 13.7 / 19.3 mV (now passing), offset 3.58 mV (40 runs, CI seed) and 4.12 mV
+(500 runs, `make mc`), delay 280 ps tt
 (`python -m signlatchport.sim.latch --view schematic --runs 40`). What is left:
 
 - 80 fJ at tt needs W*L ~ 4.25 um2, sigma ~ 4.1 mV; 80 fJ at ff needs ~3.5 um2 (sigma ~4.5 mV):
