@@ -7,9 +7,10 @@
 vsup vdd 0 {{ vdd }}
 vclk clk 0 pulse(0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
 {% if noise_na is defined %}
-* transient-noise sources: rms {{ noise_na }} V per {{ noise_nt }} s sample (see header)
-vsp sp 0 dc {{ vcm }} trnoise({{ noise_na }} {{ noise_nt }} 0 0)
-vsn sn 0 dc {{ vcm }} trnoise({{ noise_na }} {{ noise_nt }} 0 0)
+* noise sources: PWL of seeded Gaussian samples, rms {{ noise_na }} V per {{ noise_nt }} s
+* (written per decision by the noise deck's alter lines; see its header)
+vsp sp 0 pwl(0 {{ vcm }} 1 {{ vcm }})
+vsn sn 0 pwl(0 {{ vcm }} 1 {{ vcm }})
 {% else %}
 vsp sp 0 {{ vcm }}
 vsn sn 0 {{ vcm }}

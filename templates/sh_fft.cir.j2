@@ -1,8 +1,9 @@
 {% include "sh_common.j2" %}
 * coherent sine, {{ nfft }} samples of vout read {{ t_read }} s after each sampling edge
 Vs vs 0 sin({{ vcm }} {{ amp }} {{ fin }} 0 0 0)
-{% if na > 0 %}.option seed=7
-Vn vin vs dc 0 trnoise({{ na }} {{ nt }} 0 0)
+{% if na > 0 %}* kT/C noise: Gaussian samples, rms {{ na }} V every {{ nt }} s, linearly interpolated (as
+* trnoise, white to 1/(2 x {{ nt }} s)), drawn by numpy with seed {{ noise_seed }} (trnoise ignores seeds)
+Vn vin vs pwl({{ noise_pwl }})
 {% else %}Vn vin vs dc 0
 {% endif %}Vclk clk 0 pulse(0 {{ vdd }} {{ t_hold + tclk_off }} {{ tedge }} {{ tedge }} {{ t_track }} {{ 1 / fs }})
 .control

@@ -3,6 +3,7 @@ each row against the spec file and the hand-analysis predictions. Needs ngspice 
 (fails loudly without them). Runtime: a few minutes on 2 cores."""
 import os
 
+import numpy as np
 import pytest
 
 from signlatchport import spec as specmod
@@ -100,7 +101,7 @@ def test_rows_meet_spec(rows):
 # way the bench measures them; reported to the analysis owner and checked below against the
 # spec and against the bench's own other measures instead:
 #   sfdr: the prediction is a 75 dB placeholder cap (predict.SFDR_CAP_DB), not a model of HD2;
-#   sndr: predicted noiseless, the row includes kT/C trnoise;
+#   sndr: predicted noiseless, the row includes the injected kT/C noise;
 #   snr_ktc: predicted from sqrt(kT/C); the bench injects the .noise rms, which BSIM4 gives
 #     ~0.8 x sqrt(kT/C) (ktc_noise row), so SNR is ~2 dB higher, +-1 dB from one 64-point record;
 #   feedthrough: predicted from 10 % of Cgd_off (stated rough), the off switch is 15-30 dB better;
@@ -120,11 +121,19 @@ def test_gap_measures_consistent_with_bench(rows):
         sfx = "" if c == "tt" else f"@{c}"
         vn = got[("ktc_noise", c)] * 1e-6
         snr_expected = 10 * math.log10(amp ** 2 / 2 / vn ** 2)
-        # One 64-point record: noise-power estimate sigma ~ sqrt(2/62) = 0.8 dB (3 sigma 2.5 dB).
-        # trnoise is linearly interpolated between its 1 ns points, so a sample between two
-        # points sees between 0.5x and 1x the set variance: SNR up to 3 dB above the estimate.
+        # One 64-point record: noise-power estimate sigma ~ sqrt(2/62) = 0.8 dB (3 sigma 2.5 dB)
+        # against the set rms; the noise is sampled from linearly interpolated 1 ns points.
         d = got[("snr_ktc", c)] - snr_expected
         assert -2.5 <= d <= 3.0 + 2.5, (c, got[("snr_ktc", c)], snr_expected)
+        # The noise record is seeded: an ideal sampler of the same sine plus the injected noise
+        # at the sampling instants gives the SNR the transistor bench must reproduce (the switch
+        # adds its own distortion floor and RC smoothing of the noise: within 1 dB;
+        # measured 0.1 to 0.4 dB).
+        b = sh.Bench()
+        t = np.array(sh.sample_times(b)) - b.read_frac * b.T / 2
+        ideal = b.vcm + b.amp * np.sin(2 * np.pi * b.fin * t) + sh.ktc_at_samples(b, vn)
+        snr_ideal = ms.fft_metrics(ideal, b.sig_bin)["snr"]
+        assert abs(got[("snr_ktc", c)] - snr_ideal) <= 1.0, (c, got[("snr_ktc", c)], snr_ideal)
         bound = -10 * math.log10(10 ** (-got[("sfdr", c)] / 10) + 10 ** (-got[("snr_ktc", c)] / 10))
         assert got[("sndr", c)] <= bound + 3.0 and got[("sndr", c)] >= bound - 6.0, (c, bound)
         assert got[("feedthrough", c)] <= pred["feedthrough" + sfx][0], c

@@ -240,10 +240,22 @@ def offset(s: LatchSizes, c: Cond) -> dict[str, float]:
     return {"in": s_in, "ncc": s_n, "pcc": s_p, "total": math.sqrt(s_in**2 + s_n**2 + s_p**2)}
 
 
+def t_integrate(s: LatchSizes, c: Cond) -> float:
+    """Noise integration window [s]: the input pair integrates (signal and noise alike) while
+    it stays in saturation, until xp/xn fall to vcm - Vth_in. Phase 1 takes xp/xn down by
+    Vthn (t1, on C_x); after that the cross-coupled NMOS conduct and xp/xn fall with lp/ln,
+    so the rest of the drop is on C_x + C_l at the same current."""
+    p, k = phases(s, c), c.corner
+    rest = max(c.vdd - (c.vcm - vth(NIN, s.l_in, k)) - vth(NCC, s.l_ln, k), 0.0)
+    return p["t1"] + (p["c_x"] + p["c_l"]) * rest / p["i_half"]
+
+
 def noise_sigma(s: LatchSizes, c: Cond, temp_c: float = 27.0) -> float:
-    """Input-referred noise [V rms] of the integration phase: 4 k T gamma / (gm t1)."""
+    """Input-referred noise [V rms] of the pair's thermal noise integrated on the drain nodes:
+    sigma^2 = 4 k T gamma / (gm T_int), T_int from t_integrate (was t1 alone, which gave 2.2x
+    the transient-noise bench at ff)."""
     p = phases(s, c)
-    return math.sqrt(4 * K_B * (temp_c + 273.15) * GAMMA / (p["gm_in"] * p["t1"]))
+    return math.sqrt(4 * K_B * (temp_c + 273.15) * GAMMA / (p["gm_in"] * t_integrate(s, c)))
 
 
 def _rc_ramp_peak(cc: float, cin: float, dv: float, tr: float, r: float) -> float:

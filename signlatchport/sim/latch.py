@@ -205,6 +205,29 @@ def noise_levels(sig_guess: float) -> list[float]:
     return [float(k * sig_guess) for k in (-2, -1, -0.5, 0, 0.5, 1, 2)]
 
 
+NOISE_LEAD = 0.3e-9  # s, noise starts this long before the clock's rising edge
+
+
+def noise_pwl(c: Cond, levels: list[float], ncyc: int, na: float, nt: float, seed: int,
+              corner: str) -> list[dict]:
+    """PWL value lists of the two gate sources for every decision: vcm +- level/2 plus
+    Gaussian samples (rms na, one every nt) from NOISE_LEAD before the clock edge to the end
+    of the evaluation half period. Seeded by (seed, corner, level, decision): reproducible."""
+    t0 = c.period / 2 - NOISE_LEAD
+    t = np.concatenate([[0.0], t0 + nt * np.arange(int(math.ceil((c.period - t0) / nt)) + 1)])
+    ci = list(specmod.CORNERS).index(corner)
+    out = []
+    for li, lvl in enumerate(levels):
+        for k in range(ncyc):
+            rng = np.random.default_rng([seed, ci, li, k])
+            z = rng.standard_normal((2, t.size)) * na
+            z[:, :2] = 0.0  # flat until the noise starts
+            fmt = lambda v: " ".join(f"{a:.6g} {b:.7g}" for a, b in zip(t, v))
+            out.append(dict(level=li, k=k, p=fmt(c.vcm + lvl / 2 + z[0]),
+                            n=fmt(c.vcm - lvl / 2 + z[1])))
+    return out
+
+
 def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple[int, int, int]:
     """Count outp-high decisions of one input level from the noise deck's echoed results
     (RESULT dec_<level>_<k> = v(outp) - v(outn) at the end of the evaluation half period).
@@ -300,8 +323,10 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         # guess of the input-referred sigma: sqrt(2) x the gate noise in a 1/(2 x 100 ps) band
         guess = math.sqrt(2 * 4 * 1.380649e-23 * (temp + 273.15) / gm / (2 * 100e-12))
         lv = noise_levels(guess)
-        noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir", levels=lv,
-                           ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na, noise_nt=nt,
+        decs = noise_pwl(c, lv, noise_cycles, na, nt, seed, k)
+        noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir",
+                           decisions=decs, ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na,
+                           noise_nt=nt, noise_lead=NOISE_LEAD,
                            # decision read at the start of the falling clock edge, before
                            # precharge begins to reset the outputs
                            tstop=c.period - c.trise, **_base(c, k, dut, seed, tstep=nt)), lv)
@@ -334,7 +359,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         sig, mu = M.probit_sigma(np.array(lv), np.array(ones), np.array(tot))
         # sampling: relative standard error of a probit sigma ~ 1/sqrt(decisions near 50 %)
         row("noise_sigma", k, sig * 1e3, "mV", "transient noise: input-pair thermal noise "
-            f"(4kT/gm, gamma {NOISE_GAMMA}) as trnoise at the gates, other devices and "
+            f"(4kT/gm, gamma {NOISE_GAMMA}) as seeded PWL noise at the gates, other devices and "
             f"flicker not included; each decision a fresh transient from the precharged op "
             f"point; probit fit over {noise_cycles} decisions x {len(lv)} levels "
             f"(about +-{100 / math.sqrt(noise_cycles * 3):.0f} % one sigma); "

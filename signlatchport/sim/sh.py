@@ -1,11 +1,11 @@
 """Sample-and-hold benches over corners (issue 5): Ron vs input, 64-point coherent FFT (with and
-without kT/C trnoise), .noise, pedestal, droop, feed-through, tracking bandwidth.
+without kT/C noise), .noise, pedestal, droop, feed-through, tracking bandwidth.
 
 Run: python -m signlatchport.sim.sh [--view schematic|extracted] [--netlist PATH]
                                     [--corners tt,ss,ff] [-j N] [--alt] [--full]
 Decks are rendered from templates/sh_*.cir.j2 into build/sh/<view>/<corner>/, run in parallel
-(phase 1: ron, fft, hold, noise; phase 2: fft with trnoise sized by phase 1's .noise), and the
-rows go to build/results/sh_<view>.json. The extracted view runs ron and fft only (its spec
+(phase 1: ron, fft, hold, noise; phase 2: fft with seeded kT/C noise sized by phase 1's
+.noise), and the rows go to build/results/sh_<view>.json. The extracted view runs ron and fft only (its spec
 lines; EXTRACTED_KINDS) unless --full. Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
 """
 from __future__ import annotations
@@ -115,6 +115,26 @@ def sample_times(b: Bench) -> list[float]:
     return [t0 + k * b.T + b.read_frac * b.T / 2 for k in range(b.skip, b.skip + b.nfft)]
 
 
+KTC_SEED = 7  # seed of the kT/C noise samples: the same record on every run
+
+
+def ktc_pwl(na: float, nt: float, tstop: float) -> str:
+    """PWL text of seeded Gaussian samples (rms na [V], one every nt [s]) up to past tstop."""
+    t = nt * np.arange(int(math.ceil(tstop / nt)) + 2)
+    z = np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
+    return " ".join(f"{a:.6g} {v:.6g}" for a, v in zip(t, z))
+
+
+def ktc_at_samples(b: Bench, na: float, tclk_off: float = 5e-12, nt: float = 1e-9) -> np.ndarray:
+    """The injected kT/C noise [V] at each sampling instant of the FFT record (middle of the
+    falling clock edge), from the same seeded samples the deck's PWL holds: what an ideal
+    sampler would add, so the bench's snr_ktc can be checked against the very record it used."""
+    t_edge = np.array(sample_times(b)) - b.read_frac * b.T / 2 + tclk_off + b.tedge / 2
+    t = nt * np.arange(int(math.ceil(t_edge[-1] / nt)) + 2)
+    z = np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
+    return np.interp(t_edge, t, z)
+
+
 def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) -> Path:
     env = _env()
     th = b.T / 2
@@ -123,10 +143,12 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) 
                      t_meas0=th + 0.5 * th, t_meas1=th + 0.7 * th)
     elif kind in ("fft", "fftn"):
         tr = sample_times(b)
-        extra = dict(title=f"S/H coherent FFT{' with kT/C trnoise' if na else ''}", nfft=b.nfft,
-                     t_read=b.read_frac * th, tread=tr, tstop=tr[-1] + 0.37e-9, na=na, nt=1e-9,
+        tstop, nt = tr[-1] + 0.37e-9, 1e-9
+        extra = dict(title=f"S/H coherent FFT{' with kT/C noise' if na else ''}", nfft=b.nfft,
+                     t_read=b.read_frac * th, tread=tr, tstop=tstop, na=na, nt=nt,
+                     noise_seed=KTC_SEED, noise_pwl=ktc_pwl(na, nt, tstop) if na else "",
                      tclk_off=5e-12)  # clock corners and tstop off the
-                     # trnoise 1 ns grid (tstop on it gave "timestep too small" at ss)
+                     # 1 ns noise grid (tstop on it gave "timestep too small" at ss)
     elif kind == "hold":
         extra = dict(title="S/H pedestal, droop, tracking bandwidth", flips=flips(b),
                      t_ped=2 * th + 0.9e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
@@ -210,7 +232,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         ktc[c] = vn
     d2 = {(c, "fftn"): render("fftn", b, pf[c], base / c, na=ktc[c]) for c in ktc}
     if d2:
-        print(f"sh[{view}{tag}]: phase 2, {len(d2)} decks (trnoise)", flush=True)
+        print(f"sh[{view}{tag}]: phase 2, {len(d2)} decks (kT/C noise)", flush=True)
         res.update(dict(zip(d2, run_many(list(d2.values()), jobs))))
 
     rows: list[Row] = []
@@ -243,8 +265,8 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         bw = min(ms.bandwidth_hz(t) for t in taus)
         nz = res[(c, "noise")]
         ft = 20 * np.log10(max(nz["ftpp"], 1e-12) / nz["inpp"])
-        r("sndr", f1["sndr"], "dB", f"with kT/C trnoise; noiseless {f0['sndr']:.1f} dB")
-        r("snr_ktc", f1["snr"], "dB", "trnoise of the .noise rms on vin, one 64-point record")
+        r("sndr", f1["sndr"], "dB", f"with kT/C noise (seeded PWL); noiseless {f0['sndr']:.1f} dB")
+        r("snr_ktc", f1["snr"], "dB", "seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record")
         r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..10 THz on vout, "
           f"equivalent C {ms.ktc_equivalent_f(ktc[c], T) * 1e15:.0f} fF")
         r("droop", np.abs(droop_per_hold).max() * 1e3, "mV", "worst over held value, vin moved "

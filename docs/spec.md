@@ -201,3 +201,30 @@ kickback 16.7 / 13.7 / 19.3 mV (now passing), offset 3.58 mV (40 runs, CI seed) 
   schematic energy line from the measured bound (~86 fJ tt, ~112 fJ ff, extracted +22 fJ), or
   (b) keep 80 fJ and accept offset ~4.5 mV with a trim (phase 2), or (c) a lower vcm (less
   channel charge, slower at ss). Until then the lines stay and report FAIL.
+
+## Session 3 (2026-12-16): one more sizing option measured, and reproducible noise benches (no limit changed)
+
+**xp/xn precharge removed** (MPRE3/MPRE4 out; xp/xn then reset to vdd - Vthn through the
+cross-coupled NMOS; all else SIZED), measured with the spec benches on a hand-edited netlist
+(`run_benches('schematic', <netlist>, only=('tran', 'offset'), runs=40)`), against SIZED:
+
+| variant | energy tt/ss/ff (fJ) | delay 10 mV tt/ss/ff (ps) | kickback tt/ss/ff (mV) | offset tt / ss (mV, 40 runs) |
+|---|---|---|---|---|
+| SIZED (4 precharge lvt 1.5/0.35) | 85 / 77 / 110 | 280 / 342 / 268 | 16.7 / 13.7 / 19.3 | 3.58 / 3.47 |
+| xp/xn precharge 0.42/0.35 | 83 / 74 / 105 | 273 / 334 / 260 | 16.5 / 13.4 / 19.1 | 3.67 / 3.52 |
+| no xp/xn precharge | 72 / 62 / 96 | 253 / 302 / 243 | 14.8 / 11.7 / 17.7 | 4.32 / 4.31 |
+
+Removing the xp/xn precharge saves C_x x Vthn x vdd per side (~13 fJ) and shortens phase 1, but
+the shorter integration refers the latch pairs' mismatch with less gain: offset 4.32 mV, and the
+ff energy (96 fJ) still fails. It moves the conflict, it does not remove it, so SIZED stays and
+the decision asked above stands. (The 0.42 um xp/xn precharge row is the same trade, smaller.)
+
+**Noise benches made reproducible.** ngspice 45's trnoise ignores `setseed` and `.option seed`
+(measured: two runs of one deck gave ff latch noise 0.467 and 0.373 mV, and that spread made one
+CI run fail the hand-analysis check). The latch noise bench and the S/H kT/C FFT now inject
+numpy Gaussian samples (seeded) as PWL sources, with the same rms per sample and the same linear
+interpolation as trnoise; a seed gives the same rows on every run. The S/H test now also checks
+the bench's kT/C SNR against an ideal sampler fed the very same noise samples (within 1 dB).
+The latch noise hand analysis integrates the pair's noise while the pair stays in saturation
+(`analysis/latch.py` t_integrate: t1 plus the fall of xp/xn with lp/ln to vcm - Vth_in), not
+over t1 alone; prediction / bench is now 1.1 / 1.2 / 1.5 at tt / ss / ff (was 1.5 / 1.5 / 2.2).
