@@ -16,7 +16,6 @@ DOCS = ROOT / "docs"
 IMG = DOCS / "img"
 PLOTS = {  # figure title -> build product copied into docs/img
     "Latch delay against input difference (schematic)": "latch/schematic/delay_vs_input.png",
-    "Latch delay against input difference (extracted)": "latch/extracted/delay_vs_input.png",
     "Latch offset histogram (Monte Carlo, schematic)": "latch/schematic/offset_hist.png",
     "Latch decision waveform (schematic)": "latch/schematic/decision_waveform.png",
     "Held-output spectrum, 64-point coherent FFT (schematic)": "sh/schematic_spectrum.png",
@@ -68,6 +67,17 @@ def spec_table(rows: list[results.Row], spec: specmod.Spec, block: str) -> list[
     return out
 
 
+def notes(rows: list[results.Row], block: str) -> list[str]:
+    """How each measure was taken: the bench's note of its tt rows, one line per measure and
+    note (views that share a note are listed together); paths shown relative to the repo."""
+    views: dict[tuple[str, str], list[str]] = {}
+    for r in sorted((r for r in rows if r.block == block and r.corner == "tt" and r.note),
+                    key=lambda r: (r.measure, r.view != "schematic")):
+        note = r.note.replace(str(ROOT) + "/", "")
+        views.setdefault((r.measure, note), []).append(r.view)
+    return [f"- **{m}** ({', '.join(v)}): {n}" for (m, n), v in views.items()]
+
+
 def conditions(spec: specmod.Spec, block: str) -> list[str]:
     c = spec.cond(block)
     return ["| condition | value |", "|---|---|"] + [f"| {k} | {v:g} |" if isinstance(v, float)
@@ -97,6 +107,7 @@ def datasheet(rows, spec) -> str:
         L += [f"## {title}", "", "### Pins", ""] + pin_table(block)
         L += ["", "### Operating conditions (spec/signlatchport.toml)", ""] + conditions(spec, block)
         L += ["", "### Measured against the specification", ""] + spec_table(rows, spec, block) + [""]
+        L += ["### How each measure was taken (bench notes, tt rows)", ""] + notes(rows, block) + [""]
     others = sorted({r.block for r in rows} - set(BLOCK_CELL))
     for b in others:
         L += [f"## Checks: {b}", ""] + spec_table(rows, spec, b) + [""]

@@ -118,11 +118,15 @@ def sample_times(b: Bench) -> list[float]:
 KTC_SEED = 7  # seed of the kT/C noise samples: the same record on every run
 
 
-def ktc_pwl(na: float, nt: float, tstop: float) -> str:
-    """PWL text of seeded Gaussian samples (rms na [V], one every nt [s]) up to past tstop."""
+def ktc_samples(na: float, nt: float, tstop: float) -> tuple[np.ndarray, np.ndarray]:
+    """Seeded Gaussian samples (rms na [V], one every nt [s]) from 0 to past tstop: (t, v)."""
     t = nt * np.arange(int(math.ceil(tstop / nt)) + 2)
-    z = np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
-    return " ".join(f"{a:.6g} {v:.6g}" for a, v in zip(t, z))
+    return t, np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
+
+
+def ktc_pwl(na: float, nt: float, tstop: float) -> str:
+    """PWL text of ktc_samples."""
+    return " ".join(f"{a:.6g} {v:.6g}" for a, v in zip(*ktc_samples(na, nt, tstop)))
 
 
 def ktc_at_samples(b: Bench, na: float, tclk_off: float = 5e-12, nt: float = 1e-9) -> np.ndarray:
@@ -130,9 +134,7 @@ def ktc_at_samples(b: Bench, na: float, tclk_off: float = 5e-12, nt: float = 1e-
     falling clock edge), from the same seeded samples the deck's PWL holds: what an ideal
     sampler would add, so the bench's snr_ktc can be checked against the very record it used."""
     t_edge = np.array(sample_times(b)) - b.read_frac * b.T / 2 + tclk_off + b.tedge / 2
-    t = nt * np.arange(int(math.ceil(t_edge[-1] / nt)) + 2)
-    z = np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
-    return np.interp(t_edge, t, z)
+    return np.interp(t_edge, *ktc_samples(na, nt, t_edge[-1]))
 
 
 def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) -> Path:
@@ -266,7 +268,10 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         nz = res[(c, "noise")]
         ft = 20 * np.log10(max(nz["ftpp"], 1e-12) / nz["inpp"])
         r("sndr", f1["sndr"], "dB", f"with kT/C noise (seeded PWL); noiseless {f0['sndr']:.1f} dB")
-        r("snr_ktc", f1["snr"], "dB", "seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record")
+        drawn = float(np.std(ktc_at_samples(b, ktc[c])) / ktc[c])
+        r("snr_ktc", f1["snr"], "dB", "seeded Gaussian noise of the .noise rms on vin (PWL), one "
+          f"64-point record; its noise at the sampling instants is {drawn:.2f} x that rms "
+          f"(a draw of 64: SNR {-20 * math.log10(drawn):+.1f} dB from the expected)")
         r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..10 THz on vout, "
           f"equivalent C {ms.ktc_equivalent_f(ktc[c], T) * 1e15:.0f} fF")
         r("droop", np.abs(droop_per_hold).max() * 1e3, "mV", "worst over held value, vin moved "
@@ -275,7 +280,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
           f"range {ped.min() * 1e3:.2f}..{ped.max() * 1e3:.2f} mV")
         r("feedthrough", ft, "dB", f"hold, {2 * b.amp:g} Vpp at {b.fin / 1e6:.2f} MHz")
         r("bandwidth", bw / 1e6, "MHz", "1/(2 pi tau), 10 mV step in track, worst of "
-          f"{bw_vins(b)} V")
+          f"{', '.join(f'{v:g}' for v in bw_vins(b))} V")
         raw["corners"][c].update(samples_noisy=s1.tolist(), pedestal=ped.tolist(),
                                  droop=droop_per_hold.tolist(), tau=taus.tolist())
     print(f"sh[{view}{tag}]: done in {time.time() - t0:.0f} s", flush=True)

@@ -71,9 +71,9 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | metastability_slope | schematic | tt (27 C) | 96.33 | ps/dec | info | - | | |
 | metastability_slope | schematic | ss (-40 C) | 120.7 | ps/dec | info | - | | |
 | metastability_slope | schematic | ff (125 C) | 69.3 | ps/dec | info | - | | |
-| noise_sigma | schematic | tt (27 C) | 0.3405 | mV | info | - | | |
-| noise_sigma | schematic | ss (-40 C) | 0.2605 | mV | info | - | | |
-| noise_sigma | schematic | ff (125 C) | 0.405 | mV | info | - | | |
+| noise_sigma | schematic | tt (27 C) | 0.3617 | mV | info | - | | |
+| noise_sigma | schematic | ss (-40 C) | 0.2482 | mV | info | - | | |
+| noise_sigma | schematic | ff (125 C) | 0.3729 | mV | info | - | | |
 | offset_mean | extracted | tt (27 C) | -1.385 | mV | info | - | | |
 | offset_mean | schematic | tt (27 C) | 0.3784 | mV | info | - | | |
 | offset_mean | schematic | ss (-40 C) | 0.2588 | mV | info | - | | |
@@ -83,6 +83,23 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | pex_ok | extracted | tt (27 C) | 1 | bool | info | - | | |
 | ref_delay_10mV | schematic | tt (27 C) | 342.1 | ps | info | - | | |
 | ref_power | schematic | tt (27 C) | 22.87 | uW | info | - | | |
+
+### How each measure was taken (bench notes, tt rows)
+
+- **area** (extracted): 11.04 x 10.56 um boundary; reference 50.54 um2 (x2.31); heights um: tail 0.72; input 2.95; row_n 1.00; channel 1.59; row_p 1.50; top 0.74
+- **delay_10mV** (schematic, extracted): worse of both polarities, 3rd cycle
+- **delay_300mV** (schematic, extracted): worse of both polarities
+- **energy** (schematic, extracted): vdd supply over 2 whole periods / 2, 10 mV
+- **kickback_peak** (schematic, extracted): max |v(in) - DC| in cycle 3, 1000 ohm + 5e-13 F source
+- **leakage** (schematic, extracted): mean vdd current 35-40 ns after decision, clk high
+- **metastability_slope** (schematic): fit of delay vs log10(vd), 2 to 10 mV (4 points); info: at 0.3 mV the losing output peaks at 0.174 V (metastable glitch; not a delay point)
+- **noise_sigma** (schematic): transient noise: input-pair thermal noise (4kT/gm, gamma 1.0) as seeded PWL noise at the gates, other devices and flicker not included; each decision a fresh transient from the precharged op point; probit fit over 30 decisions x 7 levels (about +-11 % one sigma); 0 metastable decision(s) counted by sign
+- **offset_mean** (schematic, extracted): 40 runs (tt_mm)
+- **offset_sigma** (schematic): 40 runs (tt_mm), 95 % CI 2.935..4.601 mV, bisection to 0.08 mV
+- **offset_sigma** (extracted): 40 runs (tt_mm), 95 % CI 3.194..5.007 mV, bisection to 0.08 mV
+- **pex_ok** (extracted): build/checks/strongarm/pex/strongarm.pex.spice
+- **ref_delay_10mV** (schematic): seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only
+- **ref_power** (schematic): seed-001 reference bench: compare only
 
 ## Bootstrapped sample-and-hold (`bootstrap_sh`)
 
@@ -157,38 +174,56 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | ron_variation | schematic | tt (27 C) | 6.248 | % | max | 15 | +8.75 | pass |
 | ron_variation | schematic | ss (-40 C) | 6.286 | % | max | 15 | +8.71 | pass |
 | ron_variation | schematic | ff (125 C) | 6.958 | % | max | 15 | +8.04 | pass |
-| sfdr | extracted | tt (27 C) | 65.01 | dB | min | 60 | +5.01 | pass |
+| sfdr | extracted | tt (27 C) | 65.04 | dB | min | 60 | +5.04 | pass |
 | sfdr | extracted | ss (-40 C) | 65.46 | dB | min | 60 | +5.46 | pass |
-| sfdr | extracted | ff (125 C) | 62.97 | dB | min | 60 | +2.97 | pass |
+| sfdr | extracted | ff (125 C) | 63.01 | dB | min | 60 | +3.01 | pass |
 | sfdr | schematic | tt (27 C) | 65.17 | dB | min | 60 | +5.17 | pass |
 | sfdr | schematic | ss (-40 C) | 64.81 | dB | min | 60 | +4.81 | pass |
 | sfdr | schematic | ff (125 C) | 64.18 | dB | min | 60 | +4.18 | pass |
-| sndr | extracted | tt (27 C) | 60.95 | dB | info | - | | |
-| sndr | extracted | ss (-40 C) | 61.54 | dB | info | - | | |
-| sndr | extracted | ff (125 C) | 58.78 | dB | info | - | | |
-| sndr | schematic | tt (27 C) | 64.67 | dB | info | - | | |
-| sndr | schematic | ss (-40 C) | 64.37 | dB | info | - | | |
-| sndr | schematic | ff (125 C) | 63.19 | dB | info | - | | |
-| snr_ktc | extracted | tt (27 C) | 65.08 | dB | info | - | | |
-| snr_ktc | extracted | ss (-40 C) | 65.54 | dB | info | - | | |
-| snr_ktc | extracted | ff (125 C) | 62.92 | dB | info | - | | |
-| snr_ktc | schematic | tt (27 C) | 76.17 | dB | info | - | | |
-| snr_ktc | schematic | ss (-40 C) | 78.37 | dB | info | - | | |
-| snr_ktc | schematic | ff (125 C) | 74.7 | dB | info | - | | |
-| snr_noiseless | extracted | tt (27 C) | 85.57 | dB | info | - | | |
-| snr_noiseless | extracted | ss (-40 C) | 84.07 | dB | info | - | | |
-| snr_noiseless | extracted | ff (125 C) | 83.88 | dB | info | - | | |
+| sndr | extracted | tt (27 C) | 60.7 | dB | info | - | | |
+| sndr | extracted | ss (-40 C) | 61.56 | dB | info | - | | |
+| sndr | extracted | ff (125 C) | 59.28 | dB | info | - | | |
+| sndr | schematic | tt (27 C) | 64.52 | dB | info | - | | |
+| sndr | schematic | ss (-40 C) | 64.28 | dB | info | - | | |
+| sndr | schematic | ff (125 C) | 63.29 | dB | info | - | | |
+| snr_ktc | extracted | tt (27 C) | 65.85 | dB | info | - | | |
+| snr_ktc | extracted | ss (-40 C) | 67.09 | dB | info | - | | |
+| snr_ktc | extracted | ff (125 C) | 64.55 | dB | info | - | | |
+| snr_ktc | schematic | tt (27 C) | 78.48 | dB | info | - | | |
+| snr_ktc | schematic | ss (-40 C) | 80.6 | dB | info | - | | |
+| snr_ktc | schematic | ff (125 C) | 76.82 | dB | info | - | | |
+| snr_noiseless | extracted | tt (27 C) | 85.14 | dB | info | - | | |
+| snr_noiseless | extracted | ss (-40 C) | 84.56 | dB | info | - | | |
+| snr_noiseless | extracted | ff (125 C) | 83.23 | dB | info | - | | |
 | snr_noiseless | schematic | tt (27 C) | 93.53 | dB | info | - | | |
 | snr_noiseless | schematic | ss (-40 C) | 91.18 | dB | info | - | | |
 | snr_noiseless | schematic | ff (125 C) | 89.28 | dB | info | - | | |
+
+### How each measure was taken (bench notes, tt rows)
+
+- **bandwidth** (schematic, extracted): 1/(2 pi tau), 10 mV step in track, worst of [0.1, 0.6, 1.0999999999999999] V
+- **droop** (schematic, extracted): worst over held value, vin moved to the far rail during hold, per 10 ns hold phase
+- **feedthrough** (schematic, extracted): hold, 1.18 Vpp at 24.22 MHz
+- **ktc_noise** (schematic): .noise integrated 1 kHz..10 THz on vout, equivalent C 635 fF
+- **ktc_noise** (extracted): .noise integrated 1 kHz..10 THz on vout, equivalent C 28 fF
+- **pedestal** (schematic): worst |vout - vin| after sampling; range -28.35..-12.56 mV
+- **pedestal** (extracted): worst |vout - vin| after sampling; range -28.99..-11.33 mV
+- **pex_ok** (extracted): build/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice
+- **ron_mean** (schematic): min 118.7 max 126.4
+- **ron_mean** (extracted): min 167.6 max 185.8
+- **ron_variation** (schematic, extracted): (max-min)/mean, 13 points 0.0..1.2 V, 10 mV forced mid-track
+- **sfdr** (schematic): noiseless run, fin bin 31/64 (24.22 MHz), 1.18 Vpp about 0.6 V
+- **sfdr** (extracted): noiseless run, fin bin 31/64 (24.22 MHz), 1.18 Vpp about 0.6 V, max step 50 ps
+- **sndr** (schematic): with kT/C noise (seeded PWL); noiseless 65.1 dB
+- **sndr** (extracted): with kT/C noise (seeded PWL); noiseless 64.5 dB
+- **snr_ktc** (schematic): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record; its noise at the sampling instants is 0.74 x that rms (a draw of 64: SNR +2.6 dB from the expected)
+- **snr_ktc** (extracted): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record
+- **snr_noiseless** (schematic, extracted): no noise source: limited by numerical error
 
 ## Figures
 
 ### Latch delay against input difference (schematic)
 ![Latch delay against input difference (schematic)](img/latch_schematic_delay_vs_input.png)
-
-### Latch delay against input difference (extracted)
-(not produced in this run: build/latch/extracted/delay_vs_input.png missing)
 
 ### Latch offset histogram (Monte Carlo, schematic)
 ![Latch offset histogram (Monte Carlo, schematic)](img/latch_schematic_offset_hist.png)

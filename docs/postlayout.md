@@ -26,9 +26,9 @@ Magic RC-extracted netlists (`make pex`). Shift = extracted / schematic - 1.
 | metastability_slope | ff | 69.3 | - | | ps/dec | |
 | metastability_slope | ss | 120.7 | - | | ps/dec | |
 | metastability_slope | tt | 96.33 | - | | ps/dec | |
-| noise_sigma | ff | 0.405 | - | | mV | |
-| noise_sigma | ss | 0.2605 | - | | mV | |
-| noise_sigma | tt | 0.3405 | - | | mV | |
+| noise_sigma | ff | 0.3729 | - | | mV | |
+| noise_sigma | ss | 0.2482 | - | | mV | |
+| noise_sigma | tt | 0.3617 | - | | mV | |
 | offset_mean | ss | 0.2588 | - | | mV | |
 | offset_mean | tt | 0.3784 | -1.385 | -466 % | mV |  |
 | offset_sigma | ss | 3.47 | - | | mV | |
@@ -80,18 +80,18 @@ resistors on the net before reduction (a size indication, not a path resistance)
 | ron_variation | ff | 6.958 | 10.5 | +51 % | % | max 15 |
 | ron_variation | ss | 6.286 | 11.51 | +83 % | % | max 15 |
 | ron_variation | tt | 6.248 | 10.24 | +64 % | % | max 15 |
-| sfdr | ff | 64.18 | 62.97 | -2 % | dB | min 60 |
+| sfdr | ff | 64.18 | 63.01 | -2 % | dB | min 60 |
 | sfdr | ss | 64.81 | 65.46 | +1 % | dB | min 60 |
-| sfdr | tt | 65.17 | 65.01 | -0 % | dB | min 60 |
-| sndr | ff | 63.19 | 58.78 | -7 % | dB |  |
-| sndr | ss | 64.37 | 61.54 | -4 % | dB |  |
-| sndr | tt | 64.67 | 60.95 | -6 % | dB |  |
-| snr_ktc | ff | 74.7 | 62.92 | -16 % | dB |  |
-| snr_ktc | ss | 78.37 | 65.54 | -16 % | dB |  |
-| snr_ktc | tt | 76.17 | 65.08 | -15 % | dB |  |
-| snr_noiseless | ff | 89.28 | 83.88 | -6 % | dB |  |
-| snr_noiseless | ss | 91.18 | 84.07 | -8 % | dB |  |
-| snr_noiseless | tt | 93.53 | 85.57 | -9 % | dB |  |
+| sfdr | tt | 65.17 | 65.04 | -0 % | dB | min 60 |
+| sndr | ff | 63.29 | 59.28 | -6 % | dB |  |
+| sndr | ss | 64.28 | 61.56 | -4 % | dB |  |
+| sndr | tt | 64.52 | 60.7 | -6 % | dB |  |
+| snr_ktc | ff | 76.82 | 64.55 | -16 % | dB |  |
+| snr_ktc | ss | 80.6 | 67.09 | -17 % | dB |  |
+| snr_ktc | tt | 78.48 | 65.85 | -16 % | dB |  |
+| snr_noiseless | ff | 89.28 | 83.23 | -7 % | dB |  |
+| snr_noiseless | ss | 91.18 | 84.56 | -7 % | dB |  |
+| snr_noiseless | tt | 93.53 | 85.14 | -9 % | dB |  |
 
 Extracted wiring capacitance per net (C elements on the net after the ground-C
 correction, coupling counted on both nets; largest first) and the sum of Magic's wire
