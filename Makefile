@@ -8,9 +8,9 @@ RUNS  ?= 40
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex mc analysis handover report datasheet check-spec test clean
+.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
 
-all: gen layout analysis drc lvs pex sim sim-pex handover report datasheet check-spec
+all: gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -53,6 +53,9 @@ sim: gen
 sim-pex: pex
 	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view extracted --full --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
+
+attribution: pex
+	$(PY) -m signlatchport.sim.attribution -j $(J)
 
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)

@@ -1,9 +1,11 @@
-"""Schematic against extracted: one table per block from build/summary.json, and the wiring
-capacitance per net read from the RC-extracted netlist (the parasitic behind the shifts).
+"""Schematic against extracted: one table per block from build/summary.json, the wiring
+capacitance per net read from the RC-extracted netlist, and (latch) the parasitic behind the
+largest shift, measured by sim/attribution.py (build/attribution/latch.json).
 
 python -m signlatchport.postlayout  ->  docs/postlayout.md"""
 from __future__ import annotations
 
+import json
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -15,6 +17,7 @@ from .writers import atomic_write
 ROOT = Path(__file__).resolve().parent.parent
 PEX = {"latch": ("strongarm", results.BUILD / "checks/strongarm/pex/strongarm.pex.spice"),
        "sh": ("bootstrap_sh", results.BUILD / "checks/bootstrap_sh/pex/bootstrap_sh.pex.spice")}
+ATTRIBUTION = results.BUILD / "attribution/latch.json"
 
 
 def net_capacitance(pex: Path) -> dict[str, float]:
@@ -49,6 +52,28 @@ def compare(rows, block: str) -> list[str]:
     return out
 
 
+def attribution(rows, path: Path = ATTRIBUTION) -> list[str]:
+    """Table of the attribution variants and the group that explains most of the delay shift."""
+    if not path.exists():
+        return [f"(no {path.relative_to(ROOT)}: run `make attribution`)", ""]
+    var = json.loads(path.read_text())
+    base = next(v for v in var if v["variant"] == "as extracted")
+    sch = next((r.value for r in rows if (r.block, r.measure, r.corner, r.view)
+                == ("latch", "delay_10mV", "tt", "schematic")), None)
+    out = ["Which parasitic explains the shift (`python -m signlatchport.sim.attribution`: the",
+           "extracted netlist at tt with one group of nets' wiring C removed, coupling included):", "",
+           "| variant | delay_10mV (ps) | change | energy (fJ) | change |", "|---|---|---|---|---|"]
+    for v in var:
+        out.append(f"| {v['variant']} | {v['delay_10mV']:.1f} | {v['delay_10mV'] - base['delay_10mV']:+.1f} "
+                   f"| {v['energy']:.1f} | {v['energy'] - base['energy']:+.1f} |")
+    top = min((v for v in var if v is not base), key=lambda v: v["delay_10mV"])
+    if sch is not None:
+        out += ["", f"Largest: {'/'.join(top['nets'])} wiring C, {base['delay_10mV'] - top['delay_10mV']:.0f} ps "
+                f"of the {base['delay_10mV'] - sch:.0f} ps delay shift at tt "
+                f"({base['energy'] - top['energy']:.1f} fJ of energy)."]
+    return out + [""]
+
+
 def report(rows) -> str:
     L = ["# Schematic against extracted", "",
          "Written by `make report` (signlatchport/postlayout.py) from build/summary.json and the",
@@ -67,6 +92,8 @@ def report(rows) -> str:
               "resistors on the net before reduction (a size indication, not a path resistance):",
               "", "| net | C (fF) | wire R sum (Ohm) |", "|---|---|---|"]
         L += [f"| {n} | {c * 1e15:.2f} | {res.get(n, 0):.0f} |" for n, c in top] + [""]
+        if block == "latch":
+            L += attribution(rows)
     return "\n".join(L) + "\n"
 
 

@@ -163,3 +163,23 @@ def test_extracted_mc_step_matches_2ps_on_schematic(tmp_path):
              for ts in (2e-12, latch.MC_TSTEP_EXTRACTED)]
     a, b = (latch.mc_offsets(r, str(d)) for r, d in zip(run_many(decks, 2, progress=False), decks))
     assert np.abs(a - b).max() <= 2 * latch.RESOLUTION, (a, b)
+
+
+def test_attribution_variants(netlists, rows):
+    """sim/attribution.py on the same extracted latch: its unchanged variant reproduces the
+    bench's tt delay and energy, and removing any net group's wiring C makes the latch no
+    slower and no hungrier (what docs/postlayout.md's attribution table relies on)."""
+    from signlatchport.sim import attribution
+    text = netlists["latch"].read_text()
+    stripped = attribution.strip(text, ("lp", "ln"))
+    assert len(stripped.splitlines()) < len(text.splitlines())
+    assert not any(t.split()[0][:1] in "Cc" and {pex.net_of(t.split()[1]), pex.net_of(t.split()[2])}
+                   & {"lp", "ln"} for t in stripped.splitlines() if len(t.split()) >= 4)
+    var = {v["variant"]: v for v in attribution.run(netlists["latch"], JOBS, OUT / "attribution")}
+    got = {(r.measure, r.corner): r.value for r in rows}
+    base = var["as extracted"]
+    assert base["delay_10mV"] == pytest.approx(got[("delay_10mV", "tt")], abs=0.5)
+    assert base["energy"] == pytest.approx(got[("energy", "tt")], abs=0.2)
+    for name, v in var.items():
+        assert v["delay_10mV"] <= base["delay_10mV"] + 1.0, name
+        assert v["energy"] <= base["energy"] + 0.2, name

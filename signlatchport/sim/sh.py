@@ -31,6 +31,12 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 OUT = ROOT / "build" / "sh"
 CMD = "python -m signlatchport.sim.sh"
+# .noise upper limit: the latch that reads vout integrates its input for >= 50 ps (phase 1 is
+# 33 ps at ff, the pair keeps integrating after it), so noise above ~20 GHz averages out of a
+# decision. It keeps the hold cap's kT/C (switch pole 1.5 to 3 GHz: >= 95 % of its power) and
+# leaves out the wideband kT/C of the vout wiring behind its ~18 ohm of strap (pole ~300 GHz in
+# the extracted view), which had read 383 uV rms to 10 THz against 91 uV of kT/(500 fF).
+NOISE_FMAX = 20e9
 KINDS = ("ron", "fft", "hold", "noise")   # phase 1 decks; phase 2 (fftn) needs "noise"
 # Extracted view: the decks of its spec lines (ron_variation, sfdr) only, the FFT with a 50 ps
 # max step. Measured at tt on both views (build/pex_h): 10 -> 50 ps moved SFDR by 0.12 dB
@@ -158,7 +164,7 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) 
                      tstep_fine=2e-12)
     elif kind == "noise":
         extra = dict(title="S/H kT/C noise (static track) and hold feed-through",
-                     vn_in=b.vcm, ft_t0=6 * b.T, ft_t1=10 * b.T, tstep_ft=50e-12)
+                     vn_in=b.vcm, fmax=NOISE_FMAX, ft_t0=6 * b.T, ft_t1=10 * b.T, tstep_ft=50e-12)
     elif kind == "stress":
         extra = dict(title="S/H device voltage stress", amp_full=0.5 * (b.vmax - b.vmin),
                      tstep_s=b.tstep, tstop=4 * b.T, wavefile="stress.txt", nodes=stress_nodes(cell))
@@ -272,7 +278,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
         r("snr_ktc", f1["snr"], "dB", "seeded Gaussian noise of the .noise rms on vin (PWL), one "
           f"64-point record; its noise at the sampling instants is {drawn:.2f} x that rms "
           f"(a draw of 64: SNR {-20 * math.log10(drawn):+.1f} dB from the expected)")
-        r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..10 THz on vout, "
+        r("ktc_noise", ktc[c] * 1e6, "uV", f".noise integrated 1 kHz..{NOISE_FMAX / 1e9:g} GHz on vout, "
           f"equivalent C {ms.ktc_equivalent_f(ktc[c], T) * 1e15:.0f} fF")
         r("droop", np.abs(droop_per_hold).max() * 1e3, "mV", "worst over held value, vin moved "
           "to the far rail during hold, per 10 ns hold phase")

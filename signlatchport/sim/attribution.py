@@ -1,0 +1,96 @@
+"""Which parasitic explains the latch's schematic-to-extracted shift: the RC-extracted netlist
+re-simulated at tt with one group of nets' wiring capacitance removed at a time (every C element
+that touches the group: to ground and coupling). Measures: delay at 10 mV (worse polarity) and energy per decision, as the latch
+bench takes them (sim/latch.py, same deck template and measures).
+
+python -m signlatchport.sim.attribution [-j N]  ->  build/attribution/latch.json
+(read by `make report` into docs/postlayout.md).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from ..checks.pex import net_of
+from ..results import BUILD
+from . import measures as M
+from .latch import Cond, _base, conditions, render
+from .ngspice import SimError, read_wrdata, run_many
+
+PEX = BUILD / "checks/strongarm/pex/strongarm.pex.spice"
+OUT = BUILD / "attribution"
+# variant -> nets whose wiring C is removed. Not variants: "all wiring C removed" leaves nodes
+# joined by R alone (ngspice: timestep too small), and "all wire R shorted" (1 mohm) made the
+# deck 2.5x slower for a small effect (an earlier hand run: 514 -> 487 ps at tt).
+VARIANTS: dict[str, tuple[str, ...]] = {
+    "as extracted": (),
+    "no C on xp/xn": ("xp", "xn"),
+    "no C on lp/ln": ("lp", "ln"),
+    "no C on tail": ("tail",),
+    "no C on outp/outn": ("outp", "outn"),
+    "no C on clk": ("clk",),
+}
+
+
+def strip(text: str, nets: tuple[str, ...]) -> str:
+    """The netlist without the C elements that touch any node of `nets`."""
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) >= 4 and t[0][:1] in "Cc" and (net_of(t[1]) in nets or net_of(t[2]) in nets):
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def measure(d: Path, c: Cond) -> dict[str, float]:
+    """delay_10mV (worse of +-10 mV, third cycle) and energy (the +10 mV run), as sim/latch.py."""
+    T = c.period
+    w = {n: read_wrdata(d / f"{n}.txt") for n in ("p10", "n10")}
+    try:
+        dl = [M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
+                               2 * T, 3 * T, pos) for x, pos in ((w["p10"], True), (w["n10"], False))]
+    except M.MeasureError as e:
+        raise SimError(f"{d}: {e}") from None
+    x = w["p10"]
+    return {"delay_10mV": max(dl) * 1e12,
+            "energy": M.energy_per_decision(x["time"], x["isup"], c.vdd, T, T, 2) * 1e15}
+
+
+def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT) -> list[dict]:
+    if not pex.exists():
+        raise FileNotFoundError(f"attribution: extracted netlist {pex} missing (run `make pex`)")
+    c, text = conditions(), pex.read_text()
+    decks = []
+    for i, (name, nets) in enumerate(VARIANTS.items()):
+        d = out / f"v{i}"
+        d.mkdir(parents=True, exist_ok=True)
+        dut = d / "strongarm.spice"
+        dut.write_text(strip(text, nets))
+        runs = [dict(name=n, vd=v, tstop=3 * c.period, rsrc=1.0, csrc=1e-16, hold=False)
+                for n, v in (("p10", c.vd), ("n10", -c.vd))]
+        decks.append(render("latch_tran.cir.j2", d / "tran.cir", runs=runs,
+                            **_base(c, "tt", dut, 1)))
+    print(f"attribution: {len(decks)} variants of {pex.name}, tt, -j {jobs}", flush=True)
+    run_many(decks, jobs=jobs)
+    rows = [{"variant": n, "nets": list(VARIANTS[n]), **measure(d.parent, c)}
+            for n, d in zip(VARIANTS, decks)]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "latch.json").write_text(json.dumps(rows, indent=1))
+    return rows
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m signlatchport.sim.attribution")
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("--netlist", type=Path, default=PEX)
+    a = ap.parse_args(argv)
+    for r in run(a.netlist, a.jobs):
+        print(f"{r['variant']:20} delay_10mV {r['delay_10mV']:7.1f} ps  energy {r['energy']:6.1f} fJ")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -148,12 +148,12 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | feedthrough | schematic | tt (27 C) | -90.14 | dB | info | - | | |
 | feedthrough | schematic | ss (-40 C) | -94.87 | dB | info | - | | |
 | feedthrough | schematic | ff (125 C) | -76.27 | dB | info | - | | |
-| ktc_noise | extracted | tt (27 C) | 383.3 | uV | info | - | | |
-| ktc_noise | extracted | ss (-40 C) | 335.9 | uV | info | - | | |
-| ktc_noise | extracted | ff (125 C) | 442.4 | uV | info | - | | |
-| ktc_noise | schematic | tt (27 C) | 80.78 | uV | info | - | | |
-| ktc_noise | schematic | ss (-40 C) | 65.25 | uV | info | - | | |
-| ktc_noise | schematic | ff (125 C) | 97.09 | uV | info | - | | |
+| ktc_noise | extracted | tt (27 C) | 95.5 | uV | info | - | | |
+| ktc_noise | extracted | ss (-40 C) | 76.25 | uV | info | - | | |
+| ktc_noise | extracted | ff (125 C) | 112.8 | uV | info | - | | |
+| ktc_noise | schematic | tt (27 C) | 80.37 | uV | info | - | | |
+| ktc_noise | schematic | ss (-40 C) | 64.89 | uV | info | - | | |
+| ktc_noise | schematic | ff (125 C) | 96.25 | uV | info | - | | |
 | lvs_match | extracted | tt (27 C) | 1 | bool | min | 1 | +0 | pass |
 | pedestal | extracted | tt (27 C) | 28.99 | mV | info | - | | |
 | pedestal | extracted | ss (-40 C) | 28.44 | mV | info | - | | |
@@ -180,18 +180,18 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | sfdr | schematic | tt (27 C) | 65.17 | dB | min | 60 | +5.17 | pass |
 | sfdr | schematic | ss (-40 C) | 64.81 | dB | min | 60 | +4.81 | pass |
 | sfdr | schematic | ff (125 C) | 64.18 | dB | min | 60 | +4.18 | pass |
-| sndr | extracted | tt (27 C) | 60.7 | dB | info | - | | |
-| sndr | extracted | ss (-40 C) | 61.56 | dB | info | - | | |
-| sndr | extracted | ff (125 C) | 59.28 | dB | info | - | | |
+| sndr | extracted | tt (27 C) | 63.87 | dB | info | - | | |
+| sndr | extracted | ss (-40 C) | 64.38 | dB | info | - | | |
+| sndr | extracted | ff (125 C) | 61.98 | dB | info | - | | |
 | sndr | schematic | tt (27 C) | 64.52 | dB | info | - | | |
 | sndr | schematic | ss (-40 C) | 64.28 | dB | info | - | | |
-| sndr | schematic | ff (125 C) | 63.29 | dB | info | - | | |
-| snr_ktc | extracted | tt (27 C) | 65.85 | dB | info | - | | |
-| snr_ktc | extracted | ss (-40 C) | 67.09 | dB | info | - | | |
-| snr_ktc | extracted | ff (125 C) | 64.55 | dB | info | - | | |
-| snr_ktc | schematic | tt (27 C) | 78.48 | dB | info | - | | |
-| snr_ktc | schematic | ss (-40 C) | 80.6 | dB | info | - | | |
-| snr_ktc | schematic | ff (125 C) | 76.82 | dB | info | - | | |
+| sndr | schematic | ff (125 C) | 63.3 | dB | info | - | | |
+| snr_ktc | extracted | tt (27 C) | 77.19 | dB | info | - | | |
+| snr_ktc | extracted | ss (-40 C) | 78.65 | dB | info | - | | |
+| snr_ktc | extracted | ff (125 C) | 75.98 | dB | info | - | | |
+| snr_ktc | schematic | tt (27 C) | 78.52 | dB | info | - | | |
+| snr_ktc | schematic | ss (-40 C) | 80.64 | dB | info | - | | |
+| snr_ktc | schematic | ff (125 C) | 76.88 | dB | info | - | | |
 | snr_noiseless | extracted | tt (27 C) | 85.14 | dB | info | - | | |
 | snr_noiseless | extracted | ss (-40 C) | 84.56 | dB | info | - | | |
 | snr_noiseless | extracted | ff (125 C) | 83.23 | dB | info | - | | |
@@ -201,11 +201,11 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 
 ### How each measure was taken (bench notes, tt rows)
 
-- **bandwidth** (schematic, extracted): 1/(2 pi tau), 10 mV step in track, worst of [0.1, 0.6, 1.0999999999999999] V
+- **bandwidth** (schematic, extracted): 1/(2 pi tau), 10 mV step in track, worst of 0.1, 0.6, 1.1 V
 - **droop** (schematic, extracted): worst over held value, vin moved to the far rail during hold, per 10 ns hold phase
 - **feedthrough** (schematic, extracted): hold, 1.18 Vpp at 24.22 MHz
-- **ktc_noise** (schematic): .noise integrated 1 kHz..10 THz on vout, equivalent C 635 fF
-- **ktc_noise** (extracted): .noise integrated 1 kHz..10 THz on vout, equivalent C 28 fF
+- **ktc_noise** (schematic): .noise integrated 1 kHz..20 GHz on vout, equivalent C 642 fF
+- **ktc_noise** (extracted): .noise integrated 1 kHz..20 GHz on vout, equivalent C 454 fF
 - **pedestal** (schematic): worst |vout - vin| after sampling; range -28.35..-12.56 mV
 - **pedestal** (extracted): worst |vout - vin| after sampling; range -28.99..-11.33 mV
 - **pex_ok** (extracted): build/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice
@@ -216,8 +216,7 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 - **sfdr** (extracted): noiseless run, fin bin 31/64 (24.22 MHz), 1.18 Vpp about 0.6 V, max step 50 ps
 - **sndr** (schematic): with kT/C noise (seeded PWL); noiseless 65.1 dB
 - **sndr** (extracted): with kT/C noise (seeded PWL); noiseless 64.5 dB
-- **snr_ktc** (schematic): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record; its noise at the sampling instants is 0.74 x that rms (a draw of 64: SNR +2.6 dB from the expected)
-- **snr_ktc** (extracted): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record
+- **snr_ktc** (schematic, extracted): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record; its noise at the sampling instants is 0.74 x that rms (a draw of 64: SNR +2.6 dB from the expected)
 - **snr_noiseless** (schematic, extracted): no noise source: limited by numerical error
 
 ## Figures

@@ -55,6 +55,20 @@ resistors on the net before reduction (a size indication, not a path resistance)
 | outp | 1.78 | 481 |
 | outn | 1.78 | 481 |
 
+Which parasitic explains the shift (`python -m signlatchport.sim.attribution`: the
+extracted netlist at tt with one group of nets' wiring C removed, coupling included):
+
+| variant | delay_10mV (ps) | change | energy (fJ) | change |
+|---|---|---|---|---|
+| as extracted | 471.1 | +0.0 | 107.5 | +0.0 |
+| no C on xp/xn | 422.7 | -48.5 | 97.9 | -9.6 |
+| no C on lp/ln | 377.3 | -93.8 | 96.2 | -11.3 |
+| no C on tail | 464.4 | -6.7 | 106.0 | -1.5 |
+| no C on outp/outn | 433.4 | -37.7 | 100.8 | -6.6 |
+| no C on clk | 459.4 | -11.7 | 103.6 | -3.8 |
+
+Largest: lp/ln wiring C, 94 ps of the 191 ps delay shift at tt (11.3 fJ of energy).
+
 ## sh (bootstrap_sh)
 
 | measure | corner | schematic | extracted | shift | unit | limit (extracted) |
@@ -68,9 +82,9 @@ resistors on the net before reduction (a size indication, not a path resistance)
 | feedthrough | ff | -76.27 | -46.5 | -39 % | dB |  |
 | feedthrough | ss | -94.87 | -46.48 | -51 % | dB |  |
 | feedthrough | tt | -90.14 | -46.47 | -48 % | dB |  |
-| ktc_noise | ff | 97.09 | 442.4 | +356 % | uV |  |
-| ktc_noise | ss | 65.25 | 335.9 | +415 % | uV |  |
-| ktc_noise | tt | 80.78 | 383.3 | +374 % | uV |  |
+| ktc_noise | ff | 96.25 | 112.8 | +17 % | uV |  |
+| ktc_noise | ss | 64.89 | 76.25 | +17 % | uV |  |
+| ktc_noise | tt | 80.37 | 95.5 | +19 % | uV |  |
 | pedestal | ff | 28.8 | 29.31 | +2 % | mV |  |
 | pedestal | ss | 28.03 | 28.44 | +1 % | mV |  |
 | pedestal | tt | 28.35 | 28.99 | +2 % | mV |  |
@@ -83,12 +97,12 @@ resistors on the net before reduction (a size indication, not a path resistance)
 | sfdr | ff | 64.18 | 63.01 | -2 % | dB | min 60 |
 | sfdr | ss | 64.81 | 65.46 | +1 % | dB | min 60 |
 | sfdr | tt | 65.17 | 65.04 | -0 % | dB | min 60 |
-| sndr | ff | 63.29 | 59.28 | -6 % | dB |  |
-| sndr | ss | 64.28 | 61.56 | -4 % | dB |  |
-| sndr | tt | 64.52 | 60.7 | -6 % | dB |  |
-| snr_ktc | ff | 76.82 | 64.55 | -16 % | dB |  |
-| snr_ktc | ss | 80.6 | 67.09 | -17 % | dB |  |
-| snr_ktc | tt | 78.48 | 65.85 | -16 % | dB |  |
+| sndr | ff | 63.3 | 61.98 | -2 % | dB |  |
+| sndr | ss | 64.28 | 64.38 | +0 % | dB |  |
+| sndr | tt | 64.52 | 63.87 | -1 % | dB |  |
+| snr_ktc | ff | 76.88 | 75.98 | -1 % | dB |  |
+| snr_ktc | ss | 80.64 | 78.65 | -2 % | dB |  |
+| snr_ktc | tt | 78.52 | 77.19 | -2 % | dB |  |
 | snr_noiseless | ff | 89.28 | 83.23 | -7 % | dB |  |
 | snr_noiseless | ss | 91.18 | 84.56 | -7 % | dB |  |
 | snr_noiseless | tt | 93.53 | 85.14 | -9 % | dB |  |
