@@ -16,8 +16,9 @@ Both create `.venv` from `requirements.txt` themselves. They need ngspice, magic
 (xschem and openvaf for the hand-over tests) on PATH and `PDK_ROOT` pointing at the folder that
 holds `sky130A`; a missing one stops with one line naming it.
 
-Other targets: `gen`, `analysis`, `drc`, `lvs`, `pex`, `sim`, `sim-pex`, `mc` (500-run Monte
-Carlo), `check-spec`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
+Other targets: `gen`, `analysis`, `drc`, `lvs`, `pex`, `sim`, `sim-pex`, `attribution` (which
+extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo), `report`,
+`check-spec`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
 Carlo count of `make sim`.
 
 ## Layout of the repository
@@ -51,9 +52,14 @@ changed. The offset line passes in CI's 40 runs (3.58 mV) but `make mc` (500 run
 the port from seed 001 in docs/port_report.md; known deviations with their causes are listed in
 tests/deviations.py.
 
-Wall times on the 8-core development machine (shared with other jobs, so upper bounds):
-`make` 19 min at J=4 while the test suite ran beside it; `make test` 8 min 59 s on a clean clone
-(173 tests, nothing else running; 50 min of CPU, so about 25 min on 2 cores);
-`make mc` (500 runs at tt and ss, 50 decks of 20 runs) 12 min 5 s at J=3, against 1 min 49 s for
-the whole schematic latch bench set with 40 runs at J=4; Monte Carlo time grows linearly with
-the run count (decks of 20 runs each, run in parallel).
+Since session 3 every bench is reproducible from its seed, noise included: ngspice's trnoise
+ignores `setseed`, so the latch noise bench and the S/H kT/C FFT inject seeded numpy samples as
+PWL sources (docs/spec.md, session 3). The parasitic behind the latch's extracted delay shift is
+measured by `make attribution` and tabled in docs/postlayout.md (lp/ln wiring C is the largest).
+
+Wall times on the 8-core development machine: `make` 13 min 51 s at J=8 (88 min of CPU);
+`make test` 12 min 45 s on a clean clone (`.ci/run`, 176 tests, nothing else running; 63 min
+of CPU, so about 35 min on 2 cores); `make mc` (500 runs at tt and ss, 50 decks of 20 runs)
+12 min 5 s at J=3 (session 2), against 1 min 49 s for the whole schematic latch bench set with
+40 runs at J=4; Monte Carlo time grows linearly with the run count (decks of 20 runs each, run
+in parallel).

@@ -174,8 +174,8 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | ron_variation | schematic | tt (27 C) | 6.248 | % | max | 15 | +8.75 | pass |
 | ron_variation | schematic | ss (-40 C) | 6.286 | % | max | 15 | +8.71 | pass |
 | ron_variation | schematic | ff (125 C) | 6.958 | % | max | 15 | +8.04 | pass |
-| sfdr | extracted | tt (27 C) | 65.04 | dB | min | 60 | +5.04 | pass |
-| sfdr | extracted | ss (-40 C) | 65.46 | dB | min | 60 | +5.46 | pass |
+| sfdr | extracted | tt (27 C) | 65.07 | dB | min | 60 | +5.07 | pass |
+| sfdr | extracted | ss (-40 C) | 65.37 | dB | min | 60 | +5.37 | pass |
 | sfdr | extracted | ff (125 C) | 63.01 | dB | min | 60 | +3.01 | pass |
 | sfdr | schematic | tt (27 C) | 65.17 | dB | min | 60 | +5.17 | pass |
 | sfdr | schematic | ss (-40 C) | 64.81 | dB | min | 60 | +4.81 | pass |
@@ -192,9 +192,9 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | snr_ktc | schematic | tt (27 C) | 78.52 | dB | info | - | | |
 | snr_ktc | schematic | ss (-40 C) | 80.64 | dB | info | - | | |
 | snr_ktc | schematic | ff (125 C) | 76.88 | dB | info | - | | |
-| snr_noiseless | extracted | tt (27 C) | 85.14 | dB | info | - | | |
-| snr_noiseless | extracted | ss (-40 C) | 84.56 | dB | info | - | | |
-| snr_noiseless | extracted | ff (125 C) | 83.23 | dB | info | - | | |
+| snr_noiseless | extracted | tt (27 C) | 85.79 | dB | info | - | | |
+| snr_noiseless | extracted | ss (-40 C) | 83.73 | dB | info | - | | |
+| snr_noiseless | extracted | ff (125 C) | 83.6 | dB | info | - | | |
 | snr_noiseless | schematic | tt (27 C) | 93.53 | dB | info | - | | |
 | snr_noiseless | schematic | ss (-40 C) | 91.18 | dB | info | - | | |
 | snr_noiseless | schematic | ff (125 C) | 89.28 | dB | info | - | | |
@@ -215,7 +215,7 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 - **sfdr** (schematic): noiseless run, fin bin 31/64 (24.22 MHz), 1.18 Vpp about 0.6 V
 - **sfdr** (extracted): noiseless run, fin bin 31/64 (24.22 MHz), 1.18 Vpp about 0.6 V, max step 50 ps
 - **sndr** (schematic): with kT/C noise (seeded PWL); noiseless 65.1 dB
-- **sndr** (extracted): with kT/C noise (seeded PWL); noiseless 64.5 dB
+- **sndr** (extracted): with kT/C noise (seeded PWL); noiseless 64.6 dB
 - **snr_ktc** (schematic, extracted): seeded Gaussian noise of the .noise rms on vin (PWL), one 64-point record; its noise at the sampling instants is 0.74 x that rms (a draw of 64: SNR +2.6 dB from the expected)
 - **snr_noiseless** (schematic, extracted): no noise source: limited by numerical error
 

@@ -95,17 +95,17 @@ Largest: lp/ln wiring C, 94 ps of the 191 ps delay shift at tt (11.3 fJ of energ
 | ron_variation | ss | 6.286 | 11.51 | +83 % | % | max 15 |
 | ron_variation | tt | 6.248 | 10.24 | +64 % | % | max 15 |
 | sfdr | ff | 64.18 | 63.01 | -2 % | dB | min 60 |
-| sfdr | ss | 64.81 | 65.46 | +1 % | dB | min 60 |
-| sfdr | tt | 65.17 | 65.04 | -0 % | dB | min 60 |
+| sfdr | ss | 64.81 | 65.37 | +1 % | dB | min 60 |
+| sfdr | tt | 65.17 | 65.07 | -0 % | dB | min 60 |
 | sndr | ff | 63.3 | 61.98 | -2 % | dB |  |
 | sndr | ss | 64.28 | 64.38 | +0 % | dB |  |
 | sndr | tt | 64.52 | 63.87 | -1 % | dB |  |
 | snr_ktc | ff | 76.88 | 75.98 | -1 % | dB |  |
 | snr_ktc | ss | 80.64 | 78.65 | -2 % | dB |  |
 | snr_ktc | tt | 78.52 | 77.19 | -2 % | dB |  |
-| snr_noiseless | ff | 89.28 | 83.23 | -7 % | dB |  |
-| snr_noiseless | ss | 91.18 | 84.56 | -7 % | dB |  |
-| snr_noiseless | tt | 93.53 | 85.14 | -9 % | dB |  |
+| snr_noiseless | ff | 89.28 | 83.6 | -6 % | dB |  |
+| snr_noiseless | ss | 91.18 | 83.73 | -8 % | dB |  |
+| snr_noiseless | tt | 93.53 | 85.79 | -8 % | dB |  |
 
 Extracted wiring capacitance per net (C elements on the net after the ground-C
 correction, coupling counted on both nets; largest first) and the sum of Magic's wire

@@ -228,3 +228,17 @@ the bench's kT/C SNR against an ideal sampler fed the very same noise samples (w
 The latch noise hand analysis integrates the pair's noise while the pair stays in saturation
 (`analysis/latch.py` t_integrate: t1 plus the fall of xp/xn with lp/ln to vcm - Vth_in), not
 over t1 alone; prediction / bench is now 1.1 / 1.2 / 1.5 at tt / ss / ff (was 1.5 / 1.5 / 2.2).
+
+**S/H kT/C on the extracted view.** `.noise` on the vout pin is now integrated to 20 GHz, the
+bandwidth the reading latch can see (it integrates its input for >= 50 ps), not to 10 THz: the
+vout wiring behind ~18 ohm of strap has its own wideband kT/C (pole ~300 GHz), which had read
+383 uV rms (tt) against 91 uV of kT/(500 fF). Now 80 / 65 / 96 uV schematic and 96 / 76 / 113 uV
+extracted (tt / ss / ff; `python -m signlatchport.sim.sh`). No spec line reads it.
+
+**Finding, no spec line: S/H hold feed-through on the extracted view is -46.5 dB** (schematic
+-90 dB tt). The extraction puts 2.55 fF between vin and vout (C-only netlist, one
+lumped element: not yet split by shape; the switch's interleaved source/drain columns and the
+vin via stacks next to the vout bar are the likely places); with 500 fF that is 0.5 % of the input's change during hold. In a SAR whose input moves during
+conversion that is ~1.3 LSB at 8 bits. The FFT line does not see it (linear, it lands in the
+signal bin). Remedies for a later issue: fewer, longer switch fingers or a grounded shield
+between the vin and vout straps; a feed-through line in the spec if the ADC team needs one.
