@@ -97,3 +97,21 @@ def test_nonconverging_deck_raises(tmp_path):
                     ".control\nop\necho RESULT done 1\n.endc\n.end\n")
     with pytest.raises(SimError):
         run(deck)
+
+
+def test_noise_samples_seeded_and_sized():
+    """The noise deck's PWL sources: the same seed gives the same text, another seed another;
+    the samples have the set rms, start NOISE_LEAD before the clock edge, and the two gates
+    carry vcm +- level/2."""
+    c = latch.conditions()
+    a = latch.noise_pwl(c, [0.0, 1e-3], 3, 1e-3, 10e-12, seed=1, corner="tt")
+    assert a == latch.noise_pwl(c, [0.0, 1e-3], 3, 1e-3, 10e-12, seed=1, corner="tt")
+    assert a != latch.noise_pwl(c, [0.0, 1e-3], 3, 1e-3, 10e-12, seed=2, corner="tt")
+    assert len(a) == 6 and a[0]["p"] != a[1]["p"]
+    v = np.array([float(x) for d in a[:3] for x in d["p"].split()[1::2]])
+    t = np.array([float(x) for x in a[0]["p"].split()[0::2]])
+    assert t[1] == pytest.approx(c.period / 2 - latch.NOISE_LEAD)
+    assert np.std(v[v != c.vcm] - c.vcm) == pytest.approx(1e-3, rel=0.1)
+    hi = np.array([float(x) for x in a[3]["p"].split()[1::2]])
+    lo = np.array([float(x) for x in a[3]["n"].split()[1::2]])
+    assert hi[0] - lo[0] == pytest.approx(1e-3)
