@@ -1,7 +1,7 @@
 """Which parasitic explains the latch's schematic-to-extracted shift: the RC-extracted netlist
-re-simulated at tt with one group of nets' wiring capacitance removed at a time (every C element
-that touches the group: to ground and coupling). Measures: delay at 10 mV (worse polarity) and energy per decision, as the latch
-bench takes them (sim/latch.py, same deck template and measures).
+re-simulated at tt with one group of nets' wiring capacitance removed at a time (every C
+element that touches the group: to ground and coupling). Measures: delay at 10 mV (worse
+polarity) and energy per decision, as the latch bench takes them (same template and measures).
 
 python -m signlatchport.sim.attribution [-j N]  ->  build/attribution/latch.json
 (read by `make report` into docs/postlayout.md).
@@ -15,9 +15,8 @@ from pathlib import Path
 
 from ..checks.pex import net_of
 from ..results import BUILD
-from . import measures as M
-from .latch import Cond, _base, conditions, render
-from .ngspice import SimError, read_wrdata, run_many
+from .latch import Cond, _base, conditions, render, run_delay, run_energy
+from .ngspice import read_wrdata, run_many
 
 PEX = BUILD / "checks/strongarm/pex/strongarm.pex.spice"
 OUT = BUILD / "attribution"
@@ -46,17 +45,11 @@ def strip(text: str, nets: tuple[str, ...]) -> str:
 
 
 def measure(d: Path, c: Cond) -> dict[str, float]:
-    """delay_10mV (worse of +-10 mV, third cycle) and energy (the +10 mV run), as sim/latch.py."""
-    T = c.period
+    """delay_10mV [ps] (worse of +-10 mV, third cycle) and energy [fJ], as sim/latch.py."""
     w = {n: read_wrdata(d / f"{n}.txt") for n in ("p10", "n10")}
-    try:
-        dl = [M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
-                               2 * T, 3 * T, pos) for x, pos in ((w["p10"], True), (w["n10"], False))]
-    except M.MeasureError as e:
-        raise SimError(f"{d}: {e}") from None
-    x = w["p10"]
-    return {"delay_10mV": max(dl) * 1e12,
-            "energy": M.energy_per_decision(x["time"], x["isup"], c.vdd, T, T, 2) * 1e15}
+    dl = max(run_delay(w["p10"], c, True, 2, f"{d}: p10"),
+             run_delay(w["n10"], c, False, 2, f"{d}: n10"))
+    return {"delay_10mV": dl * 1e12, "energy": float(run_energy(w["p10"], c)) * 1e15}
 
 
 def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT) -> list[dict]:

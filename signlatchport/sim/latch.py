@@ -138,24 +138,33 @@ def tran_runs(c: Cond, full: bool = True) -> list[dict]:
     return r
 
 
+def run_delay(x: dict, c: Cond, positive: bool, cycle: int, where: str) -> float:
+    """Clock-to-output delay [s] of one wrdata run in clock cycle `cycle` (SimError if none)."""
+    T = c.period
+    try:
+        return M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
+                                cycle * T, cycle * T + T, positive)
+    except M.MeasureError as e:
+        raise SimError(f"{where}: {e}") from None
+
+
+def run_energy(x: dict, c: Cond) -> float:
+    """Energy per decision [J] of one wrdata run: vdd charge over periods 1..2 (two decisions)."""
+    return M.energy_per_decision(x["time"], x["isup"], c.vdd, c.period, c.period, 2)
+
+
 def measure_tran(d: Path, c: Cond, full: bool = True) -> dict:
     """All transient measures of one corner deck's waveforms (SI units); full=False: the runs
     of tran_runs(c, False), without sweep, metastability slope and glitch."""
-    T, half = c.period, c.vdd / 2
+    T = c.period
     w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full)}
 
     def delay(name, positive, cycle):
-        x = w[name]
-        try:
-            return M.decision_delay(x["time"], x["v(clk)"], x["v(outp)"], x["v(outn)"], c.vdd,
-                                    cycle * T, cycle * T + T, positive)
-        except M.MeasureError as e:
-            raise SimError(f"{d}: run {name}: {e}") from None
+        return run_delay(w[name], c, positive, cycle, f"{d}: run {name}")
 
     out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2)),
            "delay_300mV": max(delay("p300", True, 2), delay("n300", False, 2))}
-    x = w["p10"]
-    out["energy"] = M.energy_per_decision(x["time"], x["isup"], c.vdd, T, T, 2)
+    out["energy"] = run_energy(w["p10"], c)
     x = w["kick"]
     delay("kick", True, 2)  # the kickback run must still decide correctly
     out["kickback_peak"] = max(

@@ -5,8 +5,9 @@ Run: python -m signlatchport.sim.sh [--view schematic|extracted] [--netlist PATH
                                     [--corners tt,ss,ff] [-j N] [--alt] [--full]
 Decks are rendered from templates/sh_*.cir.j2 into build/sh/<view>/<corner>/, run in parallel
 (phase 1: ron, fft, hold, noise; phase 2: fft with seeded kT/C noise sized by phase 1's
-.noise), and the rows go to build/results/sh_<view>.json. The extracted view runs ron and fft only (its spec
-lines; EXTRACTED_KINDS) unless --full. Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
+.noise), and the rows go to build/results/sh_<view>.json. The extracted view runs ron and fft
+only (its spec lines; EXTRACTED_KINDS) unless --full.
+Plots: build/sh/<view>_spectrum.png, <view>_ron.png.
 """
 from __future__ import annotations
 
