@@ -58,8 +58,8 @@ PWL sources (docs/spec.md, session 3). The parasitic behind the latch's extracte
 measured by `make attribution` and tabled in docs/postlayout.md (lp/ln wiring C is the largest).
 
 Wall times on the 8-core development machine: `make` 13 min 51 s at J=8 (88 min of CPU);
-`make test` 12 min 45 s on a clean clone (`.ci/run`, 176 tests, nothing else running; 63 min
-of CPU, so about 35 min on 2 cores); `make mc` (500 runs at tt and ss, 50 decks of 20 runs)
+`make test` 16 min 45 s on a clean clone (`.ci/run`, 177 tests, nothing else running; 78 min
+of CPU, so about 40 to 45 min on 2 cores); `make mc` (500 runs at tt and ss, 50 decks of 20 runs)
 12 min 5 s at J=3 (session 2), against 1 min 49 s for the whole schematic latch bench set with
 40 runs at J=4; Monte Carlo time grows linearly with the run count (decks of 20 runs each, run
 in parallel).
