@@ -122,26 +122,30 @@ def sample_times(b: Bench) -> list[float]:
     return [t0 + k * b.T + b.read_frac * b.T / 2 for k in range(b.skip, b.skip + b.nfft)]
 
 
-KTC_SEED = 7  # seed of the kT/C noise samples: the same record on every run
+KTC_SEED = 7      # seed of the kT/C noise samples: the same record on every run
+KTC_NT = 1e-9     # s, kT/C noise sample step
+FFT_TCLK_OFF = 5e-12  # s, clock edges and tstop off the 1 ns noise grid (on it: "timestep
+#                       too small" at ss)
 
 
-def ktc_samples(na: float, nt: float, tstop: float) -> tuple[np.ndarray, np.ndarray]:
-    """Seeded Gaussian samples (rms na [V], one every nt [s]) from 0 to past tstop: (t, v)."""
-    t = nt * np.arange(int(math.ceil(tstop / nt)) + 2)
+def fft_tstop(b: Bench) -> float:
+    """Stop time of the FFT decks: just after the last read."""
+    return sample_times(b)[-1] + 0.37e-9
+
+
+def ktc_samples(b: Bench, na: float) -> tuple[np.ndarray, np.ndarray]:
+    """The FFT deck's seeded Gaussian noise (rms na [V], one sample every KTC_NT) over the
+    whole deck: (t, v)."""
+    t = KTC_NT * np.arange(int(math.ceil(fft_tstop(b) / KTC_NT)) + 2)
     return t, np.random.default_rng(KTC_SEED).standard_normal(t.size) * na
 
 
-def ktc_pwl(na: float, nt: float, tstop: float) -> str:
-    """PWL text of ktc_samples."""
-    return " ".join(f"{a:.6g} {v:.6g}" for a, v in zip(*ktc_samples(na, nt, tstop)))
-
-
-def ktc_at_samples(b: Bench, na: float, tclk_off: float = 5e-12, nt: float = 1e-9) -> np.ndarray:
+def ktc_at_samples(b: Bench, na: float) -> np.ndarray:
     """The injected kT/C noise [V] at each sampling instant of the FFT record (middle of the
-    falling clock edge), from the same seeded samples the deck's PWL holds: what an ideal
-    sampler would add, so the bench's snr_ktc can be checked against the very record it used."""
-    t_edge = np.array(sample_times(b)) - b.read_frac * b.T / 2 + tclk_off + b.tedge / 2
-    return np.interp(t_edge, *ktc_samples(na, nt, t_edge[-1]))
+    falling clock edge), from the very samples the deck's PWL holds: what an ideal sampler
+    would add, so the bench's snr_ktc can be checked against the record it used."""
+    t_edge = np.array(sample_times(b)) - b.read_frac * b.T / 2 + FFT_TCLK_OFF + b.tedge / 2
+    return np.interp(t_edge, *ktc_samples(b, na))
 
 
 def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) -> Path:
@@ -151,13 +155,11 @@ def render(kind: str, b: Bench, p: dict, out: Path, na: float = 0.0, cell=None) 
         extra = dict(title="S/H switch Ron vs input", vins=ron_vins(b), dv=b.dv,
                      t_meas0=th + 0.5 * th, t_meas1=th + 0.7 * th)
     elif kind in ("fft", "fftn"):
-        tr = sample_times(b)
-        tstop, nt = tr[-1] + 0.37e-9, 1e-9
+        pwl = " ".join(f"{a:.6g} {v:.6g}" for a, v in zip(*ktc_samples(b, na))) if na else ""
         extra = dict(title=f"S/H coherent FFT{' with kT/C noise' if na else ''}", nfft=b.nfft,
-                     t_read=b.read_frac * th, tread=tr, tstop=tstop, na=na, nt=nt,
-                     noise_seed=KTC_SEED, noise_pwl=ktc_pwl(na, nt, tstop) if na else "",
-                     tclk_off=5e-12)  # clock corners and tstop off the
-                     # 1 ns noise grid (tstop on it gave "timestep too small" at ss)
+                     t_read=b.read_frac * th, tread=sample_times(b), tstop=fft_tstop(b),
+                     na=na, nt=KTC_NT, noise_seed=KTC_SEED, noise_pwl=pwl,
+                     tclk_off=FFT_TCLK_OFF)
     elif kind == "hold":
         extra = dict(title="S/H pedestal, droop, tracking bandwidth", flips=flips(b),
                      t_ped=2 * th + 0.9e-9, t_flip=2 * th + 1e-9, t_d0=2 * th + 1.5e-9,
