@@ -19,6 +19,6 @@ rsp sp inp 1.0
 rsn sn inn 1.0
 csp inp 0 1e-16
 csn inn 0 1e-16
-xdut clk inp inn outp outn vdd 0 strongarm
+{{ xdut }}
 cloadp outp 0 {{ cload }}
 cloadn outn 0 {{ cload }}

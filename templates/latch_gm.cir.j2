@@ -4,10 +4,10 @@
 .temp {{ temp }}
 vgq gq 0 {{ vcm }}
 vdq dq 0 {{ vdd }}
-xq dq gq 0 0 sky130_fd_pr__nfet_01v8_lvt W={{ w_in }} L={{ l_in }} nf={{ nf_in }}
+xq dq gq 0 0 sky130_fd_pr__{{ in_model }} W={{ w_in }} L={{ l_in }} nf={{ nf_in }}
 .control
 op
-let gmq = @m.xq.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmq = @m.xq.msky130_fd_pr__{{ in_model }}[gm]
 echo RESULT gm $&gmq
 echo RESULT done 1
 .endc

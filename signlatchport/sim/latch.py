@@ -1,6 +1,8 @@
-"""StrongARM latch benches over corners and mismatch Monte Carlo.
+"""Comparator benches over corners and mismatch Monte Carlo, for any cell with the pins
+clk inp inn outp outn vdd vss (StrongARM, double-tail, trimmed latch): a `Comparator` names the
+spec block, the cell factory and its parameters; extra pins (trim bits) are tied by the bench.
 
-python -m signlatchport.sim.latch [--view schematic|extracted] [--netlist PATH]
+python -m signlatchport.sim.latch [--block latch] [--view schematic|extracted] [--netlist PATH]
     [--corners tt,ss,ff] [--runs N] [--seed S] [-j N]
 
 Decks come from templates/latch_*.cir.j2 (named substitutions: corner, temp, seed, dut, sizes,
@@ -14,8 +16,9 @@ import argparse
 import math
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Callable
 
 import jinja2
 import numpy as np
@@ -104,14 +107,66 @@ def render(template: str, path: Path, **kw) -> Path:
     return path
 
 
+BENCH_NETS = {"vss": "0"}  # cell pin -> bench net where they differ (vss is the bench ground)
+COMPARATOR_PINS = ("clk", "inp", "inn", "outp", "outn", "vdd", "vss")
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """A device under test for these benches: a cell with pins clk inp inn outp outn vdd vss.
+
+    block: spec block of its rows ("latch", "doubletail", "latch_trim"); factory(params,
+    layout=False) returns its Cell; ties: extra pins -> bench net ("vdd" or "0"), e.g. trim bits;
+    ref_params: a reference design (seed 001) run once at its own conditions, or None."""
+    block: str
+    factory: Callable
+    params: object
+    ties: tuple[tuple[str, str], ...] = ()
+    ref_params: object = None
+
+    def cell(self, params=None):
+        return self.factory(params if params is not None else self.params, layout=False)
+
+    def instance(self, name: str = "xdut") -> str:
+        """The bench's instance line, pins in the cell's order."""
+        c = self.cell()
+        missing = [p for p in COMPARATOR_PINS if p not in {q.name for q in c.pins}]
+        if missing:
+            raise ValueError(f"{c.name}: not a comparator, lacks pins {missing}")
+        ties = dict(self.ties)
+        extra = [q.name for q in c.pins if q.name not in COMPARATOR_PINS and q.name not in ties]
+        if extra:
+            raise ValueError(f"{c.name}: pins {extra} need a tie (Comparator.ties)")
+        nets = [ties.get(q.name, BENCH_NETS.get(q.name, q.name)) for q in c.pins]
+        return f"{name} {' '.join(nets)} {c.name}"
+
+    def input_device(self):
+        """The device whose gate is inp (the input transistor; gm bench and noise)."""
+        for d in self.cell().devices:
+            if d.terminals.get("g") == "inp":
+                return d
+        raise ValueError(f"{self.block}: no device with its gate on inp")
+
+    def write(self, path: Path, params=None) -> Path:
+        spice.write(self.cell(params), path)
+        return path
+
+
+STRONGARM = Comparator("latch", strongarm, SIZED, ref_params=SEED001)
+# Every comparator the benches serve, by spec block (a new latch adds one line here).
+COMPARATORS: dict[str, Comparator] = {"latch": STRONGARM}
+
+
 def write_dut(params: StrongArmParams, path: Path) -> Path:
-    spice.write(strongarm(params, layout=False), path)
-    return path
+    """The StrongARM netlist with these sizes (schematic form) at path."""
+    return STRONGARM.write(path, params)
 
 
-def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12) -> dict:
+def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
+          comp: Comparator = STRONGARM) -> dict:
     return dict(corner=corner, temp=specmod.CORNERS[corner], dut=dut.resolve(), seed=seed,
-                vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep)
+                vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep,
+                xdut=comp.instance())
 
 
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
@@ -257,14 +312,14 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
 
 
 def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
-                 tstep: float = 2e-12) -> list[Path]:
+                 tstep: float = 2e-12, comp: Comparator = STRONGARM) -> list[Path]:
     """Mismatch Monte Carlo decks ({corner}_mm): MC_CHUNK runs each, deck i seeded
     seed * 1000 + i, so a seed gives the same offsets whatever -j is."""
     nchunk = max(1, math.ceil(runs / MC_CHUNK))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     out = []
     for i, n in enumerate(sizes):
-        b = _base(c, corner, dut, seed * 1000 + i, tstep)
+        b = _base(c, corner, dut, seed * 1000 + i, tstep, comp)
         b["corner"] = f"{corner}_mm"
         out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=n, vrange=VRANGE,
                           resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9, **b))  # edge + 1.2 ns
@@ -274,12 +329,15 @@ def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
-                only: tuple[str, ...] | None = None) -> list[results.Row]:
+                only: tuple[str, ...] | None = None,
+                comp: Comparator | None = None) -> list[results.Row]:
     """Run the latch benches named in `only` (BENCHES: tran noise offset ref; default all of
     them for the schematic, EXTRACTED_BENCHES for the extracted view); return rows (also
     recorded to build/results/latch_<view>.json, merged with rows of other benches).
     The extracted view runs the short transient set (tran_runs full=False), the offset Monte
     Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED."""
+    comp = comp or replace(STRONGARM, params=params)
+    blk = comp.block
     ext = view == "extracted"
     if only is None:
         only = EXTRACTED_BENCHES if ext else BENCHES
@@ -290,33 +348,39 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     spec = specmod.load()
     c = conditions(spec)
     out = Path(out) / view
-    dut = Path(netlist) if netlist else write_dut(params, out / "strongarm.spice")
+    dut = Path(netlist) if netlist else comp.write(out / f"{comp.cell().name}.spice")
     if not dut.exists():
-        raise FileNotFoundError(f"latch bench: netlist {dut} not found")
-    cmd = f"python -m signlatchport.sim.latch --view {view} --runs {runs} --seed {seed}"
+        raise FileNotFoundError(f"{blk} bench: netlist {dut} not found")
+    cmd = f"python -m signlatchport.sim.latch --block {blk} --view {view} --runs {runs} --seed {seed}"
+    dev = comp.input_device()
     decks: list[Path] = []
     gm_decks = {}
     for k in (corners if ("tran" in only or "noise" in only) else ()):
         decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
-                            runs=tran_runs(c, not ext), **_base(c, k, dut, seed)))
-        gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir", w_in=params.w_in,
-                             l_in=params.l_in, nf_in=params.nf_in, **_base(c, k, dut, seed))
+                            runs=tran_runs(c, not ext), **_base(c, k, dut, seed, comp=comp)))
+        gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir",
+                             in_model=dev.model.removeprefix("sky130_fd_pr__"),
+                             w_in=dev.w, l_in=dev.l, nf_in=dev.nf,
+                             **_base(c, k, dut, seed, comp=comp))
     mc_decks = {}
-    mc_corners = spec_corners(spec, "offset_sigma", view) if ext else MC_CORNERS
+    mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext else MC_CORNERS
     for k in [m for m in mc_corners if m in corners and "offset" in only]:
         for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
-                                           MC_TSTEP_EXTRACTED if ext else 2e-12)):
+                                           MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
             mc_decks[(k, i)] = d
-    seed_dut = write_dut(SEED001, out / "seed001" / "strongarm.spice")
-    # seed: 10 ps to 50 % = 20 ps 0-100 % ramp = 16 ps 10-90 %; inputs 1.01 / 1.00 V
-    ref = Cond(c.vdd, 500e6, 1.005, c.cload, 16e-12, c.rsource, c.csource, 0.01)
-    ref_deck = render("latch_tran.cir.j2", out / "ref" / "tran.cir",
-                      runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
-                                 csrc=TINY_C, hold=False)],
-                      **_base(ref, "tt", seed_dut, seed))
+    if comp.ref_params is None:
+        only = tuple(b for b in only if b != "ref")
+    else:
+        seed_dut = comp.write(out / "seed001" / f"{comp.cell().name}.spice", comp.ref_params)
+        # seed: 10 ps to 50 % = 20 ps 0-100 % ramp = 16 ps 10-90 %; inputs 1.01 / 1.00 V
+        ref = Cond(c.vdd, 500e6, 1.005, c.cload, 16e-12, c.rsource, c.csource, 0.01)
+        ref_deck = render("latch_tran.cir.j2", out / "ref" / "tran.cir",
+                          runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
+                                     csrc=TINY_C, hold=False)],
+                          **_base(ref, "tt", seed_dut, seed, comp=comp))
     all_decks = (list(gm_decks.values()) + (decks if "tran" in only else [])
                  + list(mc_decks.values()) + ([ref_deck] if "ref" in only else []))
-    print(f"latch benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
+    print(f"{blk} benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
           f"-j {jobs}", flush=True)
     res = dict(zip(all_decks, run_many(all_decks, jobs=jobs)))
 
@@ -338,13 +402,13 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                            noise_nt=nt, noise_lead=NOISE_LEAD,
                            # decision read at the start of the falling clock edge, before
                            # precharge begins to reset the outputs
-                           tstop=c.period - c.trise, **_base(c, k, dut, seed, tstep=nt)), lv)
+                           tstop=c.period - c.trise, **_base(c, k, dut, seed, nt, comp)), lv)
     nres = dict(zip(noise, run_many([d for d, _ in noise.values()], jobs=jobs)))
 
     rows: list[results.Row] = []
 
     def row(measure, corner, value, unit, note=""):
-        rows.append(results.Row("latch", measure, corner, specmod.CORNERS[corner], view,
+        rows.append(results.Row(blk, measure, corner, specmod.CORNERS[corner], view,
                                 float(value), unit, cmd, note=note))
 
     tr = {}
@@ -387,25 +451,25 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
             "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
         row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
-    results.record(f"latch_{view}", _merge_old(rows, view)
+    results.record(f"{blk}_{view}", _merge_old(rows, view, blk)
                    if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
                    else rows, spec)
     if plots:
         _plots(out, tr, offsets, c)
-    print(f"latch benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
+    print(f"{blk} benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
     return rows
 
 
-def spec_corners(spec, measure: str, view: str) -> tuple[str, ...]:
-    """Corners of the latch spec line(s) of this measure and view."""
+def spec_corners(spec, measure: str, view: str, block: str = "latch") -> tuple[str, ...]:
+    """Corners of the block's spec line(s) of this measure and view."""
     return tuple(k for k in specmod.CORNERS
-                 if any(ln.block == "latch" and ln.measure == measure and ln.view == view
+                 if any(ln.block == block and ln.measure == measure and ln.view == view
                         and k in ln.corners for ln in spec.lines))
 
 
-def _merge_old(rows: list, view: str) -> list:
+def _merge_old(rows: list, view: str, block: str = "latch") -> list:
     """Rows of this partial run plus the earlier rows (same file) of measures not rerun."""
-    f = results.RESULTS / f"latch_{view}.json"
+    f = results.RESULTS / f"{block}_{view}.json"
     if not f.exists():
         return rows
     new = {(r.measure, r.corner) for r in rows}
@@ -452,6 +516,8 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m signlatchport.sim.latch")
+    ap.add_argument("--block", choices=sorted(COMPARATORS), default="latch",
+                    help="which comparator (spec block) to bench")
     ap.add_argument("--view", choices=specmod.VIEWS, default="schematic")
     ap.add_argument("--netlist", type=Path)
     ap.add_argument("--corners", default="tt,ss,ff")
@@ -471,9 +537,10 @@ def main(argv=None) -> int:
     if bad:
         ap.error(f"--corners: unknown {bad} (known: {list(specmod.CORNERS)})")
     if a.view == "extracted" and not a.netlist:
-        ap.error("--view extracted needs --netlist PATH (subckt strongarm, same pins)")
+        ap.error("--view extracted needs --netlist PATH (the cell's subckt, same pins)")
+    comp = COMPARATORS[a.block]
     rows = run_benches(a.view, a.netlist, corners, a.runs, a.seed, a.jobs,
-                       noise_cycles=a.noise_decisions, only=only)
+                       noise_cycles=a.noise_decisions, only=only, comp=comp, params=comp.params)
     for r in rows:
         flag = "" if r.passed is None else ("pass" if r.passed else "FAIL")
         print(f"{r.measure:22} {r.corner:3} {r.value:10.4g} {r.unit:7} {flag}")

@@ -2,6 +2,7 @@
 processes. A deck that fails to converge or errors raises SimError; no number is reported."""
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -21,6 +22,28 @@ class SimError(RuntimeError):
     """ngspice failed; message names the deck and the first offending log line."""
 
 
+# One OpenMP thread per ngspice process, passive wait: parallelism comes from processes.
+# This ngspice starts 2 threads with libgomp's active spin-wait by default; two processes
+# sharing 2 cores then starve each other (a 6 s deck took 131.7 s, ../shared/TOOLCHAIN.md).
+# The environment sets the wait policy; `num_threads` is an ngspice variable, read from the
+# .spiceinit in the deck's folder, so run() makes sure that file holds it.
+NGSPICE_ENV = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
+THREADS_LINE = "set num_threads=1"
+
+
+def ensure_one_thread(folder: Path) -> Path:
+    """Put `set num_threads=1` into <folder>/.spiceinit (created or appended, other lines kept)."""
+    init = Path(folder) / ".spiceinit"
+    text = init.read_text() if init.exists() else ""
+    if THREADS_LINE not in text.splitlines():
+        init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + THREADS_LINE + "\n")
+    return init
+
+
+def ngspice_env() -> dict[str, str]:
+    return {**os.environ, **NGSPICE_ENV}
+
+
 def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
     """Run one deck in batch mode; return every 'RESULT name value' it echoed.
 
@@ -29,9 +52,10 @@ def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
     deck = Path(deck)
     exe = tool("ngspice")
     log = deck.with_suffix(".log")
+    ensure_one_thread(deck.parent)
     try:
         p = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, capture_output=True,
-                           text=True, timeout=timeout)
+                           text=True, timeout=timeout, env=ngspice_env())
     except subprocess.TimeoutExpired:
         raise SimError(f"{deck}: ngspice timed out after {timeout} s") from None
     text = p.stdout + "\n" + p.stderr
