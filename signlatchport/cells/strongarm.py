@@ -42,6 +42,8 @@ class StrongArmParams:
     w_pre: float = 0.42     # um, seed-001 start (kit minimum): 4 x 0.42 + 2 = 3.7 um clocked
     l_pre: float = 0.15     # um, minimum (0.35 = kit minimum when pre_model is the lvt PMOS)
     pre_model: str = PMOS   # precharge flavour: pfet_01v8 (seed) or pfet_01v8_lvt
+    pre_x: bool = True      # MPRE3/MPRE4 precharge xp/xn too (seed); False: lp/ln only, xp/xn
+    #                         reset through the cross-coupled NMOS
     # Output inverters: NMOS nfet_01v8, PMOS pfet_01v8_lvt. The regular pfet_01v8 has |Vt| ~ 0.8 V
     # (32 nA/um at Vgs = -0.6 V, tt): at 1.2 V it switched only when lp fell below ~0.4 V and
     # cost ~150 ps of delay; the lvt PMOS moves the trip point to ~0.6 V.
@@ -49,10 +51,11 @@ class StrongArmParams:
     w_invp: float = 0.84    # um, 2x NMOS for roughly balanced edges
     l_inv: float = 0.15     # um, NMOS of the inverters (minimum)
     l_invp: float = 0.35    # um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt
+    invp_model: str = PLVT  # inverter PMOS flavour (pfet_01v8_lvt or pfet_01v8)
 
     def clocked_width(self) -> float:
         """Total clock-driven gate width in um (reference budget 5 um)."""
-        return self.w_tail + 4 * self.w_pre
+        return self.w_tail + (4 if self.pre_x else 2) * self.w_pre
 
 
 # seed-001 starting point (the dataclass defaults): reference bench and hand-analysis start.
@@ -131,13 +134,13 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         _mos("MLN", PLVT, "ln", "lp", "vdd", pb, p.w_lp, p.l_lp),
         _mos("MPRE1", p.pre_model, "lp", "clk", "vdd", pb, p.w_pre, p.l_pre),
         _mos("MPRE2", p.pre_model, "ln", "clk", "vdd", pb, p.w_pre, p.l_pre),
-        _mos("MPRE3", p.pre_model, "xp", "clk", "vdd", pb, p.w_pre, p.l_pre),
-        _mos("MPRE4", p.pre_model, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre),
+        *([_mos("MPRE3", p.pre_model, "xp", "clk", "vdd", pb, p.w_pre, p.l_pre),
+           _mos("MPRE4", p.pre_model, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre)] if p.pre_x else []),
         # output inverters: outp = not lp, outn = not ln
         _mos("MOPN", NMOS, "outp", "lp", "vss", nb, p.w_invn, p.l_inv),
-        _mos("MOPP", PLVT, "outp", "lp", "vdd", pb, p.w_invp, p.l_invp),
+        _mos("MOPP", p.invp_model, "outp", "lp", "vdd", pb, p.w_invp, p.l_invp),
         _mos("MONN", NMOS, "outn", "ln", "vss", nb, p.w_invn, p.l_inv),
-        _mos("MONP", PLVT, "outn", "ln", "vdd", pb, p.w_invp, p.l_invp),
+        _mos("MONP", p.invp_model, "outn", "ln", "vdd", pb, p.w_invp, p.l_invp),
     ]
     pins = [Pin("clk", "input", "clock", description="high = evaluate, low = precharge (outputs low)"),
             Pin("inp", "input", "analog", description="positive input (gate of MINP)"),
