@@ -2,8 +2,9 @@
 // Pins (same order as the transistor subckt "bootstrap_sh"): vin vout clk vdd vss.
 // clk high = track (switch on), clk low = hold (switch off, leakage goff only).
 //   Ron(vin) = ron0 * (1 + k*v(vin) + k2*v(vin)^2)   (k2 = 0 gives the linear law)
-//   Hold capacitor: chold from vout to vss (default 0 = no cap in the model; the
-//   hand-over wrapper of bootstrap_sh sets chold = 500 fF like the transistor cell).
+//   Hold capacitor: chold from vout to vss (500 fF like the transistor cell; 0 = none).
+//   Defaults of ron0, k, k2, chold: calibrated on the transistor netlist (tt 27 C) by
+//   `make va-cal`, which rewrites them here; tests/test_handover.py checks them.
 //   Noise: the channel's thermal noise 4kT/Ron is always present for .noise analysis
 //   (with chold it integrates to kT/C).  For transient, ktc = 1 injects at each falling
 //   clock edge a gaussian charge of rms sqrt(k*T*cktc) into vout, i.e. kT/C sampled noise;
@@ -15,11 +16,11 @@ module bootstrap_sw_va(vin, vout, clk, vdd, vss);
   inout vin, vout, clk, vdd, vss;
   electrical vin, vout, clk, vdd, vss;
 
-  parameter real ron0 = 100 from (0:inf);        // on resistance at v(vin) = 0 (ohm)
-  parameter real k = 0 from (-0.8:inf);          // linear Ron coefficient (1/V)
-  parameter real k2 = 0;                          // quadratic Ron coefficient (1/V^2)
+  parameter real ron0 = 124 from (0:inf);        // on resistance at v(vin) = 0 (ohm)
+  parameter real k = 0.08977 from (-0.8:inf);          // linear Ron coefficient (1/V)
+  parameter real k2 = -0.02824;                          // quadratic Ron coefficient (1/V^2)
   parameter real goff = 1e-12 from [0:inf);      // off conductance (S)
-  parameter real chold = 0 from [0:inf);         // hold capacitor vout-vss (F)
+  parameter real chold = 5e-13 from [0:inf);         // hold capacitor vout-vss (F)
   parameter integer ktc = 0 from [0:1];          // 1: transient kT/C noise at sampling
   parameter real cktc = 500e-15 from (0:inf);    // capacitance that sets the kT/C charge (F)
   parameter real tnoise = 20e-9 from (0:inf);    // noise value update interval (s)

@@ -9,11 +9,11 @@ Conditions from tcl variables slp_vdd slp_per_sh (batch flow: spec [conditions.s
 first half period, track second half.
 v(vin) = v + 5 mV, v(vout) forced to v - 5 mV; Ron = 10 mV / average current over 85-99 % of the period.
 Prints RESULT ron[v] in ohm for v = 0, 0.6, 1.2 V.
-The DUT netlist comes from $::slp_dut_dir/bootstrap_sh.spice (set slp_dut_dir in xschemrc or with --tcl).} 0 -760 0 0 0.3 0.3 {}
+The DUT is views/bootstrap_sh/bootstrap_sh.sym (subcircuit embedded).} 0 -760 0 0 0.3 0.3 {}
 C {bootstrap_sh.sym} 400 -300 0 0 {name=x1}
-C {devices/lab_pin.sym} 320 -320 0 0 {name=l1 lab=vin}
+C {devices/lab_pin.sym} 320 -340 0 0 {name=l1 lab=vin}
 C {devices/lab_pin.sym} 480 -320 0 1 {name=l2 lab=vout}
-C {devices/lab_pin.sym} 320 -280 0 0 {name=l3 lab=clk}
+C {devices/lab_pin.sym} 320 -320 0 0 {name=l3 lab=clk}
 C {devices/lab_pin.sym} 400 -380 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 400 -240 0 0 {name=l5 lab=0}
 C {devices/vsource.sym} 100 -500 0 0 {name=vdd value="dc \{vdd\}" savecurrent=false}

@@ -7,8 +7,9 @@ E {}
 T {signlatchport hand-over testbench: strongarm latch delay at +-10 mV and +-300 mV
 Conditions from tcl variables slp_vdd slp_vcm slp_cload slp_per slp_edge (the batch flow
 passes spec/signlatchport.toml [conditions.latch]; xschemrc sets defaults).
-Prints RESULT delay[dv] in ps (clock 50 % to rising output 50 %).
-The DUT netlist comes from $::slp_dut_dir/strongarm.spice (set slp_dut_dir in xschemrc or with --tcl).} 0 -760 0 0 0.3 0.3 {}
+Prints RESULT delay[dv] in ps: clock 50 % to rising output 50 % in the third clock cycle
+(steady state: the definition of delay_10mV in the datasheet).
+The DUT is views/strongarm/strongarm.sym (subcircuit embedded); strongarm_va.sym is the Verilog-A model.} 0 -760 0 0 0.3 0.3 {}
 C {strongarm.sym} 400 -300 0 0 {name=x1}
 C {devices/lab_pin.sym} 320 -340 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} 320 -320 0 0 {name=l2 lab=inp}
@@ -20,7 +21,7 @@ C {devices/lab_pin.sym} 400 -240 0 0 {name=l7 lab=0}
 C {devices/vsource.sym} 100 -500 0 0 {name=vdd value="dc \{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l11 lab=0}
-C {devices/vsource.sym} 200 -500 0 0 {name=vclk value="pulse(0 \{vdd\} 1n \{edge\} \{edge\} \{per/2-edge\} \{per\})" savecurrent=false}
+C {devices/vsource.sym} 200 -500 0 0 {name=vclk value="pulse(0 \{vdd\} \{per/2\} \{edge\} \{edge\} \{per/2-edge\} \{per\})" savecurrent=false}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l12 lab=clk}
 C {devices/lab_pin.sym} 200 -470 0 0 {name=l13 lab=0}
 C {devices/vsource.sym} 300 -500 0 0 {name=vp value="dc \{vcm\}" savecurrent=false}
@@ -45,7 +46,8 @@ C {sky130_fd_pr/corner.sym} 100 -200 0 0 {name=CORNER only_toplevel=true corner=
 C {devices/code.sym} 300 -200 0 0 {name=BENCH only_toplevel=true place=end value="
 .temp 27
 .option method=gear
-.tran 1p \{1n+per/2\}
+.option reltol=1e-4
+.tran 2p \{3*per\} 0 2p
 .control
 let vh = vdd / 2
 foreach dv 0.01 -0.01 0.3 -0.3
@@ -54,11 +56,11 @@ foreach dv 0.01 -0.01 0.3 -0.3
   alter vp dc = $&vpv
   alter vn dc = $&vnv
   run
-  meas tran tck when v(clk)=$&vh rise=1
+  meas tran tck when v(clk)=$&vh rise=3
   if $dv > 0
-    meas tran tout when v(outp)=$&vh rise=1
+    meas tran tout when v(outp)=$&vh rise=3
   else
-    meas tran tout when v(outn)=$&vh rise=1
+    meas tran tout when v(outn)=$&vh rise=3
   end
   let dly = (tout - tck) * 1e12
   echo RESULT delay[$dv] $&dly

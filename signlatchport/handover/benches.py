@@ -1,10 +1,16 @@
-"""Benches run on both views (transistor netlist or Verilog-A wrapper), calibration of the
-Verilog-A parameters from transistor results, and the comparison.
+"""Hand-over benches at tt 27 C: the same stimulus on the transistor netlists and on the
+Verilog-A models (python decks), and through the xschem benches (views' symbols).
 
 Conditions come from spec/signlatchport.toml ([conditions.latch], [conditions.sh]).
-Latch delay: clock 50 % to the rising output 50 % (outp for dv > 0, outn for dv < 0).
+Latch delay: the datasheet's delay_10mV definition, one bench for all: templates/latch_tran.cir.j2
+  (sim/latch.py), clock 50 % to the rising output 50 % in the third clock cycle, worse of the
+  two polarities; here at 10, 30 and 300 mV.
 Latch offset: bisection (16 steps over +-50 mV) of v(inp)-v(inn) where the decision flips.
 Switch Ron: track phase, v(vin) = v + 5 mV, v(vout) forced to v - 5 mV, Ron = 10 mV / I.
+
+Which transistor netlist: the calibration and the model checks use the schematic form (the
+netlist of the datasheet's schematic rows); the xschem check uses the committed view (the drawn
+form, embedded in the symbol) against a python deck on the same file.
 """
 from __future__ import annotations
 
@@ -14,65 +20,59 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spec as specmod
+from .. import blocks, spec as specmod
 from ..pdk import spice_lib
-from ..sim.ngspice import SimError, run_many
+from ..sim import latch as L
+from ..sim.ngspice import SimError, read_wrdata, run_many
+from ..writers import spice
 from . import tools
 
-DV_DELAY_V = (0.01, -0.01, 0.03, -0.03, 0.3, -0.3)
+DV_DELAY_V = (0.01, 0.03, 0.3)
 VIN_RON_V = tuple(round(0.2 * i, 2) for i in range(7))
 DV_RON_V = 0.01
 
 
-def _latch_head(dut: Path, lib: bool, corner: str, mc_seed: int | None) -> str:
-    c = specmod.load().cond("latch")
-    vdd, vcm, cl = c["vdd_v"], c["vcm_v"], c["cload_f"]
-    per = 1.0 / c["fclk_hz"]
-    edge = c["tclk_edge_s"] / 0.8                      # 10-90 % -> 0-100 % of a linear ramp
+def latch_delay_deck(dut: Path, folder: Path) -> Path:
+    """The datasheet's transient bench (3 clock periods per run) at +-DV_DELAY_V."""
+    c = L.conditions()
+    runs = [dict(name=f"{s}{round(dv * 1e3)}", vd=sign * dv, tstop=3 * c.period, rsrc=L.IDEAL_R,
+                 csrc=L.TINY_C, hold=False)
+            for dv in DV_DELAY_V for s, sign in (("p", 1), ("n", -1))]
+    return L.render("latch_tran.cir.j2", folder / "tran.cir", runs=runs,
+                    **L._base(c, "tt", Path(dut), 1))
+
+
+def latch_delays(deck: Path) -> dict[float, float]:
+    """|dv| -> worse of the two polarities (ps), third cycle."""
+    c = L.conditions()
+    out = {}
+    for dv in DV_DELAY_V:
+        n = round(dv * 1e3)
+        w = {s: read_wrdata(deck.parent / f"{s}{n}.txt") for s in ("p", "n")}
+        out[dv] = 1e12 * max(L.run_delay(w["p"], c, True, 2, f"{deck}: p{n}"),
+                             L.run_delay(w["n"], c, False, 2, f"{deck}: n{n}"))
+    return out
+
+
+def latch_offset_deck(dut: Path, lib: bool, mc_seed: int | None = None) -> str:
+    c = L.conditions()
+    vdd, vcm, per, edge = c.vdd, c.vcm, c.period, c.trise
     libline = ""
     if lib:
-        libline = f".lib {spice_lib()} {corner + '_mm' if mc_seed is not None else corner}\n"
-        libline += f".temp {specmod.CORNERS[corner]}\n"
-    return (f"* signlatchport hand-over latch bench\n{libline}.include {dut}\n"
-            f"vdd vdd 0 dc {vdd}\n"
-            f"vclk clk 0 pulse(0 {vdd} 1n {edge:g} {edge:g} {per / 2 - edge:g} {per:g})\n"
-            f"vp inp 0 dc {vcm}\nvn inn 0 dc {vcm}\n"
-            f"x1 clk inp inn outp outn vdd 0 strongarm\n"
-            f"cp outp 0 {cl:g}\ncn outn 0 {cl:g}\n.option method=gear\n"), vdd, vcm, per
-
-
-def latch_delay_deck(dut: Path, lib: bool, corner: str = "tt") -> str:
-    head, vdd, vcm, per = _latch_head(dut, lib, corner, None)
-    dvs = " ".join(f"{d:g}" for d in DV_DELAY_V)
-    return head + f""".tran 1p {1e-9 + per / 2:g}
-.control
-foreach dv {dvs}
-  let vpv = {vcm} + $dv / 2
-  let vnv = {vcm} - $dv / 2
-  alter vp dc = $&vpv
-  alter vn dc = $&vnv
-  run
-  meas tran tck when v(clk)={vdd / 2} rise=1
-  if $dv > 0
-    meas tran tout when v(outp)={vdd / 2} rise=1
-  else
-    meas tran tout when v(outn)={vdd / 2} rise=1
-  end
-  let dly = (tout - tck) * 1e12
-  echo RESULT delay[$dv] $&dly
-  destroy all
-end
-echo RESULT done 1
-.endc
-.end
-"""
-
-
-def latch_offset_deck(dut: Path, lib: bool, corner: str = "tt", mc_seed: int | None = None) -> str:
-    head, vdd, vcm, per = _latch_head(dut, lib, corner, mc_seed)
+        libline = f".lib {spice_lib()} {'tt_mm' if mc_seed is not None else 'tt'}\n.temp 27\n"
     tend = 1e-9 + per / 2 - 50e-12
     mc = f"setseed {mc_seed}\nmc_source\n" if mc_seed is not None else ""
-    return head + f""".tran 2p {tend:g}
+    return f"""* signlatchport hand-over latch offset bench
+{libline}.include {dut}
+vdd vdd 0 dc {vdd}
+vclk clk 0 pulse(0 {vdd} 1n {edge:g} {edge:g} {per / 2 - edge:g} {per:g})
+vp inp 0 dc {vcm}
+vn inn 0 dc {vcm}
+x1 clk inp inn outp outn vdd 0 strongarm
+cp outp 0 {c.cload:g}
+cn outn 0 {c.cload:g}
+.option method=gear
+.tran 2p {tend:g}
 .control
 {mc}let lo = -0.05
 let hi = 0.05
@@ -105,10 +105,10 @@ echo RESULT done 1
 """
 
 
-def ron_deck(dut: Path, lib: bool, corner: str = "tt") -> str:
+def ron_deck(dut: Path, lib: bool) -> str:
     c = specmod.load().cond("sh")
     vdd, per = c["vdd_v"], 1.0 / c["fs_hz"]
-    libline = f".lib {spice_lib()} {corner}\n.temp {specmod.CORNERS[corner]}\n" if lib else ""
+    libline = f".lib {spice_lib()} tt\n.temp 27\n" if lib else ""
     vins = " ".join(f"{v:g}" for v in VIN_RON_V)
     h = DV_RON_V / 2
     return f"""* signlatchport hand-over switch Ron bench (hold first, then track)
@@ -145,13 +145,11 @@ def _series(res: dict[str, float], name: str, keys) -> np.ndarray:
         raise SimError(f"bench result {e} missing (got {sorted(res)})") from None
 
 
-def worse_delays_ps(res: dict[str, float]) -> dict[float, float]:
-    """|dv| -> worse of the two polarities (ps)."""
-    d = _series(res, "delay", DV_DELAY_V)
-    out: dict[float, float] = {}
-    for dv, v in zip(DV_DELAY_V, d):
-        out[abs(dv)] = max(out.get(abs(dv), -math.inf), float(v))
-    return out
+def _write(folder: Path, name: str, text: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / name
+    p.write_text(text)
+    return p
 
 
 # ---- calibration -------------------------------------------------------------------------
@@ -168,90 +166,108 @@ def fit_ron(vin: np.ndarray, ron: np.ndarray) -> dict[str, float]:
     return {"ron0": float(c[2]), "k": float(c[1] / c[2]), "k2": float(c[0] / c[2])}
 
 
+def schematic_netlists(out: Path) -> dict[str, Path]:
+    """cell -> <out>/<cell>.spice, the schematic form of every block with a model."""
+    paths = {}
+    for b in blocks.BLOCKS.values():
+        if b.va_module:
+            paths[b.cell] = out / f"{b.cell}.spice"
+            spice.write(b.schematic_cell(), paths[b.cell])
+    return paths
+
+
+def va_wrappers(out: Path, params: dict[str, dict[str, float]] | None = None) -> dict[str, Path]:
+    """cell -> wrapper netlist of its model (committed defaults unless params[cell] overrides),
+    with the compiled models loaded by out/.spiceinit."""
+    from ..views import va_wrapper
+    params = params or {}
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for b in blocks.BLOCKS.values():
+        if b.va_module:
+            paths[b.cell] = _write(out, f"{b.cell}.spice",
+                                   va_wrapper(b.drawn(), b.va_module, params.get(b.cell)))
+    tools.load_all_va(out)
+    return paths
+
+
+def transistor_runs(build: Path, jobs: int) -> tuple[dict[float, float], np.ndarray]:
+    """Delay (ps) and Ron (ohm) of the schematic transistor netlists."""
+    gen = schematic_netlists(build / "gen")
+    d = latch_delay_deck(gen["strongarm"], build / "run_tr" / "delay")
+    r = _write(build / "run_tr", "ron.cir", ron_deck(gen["bootstrap_sh"], True))
+    _, rr = run_many([d, r], jobs=jobs, progress=False)
+    return latch_delays(d), _series(rr, "ron", VIN_RON_V)
+
+
+def calibrate(build: Path = tools.BUILD, jobs: int = 2) -> dict[str, dict[str, float]]:
+    """Model parameters from the transistor benches. Delay: fit of the delay law through the
+    10 mV and 300 mV transistor points, then one correction of t0 and tau by the model's own
+    residuals there (its clock-delay chain and output filter are not an exact pure delay).
+    Ron: least squares over the swept input; chold: the spec's hold capacitor. vos stays 0
+    (the nominal latch has no offset)."""
+    tr_delay, tr_ron = transistor_runs(build, jobs)
+    vdd = L.conditions().vdd
+    t0, tau = fit_delay(tr_delay[0.01], tr_delay[0.3], vdd)
+    latch = {"t0": t0, "tau": tau, "vfs": vdd}
+    sw = fit_ron(np.array(VIN_RON_V), tr_ron) | {"chold": specmod.load().cond("sh")["chold_f"]}
+    va = va_wrappers(build / "va_cal", {"strongarm": latch, "bootstrap_sh": sw})
+    deck = latch_delay_deck(va["strongarm"], build / "va_cal")  # folder of its .spiceinit
+    run_many([deck], jobs=1, progress=False)
+    m = latch_delays(deck)
+    e_t0, e_tau = fit_delay(m[0.01] - tr_delay[0.01], m[0.3] - tr_delay[0.3], vdd)
+    latch["t0"], latch["tau"] = t0 - e_t0, tau - e_tau
+    return {"strongarm": latch, "bootstrap_sh": sw}
+
+
 @dataclass
 class Comparison:
-    tr_delay_ps: dict[float, float]
-    va_delay_ps: dict[float, float]
+    tr_delay_ps: dict[float, float]      # schematic transistor netlist, python deck
+    va_delay_ps: dict[float, float]      # committed Verilog-A model, same deck
     tr_offset_mv: float
     va_offset_mv: float
     vin_v: np.ndarray
     tr_ron_ohm: np.ndarray
     va_ron_ohm: np.ndarray
-    latch_pars: dict[str, float]
-    switch_pars: dict[str, float]
-    xs_tr_delay_ps: dict[float, float]
-    xs_va_delay_ps: dict[float, float]
-    py_tr_delay_ps: dict[float, float]
-    xs_tr_ron_ohm: np.ndarray
+    view_delay_ps: dict[float, float]    # committed view (drawn form), python deck
+    view_ron_ohm: np.ndarray
+    xs_tr_delay_ps: dict[float, float]   # xschem bench, view symbol
+    xs_va_delay_ps: dict[float, float]   # xschem bench, Verilog-A symbol
+    xs_tr_ron_ohm: np.ndarray            # xschem bench at 0, 0.6, 1.2 V
 
 
-def _write(folder: Path, name: str, text: str) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    p = folder / name
-    p.write_text(text)
-    return p
-
-
-def compare(mc_seed: int = 3, jobs: int = 4, build: Path = tools.BUILD) -> Comparison:
-    """Run transistor benches (tt; offset with one mismatch draw), calibrate the Verilog-A
-    models from them, run the same benches and the xschem benches on both views."""
-    gen = tools.write_transistor_netlists(build / "gen")
-    rt = build / "run_tr"
-    decks = [_write(rt, "delay.cir", latch_delay_deck(gen / "strongarm.spice", True)),
-             _write(rt, "offset.cir", latch_offset_deck(gen / "strongarm.spice", True,
-                                                        mc_seed=mc_seed)),
-             _write(rt, "ron.cir", ron_deck(gen / "bootstrap_sh.spice", True)),
-             tools.netlist_xschem("tb_strongarm", gen, build / "xs_tr"),
-             tools.netlist_xschem("tb_bootstrap_sh", gen, build / "xs_tr")]
-    r_delay, r_off, r_ron, x_delay, x_ron = run_many(decks, jobs=jobs, progress=False)
-    tr_delay = worse_delays_ps(r_delay)
-    tr_ron = _series(r_ron, "ron", VIN_RON_V)
-    vin = np.array(VIN_RON_V)
-    vdd = specmod.load().cond("latch")["vdd_v"]
-    latch_pars, switch_pars = calibrate(tr_delay, vin, tr_ron, vdd, build)
-
-    va = tools.write_va_wrappers(latch_pars, switch_pars, build / "va")
-    va_mc = tools.write_va_wrappers(latch_pars | {"vos": r_off["offset"] * 1e-3}, switch_pars,
-                                    build / "va_mc")
-    rv = build / "run_va"
-    tools.write_spiceinit(rv, [tools.compile_va(m) for m in tools.VA_OF.values()])
-    xs_va = build / "xs_va"
-    tools.write_spiceinit(xs_va, [tools.compile_va(m) for m in tools.VA_OF.values()])
-    vdecks = [_write(rv, "delay.cir", latch_delay_deck(va / "strongarm.spice", False)),
-              _write(rv, "offset.cir", latch_offset_deck(va_mc / "strongarm.spice", False)),
-              _write(rv, "ron.cir", ron_deck(va / "bootstrap_sh.spice", False)),
-              tools.netlist_xschem("tb_strongarm", va, xs_va)]
-    v_delay, v_off, v_ron, xv_delay = run_many(vdecks, jobs=jobs, progress=False)
-    xs_d = _series(x_delay, "delay", (0.01, -0.01, 0.3, -0.3))
-    xv_d = _series(xv_delay, "delay", (0.01, -0.01, 0.3, -0.3))
+def compare(mc_seed: int = 3, jobs: int = 3, build: Path = tools.BUILD) -> Comparison:
+    """Transistor benches (tt; offset with one mismatch draw) against the committed models,
+    and the xschem benches on the committed views and models."""
+    gen = schematic_netlists(build / "gen")
+    view = {c: tools.VIEWS / c / f"{c}.spice" for c in gen}
+    va = va_wrappers(build / "va")
+    decks = [latch_delay_deck(gen["strongarm"], build / "run_tr" / "delay"),
+             _write(build / "run_tr", "offset.cir",
+                    latch_offset_deck(gen["strongarm"], True, mc_seed=mc_seed)),
+             _write(build / "run_tr", "ron.cir", ron_deck(gen["bootstrap_sh"], True)),
+             latch_delay_deck(view["strongarm"], build / "run_view" / "delay"),
+             _write(build / "run_view", "ron.cir", ron_deck(view["bootstrap_sh"], True)),
+             tools.netlist_xschem("tb_strongarm", build / "xs_tr"),
+             tools.netlist_xschem("tb_bootstrap_sh", build / "xs_tr"),
+             latch_delay_deck(va["strongarm"], build / "va"),
+             _write(build / "va", "ron.cir", ron_deck(va["bootstrap_sh"], False))]
+    xs_va = tools.netlist_xschem("tb_strongarm", build / "xs_va", "va")
+    tools.load_all_va(xs_va.parent)
+    decks.append(xs_va)
+    r = run_many(decks, jobs=jobs, progress=False)
+    off = r[1]["offset"]
+    vo = build / "va_mc"
+    va_mc = va_wrappers(vo, {"strongarm": {"vos": off * 1e-3}})
+    v_off = run_many([_write(vo, "offset.cir", latch_offset_deck(va_mc["strongarm"], False))],
+                     jobs=1, progress=False)[0]
+    xs = {k: max(_series(res, "delay", (k, -k))) for res in (r[5],) for k in (0.01, 0.3)}
+    xv = {k: max(_series(r[9], "delay", (k, -k))) for k in (0.01, 0.3)}
     return Comparison(
-        tr_delay_ps=tr_delay, va_delay_ps=worse_delays_ps(v_delay),
-        tr_offset_mv=r_off["offset"], va_offset_mv=v_off["offset"],
-        vin_v=vin, tr_ron_ohm=tr_ron, va_ron_ohm=_series(v_ron, "ron", VIN_RON_V),
-        latch_pars=latch_pars, switch_pars=switch_pars,
-        xs_tr_delay_ps={0.01: max(xs_d[:2]), 0.3: max(xs_d[2:])},
-        xs_va_delay_ps={0.01: max(xv_d[:2]), 0.3: max(xv_d[2:])},
-        py_tr_delay_ps={k: tr_delay[k] for k in (0.01, 0.3)},
-        xs_tr_ron_ohm=_series(x_ron, "ron", (0.0, 0.6, 1.2)))
-
-
-def calibrate(tr_delay: dict[float, float], vin: np.ndarray, ron: np.ndarray,
-              vdd: float, build: Path) -> tuple[dict[str, float], dict[str, float]]:
-    """Verilog-A parameters from transistor results. Delay: fit of the delay law through the
-    10 mV and 300 mV transistor points, then one correction of t0 and tau by the model's own
-    residuals there (its clock-delay chain and output filter are not an exact pure delay).
-    Ron: least squares over the swept input. vos = 0 (the nominal latch has no offset; the
-    offset comparison sets vos to one transistor mismatch draw, see compare())."""
-    t0, tau = fit_delay(tr_delay[0.01], tr_delay[0.3], vdd)
-    pars = {"vos": 0.0, "t0": t0, "tau": tau, "vfs": vdd}
-    sw = fit_ron(vin, ron) | {"chold": specmod.load().cond("sh")["chold_f"]}
-    va = tools.write_va_wrappers(pars, sw, build / "va_cal")
-    rv = build / "run_cal"
-    tools.write_spiceinit(rv, [tools.compile_va(m) for m in tools.VA_OF.values()])
-    res = run_many([_write(rv, "delay.cir", latch_delay_deck(va / "strongarm.spice", False))],
-                   jobs=1, progress=False)[0]
-    m = worse_delays_ps(res)
-    # model residuals (ps) -> equivalent error of (t0, tau) in the same two-point fit
-    e_t0, e_tau = fit_delay(m[0.01] - tr_delay[0.01], m[0.3] - tr_delay[0.3], vdd)
-    pars["t0"], pars["tau"] = t0 - e_t0, tau - e_tau
-    return pars, sw
+        tr_delay_ps=latch_delays(decks[0]), va_delay_ps=latch_delays(decks[7]),
+        tr_offset_mv=off, va_offset_mv=v_off["offset"],
+        vin_v=np.array(VIN_RON_V), tr_ron_ohm=_series(r[2], "ron", VIN_RON_V),
+        va_ron_ohm=_series(r[8], "ron", VIN_RON_V),
+        view_delay_ps=latch_delays(decks[3]), view_ron_ohm=_series(r[4], "ron", VIN_RON_V),
+        xs_tr_delay_ps=xs, xs_va_delay_ps=xv,
+        xs_tr_ron_ohm=_series(r[6], "ron", (0.0, 0.6, 1.2)))

@@ -41,9 +41,24 @@ def subckt(cell: Cell) -> str:
     return "\n".join(lines) + "\n"
 
 
+# ngspice picks a BSIM model bin by the instance's total W unless `wnflag` is set, while the
+# bin's size equations are evaluated at the finger width W/nf: a multi-finger device then runs
+# with another bin's parameters. Measured (tt, nfet_01v8_lvt, L 0.5): W 4.75 nf 5 (0.95 um
+# fingers, the drawn input-pair halves) stops with "Fatal: Pclm = -0.217 is not positive";
+# W 9.5 nf 4 loads but gives 11.5 % more drain current than four 2.375 um devices. The kit's
+# ngspice init (libs.tech/combined/spinit, ngbehavior=hsa) and its xschem test benches select
+# bins by W/nf; the netlist carries the option so every deck that includes it does the same.
+BINNING = ".option wnflag=1"
+
+
 def netlist(cell: Cell) -> str:
-    """The cell and every sub-cell it instantiates, leaves first."""
-    return "\n".join(subckt(c) for c in cell.subcells() + [cell])
+    """The cell and every sub-cell it instantiates, leaves first, after BINNING when the cell
+    holds a multi-finger MOS."""
+    cells = cell.subcells() + [cell]
+    mos_nf = any(d.nf > 1 and d.kind in ("nmos", "pmos") for c in cells for d in c.devices)
+    head = (f"* {cell.name}: multi-finger MOS, kit model bins chosen by finger width W/nf\n"
+            f"{BINNING}\n") if mos_nf else ""
+    return head + "\n".join(subckt(c) for c in cells)
 
 
 def write(cell: Cell, path) -> None:
