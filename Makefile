@@ -8,7 +8,7 @@ RUNS  ?= 40
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
+.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info report datasheet check-spec test clean
 
 all: gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
 
@@ -28,8 +28,18 @@ layout: gen
 	$(PY) -m signlatchport.cells.strongarm_layout
 	$(PY) -m signlatchport.cells.bootstrap_sh_layout
 
+# Hand-over: views equal the generators, LEF read-back, OpenROAD macro + pin access,
+# netgen and KLayout LVS, Verilog-A models and xschem benches (build/results/handover.json).
 handover: gen
 	$(PY) -m signlatchport.handover
+
+# Refresh the committed views (views/<cell>/) deliberately; `make test` fails while they differ.
+views: venv
+	$(PY) -m signlatchport.views
+
+# Fit the Verilog-A models on the transistor benches: defaults in hdl/*.va, then the views.
+va-cal: venv
+	$(PY) -m signlatchport.handover.calibrate -j $(J)
 
 report: venv
 	$(PY) -m signlatchport.postlayout

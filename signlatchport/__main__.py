@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .pdk import ToolError, pdk_root, spice_lib, tool
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout", "xschem", "openvaf")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "xschem", "openvaf", "openroad")
 
 
 def toolcheck() -> None:
