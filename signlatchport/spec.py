@@ -7,8 +7,19 @@ from pathlib import Path
 
 SPEC_FILE = Path(__file__).resolve().parent.parent / "spec" / "signlatchport.toml"
 CORNERS = {"tt": 27.0, "ss": -40.0, "ff": 125.0}  # corner -> temperature (C); the explicit list
+# Cross corners for information rows only (no spec line may name them): the kit's sf/fs
+# sections at 27 C. Which device is fast in each is checked by drain current (sim/info.py).
+INFO_CORNERS = {"sf": 27.0, "fs": 27.0}
 BOUNDS = ("max", "min")
 VIEWS = ("schematic", "extracted")
+
+
+def temperature(corner: str) -> float:
+    """Temperature (C) of a spec corner or an information corner."""
+    t = {**CORNERS, **INFO_CORNERS}
+    if corner not in t:
+        raise KeyError(f"unknown corner '{corner}' (spec: {list(CORNERS)}, info: {list(INFO_CORNERS)})")
+    return t[corner]
 
 
 class SpecError(ValueError):

@@ -194,13 +194,20 @@ def _add(d: dict, a: str, b: str, v: float) -> None:
 def reduce_rc(text: str, tau_max: float = TAU_MAX, deg_max: int = DEG_MAX) -> tuple[str, dict]:
     """Eliminate internal RC nodes with C/G < tau_max from one flat .subckt of Magic (R, C, X
     lines); return (netlist text, statistics). Ports and device terminals are never removed;
-    zero-valued capacitors are dropped (exact)."""
+    zero-valued capacitors are dropped (exact). Deterministic: R and C lines are taken in sorted
+    order and written sorted, so the same extraction gives the same netlist whatever order
+    Magic wrote its elements in (it varies between runs: the latch's coupling capacitors came
+    out in another order, which moved the extracted S/H SFDR in its last digits)."""
     head, devs, tail = [], [], []
     g: dict = defaultdict(dict)   # node -> {neighbour: conductance}
     c: dict = defaultdict(dict)   # node -> {other node: capacitance}
     keep: set = set()
     n_r = n_c = 0
-    for ln in text.splitlines():
+    lines = text.splitlines()
+    is_rc = [bool(ln.split()) and ln.split()[0][0].upper() in "RC" for ln in lines]
+    rc = sorted((ln for ln, x in zip(lines, is_rc) if x),      # by nodes and value, not name
+                key=lambda ln: (ln.split()[0][0].upper(), ln.split()[1:]))
+    for ln in [ln for ln, x in zip(lines, is_rc) if not x] + rc:
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue
@@ -264,9 +271,9 @@ def reduce_rc(text: str, tau_max: float = TAU_MAX, deg_max: int = DEG_MAX) -> tu
             if i not in keep:
                 heapq.heappush(heap, (tau(i), i))
     out = head + devs
-    pairs = [(a, b, v) for a in g for b, v in g[a].items() if a < b]
+    pairs = sorted((a, b, v) for a in g for b, v in g[a].items() if a < b)
     out += [f"R{i} {a} {b} {1.0 / v:.6g}" for i, (a, b, v) in enumerate(pairs)]
-    caps = [(a, b, v) for a in c for b, v in c[a].items() if a < b]
+    caps = sorted((a, b, v) for a in c for b, v in c[a].items() if a < b)
     out += [f"C{i} {a} {b} {v:.6g}" for i, (a, b, v) in enumerate(caps)]
     stats = dict(tau_max_s=tau_max, deg_max=deg_max, r_in=n_r, c_in=n_c, r_out=len(pairs),
                  c_out=len(caps), nodes_eliminated=gone)

@@ -164,7 +164,7 @@ def write_dut(params: StrongArmParams, path: Path) -> Path:
 
 def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
           comp: Comparator = STRONGARM) -> dict:
-    return dict(corner=corner, temp=specmod.CORNERS[corner], dut=dut.resolve(), seed=seed,
+    return dict(corner=corner, temp=specmod.temperature(corner), dut=dut.resolve(), seed=seed,
                 vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep,
                 xdut=comp.instance())
 
@@ -497,7 +497,13 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
     if offsets:
         fig, ax = plt.subplots()
         for k, o in offsets.items():
-            ax.hist(o * 1e3, bins=20, alpha=0.6, label=f"{k}: sigma {np.std(o, ddof=1) * 1e3:.2f} mV")
+            mu, sg = np.mean(o) * 1e3, np.std(o, ddof=1) * 1e3
+            _, edges, patches = ax.hist(o * 1e3, bins=20, alpha=0.6,
+                                        label=f"{k}: {o.size} runs, sigma {sg:.2f} mV")
+            x = np.linspace(edges[0] - sg, edges[-1] + sg, 200)   # Gaussian fit, same area
+            ax.plot(x, o.size * (edges[1] - edges[0]) / (sg * math.sqrt(2 * math.pi))
+                    * np.exp(-0.5 * ((x - mu) / sg) ** 2), color=patches[0].get_facecolor()[:3],
+                    label=f"{k}: Gaussian fit, mean {mu:.2f} mV")
         ax.set(xlabel="input offset (mV)", ylabel="runs", title="offset, mismatch Monte Carlo")
         ax.legend()
         fig.savefig(out / "offset_hist.png", dpi=120)
