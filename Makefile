@@ -8,7 +8,7 @@ RUNS  ?= 40
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
+.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec release-check test clean
 
 all: gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
 
@@ -62,6 +62,10 @@ mc: gen
 
 check-spec: venv
 	$(PY) -m signlatchport.results
+
+# No release is tagged while spec/unmet.toml holds a row: prints the list, exits 1 if not empty.
+release-check: venv
+	$(PY) -m signlatchport.unmet
 
 datasheet: venv
 	$(PY) -m signlatchport.datasheet

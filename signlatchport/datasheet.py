@@ -35,7 +35,8 @@ def _fmt(v) -> str:
 def margin(row: results.Row) -> str:
     if row.limit is None or row.bound is None:
         return ""
-    m = (row.limit - row.value) if row.bound == "max" else (row.value - row.limit)
+    m = {"max": row.limit - row.value, "abs_max": row.limit - abs(row.value)}.get(
+        row.bound, row.value - row.limit)
     return f"{m:+.3g}"
 
 

@@ -58,29 +58,43 @@ def merge() -> Path:
 
 
 def check(spec=None, path: Path = SUMMARY, out=sys.stdout) -> int:
-    """Print the spec table; return the number of failing or missing lines."""
+    """Print the spec table, each line with the brief's figure and, on its first corner, why it
+    was revised; return the number of failing or missing lines."""
     spec = spec or specmod.load()
     rows = load_rows(path) if Path(path).exists() else []
     bad = 0
-    out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>14}  result\n")
+    out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>18}  "
+              f"{'result':7} {'brief':18} revised\n")
     for ln in spec.lines:
-        for c in ln.corners:
+        lim = f"{ln.bound} {ln.limit:g} {ln.unit}"
+        brief = ln.brief_text().removeprefix("brief").strip(" :")
+        for i, c in enumerate(ln.corners):
+            note = ln.revised if i == 0 else ""
+            head = f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6}"
             hit = [r for r in rows if (r.block, r.measure, r.view, r.corner) == (*ln.key, c)]
             if not hit:
                 bad += 1
-                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {'-':>12} "
-                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  MISSING\n")
+                out.write(f"{head} {'-':>12} {lim:>18}  {'MISSING':7} {brief:18} {note}\n")
                 continue
             for r in hit:
                 ok = ln.passes(r.value)
                 bad += not ok
-                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {r.value:12.4g} "
-                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  {'pass' if ok else 'FAIL'}\n")
+                out.write(f"{head} {r.value:12.4g} {lim:>18}  {'pass' if ok else 'FAIL':7} "
+                          f"{brief:18} {note}\n")
     return bad
 
 
-if __name__ == "__main__":
+def main() -> int:
+    """`make check-spec`: merge, print the table and the one list of unmet figures; exit 1 on
+    any failing or missing line."""
+    from . import unmet
     merge()
     n = check()
     print(f"check-spec: {n} line(s) failing or missing")
-    sys.exit(1 if n else 0)
+    print()
+    unmet.report()
+    return 1 if n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

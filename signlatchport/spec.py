@@ -7,8 +7,10 @@ from pathlib import Path
 
 SPEC_FILE = Path(__file__).resolve().parent.parent / "spec" / "signlatchport.toml"
 CORNERS = {"tt": 27.0, "ss": -40.0, "ff": 125.0}  # corner -> temperature (C); the explicit list
-BOUNDS = ("max", "min")
+BOUNDS = ("max", "min", "abs_max")  # abs_max: |value| <= limit (e.g. a systematic offset)
 VIEWS = ("schematic", "extracted")
+REQUIRED = ("block", "measure", "bound", "limit", "unit", "corners", "view", "reason")
+OPTIONAL = ("conditions", "brief", "revised")
 
 
 class SpecError(ValueError):
@@ -26,13 +28,24 @@ class SpecLine:
     view: str
     reason: str
     conditions: dict = field(default_factory=dict)
+    brief: float | str | None = None  # the brief's figure; "none": the brief had no such line;
+    #                                   None: not stated in the spec file
+    revised: str = ""            # why and when the line departs from the brief (added or changed)
 
     @property
     def key(self) -> tuple[str, str, str]:
         return (self.block, self.measure, self.view)
 
     def passes(self, value: float) -> bool:
+        if self.bound == "abs_max":
+            return abs(value) <= self.limit
         return value <= self.limit if self.bound == "max" else value >= self.limit
+
+    def brief_text(self) -> str:
+        """The brief's figure beside the line: 'brief 80 fJ', or 'brief: none'."""
+        if self.brief is None:
+            return "brief: not stated"
+        return "brief: none" if self.brief == "none" else f"brief {self.brief:g} {self.unit}"
 
 
 @dataclass(frozen=True)
@@ -51,6 +64,27 @@ class Spec:
         return dict(self.conditions.get(block, {}))
 
 
+def _brief(raw: dict, where: str) -> tuple[float | str | None, str]:
+    """Optional keys `brief` (the brief's number, or "none" for a line the brief did not have)
+    and `revised` (text). A line whose limit differs from its brief figure, or that the brief
+    did not have, must say why in `revised`."""
+    if "brief" not in raw:
+        if "revised" in raw:
+            raise SpecError(f"{where}: 'revised' given without 'brief'")
+        return None, ""
+    b = raw["brief"]
+    if isinstance(b, bool) or not (isinstance(b, (int, float)) or b == "none"):
+        raise SpecError(f"{where}: brief must be a number or \"none\", not {b!r}")
+    rev = raw.get("revised", "")
+    if not isinstance(rev, str):
+        raise SpecError(f"{where}: revised must be a string, not {rev!r}")
+    brief = b if b == "none" else float(b)
+    if (brief == "none" or brief != float(raw["limit"])) and not rev.strip():
+        raise SpecError(f"{where}: limit {raw['limit']} differs from brief {b!r}: "
+                        f"'revised' must give the reason")
+    return brief, rev.strip()
+
+
 def load(path: Path | str = SPEC_FILE) -> Spec:
     path = Path(path)
     try:
@@ -62,9 +96,12 @@ def load(path: Path | str = SPEC_FILE) -> Spec:
     lines = []
     for i, raw in enumerate(data.get("line", [])):
         where = f"{path}: [[line]] #{i + 1} ({raw.get('block', '?')}/{raw.get('measure', '?')})"
-        for k in ("block", "measure", "bound", "limit", "unit", "corners", "view", "reason"):
+        for k in REQUIRED:
             if k not in raw:
                 raise SpecError(f"{where}: missing '{k}'")
+        unknown = sorted(set(raw) - set(REQUIRED) - set(OPTIONAL))
+        if unknown:
+            raise SpecError(f"{where}: unknown keys {unknown} (known: {list(REQUIRED + OPTIONAL)})")
         if raw["bound"] not in BOUNDS:
             raise SpecError(f"{where}: bound '{raw['bound']}' not in {BOUNDS}")
         if raw["view"] not in VIEWS:
@@ -76,9 +113,10 @@ def load(path: Path | str = SPEC_FILE) -> Spec:
             raise SpecError(f"{where}: limit must be a number")
         if not str(raw["reason"]).strip():
             raise SpecError(f"{where}: empty reason")
+        brief, revised = _brief(raw, where)
         lines.append(SpecLine(raw["block"], raw["measure"], raw["bound"], float(raw["limit"]),
                               raw["unit"], tuple(raw["corners"]), raw["view"], raw["reason"],
-                              dict(raw.get("conditions", {}))))
+                              dict(raw.get("conditions", {})), brief, revised))
     if not lines:
         raise SpecError(f"{path}: no [[line]] entries")
     keys = [ln.key for ln in lines]

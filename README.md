@@ -18,7 +18,7 @@ holds `sky130A`; a missing one stops with one line naming it.
 
 Other targets: `gen`, `analysis`, `drc`, `lvs`, `pex`, `sim`, `sim-pex`, `attribution` (which
 extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo), `report`,
-`check-spec`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
+`check-spec`, `release-check`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
 Carlo count of `make sim`.
 
 ## Layout of the repository
@@ -36,7 +36,13 @@ Carlo count of `make sim`.
 
 Results: every bench writes rows to `build/results/`, merged into `build/summary.json`
 (block, measure, corner, temperature, view, value, unit, limit, bound, pass, command);
-`make check-spec` prints the table and fails on any failing or missing spec line.
+`make check-spec` prints the table (each line beside the brief's figure and the reason it was
+revised) and the list of unmet figures, and fails on any failing or missing spec line.
+
+Figures not yet met live in one list, `spec/unmet.toml` (block, kind, measure, corner, view,
+cause); the tests require the set of failures to equal it, and `.ci/run` prints it at the end of
+every run. **No release is tagged while that list holds a row:** `make release-check` prints it
+and exits non-zero until it is empty.
 
 ## Status
 
@@ -50,7 +56,7 @@ changed. The offset line passes in CI's 40 runs (3.58 mV) but `make mc` (500 run
 4.12 mV: the true sigma is at the 4 mV limit. The measured figures are in docs/datasheet.md
 (written by `make datasheet`), schematic against extracted in docs/postlayout.md (`make report`),
 the port from seed 001 in docs/port_report.md; known deviations with their causes are listed in
-tests/deviations.py.
+spec/unmet.toml.
 
 Since session 3 every bench is reproducible from its seed, noise included: ngspice's trnoise
 ignores `setseed`, so the latch noise bench and the S/H kT/C FFT inject seeded numpy samples as
