@@ -16,6 +16,8 @@ from ..pdk import ToolError
 
 OUT = results.BUILD / "checks"
 BLOCK = {"strongarm": "latch", "bootstrap_sh": "sh"}  # cell -> spec block name
+# rows of `drc`: both DRC decks, the guard-ring check (checks/rings.py), Magic's antennacheck
+DRC_MEASURES = ("drc_klayout", "drc_magic", "guard_ring_gaps", "antenna_magic")
 
 
 def _views(name: str) -> tuple[str, Path, Path] | None:
@@ -34,7 +36,7 @@ def _views(name: str) -> tuple[str, Path, Path] | None:
 
 def check_one(kind: str, name: str) -> dict:
     """One cell, one check kind -> {'cell', 'rows': [(measure, value, unit)], 'ok', 'note', 's'}."""
-    from . import drc, lvs, pex
+    from . import antenna, drc, lvs, pex, rings
     t0 = time.time()
     v = _views(name)
     if v is None:  # nothing was checked: that is a failure, never a clean result
@@ -46,9 +48,14 @@ def check_one(kind: str, name: str) -> dict:
         if kind == "drc":
             k = drc.klayout_drc(gd, cell, d / "drc_klayout")
             m = drc.magic_drc(gd, cell, d / "drc_magic")
-            rows = [("drc_klayout", drc.total(k), "count"), ("drc_magic", drc.total(m), "count")]
-            note = "; ".join(f"{r}:{n}" for r, n in sorted({**k, **m}.items()))
-            ok = not k and not m
+            g = rings.ring_check(gd, cell, d / "rings")
+            a = antenna.magic_antenna(gd, cell, d / "antenna")
+            rows = [("drc_klayout", drc.total(k), "count"), ("drc_magic", drc.total(m), "count"),
+                    ("guard_ring_gaps", g.violations, "count"), ("antenna_magic", a.count, "count")]
+            note = "; ".join([f"{r}:{n}" for r, n in sorted({**k, **m}.items())]
+                             + [f"rings: {g.summary()}"]
+                             + [f"antenna {pl} ratio {x:g} > {lim:g}" for pl, x, lim in a.violations])
+            ok = not k and not m and not g.violations and not a.count
         elif kind == "lvs":
             r = lvs.lvs(gd, sp, cell, d / "lvs")
             rows = [("lvs_match", 1.0 if r.match else 0.0, "bool")]
@@ -61,8 +68,8 @@ def check_one(kind: str, name: str) -> dict:
             ok, note = True, str(p)
     except ToolError as e:  # CheckError included: the check could not prove its result
         ok, note = False, str(e)
-        rows = [({"drc": "drc_klayout", "lvs": "lvs_match", "pex": "pex_ok"}[kind],
-                 float("nan") if kind == "drc" else 0.0, "count" if kind == "drc" else "bool")]
+        rows = ([(m_, float("nan"), "count") for m_ in DRC_MEASURES] if kind == "drc" else
+                [({"lvs": "lvs_match", "pex": "pex_ok"}[kind], 0.0, "bool")])
     return {"cell": cell, "rows": rows, "ok": ok, "note": note, "s": time.time() - t0}
 
 

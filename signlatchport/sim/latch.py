@@ -48,6 +48,8 @@ GLITCH_VD = 3e-4               # V, input of the informational glitch run (losin
 NOISE_GAMMA = 1.0              # channel thermal-noise factor (same as analysis/latch.py GAMMA)
 VRANGE = 0.05                  # V, offset bisection range +-
 RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
+SYS_VRANGE = 0.3               # V, +- range of the systematic-offset bisection (nominal models):
+#                                wide enough to measure, not clip, a grossly asymmetric pair
 MC_CHUNK = 20                  # Monte Carlo runs per deck (seed * 1000 + deck index); 500 runs = 25 decks
 BENCHES = ("tran", "noise", "offset", "ref")
 # Extracted view: only what its spec lines need (delay_10mV, energy, kickback_peak, leakage at
@@ -326,6 +328,32 @@ def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
     return out
 
 
+def systematic_deck(c: Cond, corner: str, dut: Path, d: Path, tstep: float = 2e-12,
+                    comp: Comparator = STRONGARM) -> Path:
+    """One bisection of the input offset on the nominal model section (`corner`, no mismatch):
+    the systematic offset of the netlist, deterministic. Same deck as the Monte Carlo (1 run)."""
+    return render("latch_mc.cir.j2", d / "sys.cir", runs=1, vrange=SYS_VRANGE,
+                  resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9,
+                  **_base(c, corner, dut, 1, tstep, comp))
+
+
+def systematic_value(res: dict, where: str) -> float:
+    """The systematic offset [V] from a systematic_deck's results (SimError at the range edge)."""
+    if "off_0" not in res:
+        raise SimError(f"{where}: no systematic offset result")
+    v = float(res["off_0"])
+    if abs(v) > SYS_VRANGE - 2 * RESOLUTION:
+        raise SimError(f"{where}: systematic offset at the +-{SYS_VRANGE} V bisection limit")
+    return v
+
+
+def systematic_offset(netlist: Path, corner: str = "tt", out: Path = BUILD / "systematic",
+                      comp: Comparator = STRONGARM) -> float:
+    """Systematic input offset [V] of a comparator netlist at one corner (one ngspice run)."""
+    deck = systematic_deck(conditions(), corner, Path(netlist), Path(out) / corner, comp=comp)
+    return systematic_value(run_many([deck], jobs=1, progress=False)[0], str(deck))
+
+
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
@@ -364,10 +392,13 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                              **_base(c, k, dut, seed, comp=comp))
     mc_decks = {}
     mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext else MC_CORNERS
+    sys_decks = {}
     for k in [m for m in mc_corners if m in corners and "offset" in only]:
         for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
                                            MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
             mc_decks[(k, i)] = d
+        sys_decks[k] = systematic_deck(c, k, dut, out / f"sys_{k}",
+                                       MC_TSTEP_EXTRACTED if ext else 2e-12, comp)
     if comp.ref_params is None:
         only = tuple(b for b in only if b != "ref")
     else:
@@ -379,7 +410,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                                      csrc=TINY_C, hold=False)],
                           **_base(ref, "tt", seed_dut, seed, comp=comp))
     all_decks = (list(gm_decks.values()) + (decks if "tran" in only else [])
-                 + list(mc_decks.values()) + ([ref_deck] if "ref" in only else []))
+                 + list(mc_decks.values()) + list(sys_decks.values())
+                 + ([ref_deck] if "ref" in only else []))
     print(f"{blk} benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
           f"-j {jobs}", flush=True)
     res = dict(zip(all_decks, run_many(all_decks, jobs=jobs)))
@@ -445,7 +477,12 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         s, lo, hi = M.sigma_ci(offs)
         row("offset_sigma", k, s * 1e3, "mV", f"{offs.size} runs ({k}_mm), 95 % CI "
             f"{lo * 1e3:.3f}..{hi * 1e3:.3f} mV, bisection to {RESOLUTION * 1e3:.2f} mV")
-        row("offset_mean", k, float(np.mean(offs)) * 1e3, "mV", f"{offs.size} runs ({k}_mm)")
+        row("offset_mc_mean", k, float(np.mean(offs)) * 1e3, "mV", f"{offs.size} runs ({k}_mm), "
+            f"information (sampling error sigma/sqrt(runs))")
+    for k, d in sys_decks.items():
+        row("offset_mean", k, systematic_value(res[d], str(d)) * 1e3, "mV",
+            f"systematic: bisection on the nominal models ({k}, no mismatch) to "
+            f"{RESOLUTION * 1e3:.2f} mV")
     if "ref" in only:
         r = measure_ref(ref_deck.parent, ref)
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
