@@ -57,10 +57,11 @@ def merge() -> Path:
     return atomic_write(SUMMARY, json.dumps(rows, indent=1))
 
 
-def check(spec=None, path: Path = SUMMARY, out=sys.stdout) -> int:
+def check(spec=None, path: Path = SUMMARY, out=None) -> int:
     """Print the spec table, each line with the brief's figure and, on its first corner, why it
     was revised; return the number of failing or missing lines."""
     spec = spec or specmod.load()
+    out = sys.stdout if out is None else out
     rows = load_rows(path) if Path(path).exists() else []
     bad = 0
     out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>18}  "

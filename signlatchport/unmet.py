@@ -74,8 +74,9 @@ def check(failures: set, kinds: set[str], view: str, block: str = "latch",
     return msgs
 
 
-def report(out=sys.stdout, path: Path | str = UNMET_FILE) -> int:
-    """Print the list; return its length."""
+def report(out=None, path: Path | str = UNMET_FILE) -> int:
+    """Print the list (to sys.stdout by default); return its length."""
+    out = sys.stdout if out is None else out
     rows = load(path)
     out.write(f"unmet list ({path.name if isinstance(path, Path) else path}): {len(rows)} row(s)\n")
     for r in rows:

@@ -11,15 +11,13 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
-import numpy as np
 import pytest
-from scipy import ndimage
 
 from signlatchport import spec
 from signlatchport.cells.strongarm import StrongArmParams, strongarm
 from signlatchport.cells.strongarm_layout import PIN_GRID, area_um2
-from signlatchport.checks import drc, lvs, pex
-from signlatchport.layers import LAYERS, PIN_PURPOSE
+from signlatchport.checks import drc, lvs, pex, rings
+from signlatchport.layers import PIN_PURPOSE
 from signlatchport.results import BUILD
 from signlatchport.writers import gds as gdsw, lef, spice
 
@@ -139,35 +137,14 @@ def test_pin_grid_and_rails(runs, name):
     assert abs(xs["inp"] + xs["inn"]) < 1e-6 and abs(xs["outp"] + xs["outn"]) < 1e-6
 
 
-def _raster(lib_cell, layer: str, bb, step: float) -> np.ndarray:
-    """Boolean raster (step um) of one GDS layer of a flat cell inside bbox bb."""
-    lay, dt = LAYERS[layer]
-    x0, y0, x1, y1 = bb
-    nx, ny = int(round((x1 - x0) / step)), int(round((y1 - y0) / step))
-    img = np.zeros((ny, nx), bool)
-    for poly in lib_cell.get_polygons(layer=lay, datatype=dt):
-        (a, b), (c, d) = poly.bounding_box()
-        img[int(round((b - y0) / step)):int(round((d - y0) / step)),
-            int(round((a - x0) / step)):int(round((c - x0) / step))] = True
-    return img
-
-
-@pytest.mark.parametrize("name", ["default", "tail2"])
+@pytest.mark.parametrize("name", list(VARIANTS))
 def test_guard_rings_closed(runs, name):
-    """No path from outside the cell reaches an n+ diffusion without crossing the p-tap ring,
-    nor a p+ diffusion without crossing the n-tap ring (4-connected flood fill on a raster)."""
-    r = runs[name]
-    top = next(c for c in gdstk.read_gds(str(r["gds"])).cells if c.name == "strongarm")
-    x0, y0, x1, y1 = r["cell"].boundary
-    step = 0.005
-    bb = (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-    tap, diff = _raster(top, "tap", bb, step), _raster(top, "diff", bb, step)
-    nsd, psd = _raster(top, "nsdm", bb, step), _raster(top, "psdm", bb, step)
-    for ring, dev, what in ((tap & psd, diff & nsd, "p-tap ring around NMOS"),
-                            (tap & nsd, diff & psd, "n-tap ring around PMOS")):
-        lab, _ = ndimage.label(~ring)
-        outside = lab[0, 0]
-        assert outside and not np.any(dev & (lab == outside)), f"{name}: {what} not closed"
+    """The guard-ring check (checks/rings.py, KLayout on merged shapes): the p+ ring is a closed
+    loop of tap contacts around every NMOS, the n+ ring around every PMOS, no contact gap over
+    RING_PITCH, ring li1 on metal. Its planted faults are in tests/test_faults.py."""
+    r = rings.ring_check(runs[name]["gds"], "strongarm", OUT / name / "rings")
+    assert r.violations == 0, f"{name}: {r.summary()}"
+    assert all(x["max_gap_um"] is not None and x["max_gap_um"] <= rings.RING_PITCH for x in r.rings)
 
 
 def test_pin_round_trip(runs):

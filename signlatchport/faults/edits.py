@@ -80,6 +80,14 @@ class Flat:
                 self.polys[key] = gdstk.boolean(old, win, "not", layer=key[0], datatype=key[1])
         return hit
 
+    def remove(self, layer: str, box: tuple[float, float, float, float]) -> int:
+        """Delete whole polygons of `layer` that overlap box (contacts are never cut in part)."""
+        key, win = LAYERS[layer], gdstk.rectangle(box[:2], box[2:])
+        old = self.polys.get(key, [])
+        keep = [q for q in old if not gdstk.boolean(q, win, "and")]
+        self.polys[key] = keep
+        return len(old) - len(keep)
+
     def add(self, layer: str, box: tuple[float, float, float, float]) -> None:
         key = LAYERS[layer]
         self.polys.setdefault(key, []).append(
@@ -116,7 +124,20 @@ def _span(polys, box) -> tuple[float, float, float, float] | None:
 
 
 IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
-RING_LAYERS = ["tap", "licon1"]      # a ring's taps: the tap diffusion and its contacts
+ENC = R.TAP_ENC_LICON_1DIR    # licon.7
+
+
+def _cut_ring(f: Flat, box, vertical: bool, where: str) -> None:
+    """Remove the ring's tap in box (on the 5 nm grid) and every contact within licon.7 of it,
+    so the edit leaves no DRC error of its own: the ring check alone must see it."""
+    box = tuple(round(round(v / R.GRID) * R.GRID, 4) for v in box)
+    e = ENC + 0.001
+    grown = (box[0], box[1] - e, box[2], box[3] + e) if vertical else \
+        (box[0] - e, box[1], box[2] + e, box[3])
+    n = f.remove("licon1", grown)
+    if f.cut(["tap"], box) < 1 or n < 1:
+        raise FaultError(f"{where}: the cut {box} missed the ring's tap or contacts")
+    f.merge_layer("tap")
 
 
 def ring_geometry(f: Flat, kind: str, where: str):
@@ -143,22 +164,17 @@ def ring_geometry(f: Flat, kind: str, where: str):
 def ring_gap(f: Flat, kind: str, length: float, where: str) -> str:
     """Cut `length` um out of the ring's left side at mid-height (taps and contacts)."""
     (x0, y0, x1, y1), (lx0, lx1), _, _ = ring_geometry(f, kind, where)
-    ym = round((y0 + y1) / 2, 3)
-    box = (lx0 - 0.005, ym - length / 2, lx1 + 0.005, ym + length / 2)
-    if f.cut(RING_LAYERS, box) < 2:
-        raise FaultError(f"{where}: the cut {box} missed the ring's tap or contacts")
-    f.merge_layer("tap")
-    return f"{kind} ring: {length} um of tap and licon1 removed from the left side at y={ym}"
+    ym = round((y0 + y1) / 2, 2)
+    _cut_ring(f, (lx0 - 0.005, ym - length / 2, lx1 + 0.005, ym + length / 2), True, where)
+    return (f"{kind} ring: {length} um of tap removed from the left side at y={ym}, with "
+            f"every contact within licon.7 of the cut")
 
 
 def ring_side(f: Flat, kind: str, where: str) -> str:
     """Remove every tap and contact of the ring's left side between its bottom and top bands."""
     _, (lx0, lx1), (_, by1), (ty0, _) = ring_geometry(f, kind, where)
-    box = (lx0 - 0.005, by1, lx1 + 0.005, ty0)
-    if f.cut(RING_LAYERS, box) < 2:
-        raise FaultError(f"{where}: the cut {box} missed the ring's tap or contacts")
-    f.merge_layer("tap")
-    return f"{kind} ring: left side (y {by1:.3f}..{ty0:.3f}) without tap and licon1"
+    _cut_ring(f, (lx0 - 0.005, by1, lx1 + 0.005, ty0), True, where)
+    return f"{kind} ring: left side (y {by1:.3f}..{ty0:.3f}) without tap and contacts"
 
 
 def short_pins(f: Flat, cell, pins: list[str], where: str) -> str:
