@@ -28,11 +28,21 @@ Carlo count of `make sim`.
     signlatchport/devices/      project-drawn MOS (all flavours), MIM cap, xhigh_po resistor, guard rings
     signlatchport/cells/        one file per block: parameter dataclass, netlist and layout
     signlatchport/writers/      spice.py, gds.py, lef.py
-    signlatchport/checks/       drc.py, lvs.py, pex.py (read the tools' real results; raise on failure)
+    signlatchport/checks/       drc.py, lvs.py, pex.py (read the tools' real results; raise on failure),
+                                rings.py (guard rings on merged shapes), antenna.py (Magic antennacheck)
+    signlatchport/faults/       planted faults (tests/cases/faults.toml): each must be caught by its checks
     signlatchport/sim/          ngspice runner, benches, pure measures; templates/ holds the decks
     signlatchport/analysis/     hand analysis (phases, tau, Pelgrom offset, energy, kT/C, Ron)
     spec/signlatchport.toml     the specification; docs/spec.md its milestone-1 decisions
     docs/                       datasheet.md and port_report.md (written by `make datasheet`)
+
+`make drc` runs, per block, KLayout and Magic DRC, the guard-ring check (each declared ring a
+closed loop of tap contacts, no gap over 0.7 um, around every device it guards) and Magic's
+antenna check. Every check has a planted fault on the real block (tests/test_faults.py): half
+an input device (systematic offset line), an opened cross-coupled gate and an outp/outn short
+(netgen), a ring gap and a ring side without taps (ring check), met1 and poly spacing cuts
+(both DRC decks), a one-fifth boost capacitor (S/H Ron variation and SFDR) and a long wire on
+an input gate (antenna).
 
 Results: every bench writes rows to `build/results/`, merged into `build/summary.json`
 (block, measure, corner, temperature, view, value, unit, limit, bound, pass, command);

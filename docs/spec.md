@@ -242,3 +242,22 @@ vin via stacks next to the vout bar are the likely places); with 500 fF that is 
 conversion that is ~1.3 LSB at 8 bits. The FFT line does not see it (linear, it lands in the
 signal bin). Remedies for a later issue: fewer, longer switch fingers or a grounded shield
 between the vin and vout straps; a feed-through line in the spec if the ADC team needs one.
+
+## Issue 13 (no limit changed): the lines every planted fault must trip
+
+Five lines were added; each states its reason in `spec/signlatchport.toml`, and every line now
+carries `brief` (the brief's figure, or "none") and `revised` (why it departs), printed by
+`make check-spec`.
+
+- **latch offset_mean, schematic, tt and ss, |value| <= 0.5 mV (bound abs_max).** The
+  systematic offset: one bisection on the nominal models (no mismatch). The drawn circuit is
+  symmetric, so it measures 0.04 mV (half the 0.08 mV bisection step) at tt and ss
+  (`python -m signlatchport.sim.latch --view schematic --only offset`); an input device at half
+  width measures +60.3 mV. The Monte Carlo mean is kept as `offset_mc_mean` (information: with
+  40 runs its sampling error is sigma/sqrt(40) ~ 0.6 mV, too coarse for a 0.5 mV bound).
+  Measured, not a line yet: the extracted netlist gives -1.87 mV at tt (same bisection, 2 ps
+  step), so layout asymmetry, not sampling, sets the extracted mean.
+- **guard_ring_gaps, latch and S/H, 0.** The ring check (`signlatchport/checks/rings.py`).
+- **antenna_magic, latch and S/H, 0.** Magic's antennacheck; inside these cells only the input
+  and clock gates lack a diffusion, so the rule really applies at chip level, where those pins
+  are routed (see `signlatchport/checks/antenna.py`).
