@@ -7,7 +7,7 @@ import deviations
 
 from signlatchport import spec as specmod
 from signlatchport.analysis import kit, latch as L, sh as S
-from signlatchport.analysis.predict import agrees, latch_predictions, predictions, sh_predictions
+from signlatchport.analysis.predict import ADDITIVE, agrees, latch_predictions, predictions, sh_predictions
 
 
 def test_kit_table_measured_and_physical():
@@ -93,7 +93,8 @@ def test_predictions_shape_and_agreement():
     p = predictions()
     assert "latch.delay_10mV" in p and "sh.sfdr" in p
     for k, (v, u, f) in p.items():
-        assert math.isfinite(v) and f >= 1 and u, k
+        # multiplicative factors are >= 1; additive tolerances (dB, offset_mean mV) are > 0
+        assert math.isfinite(v) and u and (f >= 1 or (f > 0 and k.split(".")[-1] in ADDITIVE)), k
     assert agrees("delay_10mV", 200, 2, 390) and not agrees("delay_10mV", 200, 2, 410)
     assert agrees("sfdr", 65, 10, 58) and not agrees("sfdr", 65, 5, 58)
 

@@ -1,7 +1,7 @@
 """predictions(params) -> {measure: (value, unit, factor)}: what benches compare simulation to.
 
 A simulated value v agrees with a prediction p when p / factor <= v <= p * factor (for dB
-measures: |v - p| <= factor dB, stated in DB_MEASURES). Corner suffixes: "delay_10mV@ss".
+measures and offset_mean: |v - p| <= factor, stated in ADDITIVE). Corner suffixes: "delay_10mV@ss".
 """
 from __future__ import annotations
 
@@ -12,6 +12,7 @@ from . import latch as L
 from . import sh as S
 
 DB_MEASURES = {"sfdr", "sndr", "snr_ktc", "feedthrough"}  # factor is an additive tolerance in dB
+ADDITIVE = DB_MEASURES | {"offset_mean"}  # factor is additive (in the measure's unit)
 SFDR_CAP_DB = 75.0  # the first-order model has no distortion with the body following vin; 75 dB
 #                     stands for the second-order terms it leaves out (well/gate junction caps)
 
@@ -37,6 +38,9 @@ def latch_predictions(params=None, spec=None) -> dict[str, tuple[float, str, flo
                                             "ps/dec", 2.0)
     c = _latch_cond(spec, "tt")
     out["offset_sigma"] = (L.offset(s, c)["total"] * 1e3, "mV", 1.5)
+    # systematic offset of the symmetric schematic: 0; tolerance +-0.1 mV (the bench's
+    # bisection step is 0.08 mV)
+    out["offset_mean"] = (0.0, "mV", 0.1)
     out["area"] = (L.area(s) * 1e12, "um2", 1.5)
     # seed-001 reference bench: seed sizes, vcm 1.0 V (1.01 V / 1.0 V inputs), 500 MHz, 10 ps edge
     ref = L.Cond(vdd=c.vdd, fclk=500e6, vcm=1.0, cload=c.cload, tedge=10e-12, corner="tt")
@@ -86,7 +90,7 @@ def predictions(params=None, spec=None) -> dict[str, tuple[float, str, float]]:
 def agrees(measure: str, predicted: float, factor: float, simulated: float) -> bool:
     """True when a simulated value is within the stated factor (additive dB for DB_MEASURES)."""
     base = measure.split("@")[0].split(".")[-1]
-    if base in DB_MEASURES:
+    if base in ADDITIVE:
         return abs(simulated - predicted) <= factor
     if predicted == 0 or simulated == 0:
         return predicted == simulated
