@@ -84,3 +84,11 @@ M1_WIDE_SPACE = 0.28      # m1.3ab met1 spacing next to met1 wider than 3 um
 M1_ENC_MCON = 0.03        # m1.4 met1 enclosure of mcon
 M1_ENC_MCON_1DIR = 0.06   # m1.5 met1 enclosure of mcon on two opposite sides
 M1_AREA_MIN = 0.083       # m1.6 min met1 area (um^2)
+
+# --- upper metals (minimum areas; widths/spacings and via enclosures are named at their use
+# site in layout/place.py) --------------------------------------------------------------------
+M2_AREA_MIN = 0.0676      # m2.6 min met2 area (um^2)
+M3_AREA_MIN = 0.24        # m3.6 min met3 area (um^2)
+M4_AREA_MIN = 0.24        # m4.4a min met4 area (um^2)
+AREA_MIN = {"li1": LI_AREA_MIN, "met1": M1_AREA_MIN, "met2": M2_AREA_MIN, "met3": M3_AREA_MIN,
+            "met4": M4_AREA_MIN}

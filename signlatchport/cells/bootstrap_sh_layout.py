@@ -52,6 +52,7 @@ from ..describe import Cell, DescriptionError, Label, Pin, Placement, Rect, Shap
 from ..devices.mim import mim_cap
 from ..devices.mos import mos
 from ..devices.ring import RING_WIDTH, guard_ring
+from ..layout.place import bbox as _bbox, grow as _grow
 
 # Routing sizes (um): kit rule names in comments.
 V1, V2, V3 = 0.15, 0.20, 0.20      # via.1a, via2.1a, via3.1 cut sizes
@@ -168,14 +169,6 @@ def _pin(cell: Cell, name: str, dx: float, dy: float) -> Rect:
 
 def _c(r: Rect) -> tuple[float, float]:
     return snap((r[0] + r[2]) / 2), snap((r[1] + r[3]) / 2)
-
-
-def _bbox(rs: list[Rect]) -> Rect:
-    return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
-
-
-def _grow(r: Rect, d: float) -> Rect:
-    return (snap(r[0] - d), snap(r[1] - d), snap(r[2] + d), snap(r[3] + d))
 
 
 STRIP_W = 0.41                     # n+ tap strip: licon 0.17 + 2 x 0.12 (licon.5)

@@ -35,286 +35,18 @@ Pins sit on a 0.46 um grid from the lower-left corner (boundary width a multiple
 """
 from __future__ import annotations
 
-import math
 from dataclasses import replace
 
 from .. import rules as R
-from ..describe import Cell, DescriptionError, Device, Label, Pin, Rect, Shape
-from ..devices.mos import PC_GAP, SD, _fill
+from ..describe import Cell, DescriptionError, Device, Label, Pin
+from ..devices.mos import SD, _fill
+from ..layout.place import (CH_MARGIN, DT, GAP_N, GAP_P, HW, M3_W, PIN_GRID, RW, SBW, STUB_W,
+                            TRUNK_W, XBW, Builder, abba_columns, area_um2, check_shorts as _check_shorts,
+                            fingers as _fingers, mid_x as _cx, mid_y as _cy, snap as _s, up as _up)
 
 G = R.GRID
-PIN_GRID = 0.46        # um: signal-pin grid (met2/met3 routing pitch class of the kit)
-V1, V1_E, V1_E1 = 0.15, 0.055, 0.085        # via1 size, met1/met2 enclosures (via.4a/5a, m2.4/5)
-V2, V2_E, V2_E1, V2_M3 = 0.20, 0.04, 0.085, 0.065   # via2 (via2.1a/4/4a/5)
-TRUNK_W = 0.14                    # met2 wire width (m2.1 minimum: less C); via pads are local
-TRACK = 0.46                      # channel track pitch
-M3_W = V2 + 2 * V2_M3             # 0.33 met3 vertical width
-STUB_W = 0.17                     # met1 stub width
-CH_MARGIN = 0.32                  # channel edge to first/last track centre
-RW = 0.29                         # tap band width (licon + 2 x 0.06 across)
-DT = R.DIFF_SPACE                 # 0.27 diff to tap / diff to diff
 TB = 0.20                         # tail: diffusion to its clk bar licon (licon.14 0.19)
-GAP_N = 0.20                      # NMOS: diffusion to gate-bar licon (licon.14 0.19)
-GAP_P = R.PLICON_PDIFF_SPACE      # PMOS: 0.235 (licon.9 + psdm.5a)
-XBW = 0.25                        # li1-only crossing bands: licon + 0.04 each side (licon.5a)
-SBW = 0.27                        # side tap bands: licon + 0.05 each side across
 PAD_DX = 0.20                     # gate pad shift from the run centre (room for drain stubs)
-HW = R.LICON_SIZE / 2
-
-
-def _s(v: float) -> float:
-    return round(round(v / G) * G, 4)
-
-
-def _up(v: float, q: float) -> float:
-    return round(math.ceil(v / q - 1e-9) * q, 4)
-
-
-def _touch(a: Rect, b: Rect, space: float) -> bool:
-    """True if rects a and b overlap or come closer than `space` (um)."""
-    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
-
-
-def _cx(r: Rect) -> float:
-    return _s((r[0] + r[2]) / 2)
-
-
-def _cy(r: Rect) -> float:
-    return _s((r[1] + r[3]) / 2)
-
-
-class Builder:
-    """Flat drawing with optional mirrors (mx: x -> -x, my: y -> 2 my - y) applied in rect()."""
-
-    def __init__(self, cell: Cell):
-        self.cell = cell
-        self.shapes: list[Shape] = []
-        self.tagged: list[tuple[str, Rect, str]] = []   # (layer, rect, net): short check, stubs
-        self.v1: list[tuple[float, float, str]] = []    # via1 centres
-        self.mx, self.my = False, None
-
-    def rect(self, layer: str, x0, y0, x1, y1, net: str = "") -> Rect:
-        if self.mx:
-            x0, x1 = -x0, -x1
-        if self.my is not None:
-            y0, y1 = 2 * self.my - y0, 2 * self.my - y1
-        r = (_s(min(x0, x1)), _s(min(y0, y1)), _s(max(x0, x1)), _s(max(y0, y1)))
-        self.shapes.append(Shape.rect(layer, *r))
-        if net:
-            self.tagged.append((layer, r, net))
-        return r
-
-    def via1(self, x: float, y: float, net: str, m1_long: str = "y", m2_long: str = "x") -> None:
-        h = V1 / 2
-        self.v1.append((x, y, net))
-        self.rect("via", x - h, y - h, x + h, y + h)
-        for lay, long in (("met1", m1_long), ("met2", m2_long)):
-            ex, ey = (V1_E1, V1_E) if long == "x" else (V1_E, V1_E1)
-            self.rect(lay, x - h - ex, y - h - ey, x + h + ex, y + h + ey, net)
-
-    def via2(self, x: float, y: float, net: str) -> None:
-        h = V2 / 2
-        self.rect("via2", x - h, y - h, x + h, y + h)
-        self.rect("met2", x - h - V2_E1, y - h - V2_E, x + h + V2_E1, y + h + V2_E, net)
-        self.rect("met3", x - h - V2_M3, y - h - V2_M3, x + h + V2_M3, y + h + V2_M3, net)
-
-    def via3(self, x: float, y: float, net: str) -> None:
-        """via3 0.2 with met3 0.09 (x) / 0.22 (y) and met4 0.065 enclosure (via3.1/4/4a, m4.3)."""
-        h = 0.1
-        self.rect("via3", x - h, y - h, x + h, y + h)
-        self.rect("met3", x - h - 0.09, y - 0.32, x + h + 0.09, y + 0.32, net)   # 0.24 um2 (m3.6)
-        self.rect("met4", x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065, net)
-
-    def vertical(self, x: float, y0: float, y1: float, net: str) -> Rect:
-        h = M3_W / 2
-        return self.rect("met3", x - h, min(y0, y1) - h, x + h, max(y0, y1) + h, net)
-
-    def band(self, kind: str, x0: float, y0: float, x1: float, y1: float, net: str,
-             metal: bool = True) -> None:
-        """Solid tap band (tap, implant, licon, li1 and, with metal, mcon + met1); contacts
-        keep 0.25 um from the band ends (abutting bands)."""
-        self.rect("tap", x0, y0, x1, y1)
-        e = R.SDM_ENC_DIFF
-        self.rect("psdm" if kind == "ptap" else "nsdm", x0 - e, y0 - e, x1 + e, y1 + e)
-        self.rect("li1", x0, y0, x1, y1)
-        cuts = [("licon1", R.LICON_SIZE, R.LICON_SPACE)]
-        if metal:
-            self.rect("met1", x0, y0, x1, y1, net)
-            cuts.append(("mcon", R.MCON_SIZE, R.MCON_SPACE))
-        horiz = (x1 - x0) >= (y1 - y0)
-        for cut, size, space in cuts:
-            if horiz:
-                c0 = _s((y0 + y1 - size) / 2)
-                for x in _fill(x0 + 0.25, x1 - 0.25, size, space):
-                    self.rect(cut, x, c0, x + size, c0 + size)
-            else:
-                c0 = _s((x0 + x1 - size) / 2)
-                for y in _fill(y0 + 0.25, y1 - 0.25, size, space):
-                    self.rect(cut, c0, y, c0 + size, y + size)
-
-    def island(self, x0: float, yd0: float, wf: float, L: float, ytop: float,
-               cols: list[str], gates: list[str], pad_dx=0.0, gap: float = PC_GAP) -> dict:
-        """One shared diffusion (implants/Vt layers drawn by the caller) from x0, bottom yd0,
-        finger width wf, gate length L: S/D columns `cols` (licon/li1/mcon; met1 by cols_m1),
-        vertical gates `gates`, joined per run of equal gate nets by a poly bar at licon row
-        [ytop + gap, + licon] with li1 over it and one mcon + met1 pad at the run centre
-        shifted by pad_dx (one value or one per run). Returns drawing coordinates (before the
-        builder's mirrors): column x, gate x, pads (net, rect after mirrors), column m1 range."""
-        n = len(gates)
-        if len(cols) != n + 1:
-            raise DescriptionError(f"{self.cell.name} layout: island needs {n + 1} columns, got {cols}")
-        pitch = _s(L + SD)
-        cx = [_s(x0 + R.DIFF_ENC_LICON_1DIR + HW + j * pitch) for j in range(n + 1)]
-        gx = [_s(c + HW + R.LICON_GATE_SPACE) for c in cx[:-1]]
-        x1 = _s(cx[-1] + HW + R.DIFF_ENC_LICON_1DIR)
-        yd1 = _s(yd0 + wf)
-        self.rect("diff", x0, yd0, x1, yd1)
-        yb0 = _s(ytop + gap)
-        yb1 = _s(yb0 + R.LICON_SIZE)
-        for g in gx:
-            self.rect("poly", g, yd0 - R.POLY_EXT_GATE, g + L, yb1 + R.POLY_ENC_LICON)
-        lic = _fill(yd0 + R.DIFF_ENC_LICON_1DIR, yd1 - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
-        li_lo, li_hi = lic[0] - R.LI_ENC_LICON_1DIR, lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR
-        grow = max(0.0, _s((R.LI_AREA_MIN / R.LICON_SIZE - (li_hi - li_lo)) / 2 + G))
-        li_lo, li_hi = _s(li_lo - grow), _s(li_hi + grow)
-        # mcons within the licon rows: column met1 ends inside the diffusion (room for the bar
-        # pads 0.14 above it); short columns grow away from the bar for m1.6
-        mc = _fill(lic[0], lic[-1] + R.LICON_SIZE, R.MCON_SIZE, R.MCON_SPACE)
-        m_lo, m_hi = _s(mc[0] - R.M1_ENC_MCON_1DIR), _s(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
-        m_lo = min(m_lo, _s(m_hi - _up(R.M1_AREA_MIN / (R.LICON_SIZE + 2 * R.M1_ENC_MCON), G)))
-        for c in cx:
-            self.rect("li1", c - HW, li_lo, c + HW, li_hi)
-            for y in lic:
-                self.rect("licon1", c - HW, y, c + HW, y + R.LICON_SIZE)
-            for y in mc:
-                self.rect("mcon", c - HW, y, c + HW, y + R.MCON_SIZE)
-        pads = []
-        k = run = 0
-        while k < n:
-            j = k
-            while j + 1 < n and gates[j + 1] == gates[k]:
-                j += 1
-            a, b = gx[k], gx[j] + L
-            ext = max(0.0, _s((R.LICON_SIZE + 2 * R.POLY_ENC_LICON_1DIR - (b - a)) / 2))
-            if j - k + 1 < n and ext > _s((SD - R.POLY_SPACE) / 2) + 1e-9:
-                raise DescriptionError(f"{self.cell.name} layout: gate bar of L={L} um needs "
-                                       f"{ext} um poly overhang between runs; use L >= 0.33 um")
-            a, b = _s(a - ext), _s(b + ext)
-            self.rect("poly", a, yb0 - R.POLY_ENC_LICON, b, yb1 + R.POLY_ENC_LICON)
-            xs = _fill(a + R.POLY_ENC_LICON_1DIR, b - R.POLY_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
-            for x in xs:
-                self.rect("licon1", x, yb0, x + R.LICON_SIZE, yb1)
-            dx = pad_dx[run] if isinstance(pad_dx, (list, tuple)) else pad_dx
-            mx = _s((a + b) / 2 - R.MCON_SIZE / 2 + dx)
-            self.rect("li1", min(xs[0] - R.LI_ENC_LICON_1DIR, mx), yb0,
-                      max(xs[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR, mx + R.MCON_SIZE), yb1)
-            self.rect("mcon", mx, yb0, mx + R.MCON_SIZE, yb1)
-            pad = self.rect("met1", mx - R.M1_ENC_MCON, yb0 - R.M1_ENC_MCON_1DIR,
-                            mx + R.MCON_SIZE + R.M1_ENC_MCON, yb1 + R.M1_ENC_MCON_1DIR, gates[k])
-            pads.append((gates[k], pad))
-            k, run = j + 1, run + 1
-        return {"x0": x0, "x1": x1, "cx": cx, "gx": gx, "pads": pads, "m": (m_lo, m_hi),
-                "bar": (yb0, yb1), "yd": (yd0, yd1)}
-
-    def cols_m1(self, cx: list[float], cols: list[str], lo: float, hi: float,
-                vias: dict[str, list[float]] | None = None, ext: dict[str, tuple] | None = None) -> list:
-        """met1 of S/D columns at x `cx` over [lo, hi] (absolute y), stretched to the via1 at
-        y in vias[net] and to ext[net] = (y_lo, y_hi). Returns (net, rect) per column."""
-        out = []
-        mw = HW + R.M1_ENC_MCON
-        for c, net in zip(cx, cols):
-            a, b = lo, hi
-            for y in (vias or {}).get(net, []):
-                a, b = min(a, y - 0.16), max(b, y + 0.16)
-            if ext and net in ext:
-                a, b = min(a, ext[net][0]), max(b, ext[net][1])
-            out.append((net, self.rect("met1", c - mw, a, c + mw, b, net)))
-            for y in (vias or {}).get(net, []):
-                self.via1(c, y, net)
-        return out
-
-    def fill_notches(self, layer: str = "met2", gap: float = 0.3) -> None:
-        """Via pads of one net closer than `gap` side by side (on min-width wires): fill the
-        slot between them (m2.2 counts same-net notches)."""
-        pads = [(r, n) for la, r, n in self.tagged if la == layer
-                and r[2] - r[0] <= 0.4 + 1e-9 and r[3] - r[1] <= 0.4 + 1e-9]
-        for k, (a, na) in enumerate(pads):
-            for c, nc in pads[k + 1:]:
-                if na != nc:
-                    continue
-                y0, y1 = max(a[1], c[1]), min(a[3], c[3])
-                x0, x1 = max(a[0], c[0]), min(a[2], c[2])
-                if y1 > y0 and 0 < max(a[0], c[0]) - min(a[2], c[2]) < gap:
-                    self.rect(layer, min(a[2], c[2]), y0, max(a[0], c[0]), y1, na)
-                elif x1 > x0 and 0 < max(a[1], c[1]) - min(a[3], c[3]) < gap:
-                    self.rect(layer, x0, min(a[3], c[3]), x1, max(a[1], c[1]), na)
-
-    # ---- routing ----------------------------------------------------------------------------
-    def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=()) -> float:
-        """Tracks (greedy by x interval, insertion order bottom up) for the trunks of a channel
-        from y_lo; draw them; return the channel top. nets: net -> x of its landing points."""
-        span = {n: [min(xs), max(xs)] for n, xs in nets.items()}
-        for a, b in pairs:  # twins get the same extent
-            lo, hi = min(span[a][0], span[b][0]), max(span[a][1], span[b][1])
-            span[a] = span[b] = [lo, hi]
-        ext = V2 / 2 + V2_E1
-        tracks: list[list[tuple[float, float]]] = []
-        self.track_y: dict[str, float] = {}
-        for n in nets:
-            lo, hi = span[n][0] - ext, span[n][1] + ext
-            for i, used in enumerate(tracks):
-                if all(hi + 0.3 <= a or lo - 0.3 >= b for a, b in used):
-                    used.append((lo, hi))
-                    break
-            else:
-                tracks.append([(lo, hi)])
-                i = len(tracks) - 1
-            y = _s(y_lo + CH_MARGIN + i * TRACK)
-            self.track_y[n] = y
-            self.rect("met2", lo, y - TRUNK_W / 2, hi, y + TRUNK_W / 2, n)
-        self.ntracks = len(tracks)
-        return _s(y_lo + 2 * CH_MARGIN + max(0, len(tracks) - 1) * TRACK)
-
-    def stub(self, pin: Rect, net: str) -> float:
-        """met1 stub from a pin (vertically) to the net's trunk, via1 at the trunk. It leaves
-        the pin centre or the nearest x (0.05 um steps, mirror-true, tab on the pin level)
-        that keeps 0.14 um from every other net on met1 and met2."""
-        y = self.track_y[net]
-        c = _s((pin[0] + pin[2]) / 2)
-        h = STUB_W / 2
-        others = [t for t in self.tagged if t[2] != net]
-        for k in range(0, 41):
-            x = _s(c + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1) * (1 if c <= 0 else -1))
-            cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3]))),
-                    ("met1", (min(x - h, c), pin[1], max(x + h, c), pin[3])),
-                    ("met1", (x - 0.13, y - 0.16, x + 0.13, y + 0.16)),
-                    ("met2", (x - 0.16, y - 0.13, x + 0.16, y + 0.13))]
-            near_via = any(vy == y and 0 < abs(vx - x) < V1 + 0.17 for vx, vy, _ in self.v1)
-            if not near_via and not any(la == lb and _touch(ra, rb, R.M1_SPACE - 1e-6)
-                                        for la, ra in cand for lb, rb, _ in others):
-                break
-        else:
-            x = c
-            cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3])))]
-            hit = [(lb, rb, nb) for la, ra in cand for lb, rb, nb in others
-                   if la == lb and _touch(ra, rb, R.M1_SPACE - 1e-6)]
-            raise DescriptionError(f"{self.cell.name} layout: no free x for the {net} stub from "
-                                   f"pin {pin} to its trunk at y={y} (straight path hits {hit[:4]})")
-        self.rect("met1", x - h, min(y, pin[1]), x + h, max(y, pin[3]), net)
-        if x != c:
-            self.rect("met1", min(x - h, c), pin[1], max(x + h, c), pin[3], net)
-        for vx, vy, vn in list(self.v1):   # close pads of the same net: fill the notch (m1.2)
-            if vn == net and vy == y and 0 < abs(vx - x) < 0.40:
-                self.rect("met1", min(vx, x) - 0.13, y - 0.16, max(vx, x) + 0.13, y + 0.16, net)
-        self.via1(x, y, net)
-        return x
-
-
-def _input_cols(nf_h: int) -> tuple[list[str], list[str]]:
-    """Columns (left to right) of MINP_A and MINN_A; both end on tail at their shared column."""
-    pa = ["tail" if (nf_h - i) % 2 == 0 else "xp" for i in range(nf_h + 1)]
-    na = ["tail" if i % 2 == 0 else "xn" for i in range(nf_h + 1)]
-    return pa, na
 
 
 DRAWN = {"MTAIL", "MINP_A", "MINP_B", "MINN_A", "MINN_B", "MDUM_L", "MDUM_R", "MNP", "MNN",
@@ -341,13 +73,6 @@ FW_LN_MAX = 1.3     # um: widest MNP/MNN finger drawn (a wider device gets two o
 FW_TAIL_MAX = 2.5   # um: longest MTAIL gate finger drawn (poly gate resistance)
 PLVT = "pfet_01v8_lvt"
 
-
-def _fingers(w: float, nf: int, fw_max: float) -> int:
-    """Smallest finger count >= nf with fingers <= fw_max um wide and on the 5 nm grid."""
-    n = nf
-    while n < 64 and (w / n > fw_max + 1e-9 or abs(w / n - _s(w / n)) > 1e-9):
-        n += 1
-    return n if abs(w / n - _s(w / n)) < 1e-9 else nf
 
 
 def _refold(cell: Cell, dv: dict[str, Device]) -> None:
@@ -386,8 +111,8 @@ def build(cell: Cell, p) -> Cell:
     wf = _s(dv["MINP_A"].w / nf_h)
     nft, lt = dv["MTAIL"].nf, dv["MTAIL"].l
     wt = _s(dv["MTAIL"].w / nft)
-    pa, na = _input_cols(nf_h)
-    cell.devices = [d for d in cell.devices if not d.name.startswith("MDUM")] + _dummies(cell, pa[0], wf)
+    cols1, gates1, cols2, gates2 = abba_columns(("xp", "inp"), ("xn", "inn"), "tail", nf_h)
+    cell.devices = [d for d in cell.devices if not d.name.startswith("MDUM")] + _dummies(cell, cols1[1], wf)
     pos: dict[str, tuple[float, float]] = {}
 
     # ---- x plan: device extents -> ring x, boundary half width, pin grid ----------------------
@@ -430,9 +155,6 @@ def build(cell: Cell, p) -> Cell:
     half = _up(max(xout, xout_n + R.NWELL_ENC_NTAP), PIN_GRID / 2)
     off = 0.0 if round(2 * half / PIN_GRID) % 2 == 0 else PIN_GRID / 2   # pins at -half + k grid
     # input-row columns (row 2 = row 1 reversed: tail columns at the same x in both rows)
-    cols1 = ["vss"] + pa + na[1:] + ["vss"]
-    gates1 = ["vss"] + ["inp"] * nf_h + ["inn"] * nf_h + ["vss"]
-    cols2, gates2 = cols1[::-1], gates1[::-1]
     ccx = [_s(xl0 + R.DIFF_ENC_LICON_1DIR + HW + k * pitch) for k in range(ng + 1)]
     tcx = [c for c, n in zip(ccx, cols1) if n == "tail"]
     # xp/xn met3 verticals at -/+ X_V (the xp column next to the axis, clear of the clk vertical)
@@ -821,24 +543,6 @@ def build(cell: Cell, p) -> Cell:
     return cell
 
 
-def _check_shorts(tagged: list[tuple[str, Rect, str]], cell: str) -> None:
-    """Different nets on the same layer must not touch or come closer than the min spacing."""
-    space = {"met1": R.M1_SPACE, "met2": 0.14, "met3": 0.30, "met4": 0.30}
-    bad = []
-    for k, (la, ra, na) in enumerate(tagged):
-        for lb, rb, nb in tagged[k + 1:]:
-            if la != lb or na == nb:
-                continue
-            if _touch(ra, rb, space[la] - 1e-6):
-                bad.append(f"{la}: {na} {ra} vs {nb} {rb}")
-    if bad:
-        raise DescriptionError(f"{cell} layout: {len(bad)} spacing/short conflicts, e.g. "
-                               + "; ".join(bad[:6]))
-
-
-def area_um2(cell: Cell) -> float:
-    x0, y0, x1, y1 = cell.boundary
-    return round((x1 - x0) * (y1 - y0), 3)
 
 
 REFERENCE_AREA_UM2 = 50.54   # seed-001 reference latch (compared only, never a pass mark)
