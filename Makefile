@@ -8,9 +8,9 @@ RUNS  ?= 40
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info report datasheet check-spec release-check test clean
+.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
 
-all: gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
+all: gen layout analysis drc lvs pex sim sim-pex attribution info reference handover report datasheet check-spec
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -32,6 +32,14 @@ layout: gen
 # netgen and KLayout LVS, Verilog-A models and xschem benches (build/results/handover.json).
 handover: gen
 	$(PY) -m signlatchport.handover
+
+# Information rows (no spec line): supply +-10 %, sf/fs, vcm range, input C, clock rate, S/H
+# power and acquisition (sim/info.py); the seed-001 design at 1.8 V / 500 MHz (sim/reference.py).
+info: gen
+	$(PY) -m signlatchport.sim.info -j $(J)
+
+reference: gen
+	$(PY) -m signlatchport.sim.reference -j $(J)
 
 # Refresh the committed views (views/<cell>/) deliberately; `make test` fails while they differ.
 views: venv

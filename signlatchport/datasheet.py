@@ -1,35 +1,24 @@
-"""Datasheet and port report, regenerated from build/summary.json (no number typed by hand).
+"""Datasheets and port report, regenerated from build/summary.json (no number typed by hand).
 
-python -m signlatchport.datasheet  ->  docs/datasheet.md, docs/port_report.md, docs/img/*.png
+python -m signlatchport.datasheet  ->  docs/datasheet_<block>.md (one per registered block,
+signlatchport/blocksheet.py), docs/datasheet.md (index and every row), docs/port_report.md,
+docs/img/*.png
 """
 from __future__ import annotations
 
-import shutil
 import sys
 from pathlib import Path
 
-from . import results, spec as specmod
+from . import blocks, blocksheet, results, spec as specmod
 from .writers import atomic_write
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCS = ROOT / "docs"
-IMG = DOCS / "img"
-PLOTS = {  # figure title -> build product copied into docs/img
-    "Latch delay against input difference (schematic)": "latch/schematic/delay_vs_input.png",
-    "Latch offset histogram (Monte Carlo, schematic)": "latch/schematic/offset_hist.png",
-    "Latch decision waveform (schematic)": "latch/schematic/decision_waveform.png",
-    "Held-output spectrum, 64-point coherent FFT (schematic)": "sh/schematic_spectrum.png",
-    "Held-output spectrum, 64-point coherent FFT (extracted)": "sh/extracted_spectrum.png",
-    "Switch Ron against input (schematic)": "sh/schematic_ron.png",
-    "Latch layout": "layout/strongarm.png",
-    "Sample-and-hold layout": "layout/bootstrap_sh.png",
-}
-BLOCK_CELL = {"latch": "strongarm", "sh": "bootstrap_sh"}
 SOURCE = "measured by `make` (rows of build/summary.json; command per row in that file)"
 
 
-def _fmt(v) -> str:
-    return "-" if v is None else f"{v:.4g}"
+def _fmt(v, unit: str = "") -> str:
+    return blocksheet.fmt(v, unit)
 
 
 def margin(row: results.Row) -> str:
@@ -37,19 +26,8 @@ def margin(row: results.Row) -> str:
         return ""
     m = {"max": row.limit - row.value, "abs_max": row.limit - abs(row.value)}.get(
         row.bound, row.value - row.limit)
-    return f"{m:+.3g}"
-
-
-def pin_table(block: str) -> list[str]:
-    from .cells import load_all
-    reg = load_all()
-    name = BLOCK_CELL[block]
-    if name not in reg:
-        return [f"(cell {name} not registered)"]
-    cell = reg[name]()
-    out = ["| pin | direction | use | description |", "|---|---|---|---|"]
-    out += [f"| {p.name} | {p.direction} | {p.use} | {p.description} |" for p in cell.pins]
-    return out
+    t = _fmt(m, row.unit)
+    return t if t.startswith("-") else "+" + t
 
 
 def spec_table(rows: list[results.Row], spec: specmod.Spec, block: str) -> list[str]:
@@ -59,11 +37,11 @@ def spec_table(rows: list[results.Row], spec: specmod.Spec, block: str) -> list[
                     key=lambda r: (r.measure, r.view, list(specmod.CORNERS).index(r.corner)
                                    if r.corner in specmod.CORNERS else 9)):
         if r.passed is None:  # no spec line at this corner/view: information only
-            out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value)} | "
+            out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value, r.unit)} | "
                        f"{r.unit} | info | - | | |")
             continue
         res = "pass" if r.passed else "**FAIL**"
-        out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value)} | "
+        out.append(f"| {r.measure} | {r.view} | {r.corner} ({r.temperature:g} C) | {_fmt(r.value, r.unit)} | "
                    f"{r.unit} | {r.bound} | {_fmt(r.limit)} | {margin(r)} | {res} |")
     return out
 
@@ -79,40 +57,20 @@ def notes(rows: list[results.Row], block: str) -> list[str]:
     return [f"- **{m}** ({', '.join(v)}): {n}" for (m, n), v in views.items()]
 
 
-def conditions(spec: specmod.Spec, block: str) -> list[str]:
-    c = spec.cond(block)
-    return ["| condition | value |", "|---|---|"] + [f"| {k} | {v:g} |" if isinstance(v, float)
-                                                   else f"| {k} | {v} |" for k, v in c.items()]
-
-
-def copy_plots() -> list[str]:
-    IMG.mkdir(parents=True, exist_ok=True)
-    out = []
-    for title, rel in PLOTS.items():
-        src = results.BUILD / rel
-        if src.exists():
-            dst = IMG / rel.replace("/", "_")
-            shutil.copyfile(src, dst)
-            out += [f"### {title}", f"![{title}](img/{dst.name})", ""]
-        else:
-            out += [f"### {title}", f"(not produced in this run: build/{rel} missing)", ""]
-    return out
-
-
-def datasheet(rows, spec) -> str:
-    L = ["# signlatchport datasheet", "",
-         "StrongARM latch comparator and bootstrapped sample-and-hold, SKY130 at 1.2 V.",
-         f"Every number below is {SOURCE}; this file is written by `make datasheet`.", ""]
-    for block, title in (("latch", "StrongARM latch (`strongarm`)"),
-                         ("sh", "Bootstrapped sample-and-hold (`bootstrap_sh`)")):
-        L += [f"## {title}", "", "### Pins", ""] + pin_table(block)
-        L += ["", "### Operating conditions (spec/signlatchport.toml)", ""] + conditions(spec, block)
-        L += ["", "### Measured against the specification", ""] + spec_table(rows, spec, block) + [""]
-        L += ["### How each measure was taken (bench notes, tt rows)", ""] + notes(rows, block) + [""]
-    others = sorted({r.block for r in rows} - set(BLOCK_CELL))
-    for b in others:
-        L += [f"## Checks: {b}", ""] + spec_table(rows, spec, b) + [""]
-    L += ["## Figures", ""] + copy_plots()
+def index(rows, spec) -> str:
+    L = ["# signlatchport datasheets", "",
+         "SKY130 decision cells at 1.2 V. One datasheet per block (written by `make datasheet`):", ""]
+    for b in blocks.BLOCKS.values():
+        lines = [ln for ln in spec.lines if ln.block == b.name]
+        bad = sum(1 for ln in lines for k in ln.corners
+                  if not any(r.passed for r in rows if (r.block, r.measure, r.view, r.corner)
+                             == (*ln.key, k)))
+        L.append(f"- [{b.title} (`{b.cell}`)](datasheet_{b.name}.md): {len(lines)} spec lines, "
+                 f"{bad} line-corner(s) failing or missing")
+    L += ["", "The port from the reference design: [port_report.md](port_report.md).", "",
+          f"## Every row", "", f"Every number below is {SOURCE}.", ""]
+    for b in sorted({r.block for r in rows}, key=lambda x: (x not in blocks.BLOCKS, x)):
+        L += [f"### {b}", ""] + spec_table(rows, spec, b) + [""]
     return "\n".join(L) + "\n"
 
 
@@ -124,7 +82,9 @@ def main() -> int:
         print(f"datasheet: {results.SUMMARY} missing; run `make sim` first", file=sys.stderr)
         return 2
     rows = results.load_rows()
-    atomic_write(DOCS / "datasheet.md", datasheet(rows, spec))
+    atomic_write(DOCS / "datasheet.md", index(rows, spec))
+    for p in blocksheet.write_all(rows, spec):
+        print(f"datasheet: wrote {p.relative_to(ROOT)}")
     print(f"datasheet: wrote {DOCS / 'datasheet.md'} from {len(rows)} rows")
     try:
         from .port_report import write as write_port

@@ -7,6 +7,7 @@ from __future__ import annotations
 from dataclasses import fields
 
 from . import results
+from .blocksheet import fmt
 from .writers import atomic_write
 
 # What seed 001 states about the reference design (text of ../shared/seeds/001_*.txt).
@@ -22,13 +23,20 @@ REFERENCE = {
     "tools": "Cadence Virtuoso, Calibre PEX",
 }
 REF_FIGURES = [  # (what, reference value, unit, (block, measure, view) measured here)
-    ("delay at 10 mV, schematic", 153, "ps", ("latch", "delay_10mV", "schematic")),
-    ("delay at 10 mV, extracted", 287, "ps", ("latch", "delay_10mV", "extracted")),
-    ("power at 10 mV, schematic (ref bench 500 MHz)", 32.2, "uW", ("latch", "ref_power", "schematic")),
-    ("power at 10 mV, extracted (ref bench 500 MHz)", 58.4, "uW", ("latch", "ref_power", "extracted")),
-    ("seed-001 bench delay at 1.2 V, schematic", 153, "ps", ("latch", "ref_delay_10mV", "schematic")),
-    ("seed-001 bench delay at 1.2 V, extracted", 287, "ps", ("latch", "ref_delay_10mV", "extracted")),
-    ("layout area", 50.54, "um2", ("latch", "area", "extracted")),
+    # the flow checked against the seed: the seed-001 design at its own conditions (1.8 V,
+    # 500 MHz, 1.01/1.00 V), drawn and extracted by this flow (python -m signlatchport.sim.reference)
+    ("seed design at 1.8 V: delay at 10 mV, schematic", 153, "ps", ("latch", "ref18_delay_10mV", "schematic")),
+    ("seed design at 1.8 V: delay at 10 mV, extracted", 287, "ps", ("latch", "ref18_delay_10mV", "extracted")),
+    ("seed design at 1.8 V: power at 10 mV, schematic", 32.2, "uW", ("latch", "ref18_power", "schematic")),
+    ("seed design at 1.8 V: power at 10 mV, extracted", 58.4, "uW", ("latch", "ref18_power", "extracted")),
+    ("seed design: layout area", 50.54, "um2", ("latch", "ref18_area", "extracted")),
+    # the seed sizes at the port's 1.2 V (same bench, 500 MHz): compare only
+    ("seed sizes at 1.2 V: delay at 10 mV, schematic", 153, "ps", ("latch", "ref_delay_10mV", "schematic")),
+    ("seed sizes at 1.2 V: power at 10 mV, schematic", 32.2, "uW", ("latch", "ref_power", "schematic")),
+    # the port itself at its spec conditions (1.2 V, 250 MHz, vcm 0.8 V): compare only
+    ("port at 1.2 V, 250 MHz: delay at 10 mV, schematic", 153, "ps", ("latch", "delay_10mV", "schematic")),
+    ("port at 1.2 V, 250 MHz: delay at 10 mV, extracted", 287, "ps", ("latch", "delay_10mV", "extracted")),
+    ("port: layout area", 50.54, "um2", ("latch", "area", "extracted")),
 ]
 CHANGES = [  # (item, reference, port, reason)
     ("supply", "1.8 V", "1.2 V", "the mission: a 1.2 V decision cell for low-voltage SAR/flash ADCs"),
@@ -126,11 +134,17 @@ def report(rows) -> str:
     L += ["", "## Sizes (um)", "", "| parameter | reference | port | reason |", "|---|---|---|---|"]
     L += size_rows()
     L += ["", "## Figures: reference beside the port (tt row where several corners exist)", "",
-          "| figure | reference | port (measured) | command |", "|---|---|---|---|"]
+          "The first rows check the flow: the seed-001 design at its own 1.8 V and 500 MHz, drawn,",
+          "extracted and simulated here, against the figures the seed reports. Delay: clock 50 % to",
+          "the winning output 50 % in the third cycle (the seed: \"rise time ... until 0.5 Vdd\");",
+          "power: vdd supply over two periods; 5 fF per output (the seed states no load).", "",
+          "| figure | reference | measured here | ratio | command |", "|---|---|---|---|---|"]
     for what, ref, unit, key in REF_FIGURES:
         r = _measured(rows, key)
-        port = "not measured in this run" if r is None else f"{r.value:.4g} {r.unit} ({r.corner})"
-        L.append(f"| {what} | {ref} {unit} | {port} | {'' if r is None else '`' + r.command + '`'} |")
+        port = "not measured in this run" if r is None else f"{fmt(r.value, r.unit)} {r.unit} ({r.corner})"
+        ratio = "" if r is None else f"{r.value / ref:.2f}"
+        L.append(f"| {what} | {ref} {unit} | {port} | {ratio} | "
+                 f"{'' if r is None else '`' + r.command + '`'} |")
     return "\n".join(L) + "\n"
 
 

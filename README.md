@@ -17,7 +17,8 @@ Both create `.venv` from `requirements.txt` themselves. They need ngspice, magic
 holds `sky130A`; a missing one stops with one line naming it.
 
 Other targets: `gen`, `analysis`, `drc`, `lvs`, `pex`, `sim`, `sim-pex`, `attribution` (which
-extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo), `report`,
+extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo), `info`
+(information rows), `reference` (seed 001 at 1.8 V), `handover`, `views`, `va-cal`, `report`,
 `check-spec`, `release-check`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
 Carlo count of `make sim`.
 
@@ -34,7 +35,29 @@ Carlo count of `make sim`.
     signlatchport/sim/          ngspice runner, benches, pure measures; templates/ holds the decks
     signlatchport/analysis/     hand analysis (phases, tau, Pelgrom offset, energy, kT/C, Ron)
     spec/signlatchport.toml     the specification; docs/spec.md its milestone-1 decisions
-    docs/                       datasheet.md and port_report.md (written by `make datasheet`)
+    signlatchport/blocks.py     block registry (spec block, cell, bench kind, Verilog-A model): a new
+                                block adds one register(Block(...)) line
+    signlatchport/handover/     hand-over benches: Verilog-A against transistors, xschem benches
+    views/<cell>/               committed views (SPICE, LEF, xschem symbol, Verilog-A model) + README
+    docs/                       datasheet_<block>.md, datasheet.md (index), port_report.md
+                                (written by `make datasheet`)
+
+## Hand-over (views/, `make handover`)
+
+Each block's views are committed under `views/<cell>/`: the drawn netlist (`<cell>.spice`), the
+LEF, an xschem symbol with the subcircuit embedded (no `.include` path; `xschem/tb_<cell>.sch`
+simulate as shipped), the Verilog-A model with defaults fitted on the transistor benches
+(`make va-cal` rewrites them in `hdl/*.va`), its SPICE wrapper and symbol, and a README showing
+how to instantiate it. `make views` rewrites them; the tests fail while a committed view differs
+from what the generators write. The GDS stays a build product: two generator runs must give an
+empty KLayout XOR. `make handover` also places each LEF as a macro in OpenROAD (the kit's tech
+LEF read from `PDK_ROOT`; check_placement and the detailed router's pin access), runs the kit's
+KLayout LVS deck beside netgen and reports whether they agree; planted faults (a moved pin, a
+short) are in tests/cases/ and must fail them.
+
+Netlists with multi-finger devices set `.option wnflag=1`: ngspice otherwise picks a model bin by
+the total width while evaluating it at the finger width (the drawn latch's 0.95 um input fingers
+stopped ngspice with `Pclm is not positive`; the schematic's 2.375 um fingers ran 11.5 % strong).
 
 `make drc` runs, per block, KLayout and Magic DRC, the guard-ring check (each declared ring a
 closed loop of tap contacts, no gap over 0.7 um, around every device it guards) and Magic's

@@ -50,20 +50,30 @@ reference figures are those of seed 001 and are compared only, never used as pas
 | w_pre | 0.42 (seed start 0.42) | 1.5 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
 | l_pre | not stated (seed start 0.15) | 0.35 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
 | pre_model | not stated (seed start pfet_01v8) | pfet_01v8_lvt | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
+| pre_x | not stated (seed start True) | True | MPRE3/MPRE4 precharge xp/xn too (seed); False: lp/ln only, xp/xn |
 | w_invn | not stated (seed start 0.42) | 0.42 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
 | w_invp | not stated (seed start 0.84) | 1.0 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
 | l_inv | not stated (seed start 0.15) | 0.15 | um, NMOS of the inverters (minimum) |
 | l_invp | not stated (seed start 0.35) | 0.35 | um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt |
+| invp_model | not stated (seed start pfet_01v8_lvt) | pfet_01v8_lvt | inverter PMOS flavour (pfet_01v8_lvt or pfet_01v8) |
 | clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | 11 | reference budget 5 um; see w_tail and w_pre |
 
 ## Figures: reference beside the port (tt row where several corners exist)
 
-| figure | reference | port (measured) | command |
-|---|---|---|---|
-| delay at 10 mV, schematic | 153 ps | 280 ps (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
-| delay at 10 mV, extracted | 287 ps | 471.1 ps (tt) | `python -m signlatchport.sim.latch --view extracted --runs 40 --seed 1` |
-| power at 10 mV, schematic (ref bench 500 MHz) | 32.2 uW | 22.87 uW (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
-| power at 10 mV, extracted (ref bench 500 MHz) | 58.4 uW | not measured in this run |  |
-| seed-001 bench delay at 1.2 V, schematic | 153 ps | 342.1 ps (tt) | `python -m signlatchport.sim.latch --view schematic --runs 40 --seed 1` |
-| seed-001 bench delay at 1.2 V, extracted | 287 ps | not measured in this run |  |
-| layout area | 50.54 um2 | 116.6 um2 (tt) | `python -m signlatchport.cells.strongarm_layout` |
+The first rows check the flow: the seed-001 design at its own 1.8 V and 500 MHz, drawn,
+extracted and simulated here, against the figures the seed reports. Delay: clock 50 % to
+the winning output 50 % in the third cycle (the seed: "rise time ... until 0.5 Vdd");
+power: vdd supply over two periods; 5 fF per output (the seed states no load).
+
+| figure | reference | measured here | ratio | command |
+|---|---|---|---|---|
+| seed design at 1.8 V: delay at 10 mV, schematic | 153 ps | 213 ps (tt) | 1.39 | `python -m signlatchport.sim.reference` |
+| seed design at 1.8 V: delay at 10 mV, extracted | 287 ps | 366 ps (tt) | 1.27 | `python -m signlatchport.sim.reference` |
+| seed design at 1.8 V: power at 10 mV, schematic | 32.2 uW | 50.8 uW (tt) | 1.58 | `python -m signlatchport.sim.reference` |
+| seed design at 1.8 V: power at 10 mV, extracted | 58.4 uW | 74.5 uW (tt) | 1.28 | `python -m signlatchport.sim.reference` |
+| seed design: layout area | 50.54 um2 | 90.8 um2 (tt) | 1.80 | `python -m signlatchport.sim.reference` |
+| seed sizes at 1.2 V: delay at 10 mV, schematic | 153 ps | 342 ps (tt) | 2.24 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
+| seed sizes at 1.2 V: power at 10 mV, schematic | 32.2 uW | 22.9 uW (tt) | 0.71 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
+| port at 1.2 V, 250 MHz: delay at 10 mV, schematic | 153 ps | 288 ps (tt) | 1.89 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
+| port at 1.2 V, 250 MHz: delay at 10 mV, extracted | 287 ps | not measured in this run |  |  |
+| port: layout area | 50.54 um2 | 116.6 um2 (tt) | 2.31 | `python -m signlatchport.cells.strongarm_layout` |
