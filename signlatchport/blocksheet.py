@@ -49,6 +49,11 @@ def fmt(v: float | None, unit: str = "") -> str:
     return f"{x:.{dec}f}"
 
 
+def esc(text: str) -> str:
+    """Text safe inside a markdown table cell."""
+    return text.replace("|", "\\|").replace("\n", " ")
+
+
 def _rows(rows, block, measure=None, view=None, corner=None):
     return [r for r in rows if r.block == block and (measure is None or r.measure == measure)
             and (view is None or r.view == view) and (corner is None or r.corner == corner)]
@@ -173,7 +178,7 @@ def info_tables(rows, block: str) -> list[str]:
                 "|---|---|---|---|---|---|"]
         for r in sorted(other, key=lambda r: (r.measure, SPEC_CORNERS.index(r.corner))):
             out.append(f"| {r.measure} | {r.view} | {r.corner} | {fmt(r.value, r.unit)} | {r.unit} | "
-                       f"{r.note} |")
+                       f"{esc(r.note)} |")
         out.append("")
     return out
 
@@ -204,7 +209,7 @@ def handover(rows, block: str) -> list[str]:
             out.append(f"| {what} | not run | |")
             continue
         v = ("yes" if r.value else "**no**") if r.unit == "bool" else fmt(r.value, r.unit)
-        out.append(f"| {what} | {v} | {r.note.replace('|', '/')[:300]} |")
+        out.append(f"| {what} | {v} | {esc(r.note)} |")
     return out
 
 
@@ -233,7 +238,7 @@ def delays(rows, block: str) -> list[str]:
 
 def pins(cell) -> list[str]:
     out = ["| pin | direction | use | layer | description |", "|---|---|---|---|---|"]
-    out += [f"| {p.name} | {p.direction} | {p.use} | {p.layer if p.rect else '-'} | {p.description} |"
+    out += [f"| {p.name} | {p.direction} | {p.use} | {p.layer if p.rect else '-'} | {esc(p.description)} |"
             for p in cell.pins]
     return out
 
@@ -254,7 +259,7 @@ def open_items(block: str) -> list[str]:
     if not rows:
         return ["None in spec/unmet.toml."]
     out = ["| kind | measure | corner | view | cause |", "|---|---|---|---|---|"]
-    out += [f"| {r.kind} | {r.measure} | {r.corner} | {r.view} | {r.cause} |" for r in rows]
+    out += [f"| {r.kind} | {r.measure} | {r.corner} | {r.view} | {esc(r.cause)} |" for r in rows]
     return out
 
 

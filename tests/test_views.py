@@ -133,3 +133,17 @@ def test_klayout_lvs_states_mapped_bodies(lvs_runs):
     """The kit deck has no isolated p-well: the S/H devices in bk are listed, the latch has none."""
     assert lvs_runs[("strongarm", False)][1].bulk_mapped == []
     assert set(lvs_runs[("bootstrap_sh", False)][1].bulk_mapped) == {"MS", "MB4", "MK1", "MX4"}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_xschem_bench_netlists_without_include(cell, tmp_path):
+    """The shipped symbol carries its subcircuit: the bench netlist has no .include of a build
+    or repo path, and the instance line lists the cell's pins in order."""
+    from signlatchport.handover import tools
+    net = tools.netlist_xschem(f"tb_{cell}", tmp_path).read_text()
+    body = [ln for ln in net.splitlines() if not ln.startswith("*")]
+    assert not any(ln.lower().startswith(".include") for ln in body)
+    assert f".subckt {cell} " in net
+    c = blocks.by_cell(cell).drawn()
+    inst = next(ln for ln in body if ln.startswith("x1 "))
+    assert inst.split()[-1] == cell and len(inst.split()) == len(c.pins) + 2

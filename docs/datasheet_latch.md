@@ -23,49 +23,18 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 | measure | view | unit | min | typ (tt) | max | spec | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|---|
 | area | extracted | um2 | 116.6 | 116.6 | 116.6 | max 120 (tt) | - | 3.4 | pass |
-| cin_evaluate | schematic | fF | 36.4 | 36.4 | 36.4 | information | - |  |  |
-| cin_precharge | schematic | fF | 10.3 | 10.3 | 10.3 | information | - |  |  |
 | delay_10mV | schematic | ps | 273 | 288 | 356 | max 300 (tt) | 300 | 12 | pass |
-| delay_10mV_vcm0.6 | schematic | ps | 781 | 781 | 781 | information | - |  |  |
-| delay_10mV_vcm0.7 | schematic | ps | 390 | 390 | 390 | information | - |  |  |
-| delay_10mV_vcm0.8 | schematic | ps | 288 | 288 | 288 | information | - |  |  |
-| delay_10mV_vcm0.9 | schematic | ps | 256 | 256 | 256 | information | - |  |  |
-| delay_10mV_vcm1 | schematic | ps | 245 | 245 | 245 | information | - |  |  |
-| delay_10mV_vcm1.1 | schematic | ps | 244 | 244 | 244 | information | - |  |  |
-| delay_10mV_vcm1.2 | schematic | ps | 247 | 247 | 247 | information | - |  |  |
-| delay_10mV_vdd1.08 | schematic | ps | 341 | 341 | 341 | information | - |  |  |
-| delay_10mV_vdd1.32 | schematic | ps | 260 | 260 | 260 | information | - |  |  |
 | delay_300mV | schematic | ps | 199 | 209 | 250 | information | - |  |  |
 | drc_klayout | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
 | drc_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
 | energy | schematic | fJ | 76.1 | 84.8 | 108.9 | max 80 (tt, ss, ff) | none | -28.9 | **FAIL tt, ff** |
-| energy_vdd1.08 | schematic | fJ | 71.3 | 71.3 | 71.3 | information | - |  |  |
-| energy_vdd1.32 | schematic | fJ | 99.4 | 99.4 | 99.4 | information | - |  |  |
-| fclk_max | schematic | GHz | 1.00 | 1.00 | 1.00 | information | - |  |  |
 | kickback_peak | schematic | mV | 13.26 | 16.22 | 18.77 | max 20 (tt, ss, ff) | 20 | 1.23 | pass |
-| kickback_peak_vdd1.08 | schematic | mV | 15.35 | 15.35 | 15.35 | information | - |  |  |
-| kickback_peak_vdd1.32 | schematic | mV | 16.88 | 16.88 | 16.88 | information | - |  |  |
-| klayout_lvs_match | extracted | bool | 1 | 1 | 1 | information | - |  |  |
 | leakage | schematic | nA | 0.0102 | 17.3 | 3.95e+03 | max 50 (tt) | - | 32.7 | pass |
-| leakage_vdd1.08 | schematic | nA | 15.8 | 15.8 | 15.8 | information | - |  |  |
-| leakage_vdd1.32 | schematic | nA | 18.7 | 18.7 | 18.7 | information | - |  |  |
-| lvs_agree | extracted | bool | 1 | 1 | 1 | information | - |  |  |
 | lvs_match | extracted | bool | 1 | 1 | 1 | min 1 (tt) | 1 | 0 | pass |
 | metastability_slope | schematic | ps/dec | 69.6 | 97.0 | 121.1 | information | - |  |  |
 | noise_sigma | schematic | mV | 0.24 | 0.37 | 0.37 | information | - |  |  |
 | offset_mean | schematic | mV | 0.26 | 0.37 | 0.37 | abs_max 0.5 (tt, ss) | none | 0.13 | pass |
 | offset_sigma | schematic | mV | 3.49 | 3.57 | 3.57 | max 4 (tt) | - | 0.43 | pass |
-| openroad_pin_access | extracted | bool | 1 | 1 | 1 | information | - |  |  |
-| pex_ok | extracted | bool | 1 | 1 | 1 | information | - |  |  |
-| ref18_area | extracted | um2 | 90.8 | 90.8 | 90.8 | information | - |  |  |
-| ref18_delay_10mV | extracted | ps | 366 | 366 | 366 | information | - |  |  |
-| ref18_delay_10mV | schematic | ps | 213 | 213 | 213 | information | - |  |  |
-| ref18_power | extracted | uW | 74.5 | 74.5 | 74.5 | information | - |  |  |
-| ref18_power | schematic | uW | 50.8 | 50.8 | 50.8 | information | - |  |  |
-| ref_delay_10mV | schematic | ps | 342 | 342 | 342 | information | - |  |  |
-| ref_power | schematic | uW | 22.9 | 22.9 | 22.9 | information | - |  |  |
-| vcm_max | schematic | V | 1.20 | 1.20 | 1.20 | information | - |  |  |
-| vcm_min | schematic | V | 0.60 | 0.60 | 0.60 | information | - |  |  |
 
 ## Schematic against extracted
 

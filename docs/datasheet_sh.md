@@ -20,30 +20,17 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 
 | measure | view | unit | min | typ (tt) | max | spec | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|---|
-| acquisition_time | schematic | ps | 968 | 1014 | 1230 | information | - |  |  |
-| area | extracted | um2 | 3603.5 | 3603.5 | 3603.5 | information | - |  |  |
 | bandwidth | schematic | MHz | 2122 | 2404 | 2567 | information | - |  |  |
 | drc_klayout | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
 | drc_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
 | droop | schematic | mV | 0.000235 | 0.00118 | 0.68 | information | - |  |  |
 | feedthrough | schematic | dB | -95.0 | -92.3 | -77.9 | information | - |  |  |
-| klayout_lvs_match | extracted | bool | 1 | 1 | 1 | information | - |  |  |
 | ktc_noise | schematic | uV | 62.1 | 80.2 | 96.0 | information | - |  |  |
-| lvs_agree | extracted | bool | 1 | 1 | 1 | information | - |  |  |
 | lvs_match | extracted | bool | 1 | 1 | 1 | min 1 (tt) | 1 | 0 | pass |
-| openroad_pin_access | extracted | bool | 1 | 1 | 1 | information | - |  |  |
 | pedestal | schematic | mV | 27.86 | 28.12 | 28.61 | information | - |  |  |
-| pex_ok | extracted | bool | 1 | 1 | 1 | information | - |  |  |
-| power | schematic | uW | 11.8 | 13.3 | 15.8 | information | - |  |  |
 | ron_mean | schematic | ohm | 120.6 | 129.0 | 145.8 | information | - |  |  |
-| ron_mean_vdd1.08 | schematic | ohm | 168.5 | 168.5 | 168.5 | information | - |  |  |
-| ron_mean_vdd1.32 | schematic | ohm | 106.4 | 106.4 | 106.4 | information | - |  |  |
 | ron_variation | schematic | % | 6.7 | 6.7 | 7.3 | max 15 (tt, ss, ff) | - | 7.7 | pass |
-| ron_variation_vdd1.08 | schematic | % | 9.6 | 9.6 | 9.6 | information | - |  |  |
-| ron_variation_vdd1.32 | schematic | % | 5.1 | 5.1 | 5.1 | information | - |  |  |
 | sfdr | schematic | dB | 64.4 | 65.4 | 65.4 | min 60 (tt, ss, ff) | - | 4.4 | pass |
-| sfdr_vdd1.08 | schematic | dB | 65.0 | 65.0 | 65.0 | information | - |  |  |
-| sfdr_vdd1.32 | schematic | dB | 65.6 | 65.6 | 65.6 | information | - |  |  |
 | sndr | schematic | dB | 63.5 | 64.8 | 64.8 | information | - |  |  |
 | snr_ktc | schematic | dB | 76.9 | 78.6 | 81.0 | information | - |  |  |
 | snr_noiseless | schematic | dB | 89.4 | 93.8 | 93.8 | information | - |  |  |
@@ -82,9 +69,9 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 
 | measure | view | corner | value | unit | how |
 |---|---|---|---|---|---|
-| acquisition_time | schematic | tt | 1014 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until |vout - vin| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
-| acquisition_time | schematic | ss | 1230 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until |vout - vin| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
-| acquisition_time | schematic | ff | 968 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until |vout - vin| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
+| acquisition_time | schematic | tt | 1014 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until \|vout - vin\| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
+| acquisition_time | schematic | ss | 1230 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until \|vout - vin\| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
+| acquisition_time | schematic | ff | 968 | ps | 0.1 <-> 1.1 V step made in hold; from the track clock edge (50 %) until \|vout - vin\| < 2.34 mV (half an 8-bit LSB) for the rest of the track phase; worse direction |
 | area | extracted | tt | 3603.5 | um2 | layout boundary (views/bootstrap_sh/bootstrap_sh.lef SIZE) |
 | power | schematic | tt | 13.3 | uW | vdd supply over 4 sampling periods, 1.18 Vpp sine at 24.22 MHz, 50 MS/s, 500 fF hold capacitor |
 | power | schematic | ss | 11.8 | uW | vdd supply over 4 sampling periods, 1.18 Vpp sine at 24.22 MHz, 50 MS/s, 500 fF hold capacitor |
@@ -164,7 +151,7 @@ None in spec/unmet.toml.
 (not produced in this run: build/sh/extracted_spectrum.png missing)
 
 ### Pedestal against input (hold bench)
-(not produced in this run: build/sh/pedestal_vs_vin.png missing)
+![Pedestal against input (hold bench)](img/sh_sh_pedestal_vs_vin.png)
 
 ### Layout
 ![Layout](img/sh_layout_bootstrap_sh.png)
