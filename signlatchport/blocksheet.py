@@ -42,7 +42,9 @@ def fmt(v: float | None, unit: str = "") -> str:
     if v is None or (isinstance(v, float) and math.isnan(v)):
         return "-"
     r = RESOLUTION.get(unit)
-    if r is None or (v != 0 and abs(v) < 10 * r):
+    if r is None or (v != 0 and abs(v) < 10 * r):    # 3 significant digits, no exponent >= 100
+        if abs(v) >= 100:
+            return f"{round(v, 2 - math.floor(math.log10(abs(v)))):.0f}"
         return f"{v:.3g}"
     x = round(v / r) * r
     dec = max(0, -math.floor(math.log10(r) + 1e-9))
@@ -135,7 +137,9 @@ def side_by_side(rows, block: str) -> list[str]:
         for k in SPEC_CORNERS + tuple(specmod.INFO_CORNERS):
             s, e = _one(rows, block, m, "schematic", k), _one(rows, block, m, "extracted", k)
             if s and e:
-                ch = f"{(e.value / s.value - 1) * 100:+.0f} %" if s.value else ""
+                big = abs(s.value) >= 10 * RESOLUTION.get(s.unit, 0)
+                ch = (f"{(e.value / s.value - 1) * 100:+.0f} %" if s.value and big
+                      else f"{e.value - s.value:+.3g} {s.unit}")
                 out.append(f"| {m} | {k} | {fmt(s.value, s.unit)} | {fmt(e.value, e.unit)} | {ch} | "
                            f"{s.unit} |")
     return out
@@ -288,7 +292,7 @@ def figures(b: blocks.Block, cell) -> list[str]:
     for title, rel in items:
         src = results.BUILD / rel
         if src.exists():
-            dst = IMG / f"{b.name}_{rel.replace('/', '_')}"
+            dst = IMG / rel.replace("/", "_")
             shutil.copyfile(src, dst)
             out += [f"### {title}", f"![{title}](img/{dst.name})", ""]
         else:

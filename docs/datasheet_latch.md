@@ -22,24 +22,51 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 
 | measure | view | unit | min | typ (tt) | max | spec | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|---|
+| antenna_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | none | 0 | pass |
 | area | extracted | um2 | 116.6 | 116.6 | 116.6 | max 120 (tt) | - | 3.4 | pass |
+| delay_10mV | extracted | ps | 397 | 471 | 612 | max 700 (tt, ss, ff) | 700 | 88 | pass |
 | delay_10mV | schematic | ps | 273 | 288 | 356 | max 300 (tt) | 300 | 12 | pass |
+| delay_300mV | extracted | ps | 277 | 317 | 387 | information | - |  |  |
 | delay_300mV | schematic | ps | 199 | 209 | 250 | information | - |  |  |
 | drc_klayout | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
 | drc_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | 0 | 0 | pass |
+| energy | extracted | fJ | 97.7 | 107.5 | 134.2 | max 100 (tt, ss, ff) | 80 | -34.2 | **FAIL tt, ff** |
 | energy | schematic | fJ | 76.1 | 84.8 | 108.9 | max 80 (tt, ss, ff) | none | -28.9 | **FAIL tt, ff** |
+| guard_ring_gaps | extracted | count | 0 | 0 | 0 | max 0 (tt) | none | 0 | pass |
+| kickback_peak | extracted | mV | 12.68 | 15.92 | 19.29 | max 20 (tt, ss, ff) | 20 | 0.71 | pass |
 | kickback_peak | schematic | mV | 13.26 | 16.22 | 18.77 | max 20 (tt, ss, ff) | 20 | 1.23 | pass |
-| leakage | schematic | nA | 0.0102 | 17.3 | 3.95e+03 | max 50 (tt) | - | 32.7 | pass |
+| leakage | extracted | nA | 0.0114 | 17.3 | 3940 | max 50 (tt) | 50 | 32.7 | pass |
+| leakage | schematic | nA | 0.0102 | 17.3 | 3950 | max 50 (tt) | - | 32.7 | pass |
 | lvs_match | extracted | bool | 1 | 1 | 1 | min 1 (tt) | 1 | 0 | pass |
 | metastability_slope | schematic | ps/dec | 69.6 | 97.0 | 121.1 | information | - |  |  |
 | noise_sigma | schematic | mV | 0.24 | 0.37 | 0.37 | information | - |  |  |
-| offset_mean | schematic | mV | 0.26 | 0.37 | 0.37 | abs_max 0.5 (tt, ss) | none | 0.13 | pass |
+| offset_mc_mean | schematic | mV | 0.26 | 0.37 | 0.37 | information | - |  |  |
+| offset_mean | schematic | mV | -0.0366 | -0.0366 | -0.0366 | abs_max 0.5 (tt, ss) | none | 0.46 | pass |
+| offset_sigma | extracted | mV | 3.90 | 3.90 | 3.90 | max 4 (tt) | 4 | 0.10 | pass |
 | offset_sigma | schematic | mV | 3.49 | 3.57 | 3.57 | max 4 (tt) | - | 0.43 | pass |
 
 ## Schematic against extracted
 
 | measure | corner | schematic | extracted | change | unit |
 |---|---|---|---|---|---|
+| delay_10mV | tt | 288 | 471 | +63 % | ps |
+| delay_10mV | ss | 356 | 612 | +72 % | ps |
+| delay_10mV | ff | 273 | 397 | +46 % | ps |
+| delay_300mV | tt | 209 | 317 | +52 % | ps |
+| delay_300mV | ss | 250 | 387 | +55 % | ps |
+| delay_300mV | ff | 199 | 277 | +39 % | ps |
+| energy | tt | 84.8 | 107.5 | +27 % | fJ |
+| energy | ss | 76.1 | 97.7 | +28 % | fJ |
+| energy | ff | 108.9 | 134.2 | +23 % | fJ |
+| kickback_peak | tt | 16.22 | 15.92 | -2 % | mV |
+| kickback_peak | ss | 13.26 | 12.68 | -4 % | mV |
+| kickback_peak | ff | 18.77 | 19.29 | +3 % | mV |
+| leakage | tt | 17.3 | 17.3 | -0 % | nA |
+| leakage | ss | 0.0102 | 0.0114 | +12 % | nA |
+| leakage | ff | 3950 | 3940 | -0 % | nA |
+| offset_mc_mean | tt | 0.37 | -1.39 | -473 % | mV |
+| offset_mean | tt | -0.0366 | -1.87 | -1.83 mV | mV |
+| offset_sigma | tt | 3.57 | 3.90 | +9 % | mV |
 | ref18_delay_10mV | tt | 213 | 366 | +72 % | ps |
 | ref18_power | tt | 50.8 | 74.5 | +47 % | uW |
 
@@ -85,6 +112,7 @@ One bench definition; the rows differ by the design or view they run on.
 | delay_10mV | schematic | 288 ps | the block, schematic netlist, spec conditions; clock 50 % to the winning output 50 % in the third clock cycle (steady state), worse polarity; templates/latch_tran.cir.j2 |
 | view_delay_10mV | schematic | 308 ps | the committed view (drawn form: input pair in 0.95 um fingers with end dummies), same bench; the xschem bench gives the same |
 | va_delay_10mV | schematic | 288 ps | the Verilog-A model with its committed defaults, same bench |
+| delay_10mV | extracted | 471 ps | the block, RC-extracted layout, same bench |
 | ref_delay_10mV | schematic | 342 ps | NOT this design: seed-001 sizes at 1.2 V, 500 MHz, 1.01/1.00 V inputs (compare only) |
 | ref18_delay_10mV | schematic | 213 ps | NOT this design: seed-001 design at its own 1.8 V, 500 MHz (seed: 153 ps) |
 | ref18_delay_10mV | extracted | 366 ps | NOT this design: seed-001 layout drawn here, extracted, 1.8 V, 500 MHz (seed: 287 ps) |
@@ -93,8 +121,8 @@ One bench definition; the rows differ by the design or view they run on.
 
 | check | result | note |
 |---|---|---|
-| KLayout DRC violations | 0 |  |
-| Magic DRC violations | 0 |  |
+| KLayout DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um |
+| Magic DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um |
 | LVS, netgen | yes |  |
 | LVS, KLayout kit deck | yes | kit deck sky130.lvs |
 | the two LVS agree | yes | netgen match, KLayout match |
@@ -151,21 +179,27 @@ Details: [views/strongarm/README.md](../views/strongarm/README.md).
 
 ## How each measure was taken (bench notes, tt rows)
 
+- **antenna_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um
 - **area** (extracted): 11.04 x 10.56 um boundary; reference 50.54 um2 (x2.31); heights um: tail 0.72; input 2.95; row_n 1.00; channel 1.59; row_p 1.50; top 0.74
 - **cin_evaluate** (schematic): inp, small signal at 100 MHz, clock high after a +10 mV decision
 - **cin_precharge** (schematic): inp, small signal at 100 MHz, clock low, vcm 0.8 V
-- **delay_10mV** (schematic): worse of both polarities, 3rd cycle
-- **delay_300mV** (schematic): worse of both polarities
-- **energy** (schematic): vdd supply over 2 whole periods / 2, 10 mV
+- **delay_10mV** (schematic, extracted): worse of both polarities, 3rd cycle
+- **delay_300mV** (schematic, extracted): worse of both polarities
+- **drc_klayout** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um
+- **drc_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um
+- **energy** (schematic, extracted): vdd supply over 2 whole periods / 2, 10 mV
 - **fclk_max** (schematic): +-10 mV alternating every cycle, 6 cycles, 20 ps edges, 5 fF loads; at 1.25 GHz cycle 1: v(outn) 1.05 V, v(outp) 0.00 V at the end of evaluation
-- **kickback_peak** (schematic): max |v(in) - DC| in cycle 3, 1000 ohm + 5e-13 F source
+- **guard_ring_gaps** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.527 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.322 um
+- **kickback_peak** (schematic, extracted): max |v(in) - DC| in cycle 3, 1000 ohm + 5e-13 F source
 - **klayout_lvs_match** (extracted): kit deck sky130.lvs
-- **leakage** (schematic): mean vdd current 35-40 ns after decision, clk high
+- **leakage** (schematic, extracted): mean vdd current 35-40 ns after decision, clk high
 - **lvs_agree** (extracted): netgen match, KLayout match
 - **metastability_slope** (schematic): fit of delay vs log10(vd), 2 to 10 mV (4 points); info: at 0.3 mV the losing output peaks at 0.174 V (metastable glitch; not a delay point)
 - **noise_sigma** (schematic): transient noise: input-pair thermal noise (4kT/gm, gamma 1.0) as seeded PWL noise at the gates, other devices and flicker not included; each decision a fresh transient from the precharged op point; probit fit over 30 decisions x 7 levels (about +-11 % one sigma); 0 metastable decision(s) counted by sign
-- **offset_mean** (schematic): 40 runs (tt_mm)
+- **offset_mc_mean** (schematic, extracted): 40 runs (tt_mm), information (sampling error sigma/sqrt(runs))
+- **offset_mean** (schematic, extracted): systematic: bisection on the nominal models (tt, no mismatch) to 0.08 mV
 - **offset_sigma** (schematic): 40 runs (tt_mm), 95 % CI 2.924..4.584 mV, bisection to 0.08 mV
+- **offset_sigma** (extracted): 40 runs (tt_mm), 95 % CI 3.194..5.007 mV, bisection to 0.08 mV
 - **openroad_pin_access** (extracted): 5 signal pins, 5 access points, 0 pins without; off the routing grid at this placement (DRT-0418, reached off-grid): clk, inn
 - **pex_ok** (extracted): build/checks/strongarm/pex/strongarm.pex.spice
 - **ref18_area** (extracted): seed-001 sizes drawn by this project's layout generator
@@ -183,17 +217,17 @@ Details: [views/strongarm/README.md](../views/strongarm/README.md).
 ## Figures
 
 ### Delay against input difference (schematic, tt/ss/ff)
-![Delay against input difference (schematic, tt/ss/ff)](img/latch_latch_schematic_delay_vs_input.png)
+![Delay against input difference (schematic, tt/ss/ff)](img/latch_schematic_delay_vs_input.png)
 
 ### Offset histogram with Gaussian fit (Monte Carlo, schematic)
-![Offset histogram with Gaussian fit (Monte Carlo, schematic)](img/latch_latch_schematic_offset_hist.png)
+![Offset histogram with Gaussian fit (Monte Carlo, schematic)](img/latch_schematic_offset_hist.png)
 
 ### Decision waveform (schematic, tt, +10 mV)
-![Decision waveform (schematic, tt, +10 mV)](img/latch_latch_schematic_decision_waveform.png)
+![Decision waveform (schematic, tt, +10 mV)](img/latch_schematic_decision_waveform.png)
 
 ### Delay against input common mode (schematic, tt)
-![Delay against input common mode (schematic, tt)](img/latch_info_latch_delay_vs_vcm.png)
+![Delay against input common mode (schematic, tt)](img/info_latch_delay_vs_vcm.png)
 
 ### Layout
-![Layout](img/latch_layout_strongarm.png)
+![Layout](img/layout_strongarm.png)
 

@@ -75,5 +75,5 @@ power: vdd supply over two periods; 5 fF per output (the seed states no load).
 | seed sizes at 1.2 V: delay at 10 mV, schematic | 153 ps | 342 ps (tt) | 2.24 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
 | seed sizes at 1.2 V: power at 10 mV, schematic | 32.2 uW | 22.9 uW (tt) | 0.71 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
 | port at 1.2 V, 250 MHz: delay at 10 mV, schematic | 153 ps | 288 ps (tt) | 1.89 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
-| port at 1.2 V, 250 MHz: delay at 10 mV, extracted | 287 ps | not measured in this run |  |  |
+| port at 1.2 V, 250 MHz: delay at 10 mV, extracted | 287 ps | 471 ps (tt) | 1.64 | `python -m signlatchport.sim.latch --block latch --view extracted --runs 40 --seed 1` |
 | port: layout area | 50.54 um2 | 116.6 um2 (tt) | 2.31 | `python -m signlatchport.cells.strongarm_layout` |
