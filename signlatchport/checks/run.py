@@ -15,7 +15,13 @@ from .. import results
 from ..pdk import ToolError
 
 OUT = results.BUILD / "checks"
-BLOCK = {"strongarm": "latch", "bootstrap_sh": "sh"}  # cell -> spec block name
+def _block_of() -> dict[str, str]:
+    """cell -> spec block name, from the block registry (signlatchport/blocks.py)."""
+    from ..blocks import BLOCKS
+    return {b.cell: b.name for b in BLOCKS.values()}
+
+
+BLOCK = _block_of()
 # rows of `drc`: both DRC decks, the guard-ring check (checks/rings.py), Magic's antennacheck
 DRC_MEASURES = ("drc_klayout", "drc_magic", "guard_ring_gaps", "antenna_magic")
 
