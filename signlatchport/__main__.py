@@ -19,13 +19,19 @@ def toolcheck() -> None:
 
 
 def gen(name: str, out: Path) -> None:
-    from .cells import generate, load_all
+    from .cells import generate, load_all, remove_views
     REGISTRY = load_all()
     names = sorted(REGISTRY) if name == "all" else [name]
     for n in names:
         if n not in REGISTRY:
             raise SystemExit(f"gen: unknown cell '{n}' (known: {', '.join(sorted(REGISTRY))})")
-        for p in generate(REGISTRY[n](), out):
+        try:
+            paths = generate(REGISTRY[n](), out)
+        except Exception as e:  # the factory (layout) or a writer failed: no stale views
+            remove_views(n, out)
+            raise SystemExit(f"gen: cell '{n}' failed: {type(e).__name__}: {e} "
+                             f"(its earlier views in {out} were removed)") from e
+        for p in paths:
             print(f"gen: wrote {p}")
 
 

@@ -32,6 +32,33 @@ def snap(v: float) -> float:
 Rect = tuple[float, float, float, float]  # x0, y0, x1, y1 in um
 
 
+def check_params(p, mins=None, zero_ok: tuple[str, ...] = ()) -> None:
+    """Validate a cell's parameter dataclass at construction (call from its __post_init__);
+    raise DescriptionError naming Class.field. Every int/float field is finite and > 0 (0 only
+    for the fields in zero_ok, meaning "absent"); every field in mins is at least that (um, or a
+    count); every field named *_model is a kit model. Bools and strings otherwise pass. mins may
+    be a function returning the dict (called once the model fields are known to be valid)."""
+    import math
+    from dataclasses import fields
+    cls = type(p).__name__
+    for f in fields(p):
+        if f.name.endswith("_model"):
+            try:
+                lookup_model(getattr(p, f.name))
+            except ValueError as e:
+                raise DescriptionError(f"{cls}.{f.name}: {e}") from None
+    mins = (mins() if callable(mins) else mins) or {}
+    for f in fields(p):
+        v, where = getattr(p, f.name), f"{cls}.{f.name}"
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            continue
+        if not math.isfinite(v) or v < 0 or (v == 0 and f.name not in zero_ok):
+            raise DescriptionError(f"{where} = {v}: must be a positive size"
+                                   + (" (or 0: absent)" if f.name in zero_ok else ""))
+        if f.name in mins and v != 0 and v < mins[f.name] - 1e-9:
+            raise DescriptionError(f"{where} = {v}: below the minimum {mins[f.name]:g}")
+
+
 @dataclass(frozen=True)
 class Device:
     """One kit primitive instance. terminals maps the kit terminal name to a net."""

@@ -47,8 +47,21 @@ class Spec:
                 return ln
         raise KeyError(f"{self.path}: no spec line for {block}/{measure} view={view}")
 
-    def cond(self, block: str) -> dict:
-        return dict(self.conditions.get(block, {}))
+    def cond(self, block: str) -> "Conditions":
+        """[conditions.<block>] as a dict whose missing key raises SpecError naming the file
+        and the section."""
+        return Conditions(self.conditions.get(block, {}), where=f"{self.path}: [conditions.{block}]")
+
+
+class Conditions(dict):
+    """One [conditions.<block>] table; c[key] of a key it lacks names the file and section."""
+
+    def __init__(self, data, where: str):
+        super().__init__(data)
+        self.where = where
+
+    def __missing__(self, key):
+        raise SpecError(f"{self.where} lacks '{key}' (has: {', '.join(sorted(self)) or 'nothing'})")
 
 
 def load(path: Path | str = SPEC_FILE) -> Spec:

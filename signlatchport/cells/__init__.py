@@ -22,18 +22,39 @@ def register_examples(examples: dict[str, tuple[float, float]], make) -> None:
         register(name)(lambda w=w, l=l, name=name: make(w, l, name))
 
 
+VIEW_SUFFIXES = (".spice", ".gds", ".lef")
+
+
+def remove_views(name: str, out: Path) -> None:
+    """Delete a cell's earlier views in out, so that none looks current after a failed run."""
+    for s in VIEW_SUFFIXES:
+        (Path(out) / f"{name}{s}").unlink(missing_ok=True)
+
+
 def generate(cell: Cell, out: Path) -> list[Path]:
-    """Write <cell>.spice, <cell>.gds (if it has a layout) and <cell>.lef into out."""
+    """Write <cell>.spice, <cell>.gds (if it has a layout) and <cell>.lef into out: earlier
+    views removed first, the new ones written into a scratch folder and moved in together
+    only once all were written (a failure leaves none of this cell's views)."""
+    import os
+    import shutil
+    import tempfile
     from ..writers import spice, gds, lef
     out = Path(out)
-    paths = [out / f"{cell.name}.spice"]
-    spice.write(cell, paths[0])
-    if cell.boundary is not None:
-        paths.append(out / f"{cell.name}.gds")
-        gds.write(cell, paths[-1])
-        paths.append(out / f"{cell.name}.lef")
-        lef.write(cell, paths[-1])
-    return paths
+    out.mkdir(parents=True, exist_ok=True)
+    remove_views(cell.name, out)
+    tmp = Path(tempfile.mkdtemp(dir=out, prefix=f".{cell.name}."))
+    try:
+        names = [f"{cell.name}.spice"]
+        spice.write(cell, tmp / names[0])
+        if cell.boundary is not None:
+            names += [f"{cell.name}.gds", f"{cell.name}.lef"]
+            gds.write(cell, tmp / names[1])
+            lef.write(cell, tmp / names[2])
+        for n in names:
+            os.replace(tmp / n, out / n)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    return [out / n for n in names]
 
 
 def load_all() -> dict[str, Callable[[], Cell]]:

@@ -84,7 +84,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..describe import Cell, Device, Pin
+from ..describe import Cell, Device, Pin, check_params
+from ..models import model
 from . import register
 
 NL = "sky130_fd_pr__nfet_01v8_lvt"
@@ -123,6 +124,20 @@ class ShParams:
     cb_wl: float = 20.0     # boost MIM cap side: about 810 fF
     ch_wl: float = 15.65    # hold MIM cap side: 500 fF (measured by ngspice AC, tt; 15.4 -> 484 fF)
     body_follow: bool = True  # True: MS/MB4/MK1/MX4 body = switched well bk; False: body = vss
+
+    def __post_init__(self):
+        """A negative or sub-minimum size fails here, naming the field (describe.check_params);
+        mg3_w = 0 and invd_wn = 0 mean "absent"."""
+        w, l = (lambda m, nf=1: model(m).min_w * nf), (lambda m: model(m).min_l)
+        n, p, c = "nfet_01v8", "pfet_01v8", "cap_mim_m3_1"
+        check_params(self, lambda: {
+            "ms_w": w(NL, self.ms_nf), "ms_l": l(NL), "mb4_w": w(NL), "mk1_w": w(NL),
+            "mk2_w": w(n), "mb1_w": w(n), "mb2_w": w(p), "mb2_l": l(p),
+            "mb3_w": w(self.mb3_model), "mb3_l": l(self.mb3_model), "mx1_w": w(n),
+            "mx4_w": w(NL), "mx3_w": w(p), "mg1_w": w(self.mg1_model), "mg1_l": l(self.mg1_model),
+            "mg2_w": w(self.mg2_model), "mg2_l": l(self.mg2_model), "mg3_w": w(n),
+            "invd_wn": w(n), "invd_ln": l(n), "invd_wp": w(p), "inv_wn": w(n), "inv_wp": w(p),
+            "cb_wl": w(c), "ch_wl": w(c), "ms_nf": 1}, zero_ok=("mg3_w", "invd_wn"))
 
 
 def _m(name, model, d, g, s, b, w, l=0.15, nf=1) -> Device:

@@ -11,7 +11,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..describe import Cell, Device, Pin
+from ..describe import Cell, Device, Pin, check_params
+from ..models import model
 from . import register
 
 NMOS = "nfet_01v8"
@@ -52,6 +53,17 @@ class StrongArmParams:
     l_inv: float = 0.15     # um, NMOS of the inverters (minimum)
     l_invp: float = 0.35    # um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt
     invp_model: str = PLVT  # inverter PMOS flavour (pfet_01v8_lvt or pfet_01v8)
+
+    def __post_init__(self):
+        """A negative or sub-minimum size fails here, naming the field (describe.check_params):
+        W per finger and L against the kit minimum of the field's device flavour."""
+        w, l = (lambda m, nf=1: model(m).min_w * nf), (lambda m: model(m).min_l)
+        check_params(self, lambda: {
+            "w_in": w(NLVT, self.nf_in), "l_in": l(NLVT), "w_tail": w(NMOS, self.nf_tail),
+            "l_tail": l(NMOS), "w_lp": w(PLVT), "l_lp": l(PLVT), "w_ln": w(NLVT), "l_ln": l(NLVT),
+            "w_pre": w(self.pre_model), "l_pre": l(self.pre_model), "w_invn": w(NMOS),
+            "l_inv": l(NMOS), "w_invp": w(self.invp_model), "l_invp": l(self.invp_model),
+            "nf_in": 1, "nf_tail": 1})
 
     def clocked_width(self) -> float:
         """Total clock-driven gate width in um (reference budget 5 um)."""
