@@ -5,7 +5,8 @@ from __future__ import annotations
 import os
 import re
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -79,16 +80,54 @@ def _isnum(v: str) -> bool:
         return False
 
 
-def run_many(decks: list[Path], jobs: int = 4, progress: bool = True) -> list[dict[str, float]]:
-    """Run independent decks as parallel processes, printing progress."""
+def default_jobs() -> int:
+    """Parallel ngspice processes: $SIM_JOBS (the Makefile sets it from J), else the cores this
+    process may run on (a taskset-pinned CI gets its pinned count, not the machine's)."""
+    v = os.environ.get("SIM_JOBS", "").strip()
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise ValueError(f"SIM_JOBS={v!r}: expected a whole number >= 1")
+        return int(v)
+    return len(os.sched_getaffinity(0))
+
+
+def deck_label(deck: Path) -> str:
+    """What a deck is, from where it lives: its folders under build/ name bench, view and corner
+    (build/latch/schematic/tran_tt/tran.cir -> latch/schematic/tran_tt/tran)."""
+    deck = Path(deck).resolve()
+    parts = deck.with_suffix("").parts
+    if "build" in parts:
+        parts = parts[len(parts) - parts[::-1].index("build"):]
+    else:
+        parts = parts[-3:]
+    return "/".join(parts)
+
+
+def _timed(deck: Path) -> tuple[dict[str, float], float]:
+    t0 = time.perf_counter()
+    res = run(deck)
+    return res, time.perf_counter() - t0
+
+
+def run_many(decks: list[Path], jobs: int | None = None, progress: bool = True,
+             labels: list[str] | None = None) -> list[dict[str, float]]:
+    """Run independent decks as parallel processes (jobs: default_jobs()). Progress: one line
+    per finished deck naming it (labels, else deck_label: bench/view/corner), its own time,
+    the time so far and an estimate of the time left."""
+    jobs = default_jobs() if jobs is None else jobs
+    labels = labels or [deck_label(d) for d in decks]
     out: list = [None] * len(decks)
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(run, d): i for i, d in enumerate(decks)}
-        from concurrent.futures import as_completed
+    t0 = time.perf_counter()
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(decks) or 1))) as ex:
+        futs = {ex.submit(_timed, d): i for i, d in enumerate(decks)}
         for n, f in enumerate(as_completed(futs), 1):
-            out[futs[f]] = f.result()
+            i = futs[f]
+            out[i], dt = f.result()
             if progress:
-                print(f"  [{n}/{len(decks)}] {decks[futs[f]].name}", flush=True)
+                el = time.perf_counter() - t0
+                left = el / n * (len(decks) - n)
+                print(f"  [{n}/{len(decks)}] {labels[i]}  {dt:.1f} s  (elapsed {el:.0f} s, "
+                      f"~{left:.0f} s left)", flush=True)
     return out
 
 
@@ -105,4 +144,4 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-__all__ = ["run", "run_many", "read_wrdata", "SimError", "ToolError"]
+__all__ = ["run", "run_many", "default_jobs", "deck_label", "read_wrdata", "SimError", "ToolError"]
