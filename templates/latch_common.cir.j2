@@ -1,11 +1,14 @@
 {# Shared bench netlist for the latch decks: DUT, ideal supply/clock/inputs, ideal loads. #}
 * Bench sources and loads are ideal (V sources, R, C): bench only, not part of the cell.
+* The clock is a ramp behind {{ rclk }} ohm (a clock buffer's output resistance): an ideal
+* source straight on the pin left the extracted clock net's branch current unbounded.
 .lib {{ lib }} {{ corner }}
 .include {{ dut }}
 .temp {{ temp }}
 .option method=gear reltol=1e-4
 vsup vdd 0 {{ vdd }}
-vclk clk 0 pulse(0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
+vclk clk_drv 0 pulse(0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
+rclk clk_drv clk {{ rclk }}
 {% if noise_na is defined %}
 * noise sources: PWL of seeded Gaussian samples, rms {{ noise_na }} V per {{ noise_nt }} s
 * (written per decision by the noise deck's alter lines; see its header)

@@ -64,6 +64,11 @@ MC_TSTEP_EXTRACTED = 10e-12
 # (clock held high) took 20000 steps; the decision edge is still resolved by the local-error
 # control and the current is averaged over the last 5 ns (checked in tests/test_extracted.py).
 LEAK_TMAX_EXTRACTED = 20e-12
+# ohm, bench clock source resistance (templates/latch_common.cir.j2): the output resistance of
+# a clock buffer. With the ideal source straight on the pin, the extracted deck with no wiring C
+# on clk stopped at "timestep too small ... vclk#branch" (issue 18). 100 ohm times the cell's
+# clock load (~20 fF) is 2 ps, a tenth of the 20 ps edge; delays are read from v(clk) at the pin.
+CLK_R = 100.0
 
 
 @dataclass(frozen=True)
@@ -166,7 +171,7 @@ def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
           comp: Comparator = STRONGARM) -> dict:
     return dict(corner=corner, temp=specmod.CORNERS[corner], dut=dut.resolve(), seed=seed,
                 vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep,
-                xdut=comp.instance())
+                xdut=comp.instance(), rclk=CLK_R)
 
 
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
