@@ -5,7 +5,8 @@ set wr_singlescale
 set wr_vecnames
 {% for r in runs %}
 * run {{ r.name }}: vd = {{ r.vd }} V, rsource {{ r.rsrc }} ohm, csource {{ r.csrc }} F
-alter vsp dc = {{ vcm + r.vd / 2 }}
+{% for a in r.pre | default([]) %}{{ a }}
+{% endfor %}alter vsp dc = {{ vcm + r.vd / 2 }}
 alter vsn dc = {{ vcm - r.vd / 2 }}
 alter rsp resistance = {{ r.rsrc }}
 alter rsn resistance = {{ r.rsrc }}
