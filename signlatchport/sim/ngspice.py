@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -103,10 +104,13 @@ def deck_label(deck: Path) -> str:
     return "/".join(parts)
 
 
-def _timed(deck: Path) -> tuple[dict[str, float], float]:
-    t0 = time.perf_counter()
+def _timed(deck: Path) -> tuple[dict[str, float], float, float]:
+    """run(deck) in a pool worker: (results, wall s, CPU s of the ngspice process)."""
+    r0, t0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
     res = run(deck)
-    return res, time.perf_counter() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    return res, time.perf_counter() - t0, cpu
 
 
 def run_many(decks: list[Path], jobs: int | None = None, progress: bool = True,
@@ -122,12 +126,12 @@ def run_many(decks: list[Path], jobs: int | None = None, progress: bool = True,
         futs = {ex.submit(_timed, d): i for i, d in enumerate(decks)}
         for n, f in enumerate(as_completed(futs), 1):
             i = futs[f]
-            out[i], dt = f.result()
+            out[i], dt, cpu = f.result()
             if progress:
                 el = time.perf_counter() - t0
                 left = el / n * (len(decks) - n)
-                print(f"  [{n}/{len(decks)}] {labels[i]}  {dt:.1f} s  (elapsed {el:.0f} s, "
-                      f"~{left:.0f} s left)", flush=True)
+                print(f"  [{n}/{len(decks)}] {labels[i]}  {dt:.1f} s ({cpu:.1f} s CPU)  "
+                      f"(elapsed {el:.0f} s, ~{left:.0f} s left)", flush=True)
     return out
 
 
