@@ -5,6 +5,8 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 J     ?= $(shell nproc)
 RUNS  ?= 40
+# every ngspice process count in the flow and the tests (sim/ngspice.default_jobs) follows J
+export SIM_JOBS := $(J)
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
@@ -67,7 +69,7 @@ datasheet: venv
 	$(PY) -m signlatchport.datasheet
 
 test: toolcheck
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -v --durations=15 tests
 
 clean:
 	rm -rf $(BUILD)

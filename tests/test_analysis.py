@@ -7,6 +7,7 @@ import deviations
 
 from signlatchport import spec as specmod
 from signlatchport.analysis import kit, latch as L, sh as S
+from signlatchport.sim.ngspice import default_jobs
 from signlatchport.analysis.predict import agrees, latch_predictions, predictions, sh_predictions
 
 
@@ -27,7 +28,7 @@ def test_kit_table_measured_and_physical():
 
 def test_kit_table_reproduces_with_ngspice():
     """Re-measure one number live: the committed table must match the kit (fails without ngspice)."""
-    t = kit.measure(jobs=4)
+    t = kit.measure(jobs=default_jobs())
     got, ref = t["devices"]["nfet_01v8_lvt"]["tt"], kit.dev("nfet_01v8_lvt", "tt")
     assert got["vth_v"] == pytest.approx(ref["vth_v"], rel=1e-3)
     assert got["ron_ohm_um"] == pytest.approx(ref["ron_ohm_um"], rel=1e-3)

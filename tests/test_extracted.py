@@ -7,7 +7,6 @@ the process count (default: all cores)."""
 from __future__ import annotations
 
 import math
-import os
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,18 +14,16 @@ import numpy as np
 import pytest
 
 from signlatchport import spec as specmod
-from signlatchport.cells import generate
-from signlatchport.cells.bootstrap_sh import bootstrap_sh
-from signlatchport.cells.strongarm import SIZED, strongarm
+from signlatchport.cells.strongarm import SIZED
 from signlatchport.checks import pex
 from signlatchport.results import BUILD
 from signlatchport.sim import latch, sh
-from signlatchport.sim.ngspice import run_many
+from signlatchport.sim.ngspice import default_jobs, run_many
 
 import deviations
 
 OUT = BUILD / "pex_test"
-JOBS = int(os.environ.get("SIM_JOBS", os.cpu_count() or 2))
+JOBS = default_jobs()
 SPEC = specmod.load()
 LINES = [ln for ln in SPEC.lines if ln.view == "extracted"]
 SIM_MEASURES = {("latch", m) for m in ("delay_10mV", "energy", "kickback_peak", "leakage",
@@ -41,17 +38,12 @@ def corners(block: str) -> list[str]:
 
 
 @pytest.fixture(scope="module")
-def netlists() -> dict:
-    """GDS of both cells as generated, extracted with magic_pex (ports checked, op run)."""
-    out = {}
+def netlists(signoff) -> dict:
+    """Both cells' reduced RC netlists from the session's sign-off (conftest.py: magic_pex of
+    the generated GDS, ports checked, op run), extracted once for every test file."""
     with ThreadPoolExecutor(2) as ex:
-        jobs = {}
-        for block, cell in (("latch", strongarm(SIZED)), ("sh", bootstrap_sh())):
-            paths = {p.suffix: p for p in generate(cell, OUT / cell.name)}
-            jobs[block] = ex.submit(pex.magic_pex, paths[".gds"], cell.name,
-                                    OUT / cell.name / "pex", paths[".spice"])
-        out = {k: f.result() for k, f in jobs.items()}
-    return out
+        futs = {k: ex.submit(signoff, b) for k, b in (("latch", "strongarm"), ("sh", "bootstrap_sh"))}
+        return {k: f.result()["pex"] for k, f in futs.items()}
 
 
 @pytest.fixture(scope="module")

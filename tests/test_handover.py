@@ -15,6 +15,7 @@ import pytest
 
 from signlatchport.handover import benches, tools
 from signlatchport.pdk import tool
+from signlatchport.sim.ngspice import default_jobs
 
 XS_DELAY_PS = 1.0
 XS_RON_REL = 0.001
@@ -32,7 +33,7 @@ def test_tools_present():
 
 @pytest.fixture(scope="module")
 def cmp() -> benches.Comparison:
-    return benches.compare(jobs=4)
+    return benches.compare(jobs=default_jobs())
 
 
 def test_va_compiles():

@@ -8,14 +8,14 @@ import pytest
 from signlatchport import spec as specmod
 from signlatchport.cells.strongarm import SIZED
 from signlatchport.sim import latch, measures as M
-from signlatchport.sim.ngspice import SimError, run
+from signlatchport.sim.ngspice import SimError, default_jobs, run
 
 import deviations
 
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
-    return latch.run_benches("schematic", corners=("tt", "ss", "ff"), runs=40, jobs=4,
+    return latch.run_benches("schematic", corners=("tt", "ss", "ff"), runs=40, jobs=default_jobs(),
                              out=tmp_path_factory.mktemp("latch"), plots=False)
 
 

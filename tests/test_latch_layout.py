@@ -58,9 +58,11 @@ def _sign_off(name: str, p: StrongArmParams) -> dict:
 
 
 @pytest.fixture(scope="module")
-def runs() -> dict:
+def runs(signoff) -> dict:
+    """The shipped sizes from the session's sign-off (conftest.py), the variants here."""
     with ThreadPoolExecutor(max_workers=3) as ex:
-        futs = {k: ex.submit(_sign_off, k, p) for k, p in VARIANTS.items()}
+        futs = {k: ex.submit(signoff, "strongarm") if k == "default" else ex.submit(_sign_off, k, p)
+                for k, p in VARIANTS.items()}
         return {k: f.result() for k, f in futs.items()}
 
 

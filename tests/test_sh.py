@@ -1,8 +1,6 @@
 """Sample-and-hold benches (issue 5): run every bench over tt/ss/ff at schematic level and check
 each row against the spec file and the hand-analysis predictions. Needs ngspice and PDK_ROOT
 (fails loudly without them). Runtime: a few minutes on 2 cores."""
-import os
-
 import numpy as np
 import pytest
 
@@ -10,6 +8,7 @@ from signlatchport import spec as specmod
 from signlatchport.cells.bootstrap_sh import ShParams, bootstrap_sh_netlist
 from signlatchport.sim import measures_sh as ms
 from signlatchport.sim import sh
+from signlatchport.sim.ngspice import default_jobs
 
 MEASURES = {"ron_variation": "%", "ron_mean": "ohm", "sfdr": "dB", "sndr": "dB", "snr_ktc": "dB",
             "snr_noiseless": "dB", "ktc_noise": "uV", "droop": "mV", "pedestal": "mV",
@@ -19,7 +18,7 @@ MEASURES = {"ron_variation": "%", "ron_mean": "ohm", "sfdr": "dB", "sndr": "dB",
 @pytest.fixture(scope="module")
 def rows():
     sp = specmod.load()
-    jobs = int(os.environ.get("SH_JOBS", os.cpu_count() or 2))
+    jobs = default_jobs()
     r, _ = sh.run(sh.schematic_netlist(), "schematic", list(specmod.CORNERS), jobs, sp, plots=False,
                   tag="_test")
     return r
@@ -27,7 +26,7 @@ def rows():
 
 @pytest.fixture(scope="module")
 def stress():
-    jobs = int(os.environ.get("SH_JOBS", os.cpu_count() or 2))
+    jobs = default_jobs()
     cell = bootstrap_sh_netlist(ShParams())
     return cell, sh.run_stress(cell, sh.schematic_netlist(name="bootstrap_sh_test.spice"),
                                list(specmod.CORNERS), jobs, tag="_test")

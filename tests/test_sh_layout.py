@@ -5,40 +5,27 @@ layout (hold node clear of the clock nets, deep n-well, thick-oxide layers, pins
 Tool runs share one fixture and run in parallel threads (about 15 s)."""
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from signlatchport import spec
-from signlatchport.cells import generate
 from signlatchport.cells.bootstrap_sh import ShParams, bootstrap_sh
 from signlatchport.cells import bootstrap_sh_layout as L
-from signlatchport.checks import drc, lvs, pex
+from signlatchport.checks import lvs
 from signlatchport.checks.lvs import subckt_ports
 from signlatchport.layers import LAYERS, PIN_PURPOSE
-from signlatchport.results import BUILD
 from signlatchport.writers.lef import read_pins
 
-OUT = BUILD / "shlayout" / "test"
 CELL = "bootstrap_sh"
 
 
 @pytest.fixture(scope="module")
-def views() -> dict:
-    cell = bootstrap_sh()
-    paths = {p.suffix: p for p in generate(cell, OUT)}
-    g, s = paths[".gds"], paths[".spice"]
-    with ThreadPoolExecutor(4) as ex:
-        jobs = {"kl": ex.submit(drc.klayout_drc, g, CELL, OUT / "drc_klayout", 2),
-                "mg": ex.submit(drc.magic_drc, g, CELL, OUT / "drc_magic"),
-                "lvs": ex.submit(lvs.lvs, g, s, CELL, OUT / "lvs"),
-                "pex": ex.submit(pex.magic_pex, g, CELL, OUT / "pex", s)}
-        res = {k: f.result() for k, f in jobs.items()}
-    lib = gdstk.read_gds(str(g))
-    res.update(cell=cell, gds=g, spice=s, lef=paths[".lef"],
-               top={c.name: c for c in lib.cells}[CELL])
+def views(signoff) -> dict:
+    """The session's sign-off of the S/H (conftest.py: views, DRC, LVS, extraction, made once)."""
+    res = dict(signoff(CELL))
+    lib = gdstk.read_gds(str(res["gds"]))
+    res["top"] = {c.name: c for c in lib.cells}[CELL]
     return res
 
 
@@ -54,7 +41,7 @@ def test_lvs_unique_match_with_properties(views):
     assert r.device_table == [], r.device_table
     assert r.match
     # the thick-oxide devices and both MIM caps are in the compared (extracted) netlist
-    table = lvs.device_table(Path(OUT / "lvs" / f"{CELL}.lvs.spice"), CELL)
+    table = lvs.device_table(views["gds"].parent / "lvs" / f"{CELL}.lvs.spice", CELL)
     cell = views["cell"]
     for model in {d.model.lower() for d in cell.devices}:
         assert model in table, f"{model} missing from the extracted netlist"
