@@ -10,15 +10,19 @@ export SIM_JOBS := $(J)
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
+.PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
 
-all: gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
+all: run-start gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
 	python3.11 -m venv .venv || python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
+
+# `make` starts a new results run: check-spec fails on any row an earlier run wrote (STALE)
+run-start: venv
+	$(PY) -m signlatchport.results new-run
 
 toolcheck: venv
 	$(PY) -m signlatchport toolcheck

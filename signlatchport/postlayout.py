@@ -57,6 +57,10 @@ def attribution(rows, path: Path = ATTRIBUTION) -> list[str]:
     if not path.exists():
         return [f"(no {path.relative_to(ROOT)}: run `make attribution`)", ""]
     var = json.loads(path.read_text())
+    stale = sorted({v.get("run") or "none" for v in var} - {results.current_run()})
+    if stale:  # written by an earlier run: say so instead of showing it as current
+        return [f"(STALE: {path.relative_to(ROOT)} is from run {', '.join(stale)}, not the current "
+                f"run {results.current_run()}: run `make attribution`)", ""]
     base = next(v for v in var if v["variant"] == "as extracted")
     sch = next((r.value for r in rows if (r.block, r.measure, r.corner, r.view)
                 == ("latch", "delay_10mV", "tt", "schematic")), None)

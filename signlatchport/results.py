@@ -1,9 +1,16 @@
 """The results contract: every measure is a Row; benches write build/results/<bench>.json,
-merge() joins them into build/summary.json, check() compares against the spec file."""
+merge() joins them into build/summary.json, check() compares against the spec file.
+
+No stale results: every row carries the id of the run that wrote it (build/run_id; `make`
+starts a new one with `python -m signlatchport.results new-run`, single targets add to the
+current one). check() counts a row of another run as failing (STALE), so a bench that did
+not run this time cannot pass with an earlier run's figure."""
 from __future__ import annotations
 
 import json
+import os
 import sys
+import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -13,6 +20,19 @@ from .writers import atomic_write
 BUILD = Path(__file__).resolve().parent.parent / "build"
 RESULTS = BUILD / "results"
 SUMMARY = BUILD / "summary.json"
+RUN_ID = BUILD / "run_id"
+
+
+def new_run() -> str:
+    """Start a run: a fresh id in build/run_id (time and process id)."""
+    rid = time.strftime("%Y%m%dT%H%M%S") + f"-{os.getpid()}"
+    atomic_write(RUN_ID, rid + "\n")
+    return rid
+
+
+def current_run() -> str:
+    """The id of the current run (build/run_id; started here if there is none)."""
+    return RUN_ID.read_text().strip() if RUN_ID.exists() else new_run()
 
 
 @dataclass
@@ -29,12 +49,17 @@ class Row:
     bound: str | None = None
     passed: bool | None = None  # None: informational row (no spec line)
     note: str = ""
+    run: str = ""  # id of the run that measured it (current_run() when recorded)
 
 
 def record(bench: str, rows: list[Row], spec=None) -> Path:
-    """Attach limits from the spec to each row and write build/results/<bench>.json."""
+    """Attach limits from the spec to each row and write build/results/<bench>.json. Rows are
+    stamped with the current run, except rows carried over from an earlier file (they keep
+    theirs)."""
     spec = spec or specmod.load()
+    run = current_run()
     for r in rows:
+        r.run = r.run or run
         try:
             ln = spec.line(r.block, r.measure, r.view)
         except KeyError:
@@ -50,16 +75,24 @@ def load_rows(path: Path = SUMMARY) -> list[Row]:
     return [Row(**d) for d in json.loads(Path(path).read_text())]
 
 
-def merge() -> Path:
-    rows = []
+def merge(err=sys.stderr) -> Path:
+    """Join every results file into the summary; name the files with rows of another run."""
+    rows, run = [], current_run()
     for f in sorted(RESULTS.glob("*.json")):
-        rows += json.loads(f.read_text())
+        got = json.loads(f.read_text())
+        old = sorted({d.get("run", "") or "none" for d in got} - {run})
+        if old:
+            err.write(f"results: {f.name} has rows of run(s) {', '.join(old)}, not of the "
+                      f"current run {run}: STALE\n")
+        rows += got
     return atomic_write(SUMMARY, json.dumps(rows, indent=1))
 
 
-def check(spec=None, path: Path = SUMMARY, out=sys.stdout) -> int:
-    """Print the spec table; return the number of failing or missing lines."""
+def check(spec=None, path: Path = SUMMARY, out=sys.stdout, run: str | None = None) -> int:
+    """Print the spec table; return the number of failing, stale (row of another run than
+    `run`, default current_run()) or missing lines."""
     spec = spec or specmod.load()
+    run = run or current_run()
     rows = load_rows(path) if Path(path).exists() else []
     bad = 0
     out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>14}  result\n")
@@ -72,14 +105,18 @@ def check(spec=None, path: Path = SUMMARY, out=sys.stdout) -> int:
                           f"{ln.bound} {ln.limit:g} {ln.unit:4}  MISSING\n")
                 continue
             for r in hit:
-                ok = ln.passes(r.value)
-                bad += not ok
+                ok, fresh = ln.passes(r.value), r.run == run
+                bad += not (ok and fresh)
+                verdict = ("pass" if ok else "FAIL") + ("" if fresh else f" STALE (run {r.run or 'none'})")
                 out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {r.value:12.4g} "
-                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  {'pass' if ok else 'FAIL'}\n")
+                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  {verdict}\n")
     return bad
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["new-run"]:
+        print(f"results: run {new_run()} started ({RUN_ID})")
+        sys.exit(0)
     merge()
     n = check()
     print(f"check-spec: {n} line(s) failing or missing")

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from ..checks.pex import _num, net_of
-from ..results import BUILD
+from ..results import BUILD, current_run
 from ..writers import atomic_write
 from .latch import Cond, _base, conditions, render, run_delay, run_energy
 from .ngspice import read_wrdata, run_many
@@ -100,8 +100,8 @@ def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT) -> list[dict]:
           f"-j {jobs}", flush=True)
     run_many(decks, jobs=jobs, labels=[f"attribution tt extracted: "
                                        + ", ".join(names[i] for i in idx) for idx in groups])
-    rows = [{"variant": n, "nets": list(VARIANTS[n]), **measure(where[i], c, f"v{i}_")}
-            for i, n in enumerate(names)]
+    rows = [{"variant": n, "nets": list(VARIANTS[n]), **measure(where[i], c, f"v{i}_"),
+             "run": current_run()} for i, n in enumerate(names)]
     atomic_write(out / "latch.json", json.dumps(rows, indent=1))
     return rows
 
