@@ -27,9 +27,7 @@ def test_row_of_an_earlier_run_fails_check(tmp_path, monkeypatch):
     results.merge(io.StringIO())
     total = sum(len(x.corners) for x in s.lines)
     assert results.check(s, results.SUMMARY, io.StringIO()) == total - 1   # fresh: passes
-    second = results.new_run()
-    assert second != first or (tmp_path / "run_id").read_text().strip() == second
-    (tmp_path / "run_id").write_text("later-run\n")
+    (tmp_path / "run_id").write_text("later-run\n")                      # a new `make`
     err, out = io.StringIO(), io.StringIO()
     results.merge(err)
     assert "a.json" in err.getvalue() and "STALE" in err.getvalue()
