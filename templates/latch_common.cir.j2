@@ -1,14 +1,17 @@
 {# Shared bench netlist for the latch decks: DUT, ideal supply/clock/inputs, ideal loads. #}
 * Bench sources and loads are ideal (V sources, R, C): bench only, not part of the cell.
-* The clock is a ramp behind {{ rclk }} ohm (a clock buffer's output resistance): an ideal
-* source straight on the pin left the extracted clock net's branch current unbounded.
+* Clock: what a clock buffer drives, {{ rclk }} ohm of output resistance with its own drain
+* capacitance {{ cclk }} F at a tenth of it: the ideal ramp through {{ rclk / 10 }} ohm onto
+* {{ cclk }} F, then {{ rclk * 0.9 }} ohm to the pin (sim/latch.py CLK_R, CLK_C: why).
 .lib {{ lib }} {{ corner }}
 .include {{ dut }}
 .temp {{ temp }}
 .option method=gear reltol=1e-4
 vsup vdd 0 {{ vdd }}
-vclk clk_drv 0 pulse(0 {{ vdd }} {{ period / 2 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
-rclk clk_drv clk {{ rclk }}
+vclk clk_drv 0 pulse(0 {{ vdd }} {{ tclk0 }} {{ trise }} {{ trise }} {{ period / 2 - trise }} {{ period }})
+rclkd clk_drv clk_buf {{ rclk / 10 }}
+cclkd clk_buf 0 {{ cclk }}
+rclk clk_buf clk {{ rclk * 0.9 }}
 {% if noise_na is defined %}
 * noise sources: PWL of seeded Gaussian samples, rms {{ noise_na }} V per {{ noise_nt }} s
 * (written per decision by the noise deck's alter lines; see its header)

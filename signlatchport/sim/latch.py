@@ -64,11 +64,22 @@ MC_TSTEP_EXTRACTED = 10e-12
 # (clock held high) took 20000 steps; the decision edge is still resolved by the local-error
 # control and the current is averaged over the last 5 ns (checked in tests/test_extracted.py).
 LEAK_TMAX_EXTRACTED = 20e-12
-# ohm, bench clock source resistance (templates/latch_common.cir.j2): the output resistance of
-# a clock buffer. With the ideal source straight on the pin, the extracted deck with no wiring C
-# on clk stopped at "timestep too small ... vclk#branch" (issue 18). 100 ohm times the cell's
-# clock load (~20 fF) is 2 ps, a tenth of the 20 ps edge; delays are read from v(clk) at the pin.
-CLK_R = 100.0
+# Bench clock (templates/latch_common.cir.j2): a clock buffer's output, CLK_R of output
+# resistance with its drain capacitance CLK_C a tenth of the way in (ramp -> CLK_R/10 -> CLK_C
+# -> 0.9 CLK_R -> pin). With the ideal ramp straight on the pin, the extracted deck with no
+# wiring C on clk stopped at "timestep too small ... vclk#branch" at the second clock edge
+# (issue 18); a bare series R did the same on the schematic deck for R >= 100 ohm (8 of 12
+# decks, R 60..200 ohm, +-10 mV), this two-section form in none of them (measured, h18).
+# 100 ohm times the cell's clock load (~20 fF) is 2 ps, a tenth of the 20 ps edge; delays
+# are read from v(clk) at the pin.
+CLK_R = 100.0   # ohm
+CLK_C = 10e-15  # F
+# s, first rising clock edge of the offset Monte Carlo and noise decks (T/2 in the others).
+# Each of their transients starts from the precharged operating point (clock low, inputs DC),
+# which the first T/2 of precharge only held at a 2 ps (noise: 9.7 ps) step: starting the
+# edge 0.4 ns in halves their work for the same figures (tests/test_short_forms.py: the same
+# offsets and noise decisions as with the edge at T/2).
+EARLY_EDGE = 0.4e-9
 
 
 @dataclass(frozen=True)
@@ -168,10 +179,12 @@ def write_dut(params: StrongArmParams, path: Path) -> Path:
 
 
 def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
-          comp: Comparator = STRONGARM) -> dict:
+          comp: Comparator = STRONGARM, tclk0: float | None = None) -> dict:
+    """Template values of every latch deck; tclk0: first clock edge (default T/2)."""
     return dict(corner=corner, temp=specmod.CORNERS[corner], dut=dut.resolve(), seed=seed,
+                tclk0=c.period / 2 if tclk0 is None else tclk0,
                 vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep,
-                xdut=comp.instance(), rclk=CLK_R)
+                xdut=comp.instance(), rclk=CLK_R, cclk=CLK_C)
 
 
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
@@ -278,12 +291,14 @@ NOISE_LEAD = 0.3e-9  # s, noise starts this long before the clock's rising edge
 
 
 def noise_pwl(c: Cond, levels: list[float], ncyc: int, na: float, nt: float, seed: int,
-              corner: str) -> list[dict]:
+              corner: str, t_edge: float | None = None) -> list[dict]:
     """PWL value lists of the two gate sources for every decision: vcm +- level/2 plus
-    Gaussian samples (rms na, one every nt) from NOISE_LEAD before the clock edge to the end
-    of the evaluation half period. Seeded by (seed, corner, level, decision): reproducible."""
-    t0 = c.period / 2 - NOISE_LEAD
-    t = np.concatenate([[0.0], t0 + nt * np.arange(int(math.ceil((c.period - t0) / nt)) + 1)])
+    Gaussian samples (rms na, one every nt) from NOISE_LEAD before the clock edge (t_edge,
+    default T/2) to the end of the evaluation half period. Seeded by (seed, corner, level,
+    decision): reproducible, the same samples whatever t_edge."""
+    t0 = (c.period / 2 if t_edge is None else t_edge) - NOISE_LEAD
+    n = int(math.ceil((c.period / 2 + NOISE_LEAD) / nt)) + 1
+    t = np.concatenate([[0.0], t0 + nt * np.arange(n)])
     ci = list(specmod.CORNERS).index(corner)
     out = []
     for li, lvl in enumerate(levels):
@@ -317,17 +332,18 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
 
 
 def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
-                 tstep: float = 2e-12, comp: Comparator = STRONGARM) -> list[Path]:
+                 tstep: float = 2e-12, comp: Comparator = STRONGARM,
+                 tclk0: float = EARLY_EDGE) -> list[Path]:
     """Mismatch Monte Carlo decks ({corner}_mm): MC_CHUNK runs each, deck i seeded
-    seed * 1000 + i, so a seed gives the same offsets whatever -j is."""
+    seed * 1000 + i, so a seed gives the same offsets whatever -j is. Clock edge at tclk0."""
     nchunk = max(1, math.ceil(runs / MC_CHUNK))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     out = []
     for i, n in enumerate(sizes):
-        b = _base(c, corner, dut, seed * 1000 + i, tstep, comp)
+        b = _base(c, corner, dut, seed * 1000 + i, tstep, comp, tclk0)
         b["corner"] = f"{corner}_mm"
         out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=n, vrange=VRANGE,
-                          resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9, **b))  # edge + 1.2 ns
+                          resolution=RESOLUTION, tstop=tclk0 + 1.2e-9, **b))  # edge + 1.2 ns
     return out
 
 
@@ -401,13 +417,14 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         # guess of the input-referred sigma: sqrt(2) x the gate noise in a 1/(2 x 100 ps) band
         guess = math.sqrt(2 * 4 * 1.380649e-23 * (temp + 273.15) / gm / (2 * 100e-12))
         lv = noise_levels(guess)
-        decs = noise_pwl(c, lv, noise_cycles, na, nt, seed, k)
+        decs = noise_pwl(c, lv, noise_cycles, na, nt, seed, k, EARLY_EDGE)
         noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir",
                            decisions=decs, ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na,
                            noise_nt=nt, noise_lead=NOISE_LEAD,
                            # decision read at the start of the falling clock edge, before
                            # precharge begins to reset the outputs
-                           tstop=c.period - c.trise, **_base(c, k, dut, seed, nt, comp)), lv)
+                           tstop=EARLY_EDGE + c.period / 2 - c.trise,
+                           **_base(c, k, dut, seed, nt, comp, EARLY_EDGE)), lv)
     nres = dict(zip(noise, run_many([d for d, _ in noise.values()], jobs=jobs)))
 
     rows: list[results.Row] = []
