@@ -28,7 +28,8 @@ def test_kit_table_measured_and_physical():
 
 def test_kit_table_reproduces_with_ngspice():
     """Re-measure one number live: the committed table must match the kit (fails without ngspice)."""
-    t = kit.measure(jobs=default_jobs())
+    t = kit.measure(jobs=default_jobs(), flavours=["nfet_01v8_lvt"], corners=["tt"],
+                    mismatch=False)
     got, ref = t["devices"]["nfet_01v8_lvt"]["tt"], kit.dev("nfet_01v8_lvt", "tt")
     assert got["vth_v"] == pytest.approx(ref["vth_v"], rel=1e-3)
     assert got["ron_ohm_um"] == pytest.approx(ref["ron_ohm_um"], rel=1e-3)

@@ -109,16 +109,23 @@ def _mc_deck(flav: str, runs: int = 40, seed: int = 1) -> str:
         "echo RESULT done 1", ".endc", ".end"]) + "\n"
 
 
-def measure(jobs: int = 8) -> dict:
-    """Run every probe deck (about 20 s on 8 cores) and return the table."""
+def measure(jobs: int | None = None, flavours=None, corners=None, mismatch: bool = True) -> dict:
+    """Run the probe decks (every flavour, corner and the mismatch MC by default: about 20 s
+    on 8 cores) and return the table; flavours/corners/mismatch=False pick a subset (the test
+    re-measures one flavour at tt: one deck)."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    keys = [(f, c) for f in FLAVOURS for c in CORNERS]
+    flavours = list(FLAVOURS) if flavours is None else list(flavours)
+    bad = [f for f in flavours if f not in FLAVOURS] + [c for c in (corners or ()) if c not in CORNERS]
+    if bad:
+        raise KeyError(f"kit.measure: unknown flavour/corner {bad} (flavours {list(FLAVOURS)}, "
+                       f"corners {list(CORNERS)})")
+    keys = [(f, c) for f in flavours for c in (corners or CORNERS)]
     decks = []
     for f, c in keys:
         p = BUILD / f"{f}_{c}.sp"
         p.write_text(_deck(f, c))
         decks.append(p)
-    for f in FLAVOURS:
+    for f in (flavours if mismatch else ()):
         p = BUILD / f"mc_{f}.sp"
         p.write_text(_mc_deck(f))
         decks.append(p)
@@ -139,7 +146,7 @@ def measure(jobs: int = 8) -> dict:
             d["ron_boot_bs_ohm_um"] = [float(x) for x in rb["rbs"]]
             d["vth_vsb_v"] = [float(x) for x in read_wrdata(Path(f"{wd}_vthvsb.txt"))["vthb"]]
         out["devices"].setdefault(f, {})[c] = d
-    for f, r in zip(FLAVOURS, res[len(keys):]):
+    for f, r in zip(flavours if mismatch else (), res[len(keys):]):
         out["devices"][f]["avt_v_um"] = r["avt"]   # sigma(Vth) of one device at W*L = 1 um^2
     return out
 
