@@ -157,17 +157,29 @@ def test_extracted_mc_step_matches_2ps_on_schematic(tmp_path):
     assert np.abs(a - b).max() <= 2 * latch.RESOLUTION, (a, b)
 
 
+# CI runs these attribution variants (make attribution runs all six): the unchanged netlist,
+# the largest effect (lp/ln, docs/postlayout.md) and the one that once failed to converge (clk).
+ATTRIBUTION_CI = ("as extracted", "no C on lp/ln", "no C on clk")
+
+
 def test_attribution_variants(netlists, rows):
     """sim/attribution.py on the same extracted latch: its unchanged variant reproduces the
-    bench's tt delay and energy, and removing any net group's wiring C makes the latch no
-    slower and no hungrier (what docs/postlayout.md's attribution table relies on)."""
+    bench's tt delay and energy, and removing a net group's wiring C makes the latch no
+    slower and no hungrier (what docs/postlayout.md's attribution table relies on). The deck
+    zeroes by alter exactly the C elements strip() removes."""
     from signlatchport.sim import attribution
     text = netlists["latch"].read_text()
-    stripped = attribution.strip(text, ("lp", "ln"))
-    assert len(stripped.splitlines()) < len(text.splitlines())
-    assert not any(t.split()[0][:1] in "Cc" and {pex.net_of(t.split()[1]), pex.net_of(t.split()[2])}
-                   & {"lp", "ln"} for t in stripped.splitlines() if len(t.split()) >= 4)
-    var = {v["variant"]: v for v in attribution.run(netlists["latch"], JOBS, OUT / "attribution")}
+    for nets in attribution.VARIANTS.values():
+        stripped = attribution.strip(text, nets)
+        assert not any(t.split()[0][:1] in "Cc" and {pex.net_of(t.split()[1]), pex.net_of(t.split()[2])}
+                       & set(nets) for t in stripped.splitlines() if len(t.split()) >= 4)
+        gone = {ln.split()[0].lower() for ln in text.splitlines() if ln[:1] in "Cc"} - \
+            {ln.split()[0].lower() for ln in stripped.splitlines() if ln[:1] in "Cc"}
+        assert gone == set(attribution.caps_of(text, nets)), nets
+        assert bool(gone) == bool(nets), nets
+    var = {v["variant"]: v for v in attribution.run(netlists["latch"], JOBS, OUT / "attribution",
+                                                    ATTRIBUTION_CI)}
+    assert set(var) == set(ATTRIBUTION_CI)
     got = {(r.measure, r.corner): r.value for r in rows}
     base = var["as extracted"]
     assert base["delay_10mV"] == pytest.approx(got[("delay_10mV", "tt")], abs=0.5)

@@ -60,7 +60,7 @@ def variant_alters(text: str, nets: tuple[str, ...], touched: dict[str, float]) 
     (the deck parses the netlist once and runs every variant; same figures as strip(),
     checked in tests/test_extracted.py)."""
     gone = caps_of(text, nets)
-    return [f"alter c.xdut.{n} capacitance = {0.0 if n in gone else v:.6g}"
+    return [f"alter c.xdut.{n} capacitance = {0.0 if n in gone else v:.12g}"
             for n, v in touched.items()]
 
 
@@ -72,18 +72,23 @@ def measure(d: Path, c: Cond, prefix: str = "") -> dict[str, float]:
     return {"delay_10mV": dl * 1e12, "energy": float(run_energy(w["p10"], c)) * 1e15}
 
 
-def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT) -> list[dict]:
-    """Every variant, parse once and run many: the variants are split over min(jobs, 6) decks,
-    each loading the kit and the extracted netlist once and zeroing each variant's C by alter."""
+def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT,
+        variants: tuple[str, ...] | None = None) -> list[dict]:
+    """The variants (default every one of VARIANTS), parse once and run many: split over
+    min(jobs, n) decks, each loading the kit and the extracted netlist once and zeroing each
+    variant's C by alter. CI runs a subset (tests/test_extracted.py)."""
     if not pex.exists():
         raise FileNotFoundError(f"attribution: extracted netlist {pex} missing (run `make pex`)")
     c, text = conditions(), pex.read_text()
     out.mkdir(parents=True, exist_ok=True)
     dut = atomic_write(out / "strongarm.spice", text)
     touched: dict[str, float] = {}
-    for nets in VARIANTS.values():
-        touched.update(caps_of(text, nets))
-    names = list(VARIANTS)
+    for n in names:
+        touched.update(caps_of(text, VARIANTS[n]))
+    names = list(VARIANTS) if variants is None else list(variants)
+    bad = [n for n in names if n not in VARIANTS]
+    if bad:
+        raise KeyError(f"attribution: unknown variant(s) {bad} (known: {list(VARIANTS)})")
     ndeck = max(1, min(jobs, len(names)))
     groups = [list(range(len(names)))[k::ndeck] for k in range(ndeck)]
     decks = []
