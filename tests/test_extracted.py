@@ -49,7 +49,7 @@ def netlists(signoff) -> dict:
 @pytest.fixture(scope="module")
 def rows(netlists) -> list:
     r = latch.run_benches("extracted", netlists["latch"], corners=tuple(corners("latch")),
-                          runs=40, jobs=JOBS, out=OUT / "latch", plots=False)
+                          runs=40, jobs=JOBS, out=OUT / "latch", plots=False, short=True)
     s, _ = sh.run(netlists["sh"], "extracted", corners("sh"), JOBS, SPEC, plots=False,
                   tag="_test")
     return r + s

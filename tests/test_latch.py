@@ -15,7 +15,10 @@ import deviations
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
+    """CI's short form (run_benches short=True): the offset Monte Carlo at the offset line's
+    corner only; `make sim` runs the full set (ss too)."""
     return latch.run_benches("schematic", corners=("tt", "ss", "ff"), runs=40, jobs=default_jobs(),
+                             short=True,
                              out=tmp_path_factory.mktemp("latch"), plots=False)
 
 
@@ -66,7 +69,8 @@ def test_every_measure_present(rows):
     per_corner = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage",
                   "noise_sigma", "metastability_slope")
     want = {(m, k) for m in per_corner for k in ("tt", "ss", "ff")}
-    want |= {(m, k) for m in ("offset_sigma", "offset_mean") for k in latch.MC_CORNERS}
+    mc = latch.spec_corners(specmod.load(), "offset_sigma", "schematic")  # short form: tt
+    want |= {(m, k) for m in ("offset_sigma", "offset_mean") for k in mc}
     want |= {("ref_delay_10mV", "tt"), ("ref_power", "tt")}
     assert not want - have, f"missing rows: {sorted(want - have)}"
 

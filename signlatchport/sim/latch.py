@@ -190,9 +190,11 @@ def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
 
 
-def tran_runs(c: Cond, full: bool = True) -> list[dict]:
+def tran_runs(c: Cond, full: bool = True, short: bool = False, leak: bool = True) -> list[dict]:
     """Runs of one corner's transient deck; full=False (extracted view) keeps those of the spec
-    lines: +-10 mV and +-300 mV decisions, kickback, leakage (no delay sweep, no glitch run)."""
+    lines: +-10 mV and +-300 mV decisions, kickback, leakage (no delay sweep, no glitch run).
+    short (CI's extracted form): not the +-300 mV runs (no extracted spec line); leak=False:
+    no leakage run (a corner the leakage line does not list)."""
     T, vd = c.period, c.vd
     r = [dict(name="p10", vd=vd, tstop=3 * T), dict(name="n10", vd=-vd, tstop=3 * T),
          dict(name="p300", vd=0.3, tstop=3 * T), dict(name="n300", vd=-0.3, tstop=3 * T),
@@ -204,6 +206,8 @@ def tran_runs(c: Cond, full: bool = True) -> list[dict]:
     if full:
         r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
         r.append(dict(name="glitch", vd=GLITCH_VD, tstop=T))
+    r = [x for x in r if not (short and x["name"] in ("p300", "n300"))
+         and (leak or x["name"] != "leak")]
     for x in r:
         x.setdefault("rsrc", IDEAL_R)
         x.setdefault("csrc", TINY_C)
@@ -226,26 +230,31 @@ def run_energy(x: dict, c: Cond) -> float:
     return M.energy_per_decision(x["time"], x["isup"], c.vdd, c.period, c.period, 2)
 
 
-def measure_tran(d: Path, c: Cond, full: bool = True) -> dict:
+def measure_tran(d: Path, c: Cond, full: bool = True, short: bool = False,
+                 leak: bool = True) -> dict:
     """All transient measures of one corner deck's waveforms (SI units); full=False: the runs
-    of tran_runs(c, False), without sweep, metastability slope and glitch."""
+    of tran_runs(c, False), without sweep, metastability slope and glitch; short/leak: as
+    tran_runs (no delay_300mV / no leakage)."""
     T = c.period
-    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full)}
+    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full, short, leak)}
 
     def delay(name, positive, cycle):
         return run_delay(w[name], c, positive, cycle, f"{d}: run {name}")
 
-    out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2)),
-           "delay_300mV": max(delay("p300", True, 2), delay("n300", False, 2))}
+    out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2))}
+    if not short:
+        out["delay_300mV"] = max(delay("p300", True, 2), delay("n300", False, 2))
     out["energy"] = run_energy(w["p10"], c)
     x = w["kick"]
     delay("kick", True, 2)  # the kickback run must still decide correctly
     out["kickback_peak"] = max(
         M.kickback_peak(x["time"], x["v(inp)"], c.vcm + c.vd / 2, 2 * T, 3 * T),
         M.kickback_peak(x["time"], x["v(inn)"], c.vcm - c.vd / 2, 2 * T, 3 * T))
-    x = w["leak"]
-    delay("leak", True, 0)
-    out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9, x["time"][-1])
+    if leak:
+        x = w["leak"]
+        delay("leak", True, 0)
+        out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9,
+                                          x["time"][-1])
     out["wave"] = w["p10"]
     if not full:
         return out
@@ -351,12 +360,16 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
                 only: tuple[str, ...] | None = None,
-                comp: Comparator | None = None) -> list[results.Row]:
+                comp: Comparator | None = None, short: bool = False) -> list[results.Row]:
     """Run the latch benches named in `only` (BENCHES: tran noise offset ref; default all of
     them for the schematic, EXTRACTED_BENCHES for the extracted view); return rows (also
     recorded to build/results/latch_<view>.json, merged with rows of other benches).
     The extracted view runs the short transient set (tran_runs full=False), the offset Monte
-    Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED."""
+    Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED.
+    short (CI): the offset Monte Carlo only at the corners of the offset_sigma line (schematic:
+    tt; ss is information), and on the extracted view the fewest decisions that measure each
+    spec line: no +-300 mV runs, the leakage run only at the leakage line's corners. Its rows
+    are returned, not recorded (build/results holds the full benches of `make` only)."""
     comp = comp or replace(STRONGARM, params=params)
     blk = comp.block
     ext = view == "extracted"
@@ -376,15 +389,18 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     dev = comp.input_device()
     decks: list[Path] = []
     gm_decks = {}
+    short_ext = short and ext
+    leak_at = spec_corners(spec, "leakage", view, blk) if short_ext else tuple(corners)
     for k in (corners if ("tran" in only or "noise" in only) else ()):
         decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
-                            runs=tran_runs(c, not ext), **_base(c, k, dut, seed, comp=comp)))
+                            runs=tran_runs(c, not ext, short_ext, k in leak_at),
+                            **_base(c, k, dut, seed, comp=comp)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir",
                              in_model=dev.model.removeprefix("sky130_fd_pr__"),
                              w_in=dev.w, l_in=dev.l, nf_in=dev.nf,
                              **_base(c, k, dut, seed, comp=comp))
     mc_decks = {}
-    mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext else MC_CORNERS
+    mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext or short else MC_CORNERS
     for k in [m for m in mc_corners if m in corners and "offset" in only]:
         for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
                                            MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
@@ -435,13 +451,16 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
 
     tr = {}
     for k, d in zip(corners, decks if "tran" in only else []):
-        m = tr[k] = measure_tran(d.parent, c, not ext)
+        m = tr[k] = measure_tran(d.parent, c, not ext, short_ext, k in leak_at)
         row("delay_10mV", k, m["delay_10mV"] * 1e12, "ps", "worse of both polarities, 3rd cycle")
-        row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
+        if "delay_300mV" in m:
+            row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
         row("energy", k, m["energy"] * 1e15, "fJ", "vdd supply over 2 whole periods / 2, 10 mV")
         row("kickback_peak", k, m["kickback_peak"] * 1e3, "mV",
             f"max |v(in) - DC| in cycle 3, {c.rsource:g} ohm + {c.csource:g} F source")
-        row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
+        if "leakage" in m:
+            row("leakage", k, m["leakage"] * 1e9, "nA",
+                "mean vdd current 35-40 ns after decision, clk high")
         if ext:
             continue
         row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
@@ -473,9 +492,10 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
             "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
         row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
-    results.record(f"{blk}_{view}", _merge_old(rows, view, blk)
-                   if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
-                   else rows, spec)
+    if not short:  # the CI form's rows are returned only: never sign-off rows
+        results.record(f"{blk}_{view}", _merge_old(rows, view, blk)
+                       if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
+                       else rows, spec)
     if plots:
         _plots(out, tr, offsets, c)
     print(f"{blk} benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
