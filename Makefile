@@ -10,7 +10,7 @@ export SIM_JOBS := $(J)
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec test clean
+.PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover report datasheet check-spec release-check test clean
 
 all: run-start gen layout analysis drc lvs pex sim sim-pex attribution handover report datasheet check-spec
 
@@ -68,6 +68,10 @@ mc: gen
 
 check-spec: venv
 	$(PY) -m signlatchport.results
+
+# No release is tagged while spec/unmet.toml holds a row: prints the list, exits 1 if not empty.
+release-check: venv
+	$(PY) -m signlatchport.unmet
 
 datasheet: venv
 	$(PY) -m signlatchport.datasheet

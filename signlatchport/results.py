@@ -88,36 +88,52 @@ def merge(err=sys.stderr) -> Path:
     return atomic_write(SUMMARY, json.dumps(rows, indent=1))
 
 
-def check(spec=None, path: Path = SUMMARY, out=sys.stdout, run: str | None = None) -> int:
-    """Print the spec table; return the number of failing, stale (row of another run than
-    `run`, default current_run()) or missing lines."""
+def check(spec=None, path: Path = SUMMARY, out=None, run: str | None = None) -> int:
+    """Print the spec table, each line with the brief's figure and, on its first corner, why it
+    was revised; return the number of failing, stale (a row of another run than `run`, default
+    current_run()) or missing lines."""
     spec = spec or specmod.load()
+    out = sys.stdout if out is None else out
     run = run or current_run()
     rows = load_rows(path) if Path(path).exists() else []
     bad = 0
-    out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>14}  result\n")
+    out.write(f"{'block':10} {'measure':28} {'view':10} {'corner':6} {'value':>12} {'limit':>18}  "
+              f"{'result':7} {'brief':18} revised\n")
     for ln in spec.lines:
-        for c in ln.corners:
+        lim = f"{ln.bound} {ln.limit:g} {ln.unit}"
+        brief = ln.brief_text().removeprefix("brief").strip(" :")
+        for i, c in enumerate(ln.corners):
+            note = ln.revised if i == 0 else ""
+            head = f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6}"
             hit = [r for r in rows if (r.block, r.measure, r.view, r.corner) == (*ln.key, c)]
             if not hit:
                 bad += 1
-                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {'-':>12} "
-                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  MISSING\n")
+                out.write(f"{head} {'-':>12} {lim:>18}  {'MISSING':7} {brief:18} {note}\n")
                 continue
             for r in hit:
                 ok, fresh = ln.passes(r.value), r.run == run
                 bad += not (ok and fresh)
-                verdict = ("pass" if ok else "FAIL") + ("" if fresh else f" STALE (run {r.run or 'none'})")
-                out.write(f"{ln.block:10} {ln.measure:28} {ln.view:10} {c:6} {r.value:12.4g} "
-                          f"{ln.bound} {ln.limit:g} {ln.unit:4}  {verdict}\n")
+                verdict = ("pass" if ok else "FAIL") + ("" if fresh else " STALE")
+                out.write(f"{head} {r.value:12.4g} {lim:>18}  {verdict:7} {brief:18} {note}"
+                          + ("" if fresh else f" (row of run {r.run or 'none'}, not {run})")
+                          + "\n")
     return bad
 
 
-if __name__ == "__main__":
+def main() -> int:
+    """`make check-spec`: merge, print the table and the one list of unmet figures; exit 1 on
+    any failing, stale or missing line. `new-run` starts a results run (build/run_id)."""
     if sys.argv[1:] == ["new-run"]:
         print(f"results: run {new_run()} started ({RUN_ID})")
-        sys.exit(0)
+        return 0
+    from . import unmet
     merge()
     n = check()
-    print(f"check-spec: {n} line(s) failing or missing")
-    sys.exit(1 if n else 0)
+    print(f"check-spec: {n} line(s) failing, stale or missing")
+    print()
+    unmet.report()
+    return 1 if n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
