@@ -32,7 +32,7 @@ def test_row_of_an_earlier_run_fails_check(tmp_path, monkeypatch):
     results.merge(err)
     assert "a.json" in err.getvalue() and "STALE" in err.getvalue()
     assert results.check(s, results.SUMMARY, out) == total               # stale: counted
-    assert f"STALE (run {first})" in out.getvalue()
+    assert f"(row of run {first}, not later-run)" in out.getvalue()
     results.record("a", [row()], s)                                      # rerun: fresh again
     results.merge(io.StringIO())
     assert results.check(s, results.SUMMARY, io.StringIO()) == total - 1
@@ -51,7 +51,7 @@ def test_rows_without_run_are_stale_and_carried_rows_keep_theirs(tmp_path, monke
     results.SUMMARY.write_text(json.dumps([d]))
     out = io.StringIO()
     results.check(s, results.SUMMARY, out)
-    assert "STALE (run none)" in out.getvalue()
+    assert "STALE" in out.getvalue() and "(row of run none, not now)" in out.getvalue()
 
 
 def test_report_marks_stale_attribution(tmp_path, monkeypatch):
