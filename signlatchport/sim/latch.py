@@ -446,7 +446,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                           runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
                                      csrc=TINY_C, hold=False)],
                           **_base(ref, "tt", seed_dut, seed, comp=comp))
-    all_decks = (list(gm_decks.values()) + (decks if "tran" in only else [])
+    all_decks = ((list(gm_decks.values()) if "noise" in only else [])  # gm: for noise only
+                 + (decks if "tran" in only else [])
                  + list(mc_decks.values()) + list(sys_decks.values())
                  + ([ref_deck] if "ref" in only else []))
     print(f"{blk} benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
