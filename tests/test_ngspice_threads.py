@@ -98,3 +98,15 @@ def test_planted_fault_default_threads_seen(tmp_path, monkeypatch):
         ngspice.run(d)
     assert ts.most > 1, f"ngspice ran {ts.most} thread(s) without the runner's settings"
     assert not (d.parent / ".spiceinit").exists()
+
+
+def test_runaway_deck_stopped_at_cpu_limit(tmp_path):
+    """A deck that never ends is stopped by its CPU-time limit (not by wall time, which a
+    loaded machine stretches), with an error naming the deck and the limit."""
+    deck = tmp_path / "loop.cir"
+    deck.write_text("* endless control loop\nv1 a 0 1\nr1 a 0 1k\n.control\nlet k = 0\n"
+                    "while k >= 0\n  let k = k + 1\nend\necho RESULT done 1\n.endc\n.end\n")
+    t0 = time.perf_counter()
+    with pytest.raises(ngspice.SimError, match=r"loop\.cir: ngspice stopped at its CPU limit of 2 s"):
+        ngspice.run(deck, cpu_limit=2)
+    assert time.perf_counter() - t0 < 120

@@ -5,6 +5,7 @@ from __future__ import annotations
 import os
 import re
 import resource
+import signal
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -46,20 +47,34 @@ def ngspice_env() -> dict[str, str]:
     return {**os.environ, **NGSPICE_ENV}
 
 
-def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
+# A deck's limit is CPU time, not wall time: on a shared or 2-core machine a deck may wait
+# many times its CPU time for a core (an extracted Monte Carlo deck of 2.5 min CPU was killed at
+# the old 30 min wall limit on a machine loaded 30/8). The wall limit is only a backstop.
+CPU_LIMIT_S = 3600
+WALL_LIMIT_S = 12 * 3600
+
+
+def run(deck: Path, cpu_limit: float = CPU_LIMIT_S, timeout: float = WALL_LIMIT_S) -> dict[str, float]:
     """Run one deck in batch mode; return every 'RESULT name value' it echoed.
 
     The deck must end its .control block with `echo RESULT done 1` so that a run cut short
-    is detected."""
+    is detected. ngspice is stopped after cpu_limit s of CPU (SimError)."""
     deck = Path(deck)
     exe = tool("ngspice")
     log = deck.with_suffix(".log")
     ensure_one_thread(deck.parent)
+    cpu = int(cpu_limit)
+
+    def limit():  # in the child, before exec: SIGXCPU at cpu s, SIGKILL 10 s later
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu, cpu + 10))
     try:
         p = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, capture_output=True,
-                           text=True, timeout=timeout, env=ngspice_env())
+                           text=True, timeout=timeout, env=ngspice_env(), preexec_fn=limit)
     except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice timed out after {timeout} s") from None
+        raise SimError(f"{deck}: ngspice still running after {timeout} s wall") from None
+    if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        deck.with_suffix(".log").write_text(p.stdout + "\n" + p.stderr)
+        raise SimError(f"{deck}: ngspice stopped at its CPU limit of {cpu} s (log {log})")
     text = p.stdout + "\n" + p.stderr
     log.write_text(text)
     m = _FATAL.search(text)
