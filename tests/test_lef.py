@@ -62,36 +62,33 @@ def test_read_pins_rejects_broken_file(tmp_path):
 
 from pathlib import Path  # noqa: E402
 
-from signlatchport.cells import generate, load_all  # noqa: E402
 from signlatchport.checks import CheckError  # noqa: E402
 from signlatchport.checks.lef import compare, read_back  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def block_views(tmp_path_factory):
-    out = tmp_path_factory.mktemp("blocks")
-    for name in ("strongarm", "bootstrap_sh"):
-        generate(load_all()[name](), out)
-    return out
+def block_views(signoff):
+    """The blocks' views from the session's sign-off (conftest.py), made once per session."""
+    return {name: signoff(name) for name in ("strongarm", "bootstrap_sh")}
 
 
 @pytest.mark.parametrize("name", ["strongarm", "bootstrap_sh"])
 def test_block_lef_reads_back_in_klayout_equal_to_gds(block_views, name, tmp_path):
-    views = read_back(block_views / f"{name}.lef", block_views / f"{name}.gds", name, tmp_path)
+    views = read_back(block_views[name]["lef"], block_views[name]["gds"], name, tmp_path)
     compare(views, name)  # raises on any difference
-    text = (block_views / f"{name}.lef").read_text()
+    text = (block_views[name]["lef"]).read_text()
     pins = re.findall(r"^  PIN (\S+)$", text, re.M)
     assert sorted(views["lef"]["pins"]) == sorted(pins) and len(pins) >= 5
     assert views["lef"]["obs_shapes"] > 0  # obstructions were read too
 
 
 def test_lef_read_back_finds_a_moved_pin(block_views, tmp_path):
-    text = (block_views / "strongarm.lef").read_text()
+    text = (block_views["strongarm"]["lef"]).read_text()
     blk = text[text.index("PIN clk\n"):text.index("END clk\n")]
     m = re.search(r"RECT (\S+) ", blk)
     moved = blk.replace(f"RECT {m.group(1)} ", f"RECT {float(m.group(1)) + 0.05:.3f} ", 1)
     bad = tmp_path / "strongarm.lef"
     bad.write_text(text.replace(blk, moved))
-    views = read_back(bad, block_views / "strongarm.gds", "strongarm", tmp_path)
+    views = read_back(bad, block_views["strongarm"]["gds"], "strongarm", tmp_path)
     with pytest.raises(CheckError, match="pin clk"):
         compare(views, "strongarm")
