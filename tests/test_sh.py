@@ -19,8 +19,9 @@ MEASURES = {"ron_variation": "%", "ron_mean": "ohm", "sfdr": "dB", "sndr": "dB",
 def rows():
     sp = specmod.load()
     jobs = default_jobs()
+    # CI's short form: FFT decks at 50 ps max step (tests/test_short_forms.py keeps the check)
     r, _ = sh.run(sh.schematic_netlist(), "schematic", list(specmod.CORNERS), jobs, sp, plots=False,
-                  tag="_test")
+                  tag="_test", short=True)
     return r
 
 

@@ -5,6 +5,8 @@ form it replaced, on the same seed, and must agree within the stated tolerance.
   within one bisection step (RESOLUTION, 0.08 mV).
 - Noise decisions with the clock edge at EARLY_EDGE: the same seeded samples relative to the
   edge; the count of outp-high decisions per input level within 1 of 6.
+- S/H FFT at 50 ps max step (CI's sh.run short=True) against 10 ps (`make sim`), tt: SFDR and
+  noiseless SNDR within 0.3 dB.
 """
 from __future__ import annotations
 
@@ -54,3 +56,22 @@ def test_noise_early_edge_same_decisions(tmp_path, dut, sim_jobs):
         oa = latch.decisions(ra, i, ncyc, c.vdd, str(decks[0]))[0]
         ob = latch.decisions(rb, i, ncyc, c.vdd, str(decks[1]))[0]
         assert abs(oa - ob) <= 1, f"level {levels[i] * 1e3:.2f} mV: {oa} vs {ob} of {ncyc}"
+
+
+def test_sh_fft_50ps_step_same_sfdr(tmp_path, sim_jobs):
+    """The S/H FFT deck at the 50 ps max step CI uses (sh.run short=True) against the 10 ps of
+    `make sim`, schematic at tt: SFDR and noiseless SNDR within 0.3 dB, every held sample
+    within 0.5 mV (an LSB of 8 bits over 1.2 V is 4.7 mV)."""
+    from signlatchport import spec as specmod
+    from signlatchport.sim import measures_sh as ms, sh
+    b = sh.Bench.from_spec(specmod.load())
+    net = sh.schematic_netlist(name="bootstrap_sh_short.spice")
+    p = sh.deck_params(b, net, "tt", specmod.CORNERS["tt"], "schematic")
+    decks = [sh.render("fft", b, dict(p, tstep=ts), tmp_path / f"fft_{ts * 1e12:g}ps")
+             for ts in (b.tstep, sh.TSTEP_FFT_EXTRACTED)]
+    full, short = ([r[f"s{i}"] for i in range(b.nfft)]
+                   for r in run_many(decks, sim_jobs, progress=False))
+    fa, fb = ms.fft_metrics(np.array(full), b.sig_bin), ms.fft_metrics(np.array(short), b.sig_bin)
+    assert abs(fa["sfdr"] - fb["sfdr"]) <= 0.3, (fa, fb)
+    assert abs(fa["sndr"] - fb["sndr"]) <= 0.3, (fa, fb)
+    assert np.abs(np.array(full) - np.array(short)).max() <= 0.5e-3

@@ -217,9 +217,11 @@ def _vals(res: dict, prefix: str, n: int, deck: str) -> np.ndarray:
 
 
 def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
-        plots: bool = True, tag: str = "", kinds: tuple[str, ...] | None = None
-        ) -> tuple[list[Row], dict]:
-    """Run the benches `kinds` (default KINDS; EXTRACTED_KINDS on the extracted view) per corner."""
+        plots: bool = True, tag: str = "", kinds: tuple[str, ...] | None = None,
+        short: bool = False) -> tuple[list[Row], dict]:
+    """Run the benches `kinds` (default KINDS; EXTRACTED_KINDS on the extracted view) per corner.
+    short (CI's form of the schematic view): the FFT decks with the extracted view's 50 ps max
+    step (tests/test_short_forms.py: SFDR within 0.3 dB of the 10 ps deck at tt)."""
     sp = sp or specmod.load()
     b = Bench.from_spec(sp)
     t0 = time.time()
@@ -229,7 +231,7 @@ def run(netlist: Path, view: str, corners: list[str], jobs: int, sp=None,
     if set(kinds) - set(KINDS) or "ron" not in kinds or "fft" not in kinds:
         raise ValueError(f"sh.run: kinds {kinds} must hold ron and fft, of {KINDS}")
     ps = {c: deck_params(b, netlist, c, specmod.CORNERS[c], view) for c in corners}
-    pf = {c: dict(ps[c], tstep=TSTEP_FFT_EXTRACTED) if ext else ps[c] for c in corners}
+    pf = {c: dict(ps[c], tstep=TSTEP_FFT_EXTRACTED) if ext or short else ps[c] for c in corners}
     decks = {(c, k): render(k, b, pf[c] if k == "fft" else ps[c], base / c) for c in corners
              for k in kinds}
     print(f"sh[{view}{tag}]: phase 1, {len(decks)} decks, -j {jobs}", flush=True)
