@@ -21,6 +21,75 @@ extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo
 `check-spec`, `release-check`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
 Carlo count of `make sim`.
 
+## Flow speed and robustness (issue 18)
+
+Measured on the shared 8-core machine (load average 20 to 30 from other work during all of
+these runs: wall times are stretched several times, CPU times are the comparable figure).
+
+**One ngspice thread, passive wait** (signlatchport/sim/ngspice.py writes `set num_threads=1`
+into the deck folder's `.spiceinit` and sets OMP_NUM_THREADS=1, OMP_WAIT_POLICY=passive).
+Thread count of a latch transient deck sampled from /proc: 2 threads with no `.spiceinit`
+(also with OMP_NUM_THREADS=1 alone: ngspice sets its own count), 1 thread with the runner's
+`.spiceinit`. Two copies pinned with `taskset -c 0,1`: 10.0 s wall (7.4 and 7.7 s CPU) with
+the runner's settings against 7.4 s for one alone; 20.6 s (14.9 and 11.7 s CPU) with the
+defaults (load 12). `tests/test_ngspice_threads.py` runs one deck, the pinned pair and one
+deck again in the same test: 6.3 / 8.2 s alone, 10.8 s pair (12.3 s CPU), 1 thread; the pair
+must stay within 2x; its planted fault (runner settings removed) must show more than one
+thread. A deck's limit is 1 h of CPU time (RLIMIT_CPU), not wall time.
+
+**Convergent decks.** The attribution variant v5 (no C on clk) failed on main in CI too
+(`tests/test_extracted.py::test_attribution_variants`: `Timestep too small; time = 6e-09 ...
+xdut.clk.t2`, the second clock edge). A plain series resistor did not cure it: with 60..200 ohm
+between the ramp and the pin, 8 of 12 schematic decks (R >= 100 ohm, +-10 mV) stopped the same
+way. The bench clock is now a buffer's output (templates/latch_common.cir.j2, sim/latch.py
+CLK_R, CLK_C): ramp -> 10 ohm -> 10 fF -> 90 ohm -> pin; 0 of the same 12 decks failed, and
+every latch deck (schematic, extracted, all six attribution variants) runs. What moved
+(`python -m signlatchport.sim.latch --view schematic|extracted -j 3`, before = main at d56d9bd):
+
+| figure | schematic before -> after (tt / ss / ff) | extracted before -> after (tt / ss / ff) |
+|---|---|---|
+| delay_10mV (ps) | 280.0 / 342.2 / 267.5 -> 280.0 / 342.1 / 267.7 | 471.1 / 611.7 / 397.3 -> 471.8 / 612.2 / 398.2 |
+| delay_300mV (ps) | 205.5 / 245.0 / 197.3 -> 205.5 / 245.0 / 197.5 | 316.8 / 387.5 / 277.1 -> 317.5 / 387.9 / 278.1 |
+| energy (fJ) | 85.44 / 76.66 / 109.7 -> 85.36 / 76.57 / 109.6 | 107.5 / 97.74 / 134.2 -> 107.5 / 97.77 / 134.1 |
+| kickback_peak (mV) | 16.69 / 13.70 / 19.27 unchanged | 15.92 / 12.68 / 19.29 -> 15.91 / 12.68 / 19.28 |
+| leakage (nA) | unchanged | unchanged |
+| offset_sigma tt (mV) | 3.583 -> 3.584 | 3.899 -> 3.900 |
+| noise_sigma (mV) | 0.362 / 0.248 / 0.373 -> 0.371 / 0.257 / 0.361 (within the probit's +-11 %) | - |
+
+Attribution (`python -m signlatchport.sim.attribution -j 3`): every variant's delay +0.4 to
++0.8 ps, energy within 0.1 fJ (as extracted 471.1 -> 471.8 ps, no C on clk 459.4 -> 459.8 ps).
+
+**Parse once, run many.** Attribution: all variants in min(J, 6) decks, each variant's wiring
+C set to 0 F by `alter` (the same figures as deleting the C lines: v5 459.4 ps / 103.6 fJ both
+ways); 4 min 23 s -> 4 min 01 s of CPU at -j 2. The latch gm decks run only with the noise
+bench (the extracted view ran three for nothing, 7 s CPU each). The kit re-measure test runs one
+deck (nfet_01v8_lvt, tt) instead of 20. Offset Monte Carlo and noise decks start the clock
+edge 0.4 ns after the precharged operating point instead of T/2: a 20-run MC deck 46.7 ->
+30.3 s CPU, a noise deck 38.8 -> 33.9 s CPU (tests/test_short_forms.py: same offsets within one
+bisection step, same decisions within 1 of 6 per level).
+
+**CI's short forms** (tests only; `make` runs the full set): the latch offset Monte Carlo only
+at the offset line's corner (tt); the extracted latch without the +-300 mV runs (no extracted
+line) and with the leakage run only at tt (its line's corner); three of the six attribution
+variants (as extracted, lp/ln, clk); the S/H FFT decks at 50 ps max step (kept test: SFDR and
+noiseless SNDR within 0.3 dB of 10 ps at tt, every sample within 0.5 mV). Layout, DRC, LVS and
+extraction of the two blocks run once per session (`signoff` fixture in tests/conftest.py),
+shared by test_extracted, test_latch_layout, test_sh_layout and test_lef.
+
+**Honest progress.** Each finished deck prints `[n/N] bench/view/corner/deck  wall s (CPU s)
+(elapsed, ~left)`; `make test` runs `pytest -v --durations=15` (a line per test); every process
+count follows `J` through SIM_JOBS (no fixed jobs=4 in tests; default: the cores the process
+may use, so a `taskset` pin is respected).
+
+**No stale results.** Every row carries the id of the run that wrote it (build/run_id; `make`
+starts a new run first). `make check-spec` counts a row of another run as failing (STALE) and
+`results.merge()` names its file; the report marks an attribution table of another run.
+`gen` removes a cell's old views first and moves the new ones in only when all were written.
+
+**Bad input.** `describe.check_params` (called from StrongArmParams/ShParams `__post_init__`)
+names `Class.field` of a negative, zero or sub-minimum size and of an unknown model; a missing
+`[conditions]` key names the spec file and section (tests/test_bad_input.py).
+
 ## Layout of the repository
 
     signlatchport/describe.py   Device, Pin, Shape, Label, Placement, Cell (validated at construction)
