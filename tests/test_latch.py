@@ -69,8 +69,10 @@ def test_every_measure_present(rows):
     per_corner = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage",
                   "noise_sigma", "metastability_slope")
     want = {(m, k) for m in per_corner for k in ("tt", "ss", "ff")}
-    mc = latch.spec_corners(specmod.load(), "offset_sigma", "schematic")  # short form: tt
-    want |= {(m, k) for m in ("offset_sigma", "offset_mean") for k in mc}
+    sp = specmod.load()
+    mc = latch.spec_corners(sp, "offset_sigma", "schematic")  # short form: tt
+    want |= {(m, k) for m in ("offset_sigma", "offset_mc_mean") for k in mc}
+    want |= {("offset_mean", k) for k in latch.spec_corners(sp, "offset_mean", "schematic")}
     want |= {("ref_delay_10mV", "tt"), ("ref_power", "tt")}
     assert not want - have, f"missing rows: {sorted(want - have)}"
 

@@ -430,10 +430,15 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     mc_decks = {}
     mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext or short else MC_CORNERS
     sys_decks = {}
-    for k in [m for m in mc_corners if m in corners and "offset" in only]:
-        for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
-                                           MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
-            mc_decks[(k, i)] = d
+    # systematic offset (one nominal bisection): at the MC corners and, in the short form, at
+    # every corner of the offset_mean line too
+    sys_corners = set(mc_corners) | (set(spec_corners(spec, "offset_mean", view, blk)) if short
+                                     else set())
+    for k in [m for m in specmod.CORNERS if m in sys_corners and m in corners and "offset" in only]:
+        if k in mc_corners:
+            for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
+                                               MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
+                mc_decks[(k, i)] = d
         sys_decks[k] = systematic_deck(c, k, dut, out / f"sys_{k}",
                                        MC_TSTEP_EXTRACTED if ext else 2e-12, comp)
     if comp.ref_params is None:
