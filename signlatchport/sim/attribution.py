@@ -82,13 +82,13 @@ def run(pex: Path = PEX, jobs: int = 4, out: Path = OUT,
     c, text = conditions(), pex.read_text()
     out.mkdir(parents=True, exist_ok=True)
     dut = atomic_write(out / "strongarm.spice", text)
-    touched: dict[str, float] = {}
-    for n in names:
-        touched.update(caps_of(text, VARIANTS[n]))
     names = list(VARIANTS) if variants is None else list(variants)
     bad = [n for n in names if n not in VARIANTS]
     if bad:
         raise KeyError(f"attribution: unknown variant(s) {bad} (known: {list(VARIANTS)})")
+    touched: dict[str, float] = {}
+    for n in names:
+        touched.update(caps_of(text, VARIANTS[n]))
     ndeck = max(1, min(jobs, len(names)))
     groups = [list(range(len(names)))[k::ndeck] for k in range(ndeck)]
     decks = []
