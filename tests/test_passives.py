@@ -67,21 +67,35 @@ def _extracted_device(path: Path, cell: str) -> tuple[str, dict[str, float]]:
     return pos[-1], {k.lower(): float(v) for k, v in (t.split("=") for t in devs[0] if "=" in t)}
 
 
-@pytest.mark.parametrize("name", SWEEP)
-def test_drc_clean(views, name):
-    cell, d = views[name]
+def _tool_runs(cell, d: Path) -> dict:
     gds = d / f"{cell.name}.gds"
-    k = drc.klayout_drc(gds, cell.name, d / "drc_klayout")
-    m = drc.magic_drc(gds, cell.name, d / "drc_magic")
+    return {"klayout": drc.klayout_drc(gds, cell.name, d / "drc_klayout", threads=1),
+            "magic": drc.magic_drc(gds, cell.name, d / "drc_magic"),
+            "lvs": lvs.lvs(gds, d / f"{cell.name}.spice", cell.name, d / "lvs")}
+
+
+@pytest.fixture(scope="module")
+def checked(views, sim_jobs):
+    """KLayout DRC, Magic DRC and LVS of every swept cell, as parallel tool runs (one per
+    core: the tests below only read them)."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max(1, sim_jobs)) as ex:
+        futs = {n: ex.submit(_tool_runs, *views[n]) for n in SWEEP}
+        return {n: f.result() for n, f in futs.items()}
+
+
+@pytest.mark.parametrize("name", SWEEP)
+def test_drc_clean(checked, name):
+    k, m = checked[name]["klayout"], checked[name]["magic"]
     assert drc.total(k) == 0, f"{name}: KLayout sky130A_mr.drc violations {k}"
     assert drc.total(m) == 0, f"{name}: Magic drc(full) violations {m}"
 
 
 @pytest.mark.parametrize("name", SWEEP)
-def test_extraction_and_lvs(views, name):
+def test_extraction_and_lvs(views, checked, name):
     cell, d = views[name]
     dev = cell.devices[0]
-    r = lvs.lvs(d / f"{cell.name}.gds", d / f"{cell.name}.spice", cell.name, d / "lvs")
+    r = checked[name]["lvs"]
     assert r.match, f"{name}: LVS {r.final} {r.property_errors} {r.pin_mismatch} {r.device_table}"
     model, p = _extracted_device(d / "lvs" / f"{cell.name}.lvs.spice", cell.name)
     if dev.model == mim.MODEL:
