@@ -18,7 +18,7 @@ holds `sky130A`; a missing one stops with one line naming it.
 
 Other targets: `gen`, `analysis`, `drc`, `lvs`, `pex`, `sim`, `sim-pex`, `attribution` (which
 extracted parasitic moves the latch delay and energy), `mc` (500-run Monte Carlo), `report`,
-`check-spec`, `release-check`, `datasheet`, `clean`. `J=N` sets parallel processes, `RUNS=N` the Monte
+`check-spec`, `release-check`, `datasheet`, `clean`. `J=N` sets parallel processes (of `make test` too, through SIM_JOBS; default: the cores `make` may use), `RUNS=N` the Monte
 Carlo count of `make sim`.
 
 ## Layout of the repository
