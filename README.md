@@ -148,3 +148,32 @@ starts a new run first). `make check-spec` counts a row of another run as failin
 **Bad input.** `describe.check_params` (called from StrongArmParams/ShParams `__post_init__`)
 names `Class.field` of a negative, zero or sub-minimum size and of an unknown model; a missing
 `[conditions]` key names the spec file and section (tests/test_bad_input.py).
+
+**CI time** (`git clone /work/wt/h18 /tmp/ci_h18b && cd /tmp/ci_h18b && /usr/bin/time taskset -c 0,1
+.ci/run`, venv creation included; the machine's load average was 28 during the before run
+and 21 during the after run, so both wall times are stretched by other work):
+
+| | tests | result | wall | CPU (user + sys) |
+|---|---|---|---|---|
+| before (main at d56d9bd, `make test`, pinned to 0,1) | 177 | 1 failed (attribution v5: timestep too small) | 78 min 36 s | 40 min 36 s |
+| after (h18 at dda6f7a) | 237 | 237 passed | 27 min 52 s | 31 min 25 s |
+
+The after run holds 60 more tests (planted faults of issue 13, the tests above). At 31.4 min of
+CPU, two idle cores need at least 15.7 min: the 15 min target is not yet shown. The ten slowest
+tests before, and the same tests after (pytest --durations, wall s; "< 24" = not among the 15
+slowest after):
+
+| test | before | after |
+|---|---|---|
+| test_extracted.py::test_every_extracted_line_has_rows_and_meets_spec (setup: PEX + extracted benches) | 1296.0 | 505.6 |
+| test_sh.py::test_every_measure_present_all_corners (setup: S/H schematic benches) | 718.4 | 170.4 |
+| test_latch.py::test_rows_meet_spec (setup: latch schematic benches) | 511.7 | 222.6 |
+| test_mos_layout.py::test_drc_lvs_and_extracted_device[t0_min] (setup: MOS sweep) | 443.0 | 129.4 |
+| test_extracted.py::test_attribution_variants | 428.8 (failed) | 122.0 |
+| test_latch_layout.py::test_drc_clean[default] (setup) | 197.1 | 28.8 |
+| test_analysis.py::test_kit_table_reproduces_with_ngspice | 179.7 | < 24 |
+| test_sh.py::test_no_device_pair_beyond_its_rating (setup: stress decks) | 109.0 | < 24 |
+| test_handover.py::test_xschem_bench_matches_python_deck (setup) | 88.2 | 44.1 |
+| test_extracted.py::test_extracted_mc_step_matches_2ps_on_schematic | 74.7 | 24.2 |
+
+`make` at J=8 on a fresh clone was not timed in this session (the machine was shared).
