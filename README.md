@@ -124,7 +124,7 @@ ways); 4 min 23 s -> 4 min 01 s of CPU at -j 2. The latch gm decks run only with
 bench (the extracted view ran three for nothing, 7 s CPU each). The kit re-measure test runs one
 deck (nfet_01v8_lvt, tt) instead of 20. Offset Monte Carlo and noise decks start the clock
 edge 0.4 ns after the precharged operating point instead of T/2: a 20-run MC deck 46.7 ->
-30.3 s CPU, a noise deck 38.8 -> 33.9 s CPU (tests/test_short_forms.py: same offsets within one
+30.3 s CPU, a noise deck 39.4 -> 33.9 s CPU (tests/test_short_forms.py: same offsets within one
 bisection step, same decisions within 1 of 6 per level).
 
 **CI's short forms** (tests only; `make` runs the full set): the latch offset Monte Carlo only
