@@ -5,18 +5,24 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 J     ?= $(shell nproc)
 RUNS  ?= 40
+# every ngspice process count in the flow and the tests (sim/ngspice.default_jobs) follows J
+export SIM_JOBS := $(J)
 BUILD := build
 CELLS := strongarm bootstrap_sh
 
-.PHONY: all venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
+.PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
 
-all: gen layout analysis drc lvs pex sim sim-pex attribution info reference handover report datasheet check-spec
+all: run-start gen layout analysis drc lvs pex sim sim-pex attribution info reference handover report datasheet check-spec
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
 	python3.11 -m venv .venv || python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
+
+# `make` starts a new results run: check-spec fails on any row an earlier run wrote (STALE)
+run-start: venv
+	$(PY) -m signlatchport.results new-run
 
 toolcheck: venv
 	$(PY) -m signlatchport toolcheck
@@ -89,7 +95,7 @@ datasheet: venv
 	$(PY) -m signlatchport.datasheet
 
 test: toolcheck
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -v --durations=15 tests
 
 clean:
 	rm -rf $(BUILD)

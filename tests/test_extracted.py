@@ -7,7 +7,6 @@ the process count (default: all cores)."""
 from __future__ import annotations
 
 import math
-import os
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,18 +14,16 @@ import numpy as np
 import pytest
 
 from signlatchport import spec as specmod
-from signlatchport.cells import generate
-from signlatchport.cells.bootstrap_sh import bootstrap_sh
-from signlatchport.cells.strongarm import SIZED, strongarm
+from signlatchport.cells.strongarm import SIZED
 from signlatchport.checks import pex
 from signlatchport.results import BUILD
 from signlatchport.sim import latch, sh
-from signlatchport.sim.ngspice import run_many
+from signlatchport.sim.ngspice import default_jobs, run_many
 
 import deviations
 
 OUT = BUILD / "pex_test"
-JOBS = int(os.environ.get("SIM_JOBS", os.cpu_count() or 2))
+JOBS = default_jobs()
 SPEC = specmod.load()
 LINES = [ln for ln in SPEC.lines if ln.view == "extracted"]
 SIM_MEASURES = {("latch", m) for m in ("delay_10mV", "energy", "kickback_peak", "leakage",
@@ -41,23 +38,18 @@ def corners(block: str) -> list[str]:
 
 
 @pytest.fixture(scope="module")
-def netlists() -> dict:
-    """GDS of both cells as generated, extracted with magic_pex (ports checked, op run)."""
-    out = {}
+def netlists(signoff) -> dict:
+    """Both cells' reduced RC netlists from the session's sign-off (conftest.py: magic_pex of
+    the generated GDS, ports checked, op run), extracted once for every test file."""
     with ThreadPoolExecutor(2) as ex:
-        jobs = {}
-        for block, cell in (("latch", strongarm(SIZED)), ("sh", bootstrap_sh())):
-            paths = {p.suffix: p for p in generate(cell, OUT / cell.name)}
-            jobs[block] = ex.submit(pex.magic_pex, paths[".gds"], cell.name,
-                                    OUT / cell.name / "pex", paths[".spice"])
-        out = {k: f.result() for k, f in jobs.items()}
-    return out
+        futs = {k: ex.submit(signoff, b) for k, b in (("latch", "strongarm"), ("sh", "bootstrap_sh"))}
+        return {k: f.result()["pex"] for k, f in futs.items()}
 
 
 @pytest.fixture(scope="module")
 def rows(netlists) -> list:
     r = latch.run_benches("extracted", netlists["latch"], corners=tuple(corners("latch")),
-                          runs=40, jobs=JOBS, out=OUT / "latch", plots=False)
+                          runs=40, jobs=JOBS, out=OUT / "latch", plots=False, short=True)
     s, _ = sh.run(netlists["sh"], "extracted", corners("sh"), JOBS, SPEC, plots=False,
                   tag="_test")
     return r + s
@@ -165,17 +157,29 @@ def test_extracted_mc_step_matches_2ps_on_schematic(tmp_path):
     assert np.abs(a - b).max() <= 2 * latch.RESOLUTION, (a, b)
 
 
+# CI runs these attribution variants (make attribution runs all six): the unchanged netlist,
+# the largest effect (lp/ln, docs/postlayout.md) and the one that once failed to converge (clk).
+ATTRIBUTION_CI = ("as extracted", "no C on lp/ln", "no C on clk")
+
+
 def test_attribution_variants(netlists, rows):
     """sim/attribution.py on the same extracted latch: its unchanged variant reproduces the
-    bench's tt delay and energy, and removing any net group's wiring C makes the latch no
-    slower and no hungrier (what docs/postlayout.md's attribution table relies on)."""
+    bench's tt delay and energy, and removing a net group's wiring C makes the latch no
+    slower and no hungrier (what docs/postlayout.md's attribution table relies on). The deck
+    zeroes by alter exactly the C elements strip() removes."""
     from signlatchport.sim import attribution
     text = netlists["latch"].read_text()
-    stripped = attribution.strip(text, ("lp", "ln"))
-    assert len(stripped.splitlines()) < len(text.splitlines())
-    assert not any(t.split()[0][:1] in "Cc" and {pex.net_of(t.split()[1]), pex.net_of(t.split()[2])}
-                   & {"lp", "ln"} for t in stripped.splitlines() if len(t.split()) >= 4)
-    var = {v["variant"]: v for v in attribution.run(netlists["latch"], JOBS, OUT / "attribution")}
+    for nets in attribution.VARIANTS.values():
+        stripped = attribution.strip(text, nets)
+        assert not any(t.split()[0][:1] in "Cc" and {pex.net_of(t.split()[1]), pex.net_of(t.split()[2])}
+                       & set(nets) for t in stripped.splitlines() if len(t.split()) >= 4)
+        gone = {ln.split()[0].lower() for ln in text.splitlines() if ln[:1] in "Cc"} - \
+            {ln.split()[0].lower() for ln in stripped.splitlines() if ln[:1] in "Cc"}
+        assert gone == set(attribution.caps_of(text, nets)), nets
+        assert bool(gone) == bool(nets), nets
+    var = {v["variant"]: v for v in attribution.run(netlists["latch"], JOBS, OUT / "attribution",
+                                                    ATTRIBUTION_CI)}
+    assert set(var) == set(ATTRIBUTION_CI)
     got = {(r.measure, r.corner): r.value for r in rows}
     base = var["as extracted"]
     assert base["delay_10mV"] == pytest.approx(got[("delay_10mV", "tt")], abs=0.5)

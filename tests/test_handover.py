@@ -17,6 +17,7 @@ import pytest
 from signlatchport import views
 from signlatchport.handover import benches, tools
 from signlatchport.pdk import tool
+from signlatchport.sim.ngspice import default_jobs
 
 XS_DELAY_PS = 1.0
 XS_RON_REL = 0.001
@@ -34,7 +35,7 @@ def test_tools_present():
 
 @pytest.fixture(scope="module")
 def cmp() -> benches.Comparison:
-    return benches.compare(jobs=3)
+    return benches.compare(jobs=default_jobs())
 
 
 def test_va_compiles():

@@ -8,14 +8,17 @@ import pytest
 from signlatchport import spec as specmod
 from signlatchport.cells.strongarm import SIZED
 from signlatchport.sim import latch, measures as M
-from signlatchport.sim.ngspice import SimError, run
+from signlatchport.sim.ngspice import SimError, default_jobs, run
 
 import deviations
 
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
-    return latch.run_benches("schematic", corners=("tt", "ss", "ff"), runs=40, jobs=4,
+    """CI's short form (run_benches short=True): the offset Monte Carlo at the offset line's
+    corner only; `make sim` runs the full set (ss too)."""
+    return latch.run_benches("schematic", corners=("tt", "ss", "ff"), runs=40, jobs=default_jobs(),
+                             short=True,
                              out=tmp_path_factory.mktemp("latch"), plots=False)
 
 
@@ -66,7 +69,10 @@ def test_every_measure_present(rows):
     per_corner = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage",
                   "noise_sigma", "metastability_slope")
     want = {(m, k) for m in per_corner for k in ("tt", "ss", "ff")}
-    want |= {(m, k) for m in ("offset_sigma", "offset_mean") for k in latch.MC_CORNERS}
+    sp = specmod.load()
+    mc = latch.spec_corners(sp, "offset_sigma", "schematic")  # short form: tt
+    want |= {(m, k) for m in ("offset_sigma", "offset_mc_mean") for k in mc}
+    want |= {("offset_mean", k) for k in latch.spec_corners(sp, "offset_mean", "schematic")}
     want |= {("ref_delay_10mV", "tt"), ("ref_power", "tt")}
     assert not want - have, f"missing rows: {sorted(want - have)}"
 

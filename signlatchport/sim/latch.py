@@ -66,6 +66,22 @@ MC_TSTEP_EXTRACTED = 10e-12
 # (clock held high) took 20000 steps; the decision edge is still resolved by the local-error
 # control and the current is averaged over the last 5 ns (checked in tests/test_extracted.py).
 LEAK_TMAX_EXTRACTED = 20e-12
+# Bench clock (templates/latch_common.cir.j2): a clock buffer's output, CLK_R of output
+# resistance with its drain capacitance CLK_C a tenth of the way in (ramp -> CLK_R/10 -> CLK_C
+# -> 0.9 CLK_R -> pin). With the ideal ramp straight on the pin, the extracted deck with no
+# wiring C on clk stopped at "timestep too small ... vclk#branch" at the second clock edge
+# (issue 18); a bare series R did the same on the schematic deck for R >= 100 ohm (8 of 12
+# decks, R 60..200 ohm, +-10 mV), this two-section form in none of them (measured, h18).
+# 100 ohm times the cell's clock load (~20 fF) is 2 ps, a tenth of the 20 ps edge; delays
+# are read from v(clk) at the pin.
+CLK_R = 100.0   # ohm
+CLK_C = 10e-15  # F
+# s, first rising clock edge of the offset Monte Carlo and noise decks (T/2 in the others).
+# Each of their transients starts from the precharged operating point (clock low, inputs DC),
+# which the first T/2 of precharge only held at a 2 ps (noise: 9.7 ps) step: starting the
+# edge 0.4 ns in halves their work for the same figures (tests/test_short_forms.py: the same
+# offsets and noise decisions as with the edge at T/2).
+EARLY_EDGE = 0.4e-9
 
 
 @dataclass(frozen=True)
@@ -165,18 +181,22 @@ def write_dut(params: StrongArmParams, path: Path) -> Path:
 
 
 def _base(c: Cond, corner: str, dut: Path, seed: int, tstep: float = 2e-12,
-          comp: Comparator = STRONGARM) -> dict:
+          comp: Comparator = STRONGARM, tclk0: float | None = None) -> dict:
+    """Template values of every latch deck; tclk0: first clock edge (default T/2)."""
     return dict(corner=corner, temp=specmod.temperature(corner), dut=dut.resolve(), seed=seed,
+                tclk0=c.period / 2 if tclk0 is None else tclk0,
                 vdd=c.vdd, vcm=c.vcm, cload=c.cload, period=c.period, trise=c.trise, tstep=tstep,
-                xdut=comp.instance())
+                xdut=comp.instance(), rclk=CLK_R, cclk=CLK_C)
 
 
 IDEAL_R, TINY_C = 1.0, 1e-16  # ohm, F: "no source impedance" (RC 0.1 fs) in the ideal-source runs
 
 
-def tran_runs(c: Cond, full: bool = True) -> list[dict]:
+def tran_runs(c: Cond, full: bool = True, short: bool = False, leak: bool = True) -> list[dict]:
     """Runs of one corner's transient deck; full=False (extracted view) keeps those of the spec
-    lines: +-10 mV and +-300 mV decisions, kickback, leakage (no delay sweep, no glitch run)."""
+    lines: +-10 mV and +-300 mV decisions, kickback, leakage (no delay sweep, no glitch run).
+    short (CI's extracted form): not the +-300 mV runs (no extracted spec line); leak=False:
+    no leakage run (a corner the leakage line does not list)."""
     T, vd = c.period, c.vd
     r = [dict(name="p10", vd=vd, tstop=3 * T), dict(name="n10", vd=-vd, tstop=3 * T),
          dict(name="p300", vd=0.3, tstop=3 * T), dict(name="n300", vd=-0.3, tstop=3 * T),
@@ -188,6 +208,8 @@ def tran_runs(c: Cond, full: bool = True) -> list[dict]:
     if full:
         r += [dict(name=f"sw{i}", vd=float(v), tstop=T) for i, v in enumerate(SWEEP_VD)]
         r.append(dict(name="glitch", vd=GLITCH_VD, tstop=T))
+    r = [x for x in r if not (short and x["name"] in ("p300", "n300"))
+         and (leak or x["name"] != "leak")]
     for x in r:
         x.setdefault("rsrc", IDEAL_R)
         x.setdefault("csrc", TINY_C)
@@ -210,26 +232,31 @@ def run_energy(x: dict, c: Cond) -> float:
     return M.energy_per_decision(x["time"], x["isup"], c.vdd, c.period, c.period, 2)
 
 
-def measure_tran(d: Path, c: Cond, full: bool = True) -> dict:
+def measure_tran(d: Path, c: Cond, full: bool = True, short: bool = False,
+                 leak: bool = True) -> dict:
     """All transient measures of one corner deck's waveforms (SI units); full=False: the runs
-    of tran_runs(c, False), without sweep, metastability slope and glitch."""
+    of tran_runs(c, False), without sweep, metastability slope and glitch; short/leak: as
+    tran_runs (no delay_300mV / no leakage)."""
     T = c.period
-    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full)}
+    w = {r["name"]: read_wrdata(d / f"{r['name']}.txt") for r in tran_runs(c, full, short, leak)}
 
     def delay(name, positive, cycle):
         return run_delay(w[name], c, positive, cycle, f"{d}: run {name}")
 
-    out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2)),
-           "delay_300mV": max(delay("p300", True, 2), delay("n300", False, 2))}
+    out = {"delay_10mV": max(delay("p10", True, 2), delay("n10", False, 2))}
+    if not short:
+        out["delay_300mV"] = max(delay("p300", True, 2), delay("n300", False, 2))
     out["energy"] = run_energy(w["p10"], c)
     x = w["kick"]
     delay("kick", True, 2)  # the kickback run must still decide correctly
     out["kickback_peak"] = max(
         M.kickback_peak(x["time"], x["v(inp)"], c.vcm + c.vd / 2, 2 * T, 3 * T),
         M.kickback_peak(x["time"], x["v(inn)"], c.vcm - c.vd / 2, 2 * T, 3 * T))
-    x = w["leak"]
-    delay("leak", True, 0)
-    out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9, x["time"][-1])
+    if leak:
+        x = w["leak"]
+        delay("leak", True, 0)
+        out["leakage"] = M.static_current(x["time"], x["isup"], x["time"][-1] - 5e-9,
+                                          x["time"][-1])
     out["wave"] = w["p10"]
     if not full:
         return out
@@ -275,12 +302,14 @@ NOISE_LEAD = 0.3e-9  # s, noise starts this long before the clock's rising edge
 
 
 def noise_pwl(c: Cond, levels: list[float], ncyc: int, na: float, nt: float, seed: int,
-              corner: str) -> list[dict]:
+              corner: str, t_edge: float | None = None) -> list[dict]:
     """PWL value lists of the two gate sources for every decision: vcm +- level/2 plus
-    Gaussian samples (rms na, one every nt) from NOISE_LEAD before the clock edge to the end
-    of the evaluation half period. Seeded by (seed, corner, level, decision): reproducible."""
-    t0 = c.period / 2 - NOISE_LEAD
-    t = np.concatenate([[0.0], t0 + nt * np.arange(int(math.ceil((c.period - t0) / nt)) + 1)])
+    Gaussian samples (rms na, one every nt) from NOISE_LEAD before the clock edge (t_edge,
+    default T/2) to the end of the evaluation half period. Seeded by (seed, corner, level,
+    decision): reproducible, the same samples whatever t_edge."""
+    t0 = (c.period / 2 if t_edge is None else t_edge) - NOISE_LEAD
+    n = int(math.ceil((c.period / 2 + NOISE_LEAD) / nt)) + 1
+    t = np.concatenate([[0.0], t0 + nt * np.arange(n)])
     ci = list(specmod.CORNERS).index(corner)
     out = []
     for li, lvl in enumerate(levels):
@@ -314,17 +343,18 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
 
 
 def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
-                 tstep: float = 2e-12, comp: Comparator = STRONGARM) -> list[Path]:
+                 tstep: float = 2e-12, comp: Comparator = STRONGARM,
+                 tclk0: float = EARLY_EDGE) -> list[Path]:
     """Mismatch Monte Carlo decks ({corner}_mm): MC_CHUNK runs each, deck i seeded
-    seed * 1000 + i, so a seed gives the same offsets whatever -j is."""
+    seed * 1000 + i, so a seed gives the same offsets whatever -j is. Clock edge at tclk0."""
     nchunk = max(1, math.ceil(runs / MC_CHUNK))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     out = []
     for i, n in enumerate(sizes):
-        b = _base(c, corner, dut, seed * 1000 + i, tstep, comp)
+        b = _base(c, corner, dut, seed * 1000 + i, tstep, comp, tclk0)
         b["corner"] = f"{corner}_mm"
         out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=n, vrange=VRANGE,
-                          resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9, **b))  # edge + 1.2 ns
+                          resolution=RESOLUTION, tstop=tclk0 + 1.2e-9, **b))  # edge + 1.2 ns
     return out
 
 
@@ -358,12 +388,16 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                 runs: int = 40, seed: int = 1, jobs: int = 4, params: StrongArmParams = SIZED,
                 out: Path = BUILD, plots: bool = True, noise_cycles: int = 30,
                 only: tuple[str, ...] | None = None,
-                comp: Comparator | None = None) -> list[results.Row]:
+                comp: Comparator | None = None, short: bool = False) -> list[results.Row]:
     """Run the latch benches named in `only` (BENCHES: tran noise offset ref; default all of
     them for the schematic, EXTRACTED_BENCHES for the extracted view); return rows (also
     recorded to build/results/latch_<view>.json, merged with rows of other benches).
     The extracted view runs the short transient set (tran_runs full=False), the offset Monte
-    Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED."""
+    Carlo only at the corners of its spec line, with MC_TSTEP_EXTRACTED.
+    short (CI): the offset Monte Carlo only at the corners of the offset_sigma line (schematic:
+    tt; ss is information), and on the extracted view the fewest decisions that measure each
+    spec line: no +-300 mV runs, the leakage run only at the leakage line's corners. Its rows
+    are returned, not recorded (build/results holds the full benches of `make` only)."""
     comp = comp or replace(STRONGARM, params=params)
     blk = comp.block
     ext = view == "extracted"
@@ -383,20 +417,28 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     dev = comp.input_device()
     decks: list[Path] = []
     gm_decks = {}
+    short_ext = short and ext
+    leak_at = spec_corners(spec, "leakage", view, blk) if short_ext else tuple(corners)
     for k in (corners if ("tran" in only or "noise" in only) else ()):
         decks.append(render("latch_tran.cir.j2", out / f"tran_{k}" / "tran.cir",
-                            runs=tran_runs(c, not ext), **_base(c, k, dut, seed, comp=comp)))
+                            runs=tran_runs(c, not ext, short_ext, k in leak_at),
+                            **_base(c, k, dut, seed, comp=comp)))
         gm_decks[k] = render("latch_gm.cir.j2", out / f"gm_{k}" / "gm.cir",
                              in_model=dev.model.removeprefix("sky130_fd_pr__"),
                              w_in=dev.w, l_in=dev.l, nf_in=dev.nf,
                              **_base(c, k, dut, seed, comp=comp))
     mc_decks = {}
-    mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext else MC_CORNERS
+    mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext or short else MC_CORNERS
     sys_decks = {}
-    for k in [m for m in mc_corners if m in corners and "offset" in only]:
-        for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
-                                           MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
-            mc_decks[(k, i)] = d
+    # systematic offset (one nominal bisection): at the MC corners and, in the short form, at
+    # every corner of the offset_mean line too
+    sys_corners = set(mc_corners) | (set(spec_corners(spec, "offset_mean", view, blk)) if short
+                                     else set())
+    for k in [m for m in specmod.CORNERS if m in sys_corners and m in corners and "offset" in only]:
+        if k in mc_corners:
+            for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
+                                               MC_TSTEP_EXTRACTED if ext else 2e-12, comp)):
+                mc_decks[(k, i)] = d
         sys_decks[k] = systematic_deck(c, k, dut, out / f"sys_{k}",
                                        MC_TSTEP_EXTRACTED if ext else 2e-12, comp)
     if comp.ref_params is None:
@@ -409,7 +451,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                           runs=[dict(name="ref", vd=0.01, tstop=3 * ref.period, rsrc=IDEAL_R,
                                      csrc=TINY_C, hold=False)],
                           **_base(ref, "tt", seed_dut, seed, comp=comp))
-    all_decks = (list(gm_decks.values()) + (decks if "tran" in only else [])
+    all_decks = ((list(gm_decks.values()) if "noise" in only else [])  # gm: for noise only
+                 + (decks if "tran" in only else [])
                  + list(mc_decks.values()) + list(sys_decks.values())
                  + ([ref_deck] if "ref" in only else []))
     print(f"{blk} benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
@@ -428,13 +471,14 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         # guess of the input-referred sigma: sqrt(2) x the gate noise in a 1/(2 x 100 ps) band
         guess = math.sqrt(2 * 4 * 1.380649e-23 * (temp + 273.15) / gm / (2 * 100e-12))
         lv = noise_levels(guess)
-        decs = noise_pwl(c, lv, noise_cycles, na, nt, seed, k)
+        decs = noise_pwl(c, lv, noise_cycles, na, nt, seed, k, EARLY_EDGE)
         noise[k] = (render("latch_noise.cir.j2", out / f"noise_{k}" / "noise.cir",
                            decisions=decs, ncyc=noise_cycles, gamma=NOISE_GAMMA, noise_na=na,
                            noise_nt=nt, noise_lead=NOISE_LEAD,
                            # decision read at the start of the falling clock edge, before
                            # precharge begins to reset the outputs
-                           tstop=c.period - c.trise, **_base(c, k, dut, seed, nt, comp)), lv)
+                           tstop=EARLY_EDGE + c.period / 2 - c.trise,
+                           **_base(c, k, dut, seed, nt, comp, EARLY_EDGE)), lv)
     nres = dict(zip(noise, run_many([d for d, _ in noise.values()], jobs=jobs)))
 
     rows: list[results.Row] = []
@@ -445,13 +489,16 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
 
     tr = {}
     for k, d in zip(corners, decks if "tran" in only else []):
-        m = tr[k] = measure_tran(d.parent, c, not ext)
+        m = tr[k] = measure_tran(d.parent, c, not ext, short_ext, k in leak_at)
         row("delay_10mV", k, m["delay_10mV"] * 1e12, "ps", "worse of both polarities, 3rd cycle")
-        row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
+        if "delay_300mV" in m:
+            row("delay_300mV", k, m["delay_300mV"] * 1e12, "ps", "worse of both polarities")
         row("energy", k, m["energy"] * 1e15, "fJ", "vdd supply over 2 whole periods / 2, 10 mV")
         row("kickback_peak", k, m["kickback_peak"] * 1e3, "mV",
             f"max |v(in) - DC| in cycle 3, {c.rsource:g} ohm + {c.csource:g} F source")
-        row("leakage", k, m["leakage"] * 1e9, "nA", "mean vdd current 35-40 ns after decision, clk high")
+        if "leakage" in m:
+            row("leakage", k, m["leakage"] * 1e9, "nA",
+                "mean vdd current 35-40 ns after decision, clk high")
         if ext:
             continue
         row("metastability_slope", k, m["metastability_slope"] * 1e12, "ps/dec",
@@ -488,9 +535,10 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",
             "seed-001 sizes, 500 MHz, 1.01/1.00 V inputs, 10 ps edge, 1.2 V: compare only")
         row("ref_power", "tt", r["ref_power"] * 1e6, "uW", "seed-001 reference bench: compare only")
-    results.record(f"{blk}_{view}", _merge_old(rows, view, blk)
-                   if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
-                   else rows, spec)
+    if not short:  # the CI form's rows are returned only: never sign-off rows
+        results.record(f"{blk}_{view}", _merge_old(rows, view, blk)
+                       if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
+                       else rows, spec)
     if plots:
         _plots(out, tr, offsets, c)
     print(f"{blk} benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)

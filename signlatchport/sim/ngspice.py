@@ -4,8 +4,11 @@ from __future__ import annotations
 
 import os
 import re
+import resource
+import signal
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -44,20 +47,34 @@ def ngspice_env() -> dict[str, str]:
     return {**os.environ, **NGSPICE_ENV}
 
 
-def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
+# A deck's limit is CPU time, not wall time: on a shared or 2-core machine a deck may wait
+# many times its CPU time for a core (an extracted Monte Carlo deck of 2.5 min CPU was killed at
+# the old 30 min wall limit on a machine loaded 30/8). The wall limit is only a backstop.
+CPU_LIMIT_S = 3600
+WALL_LIMIT_S = 12 * 3600
+
+
+def run(deck: Path, cpu_limit: float = CPU_LIMIT_S, timeout: float = WALL_LIMIT_S) -> dict[str, float]:
     """Run one deck in batch mode; return every 'RESULT name value' it echoed.
 
     The deck must end its .control block with `echo RESULT done 1` so that a run cut short
-    is detected."""
+    is detected. ngspice is stopped after cpu_limit s of CPU (SimError)."""
     deck = Path(deck)
     exe = tool("ngspice")
     log = deck.with_suffix(".log")
     ensure_one_thread(deck.parent)
+    cpu = int(cpu_limit)
+
+    def limit():  # in the child, before exec: SIGXCPU at cpu s, SIGKILL 10 s later
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu, cpu + 10))
     try:
         p = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, capture_output=True,
-                           text=True, timeout=timeout, env=ngspice_env())
+                           text=True, timeout=timeout, env=ngspice_env(), preexec_fn=limit)
     except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice timed out after {timeout} s") from None
+        raise SimError(f"{deck}: ngspice still running after {timeout} s wall") from None
+    if p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        deck.with_suffix(".log").write_text(p.stdout + "\n" + p.stderr)
+        raise SimError(f"{deck}: ngspice stopped at its CPU limit of {cpu} s (log {log})")
     text = p.stdout + "\n" + p.stderr
     log.write_text(text)
     m = _FATAL.search(text)
@@ -79,16 +96,57 @@ def _isnum(v: str) -> bool:
         return False
 
 
-def run_many(decks: list[Path], jobs: int = 4, progress: bool = True) -> list[dict[str, float]]:
-    """Run independent decks as parallel processes, printing progress."""
+def default_jobs() -> int:
+    """Parallel ngspice processes: $SIM_JOBS (the Makefile sets it from J), else the cores this
+    process may run on (a taskset-pinned CI gets its pinned count, not the machine's)."""
+    v = os.environ.get("SIM_JOBS", "").strip()
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise ValueError(f"SIM_JOBS={v!r}: expected a whole number >= 1")
+        return int(v)
+    return len(os.sched_getaffinity(0))
+
+
+def deck_label(deck: Path) -> str:
+    """What a deck is, from where it lives: its folders under build/ name bench, view and corner
+    (build/latch/schematic/tran_tt/tran.cir -> latch/schematic/tran_tt/tran)."""
+    deck = Path(deck).resolve()
+    parts = deck.with_suffix("").parts
+    if "build" in parts:
+        parts = parts[len(parts) - parts[::-1].index("build"):]
+    else:
+        parts = parts[-3:]
+    return "/".join(parts)
+
+
+def _timed(deck: Path) -> tuple[dict[str, float], float, float]:
+    """run(deck) in a pool worker: (results, wall s, CPU s of the ngspice process)."""
+    r0, t0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
+    res = run(deck)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    return res, time.perf_counter() - t0, cpu
+
+
+def run_many(decks: list[Path], jobs: int | None = None, progress: bool = True,
+             labels: list[str] | None = None) -> list[dict[str, float]]:
+    """Run independent decks as parallel processes (jobs: default_jobs()). Progress: one line
+    per finished deck naming it (labels, else deck_label: bench/view/corner), its own time,
+    the time so far and an estimate of the time left."""
+    jobs = default_jobs() if jobs is None else jobs
+    labels = labels or [deck_label(d) for d in decks]
     out: list = [None] * len(decks)
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(run, d): i for i, d in enumerate(decks)}
-        from concurrent.futures import as_completed
+    t0 = time.perf_counter()
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(decks) or 1))) as ex:
+        futs = {ex.submit(_timed, d): i for i, d in enumerate(decks)}
         for n, f in enumerate(as_completed(futs), 1):
-            out[futs[f]] = f.result()
+            i = futs[f]
+            out[i], dt, cpu = f.result()
             if progress:
-                print(f"  [{n}/{len(decks)}] {decks[futs[f]].name}", flush=True)
+                el = time.perf_counter() - t0
+                left = el / n * (len(decks) - n)
+                print(f"  [{n}/{len(decks)}] {labels[i]}  {dt:.1f} s ({cpu:.1f} s CPU)  "
+                      f"(elapsed {el:.0f} s, ~{left:.0f} s left)", flush=True)
     return out
 
 
@@ -105,4 +163,4 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-__all__ = ["run", "run_many", "read_wrdata", "SimError", "ToolError"]
+__all__ = ["run", "run_many", "default_jobs", "deck_label", "read_wrdata", "SimError", "ToolError"]
