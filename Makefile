@@ -31,7 +31,7 @@ gen: toolcheck
 	$(PY) -m signlatchport gen all -o $(BUILD)/gen
 
 layout: gen
-	$(PY) -m signlatchport.cells.strongarm_layout
+	$(PY) -m signlatchport.layout.strongarm
 	$(PY) -m signlatchport.cells.bootstrap_sh_layout
 
 # Hand-over: views equal the generators, LEF read-back, OpenROAD macro + pin access,

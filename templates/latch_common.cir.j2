@@ -12,7 +12,12 @@ vclk clk_drv 0 pulse(0 {{ vdd }} {{ tclk0 }} {{ trise }} {{ trise }} {{ period /
 rclkd clk_drv clk_buf {{ rclk / 10 }}
 cclkd clk_buf 0 {{ cclk }}
 rclk clk_buf clk {{ rclk * 0.9 }}
-{% if noise_na is defined %}
+{% if hist_t is defined %}
+* history bench: each input steps at {{ hist_t }} s (during the precharge after the first
+* decision) from the previous-decision level to the level under test (written by alter lines)
+vsp sp 0 pulse({{ vcm }} {{ vcm }} {{ hist_t }} 1e-11 1e-11 1 2)
+vsn sn 0 pulse({{ vcm }} {{ vcm }} {{ hist_t }} 1e-11 1e-11 1 2)
+{% elif noise_na is defined %}
 * noise sources: PWL of seeded Gaussian samples, rms {{ noise_na }} V per {{ noise_nt }} s
 * (written per decision by the noise deck's alter lines; see its header)
 vsp sp 0 pwl(0 {{ vcm }} 1 {{ vcm }})

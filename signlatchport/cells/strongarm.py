@@ -45,9 +45,11 @@ class StrongArmParams:
     pre_model: str = PMOS   # precharge flavour: pfet_01v8 (seed) or pfet_01v8_lvt
     pre_x: bool = True      # MPRE3/MPRE4 precharge xp/xn too (seed); False: lp/ln only, xp/xn
     #                         reset through the cross-coupled NMOS
-    # Output inverters: NMOS nfet_01v8, PMOS pfet_01v8_lvt. The regular pfet_01v8 has |Vt| ~ 0.8 V
-    # (32 nA/um at Vgs = -0.6 V, tt): at 1.2 V it switched only when lp fell below ~0.4 V and
-    # cost ~150 ps of delay; the lvt PMOS moves the trip point to ~0.6 V.
+    w_eq: float = 0.0       # um, MEQ: a clocked PMOS (pre_model, l_pre) from lp to ln that
+    #                         equalises the latch nodes during precharge; 0 = none (SIZED: why)
+    # Output inverters: NMOS nfet_01v8, PMOS by invp_model. Default lvt (the seed reference bench):
+    # the regular pfet_01v8 (|Vt| ~ 0.8 V) switches only when lp falls below ~0.4 V; SIZED takes the
+    # regular one anyway, for the 125 C leakage and energy (measured numbers at SIZED).
     w_invn: float = 0.42    # um
     w_invp: float = 0.84    # um, 2x NMOS for roughly balanced edges
     l_inv: float = 0.15     # um, NMOS of the inverters (minimum)
@@ -63,40 +65,53 @@ class StrongArmParams:
             "l_tail": l(NMOS), "w_lp": w(PLVT), "l_lp": l(PLVT), "w_ln": w(NLVT), "l_ln": l(NLVT),
             "w_pre": w(self.pre_model), "l_pre": l(self.pre_model), "w_invn": w(NMOS),
             "l_inv": l(NMOS), "w_invp": w(self.invp_model), "l_invp": l(self.invp_model),
-            "nf_in": 1, "nf_tail": 1})
+            "w_eq": w(self.pre_model), "nf_in": 1, "nf_tail": 1}, zero_ok=("w_eq",))
 
     def clocked_width(self) -> float:
         """Total clock-driven gate width in um (reference budget 5 um)."""
-        return self.w_tail + (4 if self.pre_x else 2) * self.w_pre
+        return self.w_tail + (4 if self.pre_x else 2) * self.w_pre + self.w_eq
 
 
 # seed-001 starting point (the dataclass defaults): reference bench and hand-analysis start.
 SEED001 = StrongArmParams()
 
-# Sized by simulation (sim/latch_sweep.py over tt/ss/ff; vcm 0.8 V, 5 fF load), each field with
-# its reason and the measured number behind it (schematic; offsets by latch_sweep offset / make mc).
-# The spec set is NOT met in full: energy <= 80 fJ (tt, ff) conflicts with the 4 mV offset line.
-# Measured (sim/latch_sweep.py energy split by phase and device group): 82 of 99 fJ (old SIZED, tt)
-# is drawn in precharge, mostly re-supplying the input pair's inverted channel charge
-# Cox W L (vcm - Vt) through xp/xn: ~10 fJ (tt) / 11 fJ (ff) per um2 of pair W*L, while the
-# offset follows sigma^2 = 66.3 / (W*L) + 0.92 mV^2. 80 fJ at tt needs W*L ~ 4.25 um2 (sigma ~4.1 mV).
+# Sized by simulation (sim/latch_sweep.py over tt/ss/ff; vcm 0.8 V, 5 fF load, 250 MHz), each
+# field with its reason and the measured number behind it (schematic). Issue 12 (session 4): the
+# brief's own flavours everywhere except the cross-coupled NMOS (lvt, see strongarm()), lp/ln-only
+# precharge. Commands (base = this SIZED with the named field changed):
+#   python -m signlatchport.sim.latch_sweep 'FIELD=[...]' --base ... -j 6      (delay, energy split)
+#   python -m signlatchport.sim.latch_sweep offset 'FIELD=[...]' --runs 500 --corner tt|ss -j 6
+# Energy is ~90 % precharge: re-supplying lp/ln (full swing), xp/xn (to vdd - Vtn through MNP/MNN)
+# and the input pair's channel charge Cox W L (vcm - Vt) (~9 fJ per um2 of pair W*L at tt, ~10 at
+# ff); the pair's Vth mismatch (the models' only mismatch term, delvto / sqrt(W L)) sets the offset:
+# sigma^2 = 72.7 / (W L) + 0.62 mV^2 (200-run fits, this topology). The pair area is the trade.
 SIZED = StrongArmParams(
-    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV
-    #                                in CI's 40 runs): at the 4 mV line; 11 um
-    #                                gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff;
-    #                                12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV.
-    #                                Longer L at the same area: delay > 300 ps (8/0.75: 337 ps)
-    w_tail=5.0,                    # delay 10 mV tt 280 ps; 4 um was 305 ps (> 300) with the 6 um2 pair;
-    #                                clocked width 5 + 4 x 1.5 = 11 um > the 5 um reference budget
-    w_ln=2.0,                      # latch NMOS width lowers offset (1.0/2.5/6 um: 4.13/3.55/3.38 mV,
-    #                                40 runs) at ~0.6 mV2 per fJ, cheaper than pair area (0.25 mV2/fJ);
-    #                                its own mismatch is negligible (L 0.15 -> 0.3: offset unchanged)
-    w_lp=0.42,                     # latch PMOS: width does not move offset; minimum saves 0.6 fJ
-    w_pre=1.5, l_pre=0.35, pre_model=PLVT,  # precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV
-    #                                (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8
-    #                                did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt
-    #                                leakage at 125 C (~4 uA after the decision, ~10 fJ at ff)
-    w_invn=0.42, w_invp=1.0,       # 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load)
+    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 3.84 (tt) / 3.85 (ss) mV on 500 runs (seed 1)
+    #                                with w_ln 1.5; 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV but
+    #                                +4 fJ at ff (81 fJ). Same area at other L (200 runs, tt): 13.6/0.35
+    #                                3.89 mV 86 fJ ff 255 ps; 11.9/0.4 3.93 mV 84 fJ; 7.9/0.6 4.05 mV
+    #                                78 fJ 300 ps: L 0.5 keeps the delay margin at the least energy
+    w_tail=4.5,                    # delay 10 mV tt 280 ps (bench); 4.5 um 285 ps, 4 um 292 ps: 5 um
+    #                                keeps 20 ps of margin for 0.5 fJ (ff 77.6 / 77.1 / 76.5 fJ)
+    w_ln=1.2,                      # latch NMOS: 1.2 / 1.5 / 2.0 um: ff 77.2 / 78.9 / 80.0 fJ (w_pre 1.2,
+    #                                tail 4); offset 3.87 / 3.82 mV (500 runs tt): 1.2 um saves 1.7 fJ
+    #                                for 0.05 mV
+    w_lp=0.42,                     # latch PMOS (lvt, L 0.35 by the mission): 0.42 / 0.84 / 1.26 um
+    #                                offset 3.99 / 4.02 / 4.07 mV (200 runs): width does not buy
+    #                                offset; minimum saves energy and delay (ff 80.6 / 83.2 / 86.1 fJ)
+    w_pre=2.0, l_pre=0.15, pre_model=PMOS,  # the brief's regular pfet_01v8 (was lvt): it resets lp/ln
+    #                                fully at ss -40 C when wide enough: reset residue before the next
+    #                                edge 725 / 30 / 14 / 9 mV at w_pre 0.84 / 1.0 / 1.2 / 1.5 um (ss);
+    #                                1.2 um: 14 mV at ss, 6 at tt; 1.5 um costs 1 fJ more
+    pre_x=False,                   # precharge lp/ln only: xp/xn return together through MNP/MNN
+    #                                (gates ln/lp at vdd) to vdd - Vtn. Against four precharge
+    #                                devices (w_pre 1.5): tt 68.7 vs 80.7 fJ, ff 83.4 vs 93.1 fJ;
+    #                                offset 3.84 mV (500 runs, w_ln 1.5) vs 4.12 mV before
+    w_invn=0.42, w_invp=1.0, l_invp=0.15, invp_model=PMOS,  # the brief's regular pfet_01v8 in the
+    #                                output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um:
+    #                                125 C leakage and crowbar of the slowly switching inverter); cost:
+    #                                ss delay 418 vs 312 ps (no spec line at ss schematic), tt 288 vs
+    #                                270 ps. w_invp 0.7 um: +30 ps at tt for 0.8 fJ (not taken)
 )
 
 
@@ -148,6 +163,7 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         _mos("MPRE2", p.pre_model, "ln", "clk", "vdd", pb, p.w_pre, p.l_pre),
         *([_mos("MPRE3", p.pre_model, "xp", "clk", "vdd", pb, p.w_pre, p.l_pre),
            _mos("MPRE4", p.pre_model, "xn", "clk", "vdd", pb, p.w_pre, p.l_pre)] if p.pre_x else []),
+        *([_mos("MEQ", p.pre_model, "lp", "clk", "ln", pb, p.w_eq, p.l_pre)] if p.w_eq else []),
         # output inverters: outp = not lp, outn = not ln
         _mos("MOPN", NMOS, "outp", "lp", "vss", nb, p.w_invn, p.l_inv),
         _mos("MOPP", p.invp_model, "outp", "lp", "vdd", pb, p.w_invp, p.l_invp),
@@ -165,5 +181,5 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         return Cell("strongarm", pins, devs, params=p)
     # with the layout: the netlist equals the drawing device for device (input pair split)
     devs = [d for d in devs if d.name not in ("MINP", "MINN")] + split_input_pair(p)
-    from .strongarm_layout import build
+    from ..layout.strongarm import build
     return build(Cell("strongarm", pins, devs, params=p), p)

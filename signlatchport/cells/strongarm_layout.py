@@ -102,8 +102,9 @@ def build(cell: Cell, p) -> Cell:
     The netlist must hold the split input pair (MINP_A/B, MINN_A/B) and dummies MDUM_L/R
     (strongarm.split_input_pair); the dummies are redrawn as four end fingers (_dummies)."""
     dv = {d.name: d for d in cell.devices}
-    if set(dv) != DRAWN:
-        raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(dv) ^ DRAWN)} "
+    drawn = DRAWN if p.pre_x else DRAWN - {"MPRE3", "MPRE4"}
+    if set(dv) != drawn:
+        raise DescriptionError(f"strongarm layout: netlist devices {sorted(set(dv) ^ drawn)} "
                                f"differ from the drawn set")
     _refold(cell, dv)
     b = Builder(cell)
@@ -137,7 +138,10 @@ def build(cell: Cell, p) -> Cell:
     # W and L: one diffusion instead of two saves a diff gap and two end contacts per side
     pre, mlp = dv["MPRE1"], dv["MLP"]
     all_lvt = pre.model.endswith(PLVT) and mlp.model.endswith(PLVT) and dv["MOPP"].model.endswith(PLVT)
-    merged = all_lvt and abs(pre.w - mlp.w) < 1e-9 and abs(pre.l - mlp.l) < 1e-9
+    merged = all_lvt and p.pre_x and abs(pre.w - mlp.w) < 1e-9 and abs(pre.l - mlp.l) < 1e-9
+    # precharge island columns: MPRE3 (xp) and MPRE1 (lp) share vdd; lp/ln-only precharge: MPRE1
+    pre_cols = ["xp", "vdd", "lp"] if p.pre_x else ["vdd", "lp"]
+    LP_PRE = len(pre_cols) - 1             # index of the lp column in the precharge island
     x_mlp1 = -0.135
     if merged:
         x_pre1 = x_mlp1
@@ -145,7 +149,8 @@ def build(cell: Cell, p) -> Cell:
     else:
         x_mlp0 = _s(x_mlp1 - w_isl(dv["MLP"].l))
         x_pre1 = _s(x_mlp0 - DT)
-        x_pre0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE + 2 * _s(dv["MPRE1"].l + SD)))
+        x_pre0 = _s(x_pre1 - (2 * R.DIFF_ENC_LICON_1DIR + R.LICON_SIZE
+                              + (len(pre_cols) - 1) * _s(dv["MPRE1"].l + SD)))
     x_opp1 = _s(x_pre0 - DT)
     x_opp0 = _s(x_opp1 - w_isl(dv["MOPP"].l))
     xin = _s(max(tail_need, -xl0 + DT, -x_mopn0 + DT))        # p-tap ring (NMOS region)
@@ -372,7 +377,7 @@ def build(cell: Cell, p) -> Cell:
     else:
         specs_p = (("MLP", x_mlp0, ["lp", "vdd"] if flip else ["vdd", "lp"], ["ln"], dv["MLP"],
                     dx_ln if flip else -PAD_DX),
-                   ("MPRE", x_pre0, ["xp", "vdd", "lp"], ["clk", "clk"], dv["MPRE1"], 0.0),
+                   ("MPRE", x_pre0, pre_cols, ["clk"] * (len(pre_cols) - 1), dv["MPRE1"], 0.0),
                    ("MOPP", x_opp0, ["vdd", "outp"], ["lp"], dv["MOPP"], -PAD_DX))
 
     # ---- channel (row N pins, row P pins, the met3 verticals) -------------------------------
@@ -395,11 +400,12 @@ def build(cell: Cell, p) -> Cell:
                  key=lambda g: abs(g - pcx["MOPP"][1]))
     ch = {   # bottom up: nets whose row-N pins overlap row-P pins of another net go lower
         "outp": [mcol("MOPN", 1), pcx["MOPP"][1], X_OUTP], "outn": [mcol("MONN", 1), -pcx["MOPP"][1], -X_OUTP],
-        "lp": [mcol("MNP", 1), g_x("MNN"), g_x("MOPN"), pcx["MPRE"][2], pcx["MLP"][0], -mlp_pad,
+        "lp": [mcol("MNP", 1), g_x("MNN"), g_x("MOPN"), pcx["MPRE"][LP_PRE], pcx["MLP"][0], -mlp_pad,
                pgx("MOPP")],
-        "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][2], -pcx["MLP"][0], mlp_pad,
+        "ln": [mcol("MNN", 1), g_x("MNP"), g_x("MONN"), -pcx["MPRE"][LP_PRE], -pcx["MLP"][0], mlp_pad,
                -pgx("MOPP")],
-        "clk": [0.0, pcx["MPRE"][1], -pcx["MPRE"][1]],
+        "clk": [0.0, pcx["MPRE"][LP_PRE] - _s(dv["MPRE1"].l + SD) / 2,
+                -(pcx["MPRE"][LP_PRE] - _s(dv["MPRE1"].l + SD) / 2)],
     }
     # clk between lp and ln: the latch nodes (which swing against each other) get a wider gap
     ch = {k: ch[k] for k in ("outp", "outn", "lp", "clk", "ln")}
@@ -422,11 +428,11 @@ def build(cell: Cell, p) -> Cell:
         b.mx = False
     if all_lvt:   # every PMOS is lvt: one lvtn over the row
         b.rect("lvtn", x_opp0 - ev, yp0 - ev, -x_opp0 + ev, yp0 + wp + ev)
-    else:
+    else:         # MLP/MLN (lvt, the mission) across the axis; the rest as their flavour
         b.rect("lvtn", x_mlp0 - ev, yp0 - ev, -x_mlp0 + ev, yp0 + dv["MLP"].w + ev)
     b.rect("psdm", x_opp0 - e, yp0 - e, -x_opp0 + e, yp0 + wp + e)
     b.rect("npc", x_opp0, yp0 - GAP_P - R.LICON_SIZE - n_, -x_opp0, yp0 - GAP_P + n_)
-    for sg in (1, -1) if not all_lvt else ():
+    for sg in (1, -1) if not all_lvt and dv["MOPP"].model.endswith(PLVT) else ():
         b.rect("lvtn", sg * (x_opp0 - ev), yp0 - ev, sg * (x_opp1 + ev), yp0 + dv["MOPP"].w + ev)
     ptop = _s(yp0 + wp)
     y_vd0 = _s(ptop + DT)
@@ -456,7 +462,9 @@ def build(cell: Cell, p) -> Cell:
                 sg = -1 if _cx(r) < 0 else 1
                 b.rect("met1", min(r[0], sg * xin), r[1], max(r[2], sg * xin), r[3], "vss")
     # MNP/MNN sources and MPRE3/MPRE4 drains: met2 jogs from the xp/xn met3 verticals
-    for name, sg, net in (("MNP", 1, "xp"), ("MNN", -1, "xn"), ("MPRE", 1, "xp"), ("MPRE_R", -1, "xn")):
+    jogs = (("MNP", 1, "xp"), ("MNN", -1, "xn")) + ((("MPRE", 1, "xp"), ("MPRE_R", -1, "xn"))
+                                                   if p.pre_x else ())
+    for name, sg, net in jogs:
         r = col_rects[name][0][1]
         y = _s((r[1] + r[3]) / 2)
         xs = [_cx(rc) for k, (n_, rc) in enumerate(col_rects[name]) if n_ == net and
@@ -467,13 +475,14 @@ def build(cell: Cell, p) -> Cell:
         b.rect("met2", min(xs + [sg * X_XP]), y - TRUNK_W / 2, max(xs + [sg * X_XP]), y + TRUNK_W / 2, net)
     for name, u in upper.items():
         for k, (net, r) in enumerate(col_rects[name]):
-            if net in t and not (name in ("MNP", "MNN", "MPRE", "MPRE_R") and k == 0):   # met2 jogs
+            if net in t and not (name in [j[0] for j in jogs] and k == 0):   # met2 jogs
                 b.stub(r, net)
         for net, r in u["isl"]["pads"]:
             if net in t:
                 b.stub(r, net)
     for sg in (1, -1):
-        yj = _cy(col_rects["MPRE" if sg == 1 else "MPRE_R"][0][1])
+        top = ("MPRE" if sg == 1 else "MPRE_R") if p.pre_x else ("MNP" if sg == 1 else "MNN")
+        yj = _cy(col_rects[top][0][1])
         b.vertical(sg * X_XP, trk1["xp" if sg == 1 else "xn"], yj, "xp" if sg == 1 else "xn")
     b.via2(0.0, t["clk"], "clk")
     b.vertical(X_CLK, ybot + M3_W / 2, cy[0], "clk")      # pin to the tail gate level
@@ -531,13 +540,15 @@ def build(cell: Cell, p) -> Cell:
         gxs = [sg * (g + dv[name].l / 2) for g in isl["gx"]]
         pos[name] = (_s(sum(gxs) / len(gxs)), u["y0"])
     merged_lp = (("MLP", 2, "MPRE"), ("MLN", 2, "MPRE_R")) if merged else ()
-    for name, k, key in (("MPRE3", 0, "MPRE"), ("MPRE1", 1, "MPRE"), ("MPRE4", 0, "MPRE_R"),
-                         ("MPRE2", 1, "MPRE_R")) + merged_lp:
+    pres = ((("MPRE3", 0, "MPRE"), ("MPRE1", 1, "MPRE"), ("MPRE4", 0, "MPRE_R"), ("MPRE2", 1, "MPRE_R"))
+            if p.pre_x else (("MPRE1", 0, "MPRE"), ("MPRE2", 0, "MPRE_R")))
+    for name, k, key in pres + merged_lp:
         u = upper[key]
         sg = -1 if u["mx"] else 1
         pos[name] = (_s(sg * (u["isl"]["gx"][k] + dv[name].l / 2)), u["y0"])
     # device centres (gate centroid x, row y), for the tests: everything is drawn flat
     cell.device_xy = pos
+    cell.tagged = b.tagged             # (layer, rect, net) of the routing: wiring per net (tests)
     cell.area_rows = {"tail": (yt0, yt_top), "input": (r1d0, r2top), "row_n": (yn0, ytn),
                       "channel": (pad_top_n, yp0), "row_p": (yp0, ptop), "top": (ptop, ytop_c)}
     return cell

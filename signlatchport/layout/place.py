@@ -138,13 +138,15 @@ class Builder:
                     self.rect(cut, c0, y, c0 + size, y + size)
 
     def island(self, x0: float, yd0: float, wf: float, L: float, ytop: float,
-               cols: list[str], gates: list[str], pad_dx=0.0, gap: float = PC_GAP) -> dict:
+               cols: list[str], gates: list[str], pad_dx=0.0, gap: float = PC_GAP,
+               contact: bool = True) -> dict:
         """One shared diffusion (implants/Vt layers drawn by the caller) from x0, bottom yd0,
         finger width wf, gate length L: S/D columns `cols` (licon/li1/mcon; met1 by cols_m1),
         vertical gates `gates`, joined per run of equal gate nets by a poly bar at licon row
         [ytop + gap, + licon] with li1 over it and one mcon + met1 pad at the run centre
         shifted by pad_dx (one value or one per run). Returns drawing coordinates (before the
-        builder's mirrors): column x, gate x, pads (net, rect after mirrors), column m1 range."""
+        builder's mirrors): column x, gate x, pads (net, rect after mirrors), column m1 range.
+        contact=False: the poly bars only (the caller contacts a bar shared with another island)."""
         n = len(gates)
         if len(cols) != n + 1:
             raise DescriptionError(f"{self.cell.name} layout: island needs {n + 1} columns, got {cols}")
@@ -186,6 +188,9 @@ class Builder:
                                        f"{ext} um poly overhang between runs; use L >= 0.33 um")
             a, b = snap(a - ext), snap(b + ext)
             self.rect("poly", a, yb0 - R.POLY_ENC_LICON, b, yb1 + R.POLY_ENC_LICON)
+            if not contact:
+                k, run = j + 1, run + 1
+                continue
             xs = _fill(a + R.POLY_ENC_LICON_1DIR, b - R.POLY_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
             for x in xs:
                 self.rect("licon1", x, yb0, x + R.LICON_SIZE, yb1)
@@ -200,6 +205,18 @@ class Builder:
             k, run = j + 1, run + 1
         return {"x0": x0, "x1": x1, "cx": cx, "gx": gx, "pads": pads, "m": (m_lo, m_hi),
                 "bar": (yb0, yb1), "yd": (yd0, yd1)}
+
+    def bar_pad(self, x: float, yb0: float, net: str) -> Rect:
+        """Contact on a poly gate bar whose licon row is [yb0, yb0 + licon] (an island drawn
+        with pads=False, or a bar shared by two islands): licon, li1 (licon.8a / li.5 / li.6),
+        mcon and a met1 pad (m1.4 / m1.5) centred at x. Returns the met1 pad."""
+        h, yb1 = R.LICON_SIZE / 2, snap(yb0 + R.LICON_SIZE)
+        self.rect("licon1", x - h, yb0, x + h, yb1)
+        e = R.LI_ENC_LICON_1DIR
+        self.rect("li1", x - h - e, yb0, x + h + e, yb1)
+        self.rect("mcon", x - h, yb0, x + h, yb1)
+        return self.rect("met1", x - h - R.M1_ENC_MCON, yb0 - R.M1_ENC_MCON_1DIR,
+                         x + h + R.M1_ENC_MCON, yb1 + R.M1_ENC_MCON_1DIR, net)
 
     def cols_m1(self, cx: list[float], cols: list[str], lo: float, hi: float,
                 vias: dict[str, list[float]] | None = None, ext: dict[str, tuple] | None = None) -> list:

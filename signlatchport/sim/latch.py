@@ -342,11 +342,22 @@ def decisions(res: dict, level: int, ncyc: int, vdd: float, where: str) -> tuple
     return ones, ncyc, unres
 
 
+def read_after(c: Cond) -> float:
+    """s after the rising clock edge at which the offset, systematic and history decks read the
+    decision: the end of the evaluation half period (the start of the falling edge), which is
+    when a user of the comparator reads it. An earlier read (1.2 ns, before issue 12) counted
+    near-threshold decisions that were still resolving by the sign of outp - outn, which the
+    lp/ln fall kicks negative on the faster side: +0.48 mV of false systematic offset on the
+    extracted latch at ss -40 C, where a 0.3 mV input takes 1.6 ns to resolve."""
+    return c.period / 2 - c.trise
+
+
 def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
                  tstep: float = 2e-12, comp: Comparator = STRONGARM,
                  tclk0: float = EARLY_EDGE) -> list[Path]:
     """Mismatch Monte Carlo decks ({corner}_mm): MC_CHUNK runs each, deck i seeded
-    seed * 1000 + i, so a seed gives the same offsets whatever -j is. Clock edge at tclk0."""
+    seed * 1000 + i, so a seed gives the same offsets whatever -j is. Clock edge at tclk0,
+    decision read read_after(c) later."""
     nchunk = max(1, math.ceil(runs / MC_CHUNK))
     sizes = [runs // nchunk + (i < runs % nchunk) for i in range(nchunk)]
     out = []
@@ -354,7 +365,7 @@ def offset_decks(c: Cond, corner: str, dut: Path, runs: int, seed: int, d: Path,
         b = _base(c, corner, dut, seed * 1000 + i, tstep, comp, tclk0)
         b["corner"] = f"{corner}_mm"
         out.append(render("latch_mc.cir.j2", d / f"mc{i}" / "mc.cir", runs=n, vrange=VRANGE,
-                          resolution=RESOLUTION, tstop=tclk0 + 1.2e-9, **b))  # edge + 1.2 ns
+                          resolution=RESOLUTION, tstop=tclk0 + read_after(c), **b))
     return out
 
 
@@ -363,8 +374,33 @@ def systematic_deck(c: Cond, corner: str, dut: Path, d: Path, tstep: float = 2e-
     """One bisection of the input offset on the nominal model section (`corner`, no mismatch):
     the systematic offset of the netlist, deterministic. Same deck as the Monte Carlo (1 run)."""
     return render("latch_mc.cir.j2", d / "sys.cir", runs=1, vrange=SYS_VRANGE,
-                  resolution=RESOLUTION, tstop=c.period / 2 + 1.2e-9,
+                  resolution=RESOLUTION, tstop=c.period / 2 + read_after(c),
                   **_base(c, corner, dut, 1, tstep, comp))
+
+
+HIST_VPREV = 0.3   # V, input of the first decision of the history bench (either sign)
+
+
+def history_deck(c: Cond, corner: str, dut: Path, d: Path, tstep: float = 2e-12,
+                 comp: Comparator = STRONGARM) -> Path:
+    """Decision threshold after a previous decision of either sign (templates/latch_history):
+    the first decision on +-HIST_VPREV, the input steps to the level under test an eighth of a
+    period into the following precharge (as a SAR DAC settles), the second decision is bisected.
+    At the bench's clock rate: a latch that does not reset fully in its half period remembers."""
+    T = c.period
+    return render("latch_history.cir.j2", d / "hist.cir", vprev=HIST_VPREV, vrange=VRANGE,
+                  resolution=RESOLUTION, hist_t=T + T / 8, tread=read_after(c),
+                  tstop=1.5 * T + read_after(c), **_base(c, corner, dut, 1, tstep, comp))
+
+
+def history_value(res: dict, where: str) -> float:
+    """History offset [V]: threshold after a positive first decision minus after a negative."""
+    if "th_pos" not in res or "th_neg" not in res:
+        raise SimError(f"{where}: no history thresholds")
+    th = [float(res["th_pos"]), float(res["th_neg"])]
+    if any(abs(v) > VRANGE - 2 * RESOLUTION for v in th):
+        raise SimError(f"{where}: history threshold at the +-{VRANGE} V bisection limit: {th}")
+    return th[0] - th[1]
 
 
 def systematic_value(res: dict, where: str) -> float:
