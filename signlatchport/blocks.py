@@ -80,7 +80,7 @@ register(Block("latch", "strongarm", "StrongARM latch comparator", "comparator",
 register(Block("sh", "bootstrap_sh", "Bootstrapped sample-and-hold", "sh", _sh_schematic,
                "bootstrap_sw_va", ("ron0", "k", "k2", "chold"),
                (("Switch Ron against input (schematic)", "sh/schematic_ron.png"),
-                ("Held-output spectrum, 64-point coherent FFT (schematic)",
-                 "sh/schematic_spectrum.png"),
-                ("Held-output spectrum, 64-point coherent FFT (extracted)",
-                 "sh/extracted_spectrum.png"))))
+                ("Held-output spectrum, 64-point coherent FFT, ideal and 50 ohm source "
+                 "(schematic)", "sh/schematic_spectrum.png"),
+                ("Held-output spectrum, 64-point coherent FFT, ideal and 50 ohm source "
+                 "(extracted)", "sh/extracted_spectrum.png"))))

@@ -1,6 +1,7 @@
 {% include "sh_common.j2" %}
 * one track window; pedestal at the end of track, droop with vin moved to the far rail in hold,
-* then a small input step in track for the tracking time constant
+* then a small input step in track for the tracking time constant. The droop is echoed as the
+* difference dr (echo prints 6 digits: 10 uV at 1 V, the old ss droop read 0 or 12 uV)
 Vin vin 0 pwl(0 0 1 0)
 Vclk clk 0 pulse(0 {{ vdd }} {{ t_hold }} {{ tedge }} {{ tedge }} {{ t_track }} {{ 4 * t_hold }})
 .control
@@ -13,6 +14,8 @@ meas tran db{{ loop.index0 }} find v(vout) at={{ t_d1 }}
 echo RESULT ped{{ loop.index0 }} $&ped{{ loop.index0 }}
 echo RESULT da{{ loop.index0 }} $&da{{ loop.index0 }}
 echo RESULT db{{ loop.index0 }} $&db{{ loop.index0 }}
+let dr{{ loop.index0 }} = db{{ loop.index0 }} - da{{ loop.index0 }}
+echo RESULT dr{{ loop.index0 }} $&dr{{ loop.index0 }}
 {% endfor %}
 {% for v in bw_vins %}
 alter @Vin[pwl] = [ 0 {{ v }} {{ t_step }} {{ v }} {{ t_step + 1e-12 }} {{ v + vstep }} 1 {{ v + vstep }} ]

@@ -27,7 +27,8 @@ JOBS = default_jobs()
 SPEC = specmod.load()
 LINES = [ln for ln in SPEC.lines if ln.view == "extracted"]
 SIM_MEASURES = {("latch", m) for m in ("delay_10mV", "energy", "kickback_peak", "leakage",
-                                       "offset_sigma")} | {("sh", "ron_variation"), ("sh", "sfdr")}
+                                       "offset_sigma")} | {("sh", m) for m in (
+    "ron_variation", "sfdr", "sfdr_50ohm", "hold_feedthrough")}
 
 
 def corners(block: str) -> list[str]:

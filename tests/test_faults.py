@@ -51,7 +51,7 @@ def test_fault_list_covers_the_brief():
     have = {(f.block, f.edit, c.split(":")[0]) for f in FAULTS for c in f.caught_by}
     for want in [("latch", "device_width", "spec"), ("latch", "open_gate", "lvs_unique"),
                  ("latch", "short_pins", "lvs"), ("latch", "pin_wire", "antenna"),
-                 ("sh", "param", "spec")] + [
+                 ("sh", "param", "spec"), ("sh", "open_terminal", "spec_extracted")] + [
             (b, e, "rings") for b in ("latch", "sh") for e in ("ring_gap", "ring_side")] + [
             (b, "spacing_cut", c) for b in ("latch", "sh") for c in ("drc_klayout", "drc_magic")]:
         assert want in have, f"no planted fault {want}"

@@ -10,9 +10,9 @@ from signlatchport.sim import measures_sh as ms
 from signlatchport.sim import sh
 from signlatchport.sim.ngspice import default_jobs
 
-MEASURES = {"ron_variation": "%", "ron_mean": "ohm", "sfdr": "dB", "sndr": "dB", "snr_ktc": "dB",
-            "snr_noiseless": "dB", "ktc_noise": "uV", "droop": "mV", "pedestal": "mV",
-            "feedthrough": "dB", "bandwidth": "MHz"}
+MEASURES = {"ron_variation": "%", "ron_mean": "ohm", "sfdr": "dB", "sfdr_50ohm": "dB", "sndr": "dB",
+            "snr_ktc": "dB", "snr_noiseless": "dB", "ktc_noise": "uV", "droop": "mV",
+            "pedestal": "mV", "hold_feedthrough": "dB", "bandwidth": "MHz"}
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +94,8 @@ def test_rows_meet_spec(rows):
             assert ln.passes(r.value), f"{r.measure} {r.corner} = {r.value:.3g} {r.unit} " \
                                        f"fails {ln.bound} {ln.limit}"
             checked += 1
-    assert checked >= 2 * len(specmod.CORNERS)  # ron_variation and sfdr at least
+    # ron_variation, sfdr, sfdr_50ohm and hold_feedthrough at least
+    assert checked >= 4 * len(specmod.CORNERS)
 
 
 # Measures the hand analysis (signlatchport/analysis/sh.py, not owned here) does not model the
@@ -104,21 +105,22 @@ def test_rows_meet_spec(rows):
 #   sndr: predicted noiseless, the row includes the injected kT/C noise;
 #   snr_ktc: predicted from sqrt(kT/C); the bench injects the .noise rms, which BSIM4 gives
 #     ~0.8 x sqrt(kT/C) (ktc_noise row), so SNR is ~2 dB higher, +-1 dB from one 64-point record;
-#   feedthrough: predicted from 10 % of Cgd_off (stated rough), the off switch is 15-30 dB better;
-#   ron_variation: predicted floor 2 % x 3 for an ideal body follower, simulated 6-7 %.
-MODEL_GAPS = {"sfdr", "sndr", "snr_ktc", "feedthrough", "ron_variation"}
+#   sfdr_50ohm: the model has no source resistance (the same 75 dB placeholder);
+#   hold_feedthrough: with the T pair the settled feed-through is the wiring's only; what the
+#     bench reads is the droop of MSO over its 0.8 ns read window, and the hand leakage per um
+#     (kit table at |Vds| = vdd) is 3 to 5x low at ff 125 C: checked against the droop row;
+#   ron_variation: predicted floor 2 % x 3 for an ideal body follower, simulated 7-9 %.
+MODEL_GAPS = {"sfdr", "sfdr_50ohm", "sndr", "snr_ktc", "hold_feedthrough", "ron_variation"}
 
 
 def test_gap_measures_consistent_with_bench(rows):
     """For MODEL_GAPS: SNR with kT/C matches the injected noise, SNDR is bounded by SFDR and
-    SNR, feed-through is no worse than the hand estimate."""
+    SNR, the hold feed-through is no more than the droop the bench measures over the same
+    window (mid is held at vss: what remains after the vin move is leakage) plus 6 dB."""
     import math
-    from signlatchport.analysis import predict
-    pred = predict.predictions(ShParams())
     got = {(r.measure, r.corner): r.value for r in rows}
     amp = sh.Bench().amp
     for c in specmod.CORNERS:
-        sfx = "" if c == "tt" else f"@{c}"
         vn = got[("ktc_noise", c)] * 1e-6
         snr_expected = 10 * math.log10(amp ** 2 / 2 / vn ** 2)
         # One 64-point record: noise-power estimate sigma ~ sqrt(2/62) = 0.8 dB (3 sigma 2.5 dB)
@@ -136,7 +138,11 @@ def test_gap_measures_consistent_with_bench(rows):
         assert abs(got[("snr_ktc", c)] - snr_ideal) <= 1.0, (c, got[("snr_ktc", c)], snr_ideal)
         bound = -10 * math.log10(10 ** (-got[("sfdr", c)] / 10) + 10 ** (-got[("snr_ktc", c)] / 10))
         assert got[("sndr", c)] <= bound + 3.0 and got[("sndr", c)] >= bound - 6.0, (c, bound)
-        assert got[("feedthrough", c)] <= pred["feedthrough" + sfx][0], c
+        window = b.ft_pre + b.ft_ramp + b.ft_post
+        droop_v = got[("droop", c)] * 1e-3 * window / (b.T / 2)
+        bound = 20 * math.log10(max(droop_v, 1e-9) / (b.vmax - b.vmin)) + 6.0
+        assert got[("hold_feedthrough", c)] <= max(bound, -120.0), \
+            (c, got[("hold_feedthrough", c)], bound)
 
 
 def test_rows_agree_with_hand_analysis(rows):

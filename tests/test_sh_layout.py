@@ -65,6 +65,35 @@ def test_pex_netlist_has_schematic_ports_in_order(views):
     assert subckt_ports(views["pex"], CELL) == want == [p.name for p in views["cell"].pins]
 
 
+def _ext_coupling(gds, cell: str, a: str, b: str, workdir) -> float:
+    """C [F] between nets a and b in Magic's .ext of `cell` (extract all, no RC)."""
+    import re
+    from signlatchport.checks import magic_load, run_magic
+    run_magic(magic_load(gds, cell) + "extract all\n", workdir, "cx", cell)
+    text = (workdir / f"{cell}.ext").read_text()
+    return sum(float(v) for x, y, v in re.findall(r'^cap "(\S+)" "(\S+)" (\S+)', text, re.M)
+               if {x, y} == {a, b}) * 1e-18
+
+
+def test_vin_vout_coupling_is_the_switch_itself(views, tmp_path):
+    """Issue 19: where the extracted vin-vout capacitance (hold feed-through) sits. The switch
+    MS alone (its cell, d = vin, s = vout) is extracted on its own: its interleaved drain and
+    source columns hold at least STRAP_SHARE_MIN of the whole cell's coupling, the straps add at
+    most STRAP_MAX_F. With the T pair (mso_w > 0) vin and vout share at most VIN_VOUT_MAX_F
+    (mid, held at vss in hold, sits between every vin and vout column)."""
+    from signlatchport.checks.pex import coupling_f
+    from signlatchport.writers import gds as gdsw
+    cell = views["cell"]
+    full = coupling_f(views["pex"].with_name(f"{CELL}.pex_c.spice").read_text(), "vin", "vout")
+    if cell.params.t_switch:
+        assert full <= L.VIN_VOUT_MAX_F, full
+        return
+    ms = next(p for p in cell.placements if p.name == "L_MS").cell
+    gdsw.write(ms, tmp_path / "ms.gds")
+    own = _ext_coupling(tmp_path / "ms.gds", ms.name, "d", "s", tmp_path / "ms")
+    assert own >= L.STRAP_SHARE_MIN * full and full - own <= L.STRAP_MAX_F, (own, full)
+
+
 def test_pins_round_trip_and_on_boundary(views):
     cell = views["cell"]
     names = [p.name for p in cell.pins]
@@ -90,7 +119,7 @@ def test_pins_round_trip_and_on_boundary(views):
 def test_hold_node_clear_of_clock_lines(views):
     lay = L.build(views["cell"], views["cell"].params)
     nets = {n for n, _ in lay.routes}
-    assert {"vout", "clk", "clkb", "clkbd"} <= nets and set(L.CLOCKS) == {"clk", "clkb", "clkbd"}
+    assert {"vout", "clk", "clkb", "gl"} <= nets and set(L.CLOCKS) == {"clk", "clkb", "clkbd", "gl"}
     assert L.clock_clearance(lay.routes) >= L.CLK_VOUT_MIN_UM
     # vout has no channel track: its metal stays below the channel, clear of every clock wire
     vmax = max(s.bbox()[3] for n, s in lay.routes if n == "vout")
@@ -109,7 +138,7 @@ def test_isolated_well_and_thick_oxide_layers(views):
     # the devices with body bk (MS/MB4/MK1/MX4) are inside it, every other MOS outside
     pl = {p.name[2:]: p for p in cell.placements}
     iso = {d.name for d in cell.devices if d.terminals.get("b") == "bk"}
-    assert iso == {"MS", "MB4", "MK1", "MX4"}
+    assert iso >= {"MS", "MB4", "MK1", "MX4"} and iso <= {"MS", "MSO", "MB4", "MK1", "MX4"}
     for d in cell.devices:
         if d.kind == "cap":
             continue

@@ -132,7 +132,10 @@ def test_planted_short_fails_both_lvs(lvs_runs, cell):
 def test_klayout_lvs_states_mapped_bodies(lvs_runs):
     """The kit deck has no isolated p-well: the S/H devices in bk are listed, the latch has none."""
     assert lvs_runs[("strongarm", False)][1].bulk_mapped == []
-    assert set(lvs_runs[("bootstrap_sh", False)][1].bulk_mapped) == {"MS", "MB4", "MK1", "MX4"}
+    from signlatchport.cells.bootstrap_sh import bootstrap_sh_netlist
+    iso = {d.name for d in bootstrap_sh_netlist().devices if d.terminals.get("b") == "bk"}
+    assert iso >= {"MS", "MB4", "MK1", "MX4"}
+    assert set(lvs_runs[("bootstrap_sh", False)][1].bulk_mapped) == iso
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -11,7 +11,7 @@ from .. import spec as specmod
 from . import latch as L
 from . import sh as S
 
-DB_MEASURES = {"sfdr", "sndr", "snr_ktc", "feedthrough"}  # factor is an additive tolerance in dB
+DB_MEASURES = {"sfdr", "sfdr_50ohm", "sndr", "snr_ktc", "hold_feedthrough"}  # factor is an additive tolerance in dB
 ADDITIVE = DB_MEASURES | {"offset_mean"}  # factor is additive (in the measure's unit)
 SFDR_CAP_DB = 75.0  # the first-order model has no distortion with the body following vin; 75 dB
 #                     stands for the second-order terms it leaves out (well/gate junction caps)
@@ -70,7 +70,7 @@ def sh_predictions(params=None, spec=None) -> dict[str, tuple[float, str, float]
         out["ktc_noise" + sfx] = (S.ktc_noise(c.chold, temp) * 1e6, "uV", 1.3)
         out["droop" + sfx] = (S.droop(s, c) * 1e3, "mV", 10.0)
         out["pedestal" + sfx] = (float(np.abs(S.pedestal(s, c, v)).max()) * 1e3, "mV", 2.0)
-        out["feedthrough" + sfx] = (S.feedthrough_db(s, c), "dB", 10.0)
+        out["hold_feedthrough" + sfx] = (S.feedthrough_db(s, c), "dB", 10.0)
         out["bandwidth" + sfx] = (S.bandwidth(s, c) / 1e6, "MHz", 2.0)
     return out
 

@@ -1,7 +1,11 @@
 """Bootstrapped sample-and-hold hand analysis (SI units). Node names: cells/bootstrap_sh.py.
 
 Switch MS (nfet_01v8_lvt) with Vgs = Vdd * CB / (CB + Cpar) in track; body either at vss
-(body effect: Vth rises with vin) or following vin in a deep-n-well isolated p-well.
+(body effect: Vth rises with vin) or following vin in a deep-n-well isolated p-well. With
+mso_w > 0 the switch is a T pair (issue 19): MS (vin -> mid) and MSO (mid -> vout) on the same
+boosted gate in series, mid held at vss in hold: Ron adds, MSO's charge sets the pedestal, MSO's
+leakage (Vgs = 0 to mid = 0 whatever vin) sets the droop, and vin reaches vout in hold only
+through the wiring.
 Ron(vin) comes from the measured kit table (Vgs = 1.2 V) and is rescaled for a smaller Vgs by
 Ron ~ 1 / (Vgs - Vth(vsb)) (first order, stated).
 """
@@ -23,6 +27,7 @@ class ShSizes:
     """Same names as cells/bootstrap_sh.ShParams (um); cpar_f: parasitic on the boosted gate."""
     ms_w: float = 16.0
     ms_l: float = 0.15
+    mso_w: float = 0.0        # vout-side switch of the T pair (0: MS alone, vin -> vout)
     body_follow: bool = True
     cb_f: float = 295e-15     # boost cap (helper measured ~295 fF for cb_wl = 12)
     cpar_f: float = 40e-15    # gate-node parasitic (helper's estimate)
@@ -75,7 +80,13 @@ def ron(s: ShSizes, c: ShCond, vin: np.ndarray | float) -> np.ndarray:
     r12 = np.interp(vin, grid, tab)
     vt = np.full_like(vin, d["vth_v"]) if s.body_follow else np.interp(vin, grid, d["vth_vsb_v"])
     vg = vgs_boot(s, c)
-    return r12 * (1.2 - vt) / np.maximum(vg - vt, 1e-3) / s.ms_w * (s.ms_l / 0.15)
+    per_um = r12 * (1.2 - vt) / np.maximum(vg - vt, 1e-3) * (s.ms_l / 0.15)
+    return per_um / s.ms_w + (per_um / s.mso_w if s.mso_w else 0.0)
+
+
+def out_w(s: ShSizes) -> float:
+    """Width [um] of the switch whose terminal is vout (MSO of the T pair, else MS)."""
+    return s.mso_w or s.ms_w
 
 
 def ron_variation(s: ShSizes, c: ShCond, n: int = 25) -> float:
@@ -101,28 +112,39 @@ def channel_charge(s: ShSizes, c: ShCond, vin: np.ndarray | float) -> np.ndarray
     vin = np.asarray(vin, float)
     vt = (np.full_like(vin, d["vth_v"]) if s.body_follow
           else np.interp(vin, d["vgs_grid_v"], d["vth_vsb_v"]))
-    cg = d["cgg_on_f_per_um"] * s.ms_w * s.ms_l / 0.15
+    cg = d["cgg_on_f_per_um"] * out_w(s) * s.ms_l / 0.15
     return cg * np.maximum(vgs_boot(s, c) - vt, 0.0)
 
 
 def pedestal(s: ShSizes, c: ShCond, vin: np.ndarray | float) -> np.ndarray:
-    """Hold step [V] (negative): half the channel charge plus gate overlap feed-through of the
-    gate swing (vin + Vgs -> 0) onto the hold capacitor."""
+    """Hold step [V] (negative): half the channel charge of the vout-side switch plus gate
+    overlap feed-through of the gate swing (vin + Vgs -> 0) onto the hold capacitor."""
     vin = np.asarray(vin, float)
-    cov = kit.dev(SW, c.corner)["cgd_off_f_per_um"] * s.ms_w
+    cov = kit.dev(SW, c.corner)["cgd_off_f_per_um"] * out_w(s)
     q = 0.5 * channel_charge(s, c, vin)
     return -(q + cov * (vin + vgs_boot(s, c))) / (c.chold + cov)
 
 
 def droop(s: ShSizes, c: ShCond) -> float:
-    """Hold droop [V] over half a period from the off-switch leakage at |Vds| = Vdd."""
-    i = kit.dev(SW, c.corner)["ileak_a_per_um"] * s.ms_w
+    """Hold droop [V] over half a period from the off-switch leakage at |Vds| = Vdd (the T
+    pair: MSO at Vgs = 0 to mid = 0 in every hold; MS alone: with vin at the far rail)."""
+    i = kit.dev(SW, c.corner)["ileak_a_per_um"] * out_w(s)
     return i * 0.5 / c.fs / c.chold
 
 
+FEED_WINDOW_S = 0.8e-9   # the feed-through bench's read window (sim/sh.py: 0.1 + 0.2 + 0.5 ns)
+
+
 def feedthrough_db(s: ShSizes, c: ShCond) -> float:
-    """Hold-mode input feed-through [dB]: 20 log(Cds_off / Chold), Cds_off taken as 10 % of the
-    gate-drain overlap (no direct model quantity; rough, factor 3)."""
+    """Hold-mode input feed-through [dB] for a full-scale vin move. MS alone: 20 log(Cds_off /
+    Chold), Cds_off taken as 10 % of the gate-drain overlap (no direct model quantity; rough,
+    factor 3). T pair: mid is held at vss, so the settled feed-through is the wiring's only; the
+    bench's read window then sees the droop over FEED_WINDOW_S against the move (an upper
+    bound, the wiring term left out)."""
+    full = c.vin_max - c.vin_min
+    if s.mso_w:
+        i = kit.dev(SW, c.corner)["ileak_a_per_um"] * s.mso_w
+        return 20 * math.log10(max(i * FEED_WINDOW_S / c.chold, 1e-12) / full)
     cds = 0.1 * kit.dev(SW, c.corner)["cgd_off_f_per_um"] * s.ms_w
     return 20 * math.log10(cds / c.chold)
 

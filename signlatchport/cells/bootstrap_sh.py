@@ -94,9 +94,24 @@ NL = "sky130_fd_pr__nfet_01v8_lvt"
 @dataclass(frozen=True)
 class ShParams:
     """Sizes in um. W is the total width (nf fingers)."""
-    ms_w: float = 12.0      # switch width
+    ms_w: float = 12.0      # vin-side switch of the T pair (vin -> mid)
     ms_l: float = 0.15      # minimum L: lowest Ron for the gate charge the boost cap must supply
     ms_nf: int = 6          # fingers: 2 um each, short gate for the layout
+    mso_w: float = 0.0      # vout-side switch of a T pair (vout <- mid), same gate g, body bk;
+                            # 0: absent, MS alone from vin to vout (shipped: the T pair meets the
+                            # hold feed-through line but not Ron variation and SFDR extracted,
+                            # issue 19, sim/sh.py ALTERNATIVES)
+    mso_nf: int = 6
+    msh_w: float = 2.0      # mid to vss in hold: the middle of the T is quiet, so a vin move in
+                            # hold reaches vout only through the wiring (hold feed-through)
+    gl_sense: bool = True   # MB1, MK2, MSH gated by gl = "g is low" (MGS senses g, MIPS/MINS
+                            # invert it): they turn on only once the switches are off, at every
+                            # corner; False: MB1 on clkbd (slow inverter), MK2 on clkb, MSH on
+                            # clkbd (issue 7 timing, input-dependent kick-back into the source)
+    mgs_w: float = 1.0      # native g sense (gate vdd): gs = min(g, about vdd), a core-safe copy
+    mgs_l: float = 0.5      # kit minimum L for nfet_03v3_nvt
+    invs_wp: float = 1.0    # gs -> gl inverter PMOS
+    invs_wn: float = 1.0    # gs -> gl inverter NMOS
     mb4_w: float = 4.0      # bot-to-vin switch
     mk1_w: float = 2.0      # body switch to vin: only charges the well capacitance
     mk2_w: float = 1.0      # body pull-down in hold
@@ -116,28 +131,35 @@ class ShParams:
     mg2_w: float = 12.0     # native cascode, gate vdd: keeps MG1 below vdd, shields g from clkb
     mg2_l: float = 0.5      # kit minimum L for nfet_03v3_nvt
     mg3_w: float = 12.0     # core cascode between MG2 and MG1, gate vdd (0: absent)
-    invd_wn: float = 0.42   # slow inverter making clkbd for MB1 (0: MB1 gate = clkb)
+    invd_wn: float = 0.42   # slow inverter making clkbd (only without gl_sense; 0: MB1 gate = clkb)
     invd_ln: float = 2.0
     invd_wp: float = 1.0
     inv_wn: float = 8.0     # clock inverter NMOS
     inv_wp: float = 16.0    # clock inverter PMOS (2x for mobility)
     cb_wl: float = 20.0     # boost MIM cap side: about 810 fF
     ch_wl: float = 15.65    # hold MIM cap side: 500 fF (measured by ngspice AC, tt; 15.4 -> 484 fF)
-    body_follow: bool = True  # True: MS/MB4/MK1/MX4 body = switched well bk; False: body = vss
+    body_follow: bool = True  # True: MS/MSO/MB4/MK1/MX4 body = switched well bk; False: body = vss
 
     def __post_init__(self):
         """A negative or sub-minimum size fails here, naming the field (describe.check_params);
-        mg3_w = 0 and invd_wn = 0 mean "absent"."""
+        mg3_w, invd_wn and mso_w = 0 mean "absent"."""
         w, l = (lambda m, nf=1: model(m).min_w * nf), (lambda m: model(m).min_l)
-        n, p, c = "nfet_01v8", "pfet_01v8", "cap_mim_m3_1"
+        n, p, c, v = "nfet_01v8", "pfet_01v8", "cap_mim_m3_1", "nfet_03v3_nvt"
         check_params(self, lambda: {
-            "ms_w": w(NL, self.ms_nf), "ms_l": l(NL), "mb4_w": w(NL), "mk1_w": w(NL),
+            "ms_w": w(NL, self.ms_nf), "ms_l": l(NL), "mso_w": w(NL, self.mso_nf), "msh_w": w(n),
+            "mgs_w": w(v), "mgs_l": l(v), "invs_wp": w(p), "invs_wn": w(n),
+            "mb4_w": w(NL), "mk1_w": w(NL),
             "mk2_w": w(n), "mb1_w": w(n), "mb2_w": w(p), "mb2_l": l(p),
             "mb3_w": w(self.mb3_model), "mb3_l": l(self.mb3_model), "mx1_w": w(n),
             "mx4_w": w(NL), "mx3_w": w(p), "mg1_w": w(self.mg1_model), "mg1_l": l(self.mg1_model),
             "mg2_w": w(self.mg2_model), "mg2_l": l(self.mg2_model), "mg3_w": w(n),
             "invd_wn": w(n), "invd_ln": l(n), "invd_wp": w(p), "inv_wn": w(n), "inv_wp": w(p),
-            "cb_wl": w(c), "ch_wl": w(c), "ms_nf": 1}, zero_ok=("mg3_w", "invd_wn"))
+            "cb_wl": w(c), "ch_wl": w(c), "ms_nf": 1, "mso_nf": 1},
+            zero_ok=("mg3_w", "invd_wn", "mso_w"))
+
+    @property
+    def t_switch(self) -> bool:
+        return self.mso_w > 0
 
 
 def _m(name, model, d, g, s, b, w, l=0.15, nf=1) -> Device:
@@ -148,10 +170,12 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
     """The circuit only (no layout): what the schematic benches simulate."""
     pre = "sky130_fd_pr__"
     bk = "bk" if p.body_follow else "vss"
+    slow = not p.gl_sense and p.invd_wn         # the issue-7 slow inverter (clkbd)
+    late = "gl" if p.gl_sense else ("clkbd" if slow else "clkb")   # "after the switch is off"
     devs = [
-        _m("MS", NL, "vin", "g", "vout", bk, p.ms_w, p.ms_l, p.ms_nf),
+        _m("MS", NL, "vin", "g", "mid" if p.t_switch else "vout", bk, p.ms_w, p.ms_l, p.ms_nf),
         _m("MB4", NL, "bot", "g", "vin", bk, p.mb4_w),
-        _m("MB1", pre + "nfet_01v8", "bot", "clkbd" if p.invd_wn else "clkb", "vss", "vss", p.mb1_w),
+        _m("MB1", pre + "nfet_01v8", "bot", late, "vss", "vss", p.mb1_w),
         _m("MB2", pre + "pfet_01v8", "top", "g", "vdd", "top", p.mb2_w, p.mb2_l),
         _m("MB3", pre + p.mb3_model, "g", "x", "top", "top", p.mb3_w, p.mb3_l),
         _m("MX1", pre + "nfet_01v8", "x", "clk", "bot", "vss", p.mx1_w),
@@ -164,14 +188,24 @@ def bootstrap_sh_netlist(p: ShParams = ShParams()) -> Cell:
         Device("CB", pre + "cap_mim_m3_1", {"c0": "top", "c1": "bot"}, p.cb_wl, p.cb_wl),
         Device("CH", pre + "cap_mim_m3_1", {"c0": "vout", "c1": "vss"}, p.ch_wl, p.ch_wl),
     ]
-    if p.invd_wn:
+    if p.t_switch:
+        # MSO's drain is vout: its source columns (mid) are the outer ones and flank every
+        # vout column, and mid joins MS's source strap on the same (bottom) side
+        devs += [_m("MSO", NL, "vout", "g", "mid", bk, p.mso_w, p.ms_l, p.mso_nf),
+                 _m("MSH", pre + "nfet_01v8", "mid", late, "vss", "vss", p.msh_w)]
+    if p.gl_sense:
+        devs += [_m("MGS", pre + "nfet_03v3_nvt", "g", "vdd", "gs", "vss", p.mgs_w, p.mgs_l),
+                 _m("MIPS", pre + "pfet_01v8", "gl", "gs", "vdd", "vdd", p.invs_wp),
+                 _m("MINS", pre + "nfet_01v8", "gl", "gs", "vss", "vss", p.invs_wn)]
+    if slow:
         devs += [_m("MIPD", pre + "pfet_01v8", "clkbd", "clk", "vdd", "vdd", p.invd_wp),
                  _m("MIND", pre + "nfet_01v8", "clkbd", "clk", "vss", "vss", p.invd_wn, p.invd_ln)]
     if p.mg3_w:
         devs.append(_m("MG3", pre + "nfet_01v8", "m", "vdd", "n", "vss", p.mg3_w))
     if p.body_follow:
         devs += [_m("MK1", NL, "vin", "g", "bk", "bk", p.mk1_w),
-                 _m("MK2", pre + "nfet_01v8", "bk", "clkb", "vss", "vss", p.mk2_w)]
+                 _m("MK2", pre + "nfet_01v8", "bk", late if p.gl_sense else "clkb", "vss", "vss",
+                    p.mk2_w)]
     pins = [Pin("vin", "input", "analog", description="analog input"),
             Pin("vout", "output", "analog", description="hold-capacitor node"),
             Pin("clk", "input", "clock", description="high = track, low = hold"),

@@ -60,6 +60,11 @@ M2W = 0.28                         # met2 stub width: via1 enc 0.065 (m2.4), via
 TRACK_W, TRACK_PITCH = 0.40, 0.80  # met3 tracks: m3.1 0.3, m3.2 0.3; via2 enc 0.1 (m3.4)
 PAD3 = 0.50                        # met3 landing pad (m3.6 min area 0.24 um^2)
 CLK_VOUT_MIN_UM = 2.0              # required clearance of clock nets from the hold node
+VIN_VOUT_MAX_F = 20e-18            # T pair: most vin-to-vout capacitance the extraction may show
+                                   # (F), 1/8 of the 160 aF a -70 dB hold feed-through allows
+STRAP_MAX_F = 0.5e-15              # single switch: most the vin/vout straps may add to the
+STRAP_SHARE_MIN = 0.8              # switch's own drain-source coupling, and its least share
+                                   # (measured 0.36 of 2.55 fF: 2.19 fF is MS's own columns)
 
 # Device groups are derived from each MOS device (see _groups): one group per (polarity,
 # oxide, lvt for NMOS, body net); the switch group (body bk) is the isolated p-well.
@@ -67,18 +72,22 @@ CLK_VOUT_MIN_UM = 2.0              # required clearance of clock nets from the h
 # leaves its source to the right).
 # hvn (MG2) and lvp_top (MB3, MB2) sit next to iso: every device on the gate net g is in
 # one span of about 15 um, joined by a short local bus (no channel track for g).
-GROUP_ORDER = ["lvp_vdd", "lvp", "lvn", "lvtn", "hvn", "lvp_top", "iso"]
-PREFER = ["MX3", "MIPD", "MIP", "MG3", "MG1", "MX1", "MIN", "MIND", "MB1", "MK2", "MG2",
-          "MB3", "MB2", "MX4", "MK1", "MB4", "MS"]
+# "shunt" (MSH, mid to vss) sits just left of the iso group: its mid stub is short.
+# The g-low sense chain is kept short (issue 19: on long tracks gl rose 1 ns late in the
+# extracted view): MGS (hvn, left end) | MIPS (lvp_vdd, right end) | MINS MB1 MK2 (lvn, right end).
+GROUP_ORDER = ["lvp", "lvn", "lvtn", "lvp_vdd", "hvn", "lvp_top", "shunt", "iso"]
+PREFER = ["MIPD", "MX3", "MIP", "MIPS", "MG3", "MG1", "MX1", "MIN", "MIND", "MINS", "MB1",
+          "MK2", "MGS", "MG2", "MB3", "MB2", "MSH", "MX4", "MK1", "MB4", "MS", "MSO"]
+SHUNT = ("MSH",)                   # NMOS on vss placed in the "shunt" group
 GAP_IN = {"hvn": 0.8, "lvn": 0.4, "lvtn": 0.4, "iso": 0.5}   # p groups abut (one n-well)
 GROUP_GAP = {"hvn": 2.1, "lvp_top": 2.1, "lvp_vdd": 1.4, "lvp": 1.4, "lvn": 1.0, "lvtn": 1.0,
-             "iso": 0.8}
-TRACKS = ["vss", "vdd", "clk", "clkb", "clkbd", "x", "m", "n", "bk", "vin", "bot",
-          "top"]                                                          # bottom to top
-CLOCKS = ("clk", "clkb", "clkbd")
+             "shunt": 1.0, "iso": 0.8}
+TRACKS = ["vss", "vdd", "clk", "clkb", "clkbd", "gl", "gs", "x", "m", "n", "bk", "mid", "vin",
+          "bot", "top"]                                                   # bottom to top
+CLOCKS = ("clk", "clkb", "clkbd", "gl")   # gl switches at each clock edge (g-low sense)
 # internal nets named by label-purpose text on their track; "g" gets its text on its local
 # bus (the mos sub-cells' gate pin is renamed GATE so that its text cannot merge with it)
-INTERNAL = ("top", "bot", "x", "bk", "clkb", "clkbd", "m", "n")
+INTERNAL = ("top", "bot", "x", "bk", "clkb", "clkbd", "m", "n", "mid", "gs", "gl")
 GATE = "gate"
 GBUS_W = 0.40                      # g bus (met3): via2 enclosure 0.1 (m3.4); short, not wide
 VIN_W = 1.60                       # vin strap (met4) from the pin to MS's drain columns
@@ -103,6 +112,8 @@ def _group_key(d) -> str:
         return {"top": "lvp_top", "vdd": "lvp_vdd"}.get(body, "lvp")
     if body != "vss":
         raise DescriptionError(f"bootstrap_sh layout: NMOS {d.name} body {body} not vss or bk")
+    if d.name in SHUNT:
+        return "shunt"
     return "lvtn" if "lvtn" in extra else "lvn"
 
 
@@ -208,6 +219,13 @@ def build(cell: Cell, p) -> Layout:
     """The layout of `cell` (the bootstrap_sh netlist Cell built from ShParams `p`)."""
     devs = {d.name: d for d in cell.devices}
     where = f"bootstrap_sh layout"
+    # the switch: MS's drain is vin; the vout device is MSO of the T pair (drain vout, source
+    # mid) or MS alone (source vout)
+    sw_out = "MSO" if "MSO" in devs else "MS"
+    out_term = "d" if sw_out == "MSO" else "s"
+    if devs.get("MS") is None or devs["MS"].terminals["d"] != "vin" or \
+            devs[sw_out].terminals[out_term] != "vout":
+        raise DescriptionError(f"{where}: MS drain must be vin and {sw_out}.{out_term} vout")
     r = _Router()
     placements: list[Placement] = []
     shapes: list[Shape] = []
@@ -248,7 +266,7 @@ def build(cell: Cell, p) -> Layout:
                     cx = snap(pr[0] + 0.115)
                 else:                # first drain column
                     cx = snap(pr[0] + 0.115)
-                if n == "MS" and term == "s":
+                if n == sw_out and term == out_term:
                     ms_info = (pr, cy)
                     continue
                 if n == "MS" and term == "d":
@@ -382,7 +400,7 @@ def build(cell: Cell, p) -> Layout:
     xv = snap(ro[2] + 0.6)                               # vout via stack
     cap_x = snap(xv + PAD3 / 2 + 0.5)
     ch_top = snap(yt[TRACKS[0]] - TRACK_W / 2 - 1.2)
-    # below the channel, and low enough that MS's source row (y = ms_info[1]) lands on CH's
+    # below the channel, and low enough that the vout source row (y = ms_info[1]) lands on CH's
     # top plate 1 um above the plate's lower edge (tall devices raise the channel)
     ch_y = snap(min(ch_top - ch.boundary[3], ms_info[1] - ch.pin("c0").rect[1] - 1.0))
     cb_y = snap(yt[TRACKS[0]] - TRACK_W / 2)
@@ -434,19 +452,43 @@ def build(cell: Cell, p) -> Layout:
         r.rect(net, "met3", min(xx) - (PAD3 / 2 if net == "top" else 0.25), y - TRACK_W / 2,
                max(xx) + 0.25, y + TRACK_W / 2)
 
-    # vout: a via1 on every MS source column, a tall met2 bar right to a via2/via3 pair,
-    # a wide met4 strap onto CH's top plate
+    # vout: a via1 on every vout column (MSO's drain columns on the top strap; MS's source
+    # columns on the bottom strap without the T pair), a met2 bar right to a via2/via3 pair, a
+    # wide met4 strap onto CH's top plate. The bar is VOUT_H tall, growing away from the row's
+    # other strap side (down over the fingers from the top strap, up from the bottom one).
     spr, sy = ms_info
-    sxs = [snap(spr[0] + 0.115 + k * pitch2) for k in range(devs["MS"].nf // 2 + 1)]
+    ncol = devs[sw_out].nf // 2 + (1 if out_term == "s" else 0)
+    sxs = [snap(spr[0] + 0.115 + k * pitch2) for k in range(ncol)]
     for cx in sxs:
         r.via1("vout", cx, sy)
-    r.rect("vout", "met2", sxs[0] - M2W / 2, sy - 0.16, xv + M2W / 2, sy - 0.16 + VOUT_H)
-    for yy in (sy, snap(sy + 0.4)):
+    vy0 = sy + 0.16 - VOUT_H if out_term == "d" else sy - 0.16
+    r.rect("vout", "met2", sxs[0] - M2W / 2, vy0, xv + M2W / 2, vy0 + VOUT_H)
+    y2 = snap(sy - 0.4) if out_term == "d" else snap(sy + 0.4)   # second via, inside the bar
+    for yy in (sy, y2):
         r.via2("vout", xv, yy)
         r.via3("vout", xv, yy)
     if not ch_c0[1] + 0.3 <= sy <= ch_c0[3] - 1.0:
-        raise DescriptionError(f"{where}: MS source y={sy} outside CH top plate {ch_c0}")
-    r.rect("vout", "met4", xv - PAD3 / 2, sy - PAD3 / 2, ch_c0[0] + 1.0, sy + 0.4 + PAD3 / 2)
+        raise DescriptionError(f"{where}: vout row y={sy} outside CH top plate {ch_c0}")
+    r.rect("vout", "met4", xv - PAD3 / 2, min(sy, y2) - PAD3 / 2, ch_c0[0] + 1.0,
+           max(sy, y2) + PAD3 / 2)
+    # mid (the T pair, issue 19): the switch current from MS's source columns to MSO's source
+    # columns (both bottom straps) takes one met2 bar with a via1 on every column (on the
+    # channel track alone it added ~170 ohm to the extracted Ron); the generic stubs join mid
+    # to MSH.
+    if sw_out == "MSO":
+        pl = {q.name: q for q in placements}
+        cols = []
+        for name in ("MS", "MSO"):
+            q = pl[f"L_{name}"]
+            ps = _pin(q.cell, "s", q.x, q.y)
+            cols += [(snap(ps[0] + 0.115 + k * pitch2), _c(ps)[1])
+                     for k in range(devs[name].nf // 2 + 1)]
+        if len({y for _, y in cols}) != 1:
+            raise DescriptionError(f"{where}: MS and MSO source straps not on one row")
+        for cx, cy in cols:
+            r.via1("mid", cx, cy)
+        r.rect("mid", "met2", cols[0][0] - M2W / 2, cols[0][1] - 0.16, cols[-1][0] + M2W / 2,
+               cols[0][1] + 0.16)
     # vss of the hold cap (Kelvin, issue 7 round 2): CH's bottom plate has its own met3 path
     # to the vss pin and nothing else joins it on the way. Through the p+ ring (old link) it
     # shared ~13 ohm with the g pull-down current (MG1), which grows with g = vin + vdd: the

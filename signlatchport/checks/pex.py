@@ -138,6 +138,11 @@ def caps_per_net(text: str) -> dict[str, float]:
     return dict(out)
 
 
+def coupling_f(text: str, a: str, b: str) -> float:
+    """Total capacitance [F] between nets a and b (subnodes merged) of a Magic netlist."""
+    return sum(v for x, y, v in _caps(text) if {x, y} == {a, b})
+
+
 def ground_caps(text: str, gnd: str) -> dict[str, float]:
     """Net -> capacitance to the ground net [F] (any Magic netlist, subnodes merged)."""
     out: dict[str, float] = defaultdict(float)

@@ -8,6 +8,8 @@ per check, whether it caught the fault. A new block plugs in with one BLOCKS ent
 
 Checks (names in caught_by):
   spec:<measure>      the block's schematic spec line of <measure> fails at tt (ngspice bench)
+  spec_extracted:<measure>  the block's extracted spec line of <measure> fails at tt: the
+                      planted GDS is RC-extracted (checks/pex.py) and the bench runs on it
   lvs                 netgen LVS (with the device table) reports no match
   lvs_unique          netgen reports no unique match ("Circuits match uniquely" absent)
   drc_klayout:<rule>  sky130A_mr.drc reports rule <rule> (e.g. m1.2)
@@ -28,8 +30,11 @@ from .edits import FaultError
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "faults.toml"
 SCHEMATIC_EDITS = ("device_width", "param")
-LAYOUT_EDITS = ("ring_gap", "ring_side", "short_pins", "pin_wire", "spacing_cut", "open_gate")
-CHECK_KINDS = ("spec", "lvs", "lvs_unique", "drc_klayout", "drc_magic", "rings", "antenna")
+LAYOUT_EDITS = ("ring_gap", "ring_side", "short_pins", "pin_wire", "spacing_cut", "open_gate",
+                "open_terminal")
+CHECK_KINDS = ("spec", "spec_extracted", "lvs", "lvs_unique", "drc_klayout", "drc_magic", "rings",
+               "antenna")
+ARG_KINDS = ("spec", "spec_extracted", "drc_klayout", "drc_magic")   # written kind:<argument>
 
 
 @dataclass(frozen=True)
@@ -40,6 +45,7 @@ class Block:
     layout: Callable            # () -> Cell with layout (as shipped)
     netlist: Callable           # (params) -> Cell (schematic, what the benches simulate)
     params: Callable            # () -> the shipped parameter object
+    drawn: Callable | None = None   # (params) -> Cell with layout (a fault's `params` variant)
 
 
 def _latch() -> Block:
@@ -50,7 +56,7 @@ def _latch() -> Block:
 
 def _sh() -> Block:
     from ..cells.bootstrap_sh import ShParams, bootstrap_sh, bootstrap_sh_netlist
-    return Block("sh", "bootstrap_sh", bootstrap_sh, bootstrap_sh_netlist, ShParams)
+    return Block("sh", "bootstrap_sh", bootstrap_sh, bootstrap_sh_netlist, ShParams, bootstrap_sh)
 
 
 BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh}
@@ -94,9 +100,11 @@ def load(path: Path | str = CASES) -> list[Fault]:
             raise FaultError(f"{where}: caught_by must be a non-empty list of checks")
         for c in cb:
             kind = c.split(":")[0]
-            if kind not in CHECK_KINDS or (kind in ("spec", "drc_klayout", "drc_magic")) != (":" in c):
-                raise FaultError(f"{where}: check '{c}' unknown (kinds {CHECK_KINDS}; spec, "
-                                 f"drc_klayout and drc_magic need ':<measure or rule>')")
+            if kind not in CHECK_KINDS or (kind in ARG_KINDS) != (":" in c):
+                raise FaultError(f"{where}: check '{c}' unknown (kinds {CHECK_KINDS}; "
+                                 f"{', '.join(ARG_KINDS)} need ':<measure or rule>')")
+        if "params" in raw and not isinstance(raw["params"], dict):
+            raise FaultError(f"{where}: params must be a table of parameter fields")
         args = {k: v for k, v in raw.items() if k not in ("name", "block", "edit", "caught_by", "note")}
         out.append(Fault(raw["name"], raw["block"], raw["edit"], args, tuple(cb), raw.get("note", "")))
     names = [f.name for f in out]
@@ -137,7 +145,16 @@ def plant(f: Fault, workdir: Path) -> Planted:
         spice.write(cell, d / f"{b.cell}.spice")
         return Planted(f, d / f"{b.cell}.spice", d / f"{b.cell}.spice",
                        f"{type(b.params()).__name__}.{f.args['field']} = {f.args['value']}")
-    cell = b.layout()
+    if "params" in f.args:   # a layout fault on a variant of the block (fields of its params)
+        if b.drawn is None:
+            raise FaultError(f"{where}: block {f.block} has no drawn(params) for a variant")
+        import dataclasses
+        try:
+            cell = b.drawn(dataclasses.replace(b.params(), **f.args["params"]))
+        except TypeError as e:
+            raise FaultError(f"{where}: params {f.args['params']}: {e}") from None
+    else:
+        cell = b.layout()
     clean, sch = d / f"{b.cell}.clean.gds", d / f"{b.cell}.sch.spice"
     gdsw.write(cell, clean)
     spice.write(cell, sch)
@@ -152,6 +169,8 @@ def plant(f: Fault, workdir: Path) -> Planted:
         what = edits.pin_wire(flat, cell, _arg(f, "pin"), _arg(f, "layer"), _arg(f, "length"), where)
     elif f.edit == "spacing_cut":
         what = "; ".join(edits.spacing_cut(flat, layer, where) for layer in _arg(f, "layers"))
+    elif f.edit == "open_terminal":
+        what = edits.open_terminal(flat, cell, _arg(f, "device"), _arg(f, "terminal"), where)
     else:  # open_gate
         what = edits.open_gate(flat, clean, d / "locate", _arg(f, "model"), _arg(f, "gate"),
                                _arg(f, "drain"), where)
@@ -166,10 +185,15 @@ def detect(p: Planted, workdir: Path, corner: str = "tt") -> dict[str, tuple[boo
     d = Path(workdir) / f.name
     out: dict[str, tuple[bool, str]] = {}
     sims: dict[str, float] = {}
+    sims_x: dict[str, float] = {}
     spec = specmod.load()
     kinds = {c.split(":")[0] for c in f.caught_by}
     if "spec" in kinds:
         sims = _simulate(f, b, p.path, d / "sim", corner)
+    if "spec_extracted" in kinds:
+        from ..checks import pex
+        net = pex.magic_pex(p.path, b.cell, d / "pex", simulate=False)
+        sims_x = _simulate(f, b, net, d / "sim_x", corner, view="extracted")
     k = m = None
     if "drc_klayout" in kinds:
         k = drc.klayout_drc(p.path, b.cell, d / "drc_klayout", threads=1)
@@ -178,10 +202,12 @@ def detect(p: Planted, workdir: Path, corner: str = "tt") -> dict[str, tuple[boo
     r = lvs.lvs(p.path, p.schematic, b.cell, d / "lvs") if kinds & {"lvs", "lvs_unique"} else None
     for c in f.caught_by:
         kind, _, arg = c.partition(":")
-        if kind == "spec":
-            ln = spec.line(b.name, arg, "schematic")
-            v = sims[arg]
-            out[c] = (not ln.passes(v), f"{arg} {corner} = {v:.4g} {ln.unit} vs {ln.bound} {ln.limit:g}")
+        if kind in ("spec", "spec_extracted"):
+            view = "schematic" if kind == "spec" else "extracted"
+            ln = spec.line(b.name, arg, view)
+            v = (sims if kind == "spec" else sims_x)[arg]
+            out[c] = (not ln.passes(v), f"{arg} {corner} {view} = {v:.4g} {ln.unit} vs "
+                                        f"{ln.bound} {ln.limit:g}")
         elif kind == "drc_klayout":
             n = k.get(arg, 0)
             out[c] = (n > 0, f"KLayout {arg}: {n} (all: {dict(sorted(k.items()))})")
@@ -203,19 +229,30 @@ def detect(p: Planted, workdir: Path, corner: str = "tt") -> dict[str, tuple[boo
     return out
 
 
-def _simulate(f: Fault, b: Block, netlist: Path, out: Path, corner: str) -> dict[str, float]:
-    """The schematic spec measures the fault's spec checks need, at one corner."""
-    want = {c.split(":")[1] for c in f.caught_by if c.startswith("spec:")}
+# S/H measure -> the bench decks (sim/sh.py kinds) that give it
+SH_DECKS = {"ron_variation": ("ron",), "sfdr": ("fft",), "sfdr_50ohm": ("fftr",),
+            "hold_feedthrough": ("feed",)}
+
+
+def _simulate(f: Fault, b: Block, netlist: Path, out: Path, corner: str,
+              view: str = "schematic") -> dict[str, float]:
+    """The spec measures the fault's spec checks of this view need, at one corner."""
+    prefix = "spec:" if view == "schematic" else "spec_extracted:"
+    want = {c.split(":")[1] for c in f.caught_by if c.startswith(prefix)}
     vals: dict[str, float] = {}
     if b.name == "latch":
         from ..sim import latch
-        if want - {"offset_mean"}:
+        if want - {"offset_mean"} or view != "schematic":
             raise FaultError(f"fault {f.name}: latch spec checks {sorted(want)}: only offset_mean")
         vals["offset_mean"] = latch.systematic_offset(netlist, corner, out) * 1e3
     elif b.name == "sh":
         from ..sim import sh
-        rows, _ = sh.run(netlist, "schematic", [corner], 2, plots=False, tag=f"_fault_{f.name}",
-                         kinds=("ron", "fft"))
+        if want - set(SH_DECKS):
+            raise FaultError(f"fault {f.name}: S/H spec checks {sorted(want - set(SH_DECKS))} "
+                             f"have no bench here (known: {sorted(SH_DECKS)})")
+        kinds = tuple(k for k in sh.KINDS if any(k in SH_DECKS[m] for m in want))
+        rows, _ = sh.run(netlist, view, [corner], 2, plots=False,
+                         tag=f"_fault_{f.name}" + ("" if view == "schematic" else "_x"), kinds=kinds)
         vals = {r.measure: r.value for r in rows}
     missing = want - set(vals)
     if missing:

@@ -264,6 +264,28 @@ def spacing_cut(f: Flat, layer: str, where: str) -> str:
             f"{tuple(round(v, 3) for v in win)}")
 
 
+def open_terminal(f: Flat, cell, device: str, terminal: str, where: str) -> str:
+    """Disconnect one terminal of a drawn device from its net: every via1 cut over the
+    terminal's met1 strap (placement L_<device>) is removed, so the strap and the met2 stub
+    above it no longer touch (no shape is left narrower or closer than before: DRC-clean)."""
+    pls = {pl.name: pl for pl in cell.placements}
+    pl = pls.get(f"L_{device}")
+    if pl is None:
+        raise FaultError(f"{where}: no placement L_{device} in {cell.name}")
+    pins = {q.name: q for q in pl.cell.pins}
+    if terminal not in pins:
+        raise FaultError(f"{where}: device {device} has no terminal {terminal} ({sorted(pins)})")
+    if pl.orientation != "R0":
+        raise FaultError(f"{where}: placement L_{device} is {pl.orientation}, only R0 handled")
+    r = pins[terminal].rect
+    box = (pl.x + r[0], pl.y + r[1], pl.x + r[2], pl.y + r[3])
+    n = f.remove("via", box)
+    if n < 1:
+        raise FaultError(f"{where}: no via1 over terminal {terminal} of {device} at {box}")
+    net = next((d.terminals[terminal] for d in cell.devices if d.name == device), "?")
+    return f"{n} via1 cut(s) removed over {device}.{terminal} (net {net}): the terminal floats"
+
+
 # ---- devices located by Magic's extraction --------------------------------------------------
 
 _DEV = re.compile(r'^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ .*?"([^"]*)" "([^"]*)" \S+ \S+ '

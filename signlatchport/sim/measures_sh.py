@@ -65,6 +65,22 @@ def fft_metrics(samples: np.ndarray, sig_bin: int, n_harm: int = 5) -> dict[str,
             "signal_v2": float(ps)}
 
 
+def largest_spur_bin(samples: np.ndarray, sig_bin: int) -> int:
+    """Bin (1..n/2, not the signal) of the largest spur: which harmonic limits the SFDR."""
+    p = spectrum(samples)
+    p[[0, sig_bin]] = -1.0
+    return int(np.argmax(p))
+
+
+def feedthrough_db(dvout_v: np.ndarray, dvin_v: np.ndarray) -> np.ndarray:
+    """Hold feed-through [dB] per case: 20 log10 |held-output change / input move|."""
+    dvin_v = np.asarray(dvin_v, float)
+    if np.any(dvin_v == 0):
+        raise ValueError("feed-through: an input move of 0 V")
+    ratio = np.abs(np.asarray(dvout_v, float) / dvin_v)
+    return 20 * np.log10(np.maximum(ratio, 1e-12))
+
+
 def ktc_equivalent_f(vn_rms_v: float, temp_c: float) -> float:
     """Capacitance (F) whose kT/C equals the measured rms noise."""
     return K_BOLTZMANN * (temp_c + 273.15) / vn_rms_v ** 2

@@ -87,3 +87,15 @@ pin = "inp"
 layer = "met3"
 length = 2000.0
 caught_by = ["antenna"]
+
+[[fault]]
+name = "sh_mid_shield_open"
+block = "sh"
+edit = "open_terminal"           # MSH's drain (mid) via1 cuts removed: the middle of the T pair,
+device = "MSH"                   # the grounded shield between vin and vout in hold, floats
+terminal = "d"
+# planted on the T-pair variant (the one that meets the hold feed-through line extracted at tt,
+# issue 19; the shipped single switch fails it, spec/unmet.toml): MSO 12 um, the g-low chain and
+# the mid/bk pull-downs sized for the extracted wiring
+params = {mso_w = 12.0, mgs_w = 4.0, invs_wp = 3.0, invs_wn = 3.0, msh_w = 4.0, mk2_w = 2.0}
+caught_by = ["spec_extracted:hold_feedthrough", "lvs"]

@@ -5,7 +5,7 @@ Written by `make views` (python -m signlatchport.views) from the cell descriptio
 | file | what |
 |---|---|
 | bootstrap_sh.spice | subcircuit as drawn (LVS-clean against the layout) |
-| bootstrap_sh.lef | abstract, 77.980 x 46.210 um |
+| bootstrap_sh.lef | abstract, 79.170 x 46.210 um |
 | bootstrap_sh.sym | xschem symbol, subcircuit embedded |
 | bootstrap_sw_va.va | Verilog-A model, calibrated defaults |
 | bootstrap_sh_va.spice | the model wrapped as subcircuit `bootstrap_sh` |
