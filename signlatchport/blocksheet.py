@@ -30,11 +30,13 @@ RESOLUTION = {"ps": 1, "fJ": 0.1, "mV": 0.01, "dB": 0.1, "%": 0.1, "ohm": 0.1, "
               "ps/dec": 0.1, "MHz": 1}
 # Findings a reader must see beside their row: (block, measures) -> cause (docs/spec.md).
 FINDINGS = {
-    ("sh", ("hold_feedthrough", "feedthrough")):
-        "hold feed-through on the extracted view: Magic's C-only extraction puts about 2.55 fF "
-        "between vin and vout (the switch's interleaved source/drain columns and the vin via "
-        "stacks beside the vout bar), 0.5 % of a 500 fF hold capacitor; schematic about -90 dB "
-        "(docs/spec.md, finding of issue 7)",
+    ("sh", ("hold_feedthrough",)):
+        "hold feed-through on the extracted view: Magic's C-only extraction puts 2.55 fF "
+        "between vin and vout, 2.19 fF of it between the switch's own interleaved drain and "
+        "source columns (tests/test_sh_layout.py extracts MS alone), 0.5 % of a 500 fF hold "
+        "capacitor; at ff 125 C the schematic fails too (weak inversion when vin reaches 0 V "
+        "in hold). A T pair with its middle held at vss (ShParams.mso_w) meets the line but "
+        "doubles Ron (spec/unmet.toml, issue 19)",
 }
 
 

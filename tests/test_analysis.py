@@ -86,8 +86,10 @@ def test_proposed_sizing_against_spec_by_analysis():
             if not ln.passes(v * scale):
                 misses.add(("analysis-spec", f"{ln.block}.{ln.measure}", corner, ln.view))
     assert checked > 20
-    msgs = [m for v in ("schematic", "extracted")
-            for m in deviations.check({x for x in misses if x[3] == v}, {"analysis-spec"}, v)]
+    # rows name the measure "block.measure"; the list's block field is the block itself
+    msgs = [m for v in ("schematic", "extracted") for b in ("latch", "sh")
+            for m in deviations.check({x for x in misses if x[3] == v and x[1].startswith(b + ".")},
+                                      {"analysis-spec"}, v, b)]
     assert not msgs, "\n".join(msgs)
 
 

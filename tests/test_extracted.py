@@ -59,7 +59,7 @@ def rows(netlists) -> list:
 def test_every_extracted_line_has_rows_and_meets_spec(rows):
     """Every extracted simulation line at every corner it lists has a row; failures must equal
     the known deviations (view extracted) exactly."""
-    failures, detail, checked = set(), [], 0
+    failures, detail, checked = defaultdict(set), [], 0
     for ln in LINES:
         if (ln.block, ln.measure) not in SIM_MEASURES:
             continue  # drc/lvs/area lines: tests/test_*_layout.py
@@ -71,11 +71,11 @@ def test_every_extracted_line_has_rows_and_meets_spec(rows):
             assert r.unit == ln.unit and math.isfinite(r.value), r
             checked += 1
             if not ln.passes(r.value):
-                failures.add(("spec", ln.measure, c, "extracted"))
+                failures[ln.block].add(("spec", ln.measure, c, "extracted"))
                 detail.append(f"{ln.block} {ln.measure} {c}: {r.value:.4g} {r.unit} "
                               f"vs {ln.bound} {ln.limit}")
     assert checked == sum(len(ln.corners) for ln in LINES if (ln.block, ln.measure) in SIM_MEASURES)
-    msgs = deviations.check(failures, {"spec"}, "extracted")
+    msgs = [m for b in ("latch", "sh") for m in deviations.check(failures[b], {"spec"}, "extracted", b)]
     assert not msgs, "\n".join(msgs + detail)
 
 

@@ -82,8 +82,11 @@ def test_every_measure_present_all_corners(rows):
 
 
 def test_rows_meet_spec(rows):
+    """Every schematic S/H line at every corner passes, except the rows of spec/unmet.toml
+    (block sh, view schematic), which must fail."""
+    from signlatchport import unmet
     sp = specmod.load()
-    checked = 0
+    checked, failures, detail = 0, set(), []
     for r in rows:
         try:
             ln = sp.line(r.block, r.measure, r.view)
@@ -91,9 +94,13 @@ def test_rows_meet_spec(rows):
             continue
         if r.corner in ln.corners:
             assert r.unit == ln.unit
-            assert ln.passes(r.value), f"{r.measure} {r.corner} = {r.value:.3g} {r.unit} " \
-                                       f"fails {ln.bound} {ln.limit}"
+            if not ln.passes(r.value):
+                failures.add(("spec", r.measure, r.corner, "schematic"))
+                detail.append(f"{r.measure} {r.corner} = {r.value:.3g} {r.unit} fails "
+                              f"{ln.bound} {ln.limit}")
             checked += 1
+    msgs = unmet.check(failures, {"spec"}, "schematic", "sh")
+    assert not msgs, "\n".join(msgs + detail)
     # ron_variation, sfdr, sfdr_50ohm and hold_feedthrough at least
     assert checked >= 4 * len(specmod.CORNERS)
 
@@ -106,9 +113,9 @@ def test_rows_meet_spec(rows):
 #   snr_ktc: predicted from sqrt(kT/C); the bench injects the .noise rms, which BSIM4 gives
 #     ~0.8 x sqrt(kT/C) (ktc_noise row), so SNR is ~2 dB higher, +-1 dB from one 64-point record;
 #   sfdr_50ohm: the model has no source resistance (the same 75 dB placeholder);
-#   hold_feedthrough: with the T pair the settled feed-through is the wiring's only; what the
-#     bench reads is the droop of MSO over its 0.8 ns read window, and the hand leakage per um
-#     (kit table at |Vds| = vdd) is 3 to 5x low at ff 125 C: checked against the droop row;
+#   hold_feedthrough: the single switch's Cds_off is taken as 10 % of Cgd (rough); with the T
+#     pair the settled feed-through is the wiring's only and the bench reads MSO's droop over
+#     its 0.8 ns window (hand leakage per um 3 to 5x low at ff): checked against the droop row;
 #   ron_variation: predicted floor 2 % x 3 for an ideal body follower, simulated 7-9 %.
 MODEL_GAPS = {"sfdr", "sfdr_50ohm", "sndr", "snr_ktc", "hold_feedthrough", "ron_variation"}
 
@@ -116,8 +123,11 @@ MODEL_GAPS = {"sfdr", "sfdr_50ohm", "sndr", "snr_ktc", "hold_feedthrough", "ron_
 def test_gap_measures_consistent_with_bench(rows):
     """For MODEL_GAPS: SNR with kT/C matches the injected noise, SNDR is bounded by SFDR and
     SNR, the hold feed-through is no more than the droop the bench measures over the same
-    window (mid is held at vss: what remains after the vin move is leakage) plus 6 dB."""
+    window plus 6 dB with the T pair (mid at vss: what remains after the vin move is leakage),
+    no worse than the hand estimate (Cds_off / Chold) with the single switch."""
     import math
+    from signlatchport.analysis import predict
+    pred = predict.predictions(ShParams())
     got = {(r.measure, r.corner): r.value for r in rows}
     amp = sh.Bench().amp
     for c in specmod.CORNERS:
@@ -138,9 +148,12 @@ def test_gap_measures_consistent_with_bench(rows):
         assert abs(got[("snr_ktc", c)] - snr_ideal) <= 1.0, (c, got[("snr_ktc", c)], snr_ideal)
         bound = -10 * math.log10(10 ** (-got[("sfdr", c)] / 10) + 10 ** (-got[("snr_ktc", c)] / 10))
         assert got[("sndr", c)] <= bound + 3.0 and got[("sndr", c)] >= bound - 6.0, (c, bound)
-        window = b.ft_pre + b.ft_ramp + b.ft_post
-        droop_v = got[("droop", c)] * 1e-3 * window / (b.T / 2)
-        bound = 20 * math.log10(max(droop_v, 1e-9) / (b.vmax - b.vmin)) + 6.0
+        if ShParams().t_switch:   # mid at vss in hold: what the window reads is leakage
+            window = b.ft_pre + b.ft_ramp + b.ft_post
+            droop_v = got[("droop", c)] * 1e-3 * window / (b.T / 2)
+            bound = 20 * math.log10(max(droop_v, 1e-9) / (b.vmax - b.vmin)) + 6.0
+        else:                     # single switch: no worse than the hand estimate (Cds_off)
+            bound = pred["hold_feedthrough" + ("" if c == "tt" else f"@{c}")][0]
         assert got[("hold_feedthrough", c)] <= max(bound, -120.0), \
             (c, got[("hold_feedthrough", c)], bound)
 

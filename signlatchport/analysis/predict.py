@@ -65,6 +65,8 @@ def sh_predictions(params=None, spec=None) -> dict[str, tuple[float, str, float]
         # comparison is against an absolute floor (factor applies to max(pred, 2 %))
         out["ron_variation" + sfx] = (max(S.ron_variation(s, c) * 100, 2.0), "%", 3.0)
         out["sfdr" + sfx] = (min(sfdr, SFDR_CAP_DB), "dB", 10.0)
+        # no source resistance in the behavioural model: the same figure (issue 19)
+        out["sfdr_50ohm" + sfx] = (min(sfdr, SFDR_CAP_DB), "dB", 10.0)
         out["sndr" + sfx] = (min(sndr, SFDR_CAP_DB), "dB", 10.0)
         out["snr_ktc" + sfx] = (S.snr_ktc(c), "dB", 3.0)
         out["ktc_noise" + sfx] = (S.ktc_noise(c.chold, temp) * 1e6, "uV", 1.3)

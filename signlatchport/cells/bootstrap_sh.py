@@ -1,11 +1,28 @@
 """Bootstrapped NMOS sample-and-hold, 1.2 V, 50 MS/s, 500 fF MIM hold capacitor (issue 5).
 
+Issue 19 (the S/H driven through 50 ohm): MB1 (bot) and MK2 (body bk) are gated by gl, "g is
+low": MGS (native, gate vdd) copies g into the core-safe gs = min(g, ~vdd + |Vth,nvt|), MIPS/MINS
+invert it. Before, MK2 (gate clkb) and MB1 (gate clkbd, fast rising at the hold edge) pulled bk
+and bot to vss while g was still high, so vin -> MK1 -> bk -> MK2 -> vss and vin -> MB4 -> bot
+-> MB1 -> vss drew a current proportional to vin at the sampling instant: through 50 ohm, vin
+dipped 15 mV (vin 0.1 V) to 30 mV (1.05 V) 0.1 ns after the edge (ff), HD2. With gl they start
+only once the switch is off, at every corner. `python -m signlatchport.sim.sh` (schematic, 10 ps):
+  sfdr_50ohm  66.8 / 66.2 / 63.2 dB -> 74.7 / 70.5 / 71.7 dB (tt / ss / ff)
+  sfdr        65.4 / 65.2 / 64.4 dB -> 64.7 / 64.8 / 63.9 dB (ideal source: the trade)
+  ron_variation 6.2 / 6.3 / 7.0 % -> 7.4 / 7.6 / 8.1 %; ktc_noise 80 / 68 / 96 uV
+The slow inverter (MIPD/MIND, clkbd) is gone (gl_sense=False brings it back). Optional T pair
+(mso_w > 0): MS vin -> mid, MSO mid <- vout, MSH mid -> vss on gl: vin and vout share < 1 aF in
+the extraction (hold feed-through -92 dB schematic ff), but Ron doubles (271 ohm schematic,
+390 ohm extracted) and the extracted Ron variation (14.7 %) and SFDR (58.4 dB tt) fail: not
+shipped (sim/sh.py ALTERNATIVES, `--alt`). The hold feed-through lines fail (spec/unmet.toml).
+
 Pins: vin vout clk vdd vss. clk high = track, low = hold. vout is the hold-capacitor node.
 
 Circuit (every element a kit device; nets top, bot, g, x, bk, m, n, clkb, clkbd):
-  hold  (clk=0): MB1 (gate clkbd) pulls bot to vss, MB2 (PMOS, gate g = 0) charges top to vdd:
+  hold  (clk=0): MB1 (gate gl) pulls bot to vss, MB2 (PMOS, gate g = 0) charges top to vdd:
                  the boost cap CB holds vdd. MG2-MG3-MG1 pull the switch gate g to vss. MX3
-                 holds x (gate of MB3) at vdd = top, so MB3 is off. MK2 ties the body bk to vss.
+                 holds x (gate of MB3) at vdd = top, so MB3 is off. MK2 (gate gl) ties the
+                 body bk to vss once g is low.
   track (clk=1): MX1 (gate clk) pulls x to bot, MB3 (PMOS top -> g, n-well on top) turns on,
                  g rises, MB4 (gate g) connects bot to vin and MX4 (gate g) keeps x = bot,
                  so MB3 has Vgs = -vdd whatever vin and g = vin + vdd*CB/(CB+Cpar).

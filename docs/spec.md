@@ -261,3 +261,36 @@ carries `brief` (the brief's figure, or "none") and `revised` (why it departs), 
 - **antenna_magic, latch and S/H, 0.** Magic's antennacheck; inside these cells only the input
   and clock gates lack a diffusion, so the rule really applies at chip level, where those pins
   are routed (see `signlatchport/checks/antenna.py`).
+
+## Issue 19 (no limit changed): the S/H through 50 ohm, and its hold feed-through
+
+Four lines were added (block sh, schematic and extracted, tt/ss/ff), each with its reason,
+brief = "none" and revised: `sfdr_50ohm` (the FFT bench with [conditions.sh] rsource_ohm = 50 ohm
+in series with the ideal source, 60 dB min) and `hold_feedthrough` (held-output change against a
+vin move during hold, 20 log |dvout / dvin|, worst of 0 -> 1.2, 1.2 -> 0, 0.6 -> 1.2 and
+0.6 -> 0 V, moved 1.5 ns after the sampling edge in 0.2 ns, read 0.1 ns before and 0.5 ns after;
+at most -70 dB). Benches: templates/sh_fft.cir.j2 (substitution `rsrc`), templates/sh_feed.cir.j2;
+`make sim`, `make sim-pex` and CI's tests/test_sh.py and tests/test_extracted.py run them.
+
+**Kick-back into the source, fixed by design.** The spur with 50 ohm was HD2 from the body and
+bottom-plate pull-downs: MK2 (gate clkb) and MB1 (gate clkbd, which rises as fast as clkb at
+the hold edge) pulled bk and bot to vss while g was still high, so vin -> MK1 -> bk -> MK2 and
+vin -> MB4 -> bot -> MB1 drew a current proportional to vin at the sampling instant (vin dipped
+15 to 30 mV through 50 ohm, 0.1 ns after the edge, ff). MB1 and MK2 are now gated by gl ("g is
+low", a native copy of g inverted), so they start once the switch is off at every corner; the
+slow inverter is gone. Measured by `python -m signlatchport.sim.sh` (schematic) and
+`python -m signlatchport.sim.sh --view extracted --full --netlist ...` (see the cell docstring
+and the issue-19 report for the numbers).
+
+**Hold feed-through: not met.** The 2.55 fF from vin to vout in the extraction is 2.19 fF of the
+switch's own interleaved drain and source columns (MS extracted alone, tests/test_sh_layout.py)
+and 0.36 fF of straps: separating and shielding the straps cannot reach the 160 aF a -70 dB line
+allows. At ff 125 C the schematic fails too (-66 dB: weak inversion of the lvt switch when vin
+reaches 0 V in hold). A T pair (ShParams.mso_w: MS vin -> mid, MSO vout -> mid, MSH mid -> vss
+on gl) meets the line (< 1 aF, -92 dB schematic ff) but doubles Ron, and its extracted Ron
+variation and SFDR fail their lines; it is kept as a parameter with a planted fault (its shield
+opened: tests/cases/faults.toml sh_mid_shield_open) and the rows are in spec/unmet.toml.
+
+The .noise lower limit moved from 1 kHz to 1 Hz (the static-track operating point is not
+boosted, so the switch pole is low there), and the droop and feed-through decks echo differences
+(ngspice prints 6 digits: 10 uV at 1 V).
