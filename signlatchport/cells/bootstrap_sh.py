@@ -64,8 +64,10 @@ steady state every core pair is <= vdd; the values above vdd are edge transients
   MG1   nfet_01v8         1.35  1.35  0.99  1.35 n <= vdd - Vth
   MIP   pfet_01v8         1.20  1.20  1.37  1.20 clock inverter, 1.2 V domain
   MIN   nfet_01v8         1.20  1.20  1.35  1.20 clock inverter
-  MIPD  pfet_01v8         1.20  1.21  1.75  1.20 slow inverter; ds 1.75 when clkbd is kicked
-  MIND  nfet_01v8         1.20  1.21  1.61  1.20   to -0.55 V (transient, < 1.8 V nominal)
+  MGS   nfet_03v3_nvt     1.26  1.26  1.05  1.20 drain g (to 2.4 V), gate vdd: 3.3 V native device
+  MIPS  pfet_01v8         1.26  1.64  1.37  1.20 gate gs up to vdd + |Vth,nvt| (1.64 V < 1.8)
+  MINS  nfet_01v8         1.64  1.64  1.29  1.64   (issue 19 values, MB1 1.29/1.43, MK2 1.29)
+  (issue 7 slow inverter MIPD/MIND only with gl_sense=False: ds 1.75 / 1.61 V when clkbd was kicked)
   CB    cap_mim_m3_1      1.20 across; plates at vin..2.4 V (MIM rated 5 V)
   CH    cap_mim_m3_1      1.20 across
 Junctions: the n-wells of MB2/MB3 sit at top (vdd..2.4 V) over the grounded substrate and the
