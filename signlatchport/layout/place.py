@@ -235,9 +235,12 @@ class Builder:
                     self.rect(layer, x0, min(a[3], c[3]), x1, max(a[1], c[1]), na)
 
     # ---- routing ----------------------------------------------------------------------------
-    def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=()) -> float:
+    def channel(self, y_lo: float, nets: dict[str, list[float]], pairs=(),
+                below: dict[str, set[str]] | None = None) -> float:
         """Tracks (greedy by x interval, insertion order bottom up) for the trunks of a channel
-        from y_lo; draw them; return the channel top. nets: net -> x of its landing points."""
+        from y_lo; draw them; return the channel top. nets: net -> x of its landing points.
+        below (optional, channel_order): net -> nets whose track must lie below its own (a
+        stub from below and one from above at the same x); insert nets in that order."""
         span = {n: [min(xs), max(xs)] for n, xs in nets.items()}
         for a, b in pairs:  # twins get the same extent
             lo, hi = min(span[a][0], span[b][0]), max(span[a][1], span[b][1])
@@ -245,15 +248,21 @@ class Builder:
         ext = V2 / 2 + V2_E1
         tracks: list[list[tuple[float, float]]] = []
         self.track_y: dict[str, float] = {}
+        self._track_i: dict[str, int] = {}
         for n in nets:
             lo, hi = span[n][0] - ext, span[n][1] + ext
+            first = 1 + max((self._track_i[m] for m in (below or {}).get(n, ()) if m in nets),
+                            default=-1)
             for i, used in enumerate(tracks):
-                if all(hi + 0.3 <= a or lo - 0.3 >= b for a, b in used):
+                if i >= first and all(hi + 0.3 <= a or lo - 0.3 >= b for a, b in used):
                     used.append((lo, hi))
                     break
             else:
+                while len(tracks) < first:
+                    tracks.append([])
                 tracks.append([(lo, hi)])
                 i = len(tracks) - 1
+            self._track_i[n] = i
             y = snap(y_lo + CH_MARGIN + i * TRACK)
             self.track_y[n] = y
             self.rect("met2", lo, y - TRUNK_W / 2, hi, y + TRUNK_W / 2, n)
@@ -279,6 +288,18 @@ class Builder:
                                         for la, ra in cand for lb, rb, _ in others):
                 break
         else:
+            # no free x for a via of its own: join a via1 of the same net already on the trunk
+            # (e.g. a stub from the other side of the channel) if one is in reach
+            for vx, vy, vn in sorted(self.v1, key=lambda v: abs(v[0] - c)):
+                if vn != net or vy != y or abs(vx - c) > 1.0:
+                    continue
+                cand = [("met1", (vx - h, min(y, pin[1]), vx + h, max(y, pin[3]))),
+                        ("met1", (min(vx - h, c), pin[1], max(vx + h, c), pin[3]))]
+                if not any(la == lb and touch(ra, rb, R.M1_SPACE - 1e-6)
+                           for la, ra in cand for lb, rb, _ in others):
+                    for la, ra in cand:
+                        self.rect(la, *ra, net)
+                    return vx
             x = c
             cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3])))]
             hit = [(lb, rb, nb) for la, ra in cand for lb, rb, nb in others
@@ -375,6 +396,30 @@ def abba_columns(a: tuple[str, str], b: tuple[str, str], shared: str, nf: int,
     return cols1, gates1, cols1[::-1], gates1[::-1]
 
 
+def channel_order(from_below: list[tuple[str, float]], from_above: list[tuple[str, float]],
+                  nets: list[str], clear: float = 0.36) -> tuple[list[str], dict[str, set[str]]]:
+    """Track order of a two-sided channel (vertical constraints): a stub coming up from below
+    at x and one of another net coming down from above within `clear` of x cross unless the
+    lower pin's net has the lower track. Returns (nets in an order that respects every
+    constraint, keeping the given order where free; net -> nets that must lie below it) for
+    Builder.channel; DescriptionError names a cycle (no track order exists: move a pin)."""
+    below: dict[str, set[str]] = {n: set() for n in nets}
+    for nb, xb in from_below:
+        for na, xa in from_above:
+            if na != nb and abs(xa - xb) < clear and na in below and nb in below:
+                below[na].add(nb)
+    order, done = [], set()
+    while len(order) < len(nets):
+        ready = [n for n in nets if n not in done and below[n] <= done]
+        if not ready:
+            left = [n for n in nets if n not in done]
+            raise DescriptionError(f"channel: no track order for {left} (vertical constraints "
+                                   f"{ {n: sorted(below[n] - done) for n in left} })")
+        order.append(ready[0])
+        done.add(ready[0])
+    return order, below
+
+
 def mirror_nets(nets, swap: dict[str, str]):
     """Net names seen by the mirror half: each name through `swap` (xp -> xn ...)."""
     return [swap.get(n, n) for n in nets]
@@ -426,3 +471,192 @@ def bbox(rs: list[Rect]) -> Rect:
 def grow(r: Rect, d: float) -> Rect:
     """Rectangle r grown by d on every side (on the grid)."""
     return (snap(r[0] - d), snap(r[1] - d), snap(r[2] + d), snap(r[3] + d))
+
+
+# ---- generic blocks of a latch floor: clocked tail row, 2-D common-centroid input quad --------
+TAIL_BAR_GAP = 0.20               # tail: diffusion to its gate-bar licon (licon.14 0.19)
+
+
+def tail_plan(w: float, nf: int) -> dict:
+    """x plan of a clocked tail with horizontal gates (tail_row): nf fingers of w / nf um, one
+    segment (odd nf: gate bar left, ground bar right) or two mirrored segments sharing one gate
+    bar on the axis (even nf). Returns nseg, xa/xb (diffusion x of the right segment), wt
+    (finger width) and need (half width from the axis to the inner edge of a side tap band)."""
+    nseg = 2 if nf % 2 == 0 else 1
+    wt = snap(w / nf)
+    if nseg == 2:                          # right segment; its gate-bar licon centred on x = 0
+        xa = snap(TAIL_BAR_GAP + HW)
+    else:                                  # bar side needs 0.605 to the tap, ground side 0.27
+        xa = snap((TAIL_BAR_GAP + R.LICON_SIZE + R.PLICON_PDIFF_SPACE - DT - wt) / 2)
+    xb = snap(xa + wt)
+    need = max(-xa + TAIL_BAR_GAP + R.LICON_SIZE + R.PLICON_PDIFF_SPACE, xb + DT)
+    return {"nseg": nseg, "xa": xa, "xb": xb, "wt": wt, "nf": nf, "need": snap(need)}
+
+
+def tail_row(b: "Builder", tp: dict, l: float, y0: float, gate: str, shared: str, ground: str,
+             strip_x: list[float], pin_x: float, implant_top: float) -> dict:
+    """Draw the clocked tail of tail_plan `tp` (gate length l) from y0 up: horizontal gates,
+    S/D strips alternating ground / shared from the top (the top strip is always `shared`; its
+    met1 runs across every x of strip_x, where the input rows' shared columns come down to it);
+    ground strips reach a met1 bar at the segment's outer end that goes down to y = 0 (the tap
+    band); the gate bar(s) join on met2 at the bar's strip y and reach met3 at x = 0 and at
+    pin_x. nsdm covers the row up to implant_top (the input rows above share it).
+    Returns cy (strip y), top (diffusion top), bar_x, gate_y."""
+    nseg, xa, xb, wt = tp["nseg"], tp["xa"], tp["xb"], tp["wt"]
+    f = tp["nf"] // nseg
+    pt = snap(l + SD)
+    cy = [snap(y0 + R.DIFF_ENC_LICON_1DIR + HW + j * pt) for j in range(f + 1)]
+    tnet = lambda j: shared if (f - j) % 2 == 0 else ground
+    top = snap(cy[-1] + HW + R.DIFF_ENC_LICON_1DIR)
+    bar_x = []
+    e = R.SDM_ENC_DIFF
+    b.rect("nsdm", (-xb if nseg == 2 else xa) - e, y0 - e, xb + e, implant_top - e)
+    mw = HW + R.M1_ENC_MCON
+    for mirror in ((False, True) if nseg == 2 else (False,)):
+        b.mx = mirror
+        sg = -1 if mirror else 1
+        b.rect("diff", xa, y0, xb, top)
+        xt0 = snap(xa - TAIL_BAR_GAP - R.LICON_SIZE)          # bar licon column
+        for j in range(f):
+            g0 = snap(cy[j] + HW + R.LICON_GATE_SPACE)
+            b.rect("poly", xt0 - R.POLY_ENC_LICON, g0, xb + R.POLY_EXT_GATE, g0 + l)
+        gtop = snap(cy[f - 1] + HW + R.LICON_GATE_SPACE + l)
+        b.rect("poly", xt0 - R.POLY_ENC_LICON, cy[0] - HW - R.POLY_ENC_LICON_1DIR,
+               xt0 + R.LICON_SIZE + R.POLY_ENC_LICON, gtop)
+        b.rect("licon1", xt0, cy[0] - HW, xt0 + R.LICON_SIZE, cy[0] + HW)
+        b.rect("npc", xt0 - R.NPC_ENC_PLICON, cy[0] - HW - R.NPC_ENC_PLICON,
+               xt0 + R.LICON_SIZE + R.NPC_ENC_PLICON, cy[0] + HW + R.NPC_ENC_PLICON)
+        b.rect("li1", xt0, cy[0] - HW - R.LI_ENC_LICON_1DIR, xt0 + R.LICON_SIZE,
+               cy[0] + HW + R.LI_ENC_LICON_1DIR)
+        b.rect("mcon", xt0, cy[0] - HW, xt0 + R.LICON_SIZE, cy[0] + HW)
+        b.mx = False
+        bx = snap(sg * (xt0 + HW))
+        bar_x.append(bx)
+        b.via1(bx, cy[0], gate, m1_long="y", m2_long="x")
+        b.mx = mirror
+        vbar = (xb, snap(xb + RW))
+        lic = _fill(xa + R.DIFF_ENC_LICON_1DIR, xb - R.DIFF_ENC_LICON_1DIR, R.LICON_SIZE, R.LICON_SPACE)
+        la, lb = snap(lic[0] - R.LI_ENC_LICON_1DIR), snap(lic[-1] + R.LICON_SIZE + R.LI_ENC_LICON_1DIR)
+        # mcons keep their met1 0.14 clear of the gate pad (left) and the ground bar (right)
+        mc = _fill(snap(max(la, xa + R.M1_ENC_MCON_1DIR)),
+                   snap(min(lb, xb - R.M1_SPACE - R.M1_ENC_MCON_1DIR)), R.MCON_SIZE, R.MCON_SPACE)
+        for j in range(f + 1):
+            net, c = tnet(j), cy[j]
+            b.rect("li1", la, c - HW, lb, c + HW)
+            for x in lic:
+                b.rect("licon1", x, c - HW, x + R.LICON_SIZE, c + HW)
+            for x in mc:
+                b.rect("mcon", x, c - HW, x + R.MCON_SIZE, c + HW)
+            m0, m1 = snap(mc[0] - R.M1_ENC_MCON_1DIR), snap(mc[-1] + R.MCON_SIZE + R.M1_ENC_MCON_1DIR)
+            b.rect("met1", m0, c - HW - R.M1_ENC_MCON, vbar[1] if net == ground else m1,
+                   c + HW + R.M1_ENC_MCON, net)
+        top_g = max(cy[j] for j in range(f + 1) if tnet(j) == ground)
+        b.rect("met1", vbar[0], 0.0, vbar[1], top_g + HW + R.M1_ENC_MCON, ground)
+        b.mx = False
+        ts = [j for j in range(f + 1) if tnet(j) == shared]
+        if len(ts) > 1:                   # several shared strips: short met2 joins
+            xs = [snap(sg * (xa + xb) / 2)] if nseg == 2 or wt < 1.2 else [snap(xa + wt / 4), snap(xb - wt / 4)]
+            for x in xs:
+                for j in ts:
+                    b.via1(x, cy[j], shared, m1_long="x", m2_long="x")
+                b.rect("met2", x - 0.13, cy[ts[0]] - 0.13, x + 0.13, cy[ts[-1]] + 0.13, shared)
+    b.mx = False
+    lo_t = min(strip_x + [-xb if nseg == 2 else xa]) - mw
+    hi_t = max(strip_x + [xb]) + mw
+    b.rect("met1", lo_t, cy[f] - mw, hi_t, cy[f] + mw, shared)
+    b.rect("met2", min(bar_x + [pin_x]) - 0.16, cy[0] - 0.13, max(bar_x + [pin_x]) + 0.16, cy[0] + 0.13, gate)
+    b.via2(0.0, cy[0], gate)
+    b.rect("met3", min(pin_x, 0.0) - M3_W / 2, cy[0] - M3_W / 2, max(pin_x, 0.0) + M3_W / 2,
+           cy[0] + M3_W / 2, gate)
+    return {"cy": cy, "top": top, "bar_x": bar_x, "gate_y": cy[0], "f": f}
+
+
+def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: int,
+              a: tuple[str, str], c: tuple[str, str], shared: str, x_v: float, x_in: float,
+              y_pin: float, shared_y: float, dummy: str = "vss", pad_keep: float = 0.39) -> dict:
+    """A 2-D common-centroid input quad (abba_columns): row 1 DUM A B DUM from (xl0, y0) with
+    its gate bars on top, row 2 its y-mirror above (bars facing), so A's and B's centroids
+    both sit on the axis x = 0. a, c = (drain, gate) nets; every `shared` column is one met1
+    line from shared_y (a met1 strip of that net below, e.g. tail_row's top strip) through
+    both rows. Drains: min-width met2 straps over their own columns (row 1 a at ya, c at yb;
+    row 2 c at mir(ya), a at mir(yb): point-symmetric), each to a via2 on its met3 vertical
+    at -x_v (a) / +x_v (c) (the caller draws the verticals up from trk1). Gates: a met2 trunk
+    per net at each bar centre, met1 stubs from the pads, via2 + met3 vertical at -x_in / +x_in
+    (sign: a left) from y_pin (the pin's bottom) up. Returns the geometry the caller routes on:
+    isl1/isl2 (Builder.island results), cols1/cols2, row_m1 (column met1 per row), trk1/trk2
+    (drain strap y), rows (r1d0, r1top, r2d0, r2top), bars (yb1c, yb2c), ccx (column x),
+    shared_x, centroids (name -> (x, y) of A/B halves and dummies)."""
+    cols1, gates1, cols2, gates2 = abba_columns(a, c, shared, nf_h, dummy)
+    ng = 2 * nf_h + 2
+    pitch = snap(L + SD)
+    ccx = [snap(xl0 + R.DIFF_ENC_LICON_1DIR + HW + k * pitch) for k in range(ng + 1)]
+    tcx = [x for x, n in zip(ccx, cols1) if n == shared]
+    r1d0, r1top = snap(y0), snap(y0 + wf)
+    ya = snap(r1top - 0.24)
+    yb = snap(ya - min(1.2, max(0.46, wf - 0.5)))
+    b1 = snap(r1top + GAP_N)
+    b2 = snap(b1 + 0.48)
+    M = (b1 + R.LICON_SIZE + b2) / 2                       # row 2 = mirror of row 1 about y = M
+    mir = lambda y: snap(2 * M - y)
+    r2d0, r2top = mir(r1top), mir(r1d0)
+    yb1c, yb2c = snap(b1 + HW), snap(b2 + HW)
+    # gate pads between the shared columns (which cross the bar gap on met1)
+    span = (snap(ccx[nf_h + 1] + HW + R.LICON_GATE_SPACE + 0.085),
+            snap(ccx[ng - 1] - HW - R.LICON_GATE_SPACE - 0.085))
+    free = [snap(span[0] + k * G) for k in range(int(round((span[1] - span[0]) / G)) + 1)]
+    free = [x for x in free if all(abs(x - t) >= pad_keep - 1e-9 for t in tcx)]
+    xs1 = free[:1]
+    xs2 = [x for x in free if xs1 and x >= xs1[0] + 0.40 - 1e-9][:1]
+    if not xs1 or not xs2:
+        raise DescriptionError(f"{b.cell.name} layout: no room for the input gate pads between "
+                               f"the {shared} columns (L={L}, {nf_h} fingers per half)")
+    x_s1, x_s2 = xs1[0], xs2[0]
+    run_c = lambda k0, k1: snap((ccx[k0] + ccx[k1]) / 2)
+    cd = run_c(nf_h + 1, ng - 1)
+    dd = snap(min(0.0, (ccx[1] - pad_keep) - run_c(0, 1)))   # dummy pads outward
+    isl1 = b.island(xl0, r1d0, wf, L, r1top, cols1, gates1,
+                    pad_dx=[dd, snap(-x_s1 + cd), snap(x_s1 - cd), -dd], gap=GAP_N)
+    b.my = M
+    isl2 = b.island(xl0, r1d0, wf, L, r1top, cols2, gates2,
+                    pad_dx=[dd, snap(-x_s2 + cd), snap(x_s2 - cd), -dd], gap=GAP_N)
+    b.my = None
+    m_lo, m_hi = isl1["m"]
+    trk1, trk2 = {a[0]: ya, c[0]: yb}, {c[0]: mir(ya), a[0]: mir(yb)}
+    row_m1 = {}
+    for k, (isl, cols, tr, lohi) in enumerate(((isl1, cols1, trk1, (m_lo, m_hi)),
+                                               (isl2, cols2, trk2, (mir(m_hi), mir(m_lo))))):
+        row_m1[k] = b.cols_m1(isl["cx"], cols, lohi[0], lohi[1], {n: [tr[n]] for n in (a[0], c[0])})
+    mw = HW + R.M1_ENC_MCON
+    for x in tcx:                  # shared columns: one met1 line each through both rows
+        b.rect("met1", x - mw, shared_y - mw, x + mw, mir(m_lo), shared)
+    for cols, tr in ((cols1, trk1), (cols2, trk2)):
+        for n, xv in ((a[0], -x_v), (c[0], x_v)):
+            xs = [x for x, m in zip(ccx, cols) if m == n] + [xv]
+            b.rect("met2", min(xs) - 0.13, tr[n] - TRUNK_W / 2, max(xs) + 0.13, tr[n] + TRUNK_W / 2, n)
+            b.via2(xv, tr[n], n)
+    pad1 = [r for _, r in isl1["pads"]]
+    pad2 = [r for _, r in isl2["pads"]]
+    ix = max(max(abs(mid_x(r)) for r in pad1[1:3] + pad2[1:3]) + 0.16, x_in + 0.2)
+    b.rect("met2", -ix, yb1c - TRUNK_W / 2, ix, yb1c + TRUNK_W / 2, a[1])
+    b.rect("met2", -ix, yb2c - TRUNK_W / 2, ix, yb2c + TRUNK_W / 2, c[1])
+    for r, net, y in ((pad1[1], a[1], yb1c), (pad2[1], c[1], yb2c),
+                      (pad1[2], c[1], yb2c), (pad2[2], a[1], yb1c)):
+        x = mid_x(r)
+        b.rect("met1", x - STUB_W / 2, min(y, mid_y(r)), x + STUB_W / 2, max(y, mid_y(r)), net)
+        b.via1(x, y, net)
+    b.via2(-x_in, yb1c, a[1])
+    b.via2(x_in, yb2c, c[1])
+    b.vertical(-x_in, y_pin + M3_W / 2, yb2c, a[1])
+    b.vertical(x_in, y_pin + M3_W / 2, yb2c, c[1])
+    cen = lambda isl, i, j: snap(sum(g + L / 2 for g in isl["gx"][i:j]) / (j - i))
+    yc1, yc2 = snap((r1d0 + r1top) / 2), snap((r2d0 + r2top) / 2)
+    e = R.SDM_ENC_DIFF
+    b.rect("nsdm", xl0 - e, r1d0 - e, -xl0 + e, r2top + e)
+    b.rect("npc", xl0, b1 - R.NPC_ENC_PLICON, -xl0, b2 + R.LICON_SIZE + R.NPC_ENC_PLICON)
+    return {"isl1": isl1, "isl2": isl2, "cols1": cols1, "cols2": cols2, "row_m1": row_m1,
+            "trk1": trk1, "trk2": trk2, "rows": (r1d0, r1top, r2d0, r2top), "bars": (yb1c, yb2c),
+            "ccx": ccx, "shared_x": tcx, "m_top": max(r[3] for _, r in row_m1[1]),
+            "centroids": {"A1": (cen(isl1, 1, 1 + nf_h), yc1), "B1": (cen(isl1, 1 + nf_h, 1 + 2 * nf_h), yc1),
+                          "B2": (cen(isl2, 1, 1 + nf_h), yc2), "A2": (cen(isl2, 1 + nf_h, 1 + 2 * nf_h), yc2),
+                          "DL1": (cen(isl1, 0, 1), yc1), "DR1": (cen(isl1, ng - 1, ng), yc1),
+                          "DL2": (cen(isl2, 0, 1), yc2), "DR2": (cen(isl2, ng - 1, ng), yc2)}}

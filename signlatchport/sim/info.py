@@ -9,7 +9,10 @@ Latch (any Comparator of sim/latch.py; its transient deck and measures):
   * cross corners sf and fs (27 C, spec.INFO_CORNERS): the same measures, corner sf / fs;
   * input common-mode range: +-10 mV decisions over VCM_SWEEP (tt); vcm_min / vcm_max are the
     ends of the contiguous range around the spec's vcm where both polarities decide correctly
-    within the evaluation half period; delay_10mV_vcm<v> per point (plot delay_vs_vcm.png);
+    within the evaluation half period (plot <block>_delay_vs_vcm.png);
+  * delay, energy and offset against vcm (vcm_sweep, any Comparator): VCM_POINTS at VCM_CORNERS,
+    rows delay_10mV_vcm<v>, energy_vcm<v>, offset_sigma_vcm<v> (mismatch Monte Carlo, VCM_RUNS
+    runs per point), plot <block>_vcm_sweep.png;
   * input capacitance of inp (small signal at CIN_FREQ): clock low (precharge) and high;
   * highest clock rate with correct decisions (tt, +-10 mV alternating every cycle): the
     fastest of FCLK_SWEEP at which, with every slower one, each decision after the first is
@@ -51,6 +54,11 @@ OUT = ROOT / "build" / "info"
 CMD = "python -m signlatchport.sim.info"
 INFO_SUPPLIES = (1.08, 1.32)          # V: 1.2 V -10 % / +10 % at tt 27 C
 VCM_SWEEP = tuple(round(0.4 + 0.1 * i, 2) for i in range(9))   # 0.4 .. 1.2 V
+# delay / energy / offset against vcm: where a low-vcm topology (double-tail) may win; 1.125 V is
+# the top a 1.2 V NMOS-input latch still sees with its pair in saturation at ss
+VCM_POINTS = (0.65, 0.7, 0.8, 0.9, 1.0, 1.125)   # V
+VCM_CORNERS = ("tt", "ss")
+VCM_RUNS = 40                                     # Monte Carlo runs per (vcm, corner)
 CIN_FREQ = 100e6                      # Hz, small-signal frequency of the capacitance bench
 FCLK_SWEEP = (0.25e9, 0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 1.75e9, 2.0e9, 2.5e9, 3.0e9)
 FMAX_CYCLES = 6                       # clock cycles per clock-rate run (first one not judged)
@@ -174,10 +182,6 @@ def latch_info(comp: L.Comparator, view: str, netlist: Path | None, jobs: int,
     rng = f"+-{c.vd * 1e3:g} mV decisions right within the evaluation half period, {step:g} V steps"
     rows += [_row(blk, "vcm_min", "tt", view, VCM_SWEEP[lo], "V", rng),
              _row(blk, "vcm_max", "tt", view, VCM_SWEEP[hi], "V", rng)]
-    for v, x, good in zip(VCM_SWEEP, dl, ok):
-        if good:
-            rows.append(_row(blk, f"delay_10mV_vcm{v:g}", "tt", view, x * 1e12, "ps",
-                             "datasheet delay bench at this input common mode"))
     raw["vcm"] = {"vcm": list(VCM_SWEEP), "delay_ps": [x * 1e12 for x in dl], "ok": ok}
     # input capacitance
     r = res["cin"]
@@ -203,6 +207,86 @@ def latch_info(comp: L.Comparator, view: str, netlist: Path | None, jobs: int,
                      f"{c.tedge * 1e12:g} ps edges, {c.cload * 1e15:g} fF loads{fail}"))
     raw["fmax"] = {f"{f:g}": why[f] for f in FCLK_SWEEP}
     return rows, raw
+
+
+def vcm_sweep(comp: L.Comparator, view: str, netlist: Path | None, jobs: int,
+              vcms=VCM_POINTS, corners=VCM_CORNERS, runs: int = VCM_RUNS, seed: int = 1,
+              out: Path = OUT) -> tuple[list[results.Row], dict]:
+    """Delay at +-10 mV (worse polarity), energy per decision and offset sigma (mismatch Monte
+    Carlo, `runs` runs) of any Comparator at each input common mode of `vcms` and corner of
+    `corners`: the spec benches (latch_tran / latch_mc decks, sim/measures.py) with only vcm
+    changed. Rows <measure>_vcm<v>; a point that does not decide gives no delay/energy row
+    (raw records why)."""
+    c = L.conditions()
+    blk = comp.block
+    d = out / blk / view / "vcm_sweep"
+    dut = Path(netlist) if netlist else comp.write(d / f"{comp.cell().name}.spice")
+    tran, mc = {}, {}
+    for k in corners:
+        runs_k = [dict(name=f"v{i}{s}", vd=sign * c.vd, vcm=v, tstop=3 * c.period, rsrc=L.IDEAL_R,
+                       csrc=L.TINY_C, hold=False)
+                  for i, v in enumerate(vcms) for s, sign in (("p", 1), ("n", -1))]
+        tran[k] = L.render("latch_tran.cir.j2", d / f"tran_{k}" / "tran.cir", runs=runs_k,
+                           **L._base(c, k, dut, seed, comp=comp))
+        for i, v in enumerate(vcms):
+            mc[(k, i)] = L.offset_decks(replace(c, vcm=v), k, dut, runs, seed,
+                                        d / f"mc_{k}_{i}", comp=comp)
+    decks = list(tran.values()) + [x for g in mc.values() for x in g]
+    res = dict(zip(decks, run_many(decks, jobs=jobs)))
+    rows: list[results.Row] = []
+    raw: dict = {"vcm": list(vcms), "corners": {}}
+    note = (f"+-{c.vd * 1e3:g} mV, other conditions as the spec (sim/info.vcm_sweep; "
+            f"{CMD} --vcm-sweep)")
+    for k in corners:
+        rk = raw["corners"][k] = {"delay_ps": [], "energy_fJ": [], "offset_mV": [], "why": []}
+        for i, v in enumerate(vcms):
+            why = ""
+            try:
+                w = {s: read_wrdata(tran[k].parent / f"v{i}{s}.txt") for s in "pn"}
+                dl = max(L.run_delay(w["p"], c, True, 2, f"vcm {v}"),
+                         L.run_delay(w["n"], c, False, 2, f"vcm {v}"))
+                en = L.run_energy(w["p"], c)
+                rows += [_row(blk, f"delay_10mV_vcm{v:g}", k, view, dl * 1e12, "ps", note),
+                         _row(blk, f"energy_vcm{v:g}", k, view, en * 1e15, "fJ", note)]
+            except SimError as e:
+                dl = en = math.nan
+                why = str(e)[-160:]
+            try:
+                offs = np.concatenate([L.mc_offsets(res[x], str(x)) for x in mc[(k, i)]])
+                sg, lo, hi = M.sigma_ci(offs)
+                rows.append(_row(blk, f"offset_sigma_vcm{v:g}", k, view, sg * 1e3, "mV",
+                                 f"{offs.size} runs ({k}_mm), 95 % CI {lo * 1e3:.2f}..{hi * 1e3:.2f}"
+                                 f" mV; {note}"))
+            except (SimError, M.MeasureError) as e:
+                sg = math.nan
+                why += " " + str(e)[-160:]
+            rk["delay_ps"].append(dl * 1e12)
+            rk["energy_fJ"].append(en * 1e15)
+            rk["offset_mV"].append(sg * 1e3)
+            rk["why"].append(why.strip())
+    return rows, raw
+
+
+def plot_vcm_sweep(raws: dict[str, dict], path: Path) -> None:
+    """Delay, energy and offset against vcm: one line per (comparator, corner); raws maps a
+    comparator's title to its vcm_sweep raw dict (several comparators side by side)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, 3, figsize=(13, 4))
+    for name, raw in raws.items():
+        for k, rk in raw["corners"].items():
+            for ax, key in zip(axs, ("delay_ps", "energy_fJ", "offset_mV")):
+                ax.plot(raw["vcm"], rk[key], "o-", label=f"{name} {k}")
+    for ax, lab in zip(axs, ("delay at 10 mV (ps)", "energy per decision (fJ)",
+                             "offset sigma (mV)")):
+        ax.set(xlabel="input common mode (V)", ylabel=lab)
+        ax.grid(True)
+    axs[0].legend(fontsize=7)
+    fig.suptitle("against input common mode (schematic)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
 
 
 # ---- sample-and-hold ----------------------------------------------------------------------
@@ -325,12 +409,33 @@ def main(argv=None) -> int:
     ap.add_argument("--view", choices=specmod.VIEWS, default="schematic")
     ap.add_argument("--netlist", type=Path)
     ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap.add_argument("--vcm-sweep", action="store_true", help="only the delay/energy/offset "
+                    f"against vcm sweep ({', '.join(f'{v:g}' for v in VCM_POINTS)} V at "
+                    f"{', '.join(VCM_CORNERS)}) of the comparator(s)")
+    ap.add_argument("--vcm-runs", type=int, default=VCM_RUNS)
     a = ap.parse_args(argv)
     if a.view == "extracted" and not a.netlist:
         ap.error("--view extracted needs --netlist")
     names = list(L.COMPARATORS) + ["sh"] if a.block == "all" else [a.block]
     t0 = time.time()
     OUT.mkdir(parents=True, exist_ok=True)
+    if a.vcm_sweep:
+        comps = [n for n in names if n in L.COMPARATORS]
+        if not comps:
+            ap.error("--vcm-sweep: no comparator among the blocks")
+        for n in comps:
+            rows, raw = vcm_sweep(L.COMPARATORS[n], a.view, a.netlist, a.jobs, runs=a.vcm_runs)
+            (OUT / f"{n}_{a.view}_vcm_sweep.json").write_text(json.dumps(raw, indent=1, default=float))
+            plot_vcm_sweep({n: raw}, OUT / f"{n}_vcm_sweep.png")
+            results.record(f"info_{n}_{a.view}_vcm", rows)
+            for r in rows:
+                print(f"{r.block:10} {r.measure:26} {r.corner:3} {r.value:10.4g} {r.unit}")
+        # side by side, every comparator swept so far (the datasheet's comparison figure)
+        done = {L.COMPARATORS[m].title or m: json.loads(f.read_text()) for m in L.COMPARATORS
+                if (f := OUT / f"{m}_{a.view}_vcm_sweep.json").exists()}
+        plot_vcm_sweep(done, OUT / f"comparators_{a.view}_vcm_sweep.png")
+        print(f"vcm sweep done in {time.time() - t0:.0f} s")
+        return 0
     for n in names:
         if n == "sh":
             from .. import blocks

@@ -24,6 +24,7 @@ import jinja2
 import numpy as np
 
 from .. import results, spec as specmod
+from ..cells.doubletail import SIZED as DT_SIZED, doubletail
 from ..cells.strongarm import SEED001, SIZED, StrongArmParams, strongarm
 from ..pdk import spice_lib
 from ..writers import spice
@@ -135,12 +136,18 @@ class Comparator:
 
     block: spec block of its rows ("latch", "doubletail", "latch_trim"); factory(params,
     layout=False) returns its Cell; ties: extra pins -> bench net ("vdd" or "0"), e.g. trim bits;
-    ref_params: a reference design (seed 001) run once at its own conditions, or None."""
+    ref_params: a reference design (seed 001) run once at its own conditions, or None;
+    title: its name in plots and tables; supply_groups: (device, group) pairs whose vdd
+    current the sizing sweep (sim/latch_sweep.py) measures on its own; reset_nodes: (internal
+    node, level "vdd" or "0") the sweep checks at the end of the reset phase."""
     block: str
     factory: Callable
     params: object
     ties: tuple[tuple[str, str], ...] = ()
     ref_params: object = None
+    title: str = ""
+    supply_groups: tuple[tuple[str, str], ...] = ()
+    reset_nodes: tuple[tuple[str, str], ...] = ()
 
     def cell(self, params=None):
         return self.factory(params if params is not None else self.params, layout=False)
@@ -170,9 +177,18 @@ class Comparator:
         return path
 
 
-STRONGARM = Comparator("latch", strongarm, SIZED, ref_params=SEED001)
+STRONGARM = Comparator("latch", strongarm, SIZED, ref_params=SEED001, title="StrongARM latch",
+                       supply_groups=(("MPRE1", "prel"), ("MPRE2", "prel"), ("MPRE3", "prex"),
+                                      ("MPRE4", "prex"), ("MLP", "lat"), ("MLN", "lat"),
+                                      ("MOPP", "inv"), ("MONP", "inv")),
+                       reset_nodes=(("lp", "vdd"), ("ln", "vdd"), ("xp", "vdd"), ("xn", "vdd")))
+DOUBLETAIL = Comparator("doubletail", doubletail, DT_SIZED, title="double-tail latch",
+                        supply_groups=(("MPREP", "pre"), ("MPREN", "pre"), ("MTAIL2", "lat"),
+                                       ("MCKP", "ck"), ("MB1PP", "buf"), ("MB1NP", "buf"),
+                                       ("MB2PP", "buf"), ("MB2NP", "buf")),
+                        reset_nodes=(("fp", "vdd"), ("fn", "vdd"), ("lp", "0"), ("ln", "0")))
 # Every comparator the benches serve, by spec block (a new latch adds one line here).
-COMPARATORS: dict[str, Comparator] = {"latch": STRONGARM}
+COMPARATORS: dict[str, Comparator] = {"latch": STRONGARM, "doubletail": DOUBLETAIL}
 
 
 def write_dut(params: StrongArmParams, path: Path) -> Path:
@@ -540,7 +556,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                        if set(only) != set(EXTRACTED_BENCHES if ext else BENCHES)
                        else rows, spec)
     if plots:
-        _plots(out, tr, offsets, c)
+        _plots(out, tr, offsets, c, comp.title or blk)
     print(f"{blk} benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
     return rows
 
@@ -562,7 +578,7 @@ def _merge_old(rows: list, view: str, block: str = "latch") -> list:
     return old + rows
 
 
-def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
+def _plots(out: Path, tr: dict, offsets: dict, c: Cond, title: str = "StrongARM latch") -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -574,7 +590,7 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
             vd, dl = m["sweep"]
             ax.semilogx(vd * 1e3, dl * 1e12, "o-", label=k)
         ax.set(xlabel="input difference (mV)", ylabel="clock-to-output delay (ps)",
-               title="StrongARM latch: delay vs input")
+               title=f"{title}: delay vs input")
         ax.grid(True, which="both")
         ax.legend()
         fig.savefig(out / "delay_vs_input.png", dpi=120)
@@ -589,7 +605,7 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
             ax.plot(x, o.size * (edges[1] - edges[0]) / (sg * math.sqrt(2 * math.pi))
                     * np.exp(-0.5 * ((x - mu) / sg) ** 2), color=patches[0].get_facecolor()[:3],
                     label=f"{k}: Gaussian fit, mean {mu:.2f} mV")
-        ax.set(xlabel="input offset (mV)", ylabel="runs", title="offset, mismatch Monte Carlo")
+        ax.set(xlabel="input offset (mV)", ylabel="runs", title=f"{title}: offset, mismatch Monte Carlo")
         ax.legend()
         fig.savefig(out / "offset_hist.png", dpi=120)
         plt.close(fig)
@@ -599,7 +615,7 @@ def _plots(out: Path, tr: dict, offsets: dict, c: Cond) -> None:
         t = x["time"] * 1e9
         for n in ("v(clk)", "v(outp)", "v(outn)"):
             ax.plot(t, x[n], label=n)
-        ax.set(xlabel="time (ns)", ylabel="V", title=f"decision, +{c.vd * 1e3:g} mV, tt")
+        ax.set(xlabel="time (ns)", ylabel="V", title=f"{title}: decision, +{c.vd * 1e3:g} mV, tt")
         ax.legend()
         fig.savefig(out / "decision_waveform.png", dpi=120)
         plt.close(fig)
