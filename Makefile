@@ -8,7 +8,7 @@ RUNS  ?= 40
 # every ngspice process count in the flow and the tests (sim/ngspice.default_jobs) follows J
 export SIM_JOBS := $(J)
 BUILD := build
-CELLS := strongarm bootstrap_sh
+CELLS := strongarm doubletail bootstrap_sh
 
 .PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
 
@@ -33,6 +33,7 @@ gen: toolcheck
 layout: gen
 	$(PY) -m signlatchport.cells.strongarm_layout
 	$(PY) -m signlatchport.cells.bootstrap_sh_layout
+	$(PY) -m signlatchport.cells.doubletail_layout
 
 # Hand-over: views equal the generators, LEF read-back, OpenROAD macro + pin access,
 # netgen and KLayout LVS, Verilog-A models and xschem benches (build/results/handover.json).
@@ -43,6 +44,7 @@ handover: gen
 # power and acquisition (sim/info.py); the seed-001 design at 1.8 V / 500 MHz (sim/reference.py).
 info: gen
 	$(PY) -m signlatchport.sim.info -j $(J)
+	$(PY) -m signlatchport.sim.info --vcm-sweep -j $(J)
 
 reference: gen
 	$(PY) -m signlatchport.sim.reference -j $(J)
@@ -72,10 +74,12 @@ pex: gen
 
 sim: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --runs $(RUNS) -j $(J)
+	$(PY) -m signlatchport.sim.latch --block doubletail --view schematic --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view schematic -j $(J)
 
 sim-pex: pex
 	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
+	$(PY) -m signlatchport.sim.latch --block doubletail --view extracted --netlist $(BUILD)/checks/doubletail/pex/doubletail.pex.spice --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view extracted --full --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
 
 attribution: pex
@@ -83,6 +87,7 @@ attribution: pex
 
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)
+	$(PY) -m signlatchport.sim.latch --block doubletail --view schematic --only offset --runs 500 -j $(J)
 
 check-spec: venv
 	$(PY) -m signlatchport.results

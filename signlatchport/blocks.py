@@ -64,6 +64,11 @@ def _latch_schematic() -> Cell:
     return strongarm(SIZED, layout=False)
 
 
+def _doubletail_schematic() -> Cell:
+    from .cells.doubletail import SIZED, doubletail
+    return doubletail(SIZED, layout=False)
+
+
 def _sh_schematic() -> Cell:
     from .cells.bootstrap_sh import ShParams, bootstrap_sh_netlist
     return bootstrap_sh_netlist(ShParams())
@@ -77,6 +82,16 @@ register(Block("latch", "strongarm", "StrongARM latch comparator", "comparator",
                  "latch/schematic/offset_hist.png"),
                 ("Decision waveform (schematic, tt, +10 mV)",
                  "latch/schematic/decision_waveform.png"))))
+register(Block("doubletail", "doubletail", "Double-tail latch comparator", "comparator",
+               _doubletail_schematic, "strongarm_va", ("t0", "tau", "vfs"),
+               (("Delay against input difference (schematic, tt/ss/ff)",
+                 "latch/doubletail/schematic/delay_vs_input.png"),
+                ("Offset histogram with Gaussian fit (Monte Carlo, schematic)",
+                 "latch/doubletail/schematic/offset_hist.png"),
+                ("Decision waveform (schematic, tt, +10 mV)",
+                 "latch/doubletail/schematic/decision_waveform.png"),
+                ("Delay, energy and offset against vcm, both latches (schematic, tt/ss)",
+                 "info/comparators_schematic_vcm_sweep.png"))))
 register(Block("sh", "bootstrap_sh", "Bootstrapped sample-and-hold", "sh", _sh_schematic,
                "bootstrap_sw_va", ("ron0", "k", "k2", "chold"),
                (("Switch Ron against input (schematic)", "sh/schematic_ron.png"),

@@ -21,10 +21,13 @@ def _cell(block: str):
     if block == "strongarm":
         from signlatchport.cells.strongarm import SIZED, strongarm
         return strongarm(SIZED)
+    if block == "doubletail":
+        from signlatchport.cells.doubletail import SIZED, doubletail
+        return doubletail(SIZED)
     if block == "bootstrap_sh":
         from signlatchport.cells.bootstrap_sh import bootstrap_sh
         return bootstrap_sh()
-    raise KeyError(f"signoff: unknown block '{block}' (known: strongarm, bootstrap_sh)")
+    raise KeyError(f"signoff: unknown block '{block}' (known: strongarm, doubletail, bootstrap_sh)")
 
 
 def sign_off(cell, out: Path, jobs: int) -> dict:

@@ -124,6 +124,27 @@ def _plan(dv: dict, x_c: float) -> tuple[list[dict], list[dict]]:
     return rows[0], rows[1]
 
 
+def lvtn_row(b: Builder, row: dict, y0: float, y1: float) -> None:
+    """lvtn over the lvt islands of one row (y0..y1 its diffusion span): each run of adjacent
+    lvt islands (no other island between) under one rectangle, so no lvtn gap narrower than
+    lvtn.2 is left between them; a non-lvt island keeps lvtn.3a from the rectangle's edge."""
+    ev = R.LVTN_ENC_GATE
+    spans = []
+    for u in row.values():
+        isl = u["isl"]
+        x0, x1 = (isl["x0"], isl["x1"]) if not u["mx"] else (-isl["x1"], -isl["x0"])
+        spans.append((x0, x1, u["dev"].model.endswith("lvt")))
+    spans.sort()
+    run: list = []
+    for x0, x1, lvt in spans + [(None, None, False)]:
+        if lvt:
+            run.append((x0, x1))
+            continue
+        if run:
+            b.rect("lvtn", run[0][0] - ev, y0 - ev, run[-1][1] + ev, y1 + ev)
+            run = []
+
+
 def build(cell: Cell, p) -> Cell:
     """Return `cell` (schematic devices) drawn: devices split for layout (split_for_layout),
     shapes, labels, pins with rects, boundary."""
@@ -224,11 +245,7 @@ def build(cell: Cell, p) -> Cell:
     x_rn = min(x["x0"] for x in plan_n)
     b.rect("nsdm", x_rn - e, r2top + e, -x_rn + e, ytn + e)
     b.rect("npc", x_rn, ytn + GAP_N - R.NPC_ENC_PLICON, -x_rn, ytn + GAP_N + R.LICON_SIZE + R.NPC_ENC_PLICON)
-    for name, u in upper.items():
-        if u["dev"].model.endswith("lvt"):
-            isl = u["isl"]
-            x0, x1 = (isl["x0"], isl["x1"]) if not u["mx"] else (-isl["x1"], -isl["x0"])
-            b.rect("lvtn", x0 - ev, _s(ytn - u["wf"]) - ev, x1 + ev, ytn + ev)
+    lvtn_row(b, upper, _s(ytn - wn), ytn)
     row_n = dict(upper)
     upper.clear()
 
@@ -301,14 +318,7 @@ def build(cell: Cell, p) -> Cell:
     x_rp = min(x["x0"] for x in plan_p)
     b.rect("psdm", x_rp - e, yp0 - e, -x_rp + e, yp0 + wp + e)
     b.rect("npc", x_rp, yp0 - GAP_P - R.LICON_SIZE - R.NPC_ENC_PLICON, -x_rp, yp0 - GAP_P + R.NPC_ENC_PLICON)
-    if all(u["dev"].model.endswith("lvt") for u in upper.values()):
-        b.rect("lvtn", x_rp - ev, yp0 - ev, -x_rp + ev, yp0 + wp + ev)
-    else:
-        for u in upper.values():
-            if u["dev"].model.endswith("lvt"):
-                isl = u["isl"]
-                x0, x1 = (isl["x0"], isl["x1"]) if not u["mx"] else (-isl["x1"], -isl["x0"])
-                b.rect("lvtn", x0 - ev, yp0 - ev, x1 + ev, yp0 + u["wf"] + ev)
+    lvtn_row(b, upper, yp0, _s(yp0 + wp))
     row_p = dict(upper)
     ptop = _s(yp0 + wp)
     y_vd0 = _s(ptop + DT)

@@ -35,6 +35,8 @@ GUARDED = ("ndiff", "pdiff", "dnwell_diff")
 BLOCK_RINGS: dict[str, tuple[tuple[str, str], ...]] = {
     # p+ ring (vss) around every NMOS; n+ ring (vdd, in the nwell) around every PMOS
     "strongarm": (("ptap", "ndiff"), ("ntap", "pdiff")),
+    # double-tail: the same two rings (p+ around every NMOS, n+ in the nwell around every PMOS)
+    "doubletail": (("ptap", "ndiff"), ("ntap", "pdiff")),
     # p+ ring (vss) around the whole transistor row; n+ ring (vdd) around the deep n-well
     # (isolated p-well of the switch devices). The PMOS groups have n+ strips, not rings.
     "bootstrap_sh": (("ptap", "ndiff"), ("ntap", "dnwell_diff")),

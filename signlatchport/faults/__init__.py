@@ -48,12 +48,18 @@ def _latch() -> Block:
                  lambda p: strongarm(p, layout=False), lambda: SIZED)
 
 
+def _doubletail() -> Block:
+    from ..cells.doubletail import SIZED, doubletail
+    return Block("doubletail", "doubletail", lambda: doubletail(SIZED),
+                 lambda p: doubletail(p, layout=False), lambda: SIZED)
+
+
 def _sh() -> Block:
     from ..cells.bootstrap_sh import ShParams, bootstrap_sh, bootstrap_sh_netlist
     return Block("sh", "bootstrap_sh", bootstrap_sh, bootstrap_sh_netlist, ShParams)
 
 
-BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh}
+BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh, "doubletail": _doubletail}
 
 
 @dataclass(frozen=True)
@@ -207,11 +213,12 @@ def _simulate(f: Fault, b: Block, netlist: Path, out: Path, corner: str) -> dict
     """The schematic spec measures the fault's spec checks need, at one corner."""
     want = {c.split(":")[1] for c in f.caught_by if c.startswith("spec:")}
     vals: dict[str, float] = {}
-    if b.name == "latch":
-        from ..sim import latch
+    from ..sim import latch
+    if b.name in latch.COMPARATORS:
         if want - {"offset_mean"}:
-            raise FaultError(f"fault {f.name}: latch spec checks {sorted(want)}: only offset_mean")
-        vals["offset_mean"] = latch.systematic_offset(netlist, corner, out) * 1e3
+            raise FaultError(f"fault {f.name}: {b.name} spec checks {sorted(want)}: only offset_mean")
+        vals["offset_mean"] = latch.systematic_offset(netlist, corner, out,
+                                                      latch.COMPARATORS[b.name]) * 1e3
     elif b.name == "sh":
         from ..sim import sh
         rows, _ = sh.run(netlist, "schematic", [corner], 2, plots=False, tag=f"_fault_{f.name}",

@@ -425,7 +425,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     t_start = time.time()
     spec = specmod.load()
     c = conditions(spec)
-    out = Path(out) / view
+    out = Path(out) / view if blk == "latch" else Path(out) / blk / view   # latch: its old place
     dut = Path(netlist) if netlist else comp.write(out / f"{comp.cell().name}.spice")
     if not dut.exists():
         raise FileNotFoundError(f"{blk} bench: netlist {dut} not found")

@@ -11,7 +11,8 @@ Each candidate x corner is one ngspice process (parse once, four transients): +1
 -10 mV for delay/energy/reset, +10 mV behind the kickback source, and clock held high for the
 static current. Supply current is split per device group (Comparator.supply_groups) by 0 V
 sources inside a bench copy of the subckt (bench only); energy is also split by clock phase
-(precharge = clk low, eval = clk high). The reset check reads the outputs (must be low) and
+(precharge = clk low, eval = clk high); `loser` is the losing output's peak in the third
+evaluation (a double decision above vdd/2). The reset check reads the outputs (must be low) and
 Comparator.reset_nodes just before the next clock edge. Scratch decks go to build/sweep_size/.
 Prints one line per run.
 """
@@ -54,8 +55,15 @@ def split_dut(comp: Comparator, p) -> str:
     return "\n".join(out) + "\n"
 
 
+def reset_nodes(comp: Comparator, p) -> list[tuple[str, str]]:
+    """comp.reset_nodes that exist in the cell with these params."""
+    nets = set(comp.cell(p).net_use())
+    return [(n, lvl) for n, lvl in comp.reset_nodes if n in nets]
+
+
 def deck(comp: Comparator, p, corner: str, d: Path, c: Cond) -> Path:
     d.mkdir(parents=True, exist_ok=True)
+    (d / "nodes.txt").write_text(" ".join(f"{n}:{lvl}" for n, lvl in reset_nodes(comp, p)))
     (d / "dut.spice").write_text(split_dut(comp, p))
     cur = ["isup"] + [f"i{g}" for g in groups(comp)]
     T, tr = c.period, c.trise
@@ -71,7 +79,7 @@ def deck(comp: Comparator, p, corner: str, d: Path, c: Cond) -> Path:
             f"cloadp outp 0 {c.cload}", f"cloadn outn 0 {c.cload}",
             ".control", "set wr_singlescale", "set wr_vecnames"]
     vec = ("v(clk) v(inp) v(inn) v(outp) v(outn) "
-           + " ".join(f"v(xdut.{n})" for n, _ in comp.reset_nodes) + " " + " ".join(cur))
+           + " ".join(f"v(xdut.{n})" for n, _ in reset_nodes(comp, p)) + " " + " ".join(cur))
     for name, vd, r, cs in runs:
         hold = name == "leak"  # clock held high after its first rising edge
         per = f"1 2" if hold else f"{T / 2 - tr} {T}"
@@ -101,6 +109,9 @@ def measure(comp: Comparator, d: Path, c: Cond) -> dict:
         except M.MeasureError as e:
             out[f"d_{name}"] = float("nan")
             out["err"] = str(e)[:60]
+        lose = x["v(outn)" if pos else "v(outp)"]     # losing output's peak, 3rd evaluation
+        hi = (t >= 2.5 * T) & (t <= 3 * T)
+        out["lose_peak"] = max(out.get("lose_peak", 0.0), float(np.max(lose[hi])) * 1e3)
         for k in cur:
             out[f"e_{k}_{name}"] = M.energy_per_decision(t, x[k], v, T, T, 2) * 1e15
         # by phase: precharge (clk low) [T, 1.5T] + [2T, 2.5T]; eval the other halves
@@ -111,8 +122,9 @@ def measure(comp: Comparator, d: Path, c: Cond) -> dict:
         at = 2.5 * T - 0.02e-9
         out.setdefault("reset", 0.0)
         res = [M.value_at(t, x[n], at) for n in ("v(outp)", "v(outn)")]
+        nodes = [q.split(":") for q in (d / "nodes.txt").read_text().split()]
         res += [abs((v if lvl == "vdd" else 0.0) - M.value_at(t, x[f"v(xdut.{n})"], at))
-                for n, lvl in comp.reset_nodes]
+                for n, lvl in nodes]
         out["reset"] = max(out["reset"], max(res) * 1e3)
     x = read_wrdata(d / "leak.txt")
     t = x["time"]
@@ -175,7 +187,7 @@ def main(argv=None) -> int:
         print(f"{tag:40} {k} d {m['d_p10']:4.0f} {m['d_n10']:4.0f} E {m['e_isup_p10']:5.1f} "
               f"[clk-lo {m['e_pre_p10']:5.1f} hi {m['e_eval_p10']:5.1f}] ({split}) "
               f"kick {m['kick']:4.1f} leak {m['l_isup']:7.1f} nA ({lsplit}) "
-              f"reset {m['reset']:4.0f} {m.get('err', '')}", flush=True)
+              f"reset {m['reset']:4.0f} loser {m['lose_peak']:4.0f} mV {m.get('err', '')}", flush=True)
     return 0
 
 
