@@ -65,6 +65,25 @@ def set_va_defaults(module: str, values: dict[str, float], path: Path | None = N
     return atomic_write(path, "\n".join(text) + "\n")
 
 
+VA_VALUES = HDL / "va_values.json"   # cell -> calibrated values, for a block that reuses
+#                                      another block's model (its defaults are the owner's)
+
+
+def va_values(cell: str, path: Path = VA_VALUES) -> dict[str, float] | None:
+    """The calibrated model values of `cell` (make va-cal), or None (the module's defaults)."""
+    import json
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text()).get(cell)
+
+
+def set_va_values(cell: str, values: dict[str, float], path: Path = VA_VALUES) -> Path:
+    import json
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    data[cell] = {k: float(f"{v:.4g}") for k, v in values.items()}
+    return atomic_write(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
 def va_wrapper(cell, module: str, params: dict[str, float] | None = None) -> str:
     """Subcircuit <cell> (same pins) holding the Verilog-A model; params override defaults."""
     pins = " ".join(p.name for p in cell.pins)
@@ -136,7 +155,7 @@ def write_block(b: blocks.Block, out: Path) -> list[Path]:
     if b.va_module:
         src = HDL / f"{b.va_module}.va"
         files.append(atomic_write(d / f"{b.va_module}.va", src.read_text()))
-        wrap = va_wrapper(cell, b.va_module)
+        wrap = va_wrapper(cell, b.va_module, va_values(cell.name))
         files.append(atomic_write(d / f"{cell.name}_va.spice", wrap))
         files.append(atomic_write(d / f"{cell.name}_va.sym",
                                   symbol(cell, wrap, f"{cell.name}: {b.title} (Verilog-A model)")))

@@ -72,6 +72,8 @@ def test_proposed_sizing_against_spec_by_analysis():
     for ln in spec.lines:
         if ln.unit in ("count", "bool"):
             continue  # sign-off lines (DRC/LVS) have no hand-analysis prediction
+        if ln.block not in ("latch", "sh"):
+            continue  # blocks without a hand analysis (doubletail: measured only)
         preds = lp if ln.block == "latch" else sp
         for corner in ln.corners:
             key = ln.measure if corner == "tt" else f"{ln.measure}@{corner}"

@@ -216,3 +216,17 @@ def test_vcm_sweep_is_generic(tmp_path):
             assert (f"{m}_vcm{v}", "tt") in got, (m, v, sorted(got))
     d = raw["corners"]["tt"]["delay_ps"]
     assert d[0] > d[1] > 0
+
+
+def test_verilog_a_model_matches_transistors(tmp_path):
+    """The reused StrongARM Verilog-A model with the double-tail's own calibrated values
+    (hdl/va_values.json, `make va-cal`) against the double-tail's transistor netlist on the
+    same delay bench: within 3 % at 10 and 300 mV, 5 % at 30 mV (tests/test_handover.py's
+    tolerances)."""
+    from signlatchport import blocks, views
+    from signlatchport.handover import benches
+    assert views.va_values("doubletail"), "no calibrated values for doubletail: run make va-cal"
+    tr, va = benches.comparator_delays(blocks.BLOCKS["doubletail"], tmp_path, default_jobs())
+    for dv in (0.01, 0.3):
+        assert abs(va[dv] / tr[dv] - 1) <= 0.03, (dv, va[dv], tr[dv])
+    assert abs(va[0.03] / tr[0.03] - 1) <= 0.05, (va[0.03], tr[0.03])

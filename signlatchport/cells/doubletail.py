@@ -63,11 +63,15 @@ class DoubleTailParams:
     l_pre: float = 0.35      # um, kit minimum for pfet_01v8_lvt
     pre_model: str = PLVT
     # Coupling NMOS (gate fp/fn, drain lp/ln): hold lp/ln low in reset and while fp/fn are
-    # high. lvt: with nfet_01v8 (Vt ~0.77 V at L 0.15) they let go early and the decision came
-    # from a smaller fp/fn difference (1096 vs 906 ps with the early weak latch, sweep a).
-    # 1.0 um: 0.6 um let lp/ln rise together before fp/fn separated (double decision, sweep g);
-    # 2.0 um +28 ps and +4 fJ (sweep f).
-    w_r: float = 1.0         # um
+    # high, and hand the fp/fn difference to the latch. lvt: with nfet_01v8 (Vt ~0.77 V at
+    # L 0.15) they let go early and the decision came from a smaller fp/fn difference (1096 vs
+    # 906 ps with the early weak latch, sweep a). Their width sets how strongly the fp/fn
+    # difference drives the latch, so how much of the latch devices' mismatch reaches the
+    # input: w_r 1 / 2 / 3 / 4 um: offset 5.95 / 4.75 / 4.40 / 4.19 mV (40 runs, sweeps o/r/s),
+    # delay 455 / 469 / 490 / 512 ps, energy 115 / 123 / 130 / 137 fJ (tt, sweeps j/t). 4 um:
+    # the offset line (4 mV) is the block's accuracy; the delay and energy lines fail at every
+    # width (docs/doubletail.md). Longer L is worse (L 0.5: 8.54 mV, sweep p: less drive).
+    w_r: float = 4.0         # um, two fingers of 2 um in the layout
     l_r: float = 0.15        # um
     r_model: str = NLVT
     # Latch cross-coupled NMOS (sources on vss). lvt: the regular NMOS does not conduct below

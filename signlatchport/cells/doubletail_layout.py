@@ -302,13 +302,9 @@ def build(cell: Cell, p) -> Cell:
     ch["fn"].append(X_V)
     ch.setdefault("clk", []).append(0.0)
     pref = ["outp", "outn", "lpb", "lnb", "fp", "fn", "lp", "ln", "clk", "clkb", "tail2"]
-    order, below = channel_order(sides["N"], sides["P"], [k for k in pref if k in ch])
-    # twins share their constraints (mirrored routes: the same track height)
-    for a_, c_ in (("fp", "fn"), ("lpb", "lnb"), ("outp", "outn")):
-        below[a_] = below[c_] = {SWAP.get(n, n) for n in below[a_] | below[c_]} | below[a_] | below[c_]
-        below[a_] -= {a_, c_}
-        below[c_] -= {a_, c_}
-    order, _ = channel_order([], [], order)
+    # twins (fp|fn, lpb|lnb, outp|outn: one per half) share one track height
+    order, below = channel_order(sides["N"], sides["P"], [k for k in pref if k in ch],
+                                 twins=(("fp", "fn"), ("lpb", "lnb"), ("outp", "outn")), swap=SWAP)
     ch = {k: ch[k] for k in order}
     b.channel(_s(ytn + GAP_N + HW - CH_MARGIN), ch, pairs=[("lp", "ln")], below=below)
     t = b.track_y

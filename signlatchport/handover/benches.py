@@ -32,14 +32,15 @@ VIN_RON_V = tuple(round(0.2 * i, 2) for i in range(7))
 DV_RON_V = 0.01
 
 
-def latch_delay_deck(dut: Path, folder: Path) -> Path:
-    """The datasheet's transient bench (3 clock periods per run) at +-DV_DELAY_V."""
+def latch_delay_deck(dut: Path, folder: Path, comp: "L.Comparator | None" = None) -> Path:
+    """The datasheet's transient bench (3 clock periods per run) at +-DV_DELAY_V on the
+    comparator `comp` (sim/latch.COMPARATORS; default the StrongARM)."""
     c = L.conditions()
     runs = [dict(name=f"{s}{round(dv * 1e3)}", vd=sign * dv, tstop=3 * c.period, rsrc=L.IDEAL_R,
                  csrc=L.TINY_C, hold=False)
             for dv in DV_DELAY_V for s, sign in (("p", 1), ("n", -1))]
     return L.render("latch_tran.cir.j2", folder / "tran.cir", runs=runs,
-                    **L._base(c, "tt", Path(dut), 1))
+                    **L._base(c, "tt", Path(dut), 1, comp=comp or L.STRONGARM))
 
 
 def latch_delays(deck: Path) -> dict[float, float]:
@@ -185,8 +186,10 @@ def va_wrappers(out: Path, params: dict[str, dict[str, float]] | None = None) ->
     paths = {}
     for b in blocks.BLOCKS.values():
         if b.va_module:
+            from ..views import va_values
             paths[b.cell] = _write(out, f"{b.cell}.spice",
-                                   va_wrapper(b.drawn(), b.va_module, params.get(b.cell)))
+                                   va_wrapper(b.drawn(), b.va_module,
+                                              params.get(b.cell) or va_values(b.cell)))
     tools.load_all_va(out)
     return paths
 
@@ -217,7 +220,39 @@ def calibrate(build: Path = tools.BUILD, jobs: int = 2) -> dict[str, dict[str, f
     m = latch_delays(deck)
     e_t0, e_tau = fit_delay(m[0.01] - tr_delay[0.01], m[0.3] - tr_delay[0.3], vdd)
     latch["t0"], latch["tau"] = t0 - e_t0, tau - e_tau
-    return {"strongarm": latch, "bootstrap_sh": sw}
+    out = {"strongarm": latch, "bootstrap_sh": sw}
+    for b in blocks.BLOCKS.values():   # the other comparators (their own values of a model)
+        if b.kind == "comparator" and b.va_module and b.cell not in out:
+            out[b.cell] = calibrate_comparator(b, build, jobs)
+    return out
+
+
+def comparator_delays(b: blocks.Block, build: Path, jobs: int,
+                      params: dict[str, float] | None = None) -> tuple[dict, dict]:
+    """(transistor, Verilog-A) delays (ps) of a comparator block on the same deck: its
+    schematic netlist, and its model wrapper (committed values unless `params`)."""
+    comp = L.COMPARATORS[b.name]
+    tr = build / f"run_tr_{b.cell}"
+    net = tr / f"{b.cell}.spice"
+    spice.write(b.schematic_cell(), net)
+    va = va_wrappers(build / f"va_{b.cell}", {b.cell: params} if params else None)
+    decks = [latch_delay_deck(net, tr / "delay", comp),
+             latch_delay_deck(va[b.cell], build / f"va_{b.cell}", comp)]
+    run_many(decks, jobs=jobs, progress=False)
+    return latch_delays(decks[0]), latch_delays(decks[1])
+
+
+def calibrate_comparator(b: blocks.Block, build: Path, jobs: int) -> dict[str, float]:
+    """t0, tau, vfs of the comparator model for block b, fitted as the StrongARM's (delay law
+    through 10 and 300 mV, one correction by the model's own residuals)."""
+    vdd = L.conditions().vdd
+    tr, _ = comparator_delays(b, build, jobs)
+    t0, tau = fit_delay(tr[0.01], tr[0.3], vdd)
+    vals = {"t0": t0, "tau": tau, "vfs": vdd}
+    _, m = comparator_delays(b, build, jobs, vals)
+    e_t0, e_tau = fit_delay(m[0.01] - tr[0.01], m[0.3] - tr[0.3], vdd)
+    vals["t0"], vals["tau"] = t0 - e_t0, tau - e_tau
+    return vals
 
 
 @dataclass

@@ -14,11 +14,22 @@ from . import benches
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m signlatchport.handover.calibrate")
     ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--cells", default="", help="comma list: calibrate only these comparator "
+                    "cells (default: every block)")
     a = ap.parse_args(argv)
-    pars = benches.calibrate(jobs=a.jobs)
+    only = [c for c in a.cells.split(",") if c]
+    bad = [c for c in only if blocks.by_cell(c).kind != "comparator"]
+    if bad:
+        ap.error(f"--cells: {bad} are not comparators")
+    pars = ({c: benches.calibrate_comparator(blocks.by_cell(c), benches.tools.BUILD, a.jobs)
+             for c in only} if only else benches.calibrate(jobs=a.jobs))
     for cell, values in pars.items():
         module = blocks.by_cell(cell).va_module
-        path = views.set_va_defaults(module, values)
+        if module == f"{cell}_va" or module not in {b.va_module for b in blocks.BLOCKS.values()
+                                                    if b.cell != cell}:
+            path = views.set_va_defaults(module, values)      # the model's own block
+        else:                                                  # a reused model: its own values
+            path = views.set_va_values(cell, values)
         print(f"va-cal: {path.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in values.items()))
     for p in views.write_all():
         pass

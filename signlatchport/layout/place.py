@@ -293,13 +293,16 @@ class Builder:
             for vx, vy, vn in sorted(self.v1, key=lambda v: abs(v[0] - c)):
                 if vn != net or vy != y or abs(vx - c) > 1.0:
                     continue
-                cand = [("met1", (vx - h, min(y, pin[1]), vx + h, max(y, pin[3]))),
-                        ("met1", (min(vx - h, c), pin[1], max(vx + h, c), pin[3]))]
-                if not any(la == lb and touch(ra, rb, R.M1_SPACE - 1e-6)
-                           for la, ra in cand for lb, rb, _ in others):
-                    for la, ra in cand:
-                        self.rect(la, *ra, net)
-                    return vx
+                # a jog at the pin level to the via's x, or straight up and a jog at the trunk
+                for cand in ([("met1", (vx - h, min(y, pin[1]), vx + h, max(y, pin[3]))),
+                              ("met1", (min(vx - h, c), pin[1], max(vx + h, c), pin[3]))],
+                             [("met1", (c - h, min(y, pin[1]), c + h, max(y, pin[3]))),
+                              ("met1", (min(vx, c) - 0.13, y - 0.16, max(vx, c) + 0.13, y + 0.16))]):
+                    if not any(la == lb and touch(ra, rb, R.M1_SPACE - 1e-6)
+                               for la, ra in cand for lb, rb, _ in others):
+                        for la, ra in cand:
+                            self.rect(la, *ra, net)
+                        return vx
             x = c
             cand = [("met1", (x - h, min(y, pin[1]), x + h, max(y, pin[3])))]
             hit = [(lb, rb, nb) for la, ra in cand for lb, rb, nb in others
@@ -397,17 +400,26 @@ def abba_columns(a: tuple[str, str], b: tuple[str, str], shared: str, nf: int,
 
 
 def channel_order(from_below: list[tuple[str, float]], from_above: list[tuple[str, float]],
-                  nets: list[str], clear: float = 0.36) -> tuple[list[str], dict[str, set[str]]]:
+                  nets: list[str], clear: float = 0.36, twins=(),
+                  swap: dict[str, str] | None = None) -> tuple[list[str], dict[str, set[str]]]:
     """Track order of a two-sided channel (vertical constraints): a stub coming up from below
     at x and one of another net coming down from above within `clear` of x cross unless the
-    lower pin's net has the lower track. Returns (nets in an order that respects every
-    constraint, keeping the given order where free; net -> nets that must lie below it) for
-    Builder.channel; DescriptionError names a cycle (no track order exists: move a pin)."""
+    lower pin's net has the lower track. twins: pairs (a, b) of mirrored nets that are to share
+    one track height (their constraints are joined, with the nets below seen through `swap`).
+    Returns (nets in an order that respects every constraint, keeping the given order where
+    free; net -> nets that must lie below it) for Builder.channel; DescriptionError names a
+    cycle (no track order exists: move a pin)."""
     below: dict[str, set[str]] = {n: set() for n in nets}
     for nb, xb in from_below:
         for na, xa in from_above:
             if na != nb and abs(xa - xb) < clear and na in below and nb in below:
                 below[na].add(nb)
+    sw = swap or {}
+    for a, c in twins:
+        if a in below and c in below:
+            u = below[a] | below[c]
+            u |= {sw.get(n, n) for n in u}
+            below[a] = below[c] = {n for n in u if n in below} - {a, c}
     order, done = [], set()
     while len(order) < len(nets):
         ready = [n for n in nets if n not in done and below[n] <= done]

@@ -87,3 +87,27 @@ pin = "inp"
 layer = "met3"
 length = 2000.0
 caught_by = ["antenna"]
+
+# ---- double-tail latch (issue 15): the same planted faults on the second comparator --------
+[[fault]]
+name = "doubletail_input_half_width"
+block = "doubletail"
+edit = "device_width"            # MINP at half its width (half its fingers)
+device = "MINP"
+factor = 0.5
+caught_by = ["spec:offset_mean"]
+
+[[fault]]
+name = "doubletail_outp_outn_short"
+block = "doubletail"
+edit = "short_pins"              # a met3 bar between the outp and outn pins
+pins = ["outp", "outn"]
+caught_by = ["lvs"]
+
+[[fault]]
+name = "doubletail_ring_gap"
+block = "doubletail"
+edit = "ring_gap"                # 0.9 um of tap and licon1 out of the p+ ring's left side
+ring = "ptap"
+length = 0.9
+caught_by = ["rings"]
