@@ -75,7 +75,9 @@ def test_every_measure_present(rows):
     line's corner in the short form); no seed-001 reference rows (the StrongARM's only)."""
     have = {(r.measure, r.corner) for r in rows}
     want = {(m, k) for m in ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage",
-                             "noise_sigma", "metastability_slope") for k in ("tt", "ss", "ff")}
+                             "metastability_slope") for k in ("tt", "ss", "ff")}
+    for k in ("tt", "ss", "ff"):   # a sigma, or the share of decisions still undecided
+        assert ("noise_sigma", k) in have or ("noise_undecided", k) in have, k
     want |= {(m, k) for m in ("offset_sigma", "offset_mc_mean")
              for k in latch.spec_corners(SPEC, "offset_sigma", "schematic", "doubletail")}
     want |= {("offset_mean", k) for k in latch.spec_corners(SPEC, "offset_mean", "schematic",

@@ -57,9 +57,11 @@ class DoubleTailParams:
     tail1_model: str = NMOS
     # fp/fn precharge PMOS (clk low). pfet_01v8_lvt: the regular PMOS (|Vt| ~ 1 V at ss -40 C)
     # left fp/fn 1.29 V short of vdd at the end of reset (sweep i, ss: no decision at all).
-    # Minimum width: its gate-drain charge lifts fp/fn above vdd at the clock edge (1.0 um:
-    # +0.2 V, ~70 ps before the integration starts); 0.42 um still resets within 12 mV (tt).
-    w_pre: float = 0.42      # um
+    # 1.0 um: in reset the input device on the high input (0.95 V in the 300 mV run) keeps
+    # charging tail1 from fp; at ss -40 C a 0.42 um precharge left fp at 0.81 V after the 2 ns
+    # reset, the latch was not reset and the +300 mV decision failed (bench tran_ss, p300).
+    # Cost: its gate charge lifts fp/fn above vdd at the clock edge (+0.2 V, sweep a).
+    w_pre: float = 1.0       # um
     l_pre: float = 0.35      # um, kit minimum for pfet_01v8_lvt
     pre_model: str = PLVT
     # Coupling NMOS (gate fp/fn, drain lp/ln): hold lp/ln low in reset and while fp/fn are

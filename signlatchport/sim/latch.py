@@ -522,8 +522,18 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
             f"{GLITCH_VD * 1e3:g} mV the losing output peaks at {m['glitch']:.3f} V "
             f"(metastable glitch; not a delay point)")
     for k, (d_n, lv) in noise.items():
-        ones, tot, unres = zip(*(decisions(nres[k], i, noise_cycles, c.vdd, str(d_n))
-                                 for i in range(len(lv))))
+        try:
+            ones, tot, unres = zip(*(decisions(nres[k], i, noise_cycles, c.vdd, str(d_n))
+                                     for i in range(len(lv))))
+        except SimError as e:
+            # the comparator itself is still undecided at the end of evaluation in more than
+            # 10 % of one level's decisions (slow regeneration at this corner): no sigma can be
+            # fitted; the share of undecided decisions is the row, the cause its note
+            und = [abs(v) < c.vdd / 2 for n_, v in nres[k].items() if n_.startswith("dec_")]
+            row("noise_undecided", k, 100 * sum(und) / max(1, len(und)), "%",
+                f"no noise_sigma: {e}")
+            print(f"{blk} noise {k}: {e}", flush=True)
+            continue
         sig, mu = M.probit_sigma(np.array(lv), np.array(ones), np.array(tot))
         # sampling: relative standard error of a probit sigma ~ 1/sqrt(decisions near 50 %)
         row("noise_sigma", k, sig * 1e3, "mV", "transient noise: input-pair thermal noise "

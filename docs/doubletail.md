@@ -1,0 +1,70 @@
+# Double-tail latch (issue 15): design notes and the measured bounds
+
+The cell: `signlatchport/cells/doubletail.py` (DoubleTailParams: every size and flavour with its
+measured reason), layout `signlatchport/cells/doubletail_layout.py` (shared helpers of
+`signlatchport/layout/place.py`: tail_row, abba_quad, Builder.island rows, channel_order +
+Builder.channel, rings). Same pins and benches as the StrongARM (`sim/latch.py` Comparator
+`doubletail`), spec lines `block = "doubletail"` with the StrongARM's limits.
+
+Every figure below was measured by the command named with it (schematic unless said; vcm 0.8 V,
+5 fF load, 250 MHz, tt 27 C / ss -40 C / ff 125 C). Sweep results are printed by
+`python -m signlatchport.sim.latch_sweep --block doubletail ...` (decks in
+build/sweep_size/doubletail_<tag>*; `--base` sets the base point).
+
+## Topology as built
+
+Schinkel's double-tail (ISSCC 2007): input stage MTAIL1 (clk) + pair MINP/MINN (drains fp/fn,
+precharged by MPREP/MPREN), latch stage MTAIL2 (PMOS on clkb) + cross-coupled MLPP/MLPN and
+MLNP/MLNN, coupling NMOS MRP/MRN (gate fp/fn: hold lp/ln low in reset), the clock inverter
+MCKN/MCKP inside the cell, and a buffer of two inverters per side (lp -> lpb -> outp).
+
+Why the buffer (the latch nodes reset low; a buffer keeps the StrongARM's "outputs reset low,
+winner rises"): with outp/outn taken from lp/ln directly (Schinkel's form, `out_buffer=False`)
+the delay was 290 ps (tt), but the losing output rose to 541 / 431 / 577 mV (tt / ss / ff, the
+sweep's `loser` column) before it fell, and at ff it crossed vdd/2 (a double decision, sweeps k
+and l: `--base "...,out_buffer=False"`). Both latch nodes rise together from 0 V until the
+cross-coupled NMOS (lvt, Vt ~0.6 V at L 0.15) conducts; the first inverter's trip point keeps
+that common-mode rise off the outputs.
+
+## Why it is slower and costs more than the StrongARM here (measured)
+
+- **Regeneration runs near threshold.** At the point where lp and ln separate (~0.45-0.6 V, tail2
+  at ~1.15 V), the operating point printed by ngspice in the 306 ps candidate (t = 10.25 ns, +10
+  mV run): MLPP Id 20 uA, gm 100 uS at |Vgs| 0.65 V; MLNP Id 12 nA (off). With ~12 fF on the
+  node, tau ~ C/gm ~ 120 ps, against ~25 ps for the StrongARM, whose latch NMOS carry the input
+  pair's current while they regenerate. At 1.2 V the lvt NMOS (Vth 0.62 V at L 0.15, 1.5 uA/um at
+  Vgs 0.6 V: `ngspice` op of nfet_01v8_lvt W 1 L 0.15) is barely on at the latch's common mode.
+- **Delay floor.** Over the latch-stage sizes the delay at 10 mV (tt) stayed above ~440 ps in the
+  buffered form: w_lp 1..4 um x w_tail2 2..4 um: 442..548 ps (sweeps e, f); w_ln 0.42..3 um,
+  L 0.15..1: 635..1845 ps (stronger NMOS is slower: it fights the PMOS pull-up that separates
+  lp/ln, sweep d); w_tail1 0.6..4 um: 648..747 ps at the early sizes (with 4 um fp/fn were
+  discharged before clkb turned the latch on, sweep "one"); 40 random points over 12 sizes
+  (`/tmp`-free record: build/sweep_size/doubletail_r1*): best 489 ps. The pair does not move
+  it (2 / 4.75 / 9.5 um wide: 549 / 525 / 511 ps, sweep c).
+- **Energy floor.** The fp/fn precharge re-supplies the input pair's channel charge as in the
+  StrongARM (~10 fJ per um2 of pair W*L: pair 2.0 / 4.75 / 9.5 um x 0.5: 14.7 / 29 / 53 fJ of
+  precharge energy, sweep c) plus a full swing on both fp and fn; the clock inverter driving
+  MTAIL2 adds 11..17 fJ (w_tail2 2..4 um), the latch stage 17..45 fJ (its PMOS pull-up fights
+  the coupling NMOS until fp/fn fall), the buffers ~15 fJ (the 5 fF loads). The lowest total
+  seen with the StrongARM's pair at any size: 93 fJ (tt), and that point did not decide within
+  the period at ss.
+- **Offset.** The latch stage's mismatch reaches the input through the coupling NMOS: with the
+  StrongARM's pair, w_r 1 / 2 / 3 / 4 um gave 5.95 / 4.75 / 4.40 / 4.19 mV (40 runs, tt; sweeps
+  o, r, s: `python -m signlatchport.sim.latch_sweep offset --block doubletail 'w_r=[...]'`),
+  delay 455 / 469 / 490 / 512 ps and energy 115 / 123 / 130 / 137 fJ (sweeps j, t). Longer
+  coupling devices are worse (L 0.5: 8.54 mV, sweep p); a larger latch PMOS or NMOS does not
+  help (sweeps p, q).
+
+## Where the double-tail wins
+
+- **Kickback**: the fp/fn swing is shielded from the latch; measured kickback (1 kOhm + 500 fF)
+  DT_KICK (`make sim` rows, block doubletail) against the StrongARM's 16.7 / 13.7 / 19.3 mV.
+- **Input common mode**: `python -m signlatchport.sim.info --vcm-sweep -j 2` (sim/info.vcm_sweep,
+  any Comparator): DT_VCM
+- Not shown here: setup/hold (no bench in the project measures it).
+
+## Shipped sizing and the spec lines it does not meet
+
+DT_TABLE
+
+The unmet rows are in spec/unmet.toml with these causes; no limit was changed.
