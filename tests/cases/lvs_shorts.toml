@@ -13,3 +13,9 @@ cell = "bootstrap_sh"
 layer = "met2"
 rect = [-4.270, 41.145, -3.190, 41.645]  # joins the vss and vdd pins (met2, top edge)
 nets = ["vss", "vdd"]
+
+[[fault]]
+cell = "doubletail"
+layer = "met3"
+rect = [-6.145, 12.765, 6.145, 13.095]   # joins the outp and outn pins (met3, top edge)
+nets = ["outp", "outn"]

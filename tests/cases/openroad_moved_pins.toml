@@ -22,3 +22,10 @@ pin = "clk"
 dx = -0.8          # onto the vdd pin (met2, 0.8 um pitch): power pins get no access
 dy = 0.0            # points, so the pin-shape overlap check catches it
 expect = "shorts"
+
+[[fault]]
+cell = "doubletail"
+pin = "inp"
+dx = 1.84          # onto clk (same met3 row, 1.84 um pitch): the two pins short
+dy = 0.0
+expect = "no_access"
