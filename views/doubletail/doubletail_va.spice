@@ -3,5 +3,5 @@
 * the deck is parsed (.spiceinit beside the deck: osdi strongarm_va.osdi).
 .subckt doubletail clk inp inn outp outn vdd vss
 N1 clk inp inn outp outn vdd vss strongarm_va_model
-.model strongarm_va_model strongarm_va
+.model strongarm_va_model strongarm_va t0=2.902e-10 tau=4.771e-11 vfs=1.2
 .ends doubletail
