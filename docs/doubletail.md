@@ -39,7 +39,7 @@ that common-mode rise off the outputs.
   L 0.15..1: 635..1845 ps (stronger NMOS is slower: it fights the PMOS pull-up that separates
   lp/ln, sweep d); w_tail1 0.6..4 um: 648..747 ps at the early sizes (with 4 um fp/fn were
   discharged before clkb turned the latch on, sweep "one"); 40 random points over 12 sizes
-  (`/tmp`-free record: build/sweep_size/doubletail_r1*): best 489 ps. The pair does not move
+  (build/sweep_size/doubletail_r1*): best 489 ps. The pair does not move
   it (2 / 4.75 / 9.5 um wide: 549 / 525 / 511 ps, sweep c).
 - **Energy floor.** The fp/fn precharge re-supplies the input pair's channel charge as in the
   StrongARM (~10 fJ per um2 of pair W*L: pair 2.0 / 4.75 / 9.5 um x 0.5: 14.7 / 29 / 53 fJ of
@@ -57,14 +57,45 @@ that common-mode rise off the outputs.
 
 ## Where the double-tail wins
 
-- **Kickback**: the fp/fn swing is shielded from the latch; measured kickback (1 kOhm + 500 fF)
-  DT_KICK (`make sim` rows, block doubletail) against the StrongARM's 16.7 / 13.7 / 19.3 mV.
+- **Kickback**: measured on 1 kOhm + 500 fF, tt / ss / ff: 13.6 / 11.0 / 16.5 mV schematic,
+  13.1 / 9.9 / 16.3 mV extracted (`python -m signlatchport.sim.latch --block doubletail --view
+  schematic|extracted ...`), against the StrongARM's 16.7 / 13.7 / 19.3 mV (schematic, README):
+  the latch stage's swing does not reach the input pair's drains.
 - **Input common mode**: `python -m signlatchport.sim.info --vcm-sweep -j 2` (sim/info.vcm_sweep,
   any Comparator): DT_VCM
 - Not shown here: setup/hold (no bench in the project measures it).
 
 ## Shipped sizing and the spec lines it does not meet
 
-DT_TABLE
+Shipped sizing (cells/doubletail.py SIZED), measured by
+`python -m signlatchport.sim.latch --block doubletail --view schematic --runs 40 -j 2` and
+`... --view extracted --netlist build/checks/doubletail/pex/doubletail.pex.spice --runs 40 -j 2`
+(after `python -m signlatchport.checks.run drc|lvs|pex doubletail -j 2`, all clean) and
+`python -m signlatchport.cells.doubletail_layout` (area):
+
+| line | limit | schematic tt / ss / ff | extracted tt / ss / ff | result |
+|---|---|---|---|---|
+| delay_10mV (ps) | 300 sch tt, 700 ext | 521 / 617 / 437 | 1045 / 1362 / 767 | fail |
+| delay_300mV (ps) | - | 369 / 440 / 334 | 622 / 777 / 544 | info |
+| energy (fJ) | 80 sch, 100 ext | 142 / 124 / 182 | 193 / 171 / 239 | fail |
+| kickback_peak (mV) | 20 | 13.6 / 11.0 / 16.5 | 13.1 / 9.9 / 16.3 | pass |
+| leakage (nA, tt) | 50 | 21.5 | 20.4 | pass |
+| offset_sigma (mV, 40 runs) | 4 | 4.03 tt (CI 3.30..5.17), 4.41 ss | 4.73 tt | fail |
+| offset_mean (mV) | 0.5 | 0.04 tt, 0.48 ss | -5.0 tt (information) | pass |
+| noise_sigma (mV) | - | 0.33 tt, 0.35 ff; ss: 19.5 % of the noise decisions still undecided at the end of evaluation (no fit) | - | info |
+| metastability_slope (ps/dec) | - | 191 / 406 / 65 | - | info |
+| area (um2) | 120 | - | 206.8 (15.64 x 13.22) | fail |
+| DRC KLayout / Magic, LVS, rings, antenna | 0 / 0 / match / 0 / 0 | - | clean | pass |
+
+The extracted systematic offset (-5.0 mV) comes from the layout: fp 5.78 fF against fn 6.02 fF,
+lp 7.33 against ln 7.53 fF (checks/pex.caps_per_net on the RC netlist); the lp and ln tracks sit
+at two heights of the channel, so the mirrored fp/fn routes couple to them differently, and the
+double-tail integrates on fp/fn (a 4 % C imbalance is a few mV). A crossed lp/ln track pair is
+the remedy not yet drawn.
+
+Verilog-A: the StrongARM's behavioural model (hdl/strongarm_va.va) with the double-tail's own
+values t0 = 290 ps, tau = 47.7 ps, vfs = 1.2 V (hdl/va_values.json, written by
+`python -m signlatchport.handover.calibrate --cells doubletail -j 2`; the wrapper
+views/doubletail/doubletail_va.spice passes them).
 
 The unmet rows are in spec/unmet.toml with these causes; no limit was changed.
