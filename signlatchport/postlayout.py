@@ -16,6 +16,7 @@ from .writers import atomic_write
 
 ROOT = Path(__file__).resolve().parent.parent
 PEX = {"latch": ("strongarm", results.BUILD / "checks/strongarm/pex/strongarm.pex.spice"),
+       "doubletail": ("doubletail", results.BUILD / "checks/doubletail/pex/doubletail.pex.spice"),
        "sh": ("bootstrap_sh", results.BUILD / "checks/bootstrap_sh/pex/bootstrap_sh.pex.spice")}
 ATTRIBUTION = results.BUILD / "attribution/latch.json"
 

@@ -61,8 +61,21 @@ that common-mode rise off the outputs.
   13.1 / 9.9 / 16.3 mV extracted (`python -m signlatchport.sim.latch --block doubletail --view
   schematic|extracted ...`), against the StrongARM's 16.7 / 13.7 / 19.3 mV (schematic, README):
   the latch stage's swing does not reach the input pair's drains.
-- **Input common mode**: `python -m signlatchport.sim.info --vcm-sweep -j 2` (sim/info.vcm_sweep,
-  any Comparator): DT_VCM
+- **Input common mode**: `python -m signlatchport.sim.info --vcm-sweep --block doubletail
+  --vcm-runs 20 -j 2` (sim/info.vcm_sweep, any Comparator; rows info_doubletail_schematic_vcm,
+  plot build/info/doubletail_vcm_sweep.png; offsets from 20 runs, so +-30 % at 95 %):
+
+  | vcm (V) | 0.65 | 0.7 | 0.8 | 0.9 | 1.0 | 1.125 |
+  |---|---|---|---|---|---|---|
+  | delay 10 mV tt / ss (ps) | 604 / 801 | 547 / 653 | 521 / 617 | 529 / 662 | 541 / 708 | 549 / 734 |
+  | energy tt / ss (fJ) | 148 / 139 | 142 / 126 | 142 / 124 | 148 / 130 | 156 / 138 | 167 / 149 |
+  | offset sigma tt / ss (mV) | 3.83 / 3.79 | 3.92 / 3.87 | 4.53 / 5.03 | 5.74 / 6.92 | 7.02 / 9.58 | 8.03 / 11.4 |
+
+  The offset falls with vcm (the pair's gm/Id rises, so the latch stage's share falls) and at
+  0.65-0.7 V it is under the 4 mV line; the delay is flattest over 0.7..1.125 V at tt. The
+  StrongARM's rows of the same sweep come from the same command with `--block latch` (the
+  lead's full `make info`; build/info/comparators_schematic_vcm_sweep.png plots every
+  comparator swept).
 - Not shown here: setup/hold (no bench in the project measures it).
 
 ## Shipped sizing and the spec lines it does not meet
