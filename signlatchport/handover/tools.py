@@ -40,9 +40,12 @@ def write_spiceinit(folder: Path, osdi: list[Path]) -> None:
 
 
 def load_all_va(folder: Path) -> None:
-    """Compile every block's model from the committed views and load them in folder."""
-    write_spiceinit(folder, [compile_va(m, src=VIEWS / c / f"{m}.va")
-                             for c, m in va_modules().items()])
+    """Compile every block's model from the committed views and load them in folder (a model
+    that several blocks reuse, e.g. strongarm_va for the double-tail, once)."""
+    by_module: dict[str, str] = {}
+    for c, m in va_modules().items():
+        by_module.setdefault(m, c)                    # the first block's committed copy
+    write_spiceinit(folder, [compile_va(m, src=VIEWS / c / f"{m}.va") for m, c in by_module.items()])
 
 
 def bench_tcl() -> str:
