@@ -109,6 +109,12 @@ the remedy not yet drawn.
 Verilog-A: the StrongARM's behavioural model (hdl/strongarm_va.va) with the double-tail's own
 values t0 = 290 ps, tau = 47.7 ps, vfs = 1.2 V (hdl/va_values.json, written by
 `python -m signlatchport.handover.calibrate --cells doubletail -j 2`; the wrapper
-views/doubletail/doubletail_va.spice passes them).
+views/doubletail/doubletail_va.spice passes them). Against the transistor netlist on the
+same delay bench (tests/test_doubletail.py): within 3 % at 10 and 300 mV (the calibration
+points), 7.2 % at 30 mV (437.6 ps transistors, 469.1 ps model): the double-tail's delay against
+ln(1 + vfs/dv) is convex, the reused law a straight line in it (the StrongARM's model meets 5 %).
+
+Not run here: `make mc` (500 runs) for the double-tail (`python -m signlatchport.sim.latch
+--block doubletail --view schematic --only offset --runs 500 -j 2`, a Makefile line of `mc`).
 
 The unmet rows are in spec/unmet.toml with these causes; no limit was changed.
