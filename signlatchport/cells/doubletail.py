@@ -48,7 +48,8 @@ class DoubleTailParams:
     nf_in: int = 4           # fingers
     # Input tail (clk): integration current. 1 / 2 / 4 um: the latch must be running when
     # fp/fn cross the coupling devices' threshold; 4 um discharged fp/fn before clkb had turned
-    # the latch tail on (lp/ln then rose together and stayed metastable: 747 ps, sweep "one");
+    # the latch tail on (lp/ln then rose together and stayed metastable: 747 ps; latch_sweep
+    # --block doubletail --corners tt with w_tail1=4.0 on the early latch sizes);
     # 2 um is the fastest measured. nfet_01v8: the lvt tail was no faster (455 -> 464 ps tt,
     # 567 -> 616 ps ss, sweep j) and leaks more with the clock low.
     w_tail1: float = 2.0     # um

@@ -29,8 +29,8 @@ that common-mode rise off the outputs.
 ## Why it is slower and costs more than the StrongARM here (measured)
 
 - **Regeneration runs near threshold.** At the point where lp and ln separate (~0.45-0.6 V, tail2
-  at ~1.15 V), the operating point printed by ngspice in the 306 ps candidate (t = 10.25 ns, +10
-  mV run): MLPP Id 20 uA, gm 100 uS at |Vgs| 0.65 V; MLNP Id 12 nA (off). With ~12 fF on the
+  at ~1.15 V), the operating point printed by ngspice (`print @m.xdut.xmlpp...[id]` etc., by
+  hand, on the latch_sweep deck of the 306 ps candidate, stopped at t = 10.25 ns, +10 mV run): MLPP Id 20 uA, gm 100 uS at |Vgs| 0.65 V; MLNP Id 12 nA (off). With ~12 fF on the
   node, tau ~ C/gm ~ 120 ps, against ~25 ps for the StrongARM, whose latch NMOS carry the input
   pair's current while they regenerate. At 1.2 V the lvt NMOS (Vth 0.62 V at L 0.15, 1.5 uA/um at
   Vgs 0.6 V: `ngspice` op of nfet_01v8_lvt W 1 L 0.15) is barely on at the latch's common mode.
@@ -38,7 +38,7 @@ that common-mode rise off the outputs.
   buffered form: w_lp 1..4 um x w_tail2 2..4 um: 442..548 ps (sweeps e, f); w_ln 0.42..3 um,
   L 0.15..1: 635..1845 ps (stronger NMOS is slower: it fights the PMOS pull-up that separates
   lp/ln, sweep d); w_tail1 0.6..4 um: 648..747 ps at the early sizes (with 4 um fp/fn were
-  discharged before clkb turned the latch on, sweep "one"); 40 random points over 12 sizes
+  discharged before clkb turned the latch on); 40 random points over 12 sizes
   (build/sweep_size/doubletail_r1*): best 489 ps. The pair does not move
   it (2 / 4.75 / 9.5 um wide: 549 / 525 / 511 ps, sweep c).
 - **Energy floor.** The fp/fn precharge re-supplies the input pair's channel charge as in the
