@@ -99,3 +99,27 @@ terminal = "d"
 # the mid/bk pull-downs sized for the extracted wiring
 params = {mso_w = 12.0, mgs_w = 4.0, invs_wp = 3.0, invs_wn = 3.0, msh_w = 4.0, mk2_w = 2.0}
 caught_by = ["spec_extracted:hold_feedthrough", "lvs"]
+
+# ---- double-tail latch (issue 15): the same planted faults on the second comparator --------
+[[fault]]
+name = "doubletail_input_half_width"
+block = "doubletail"
+edit = "device_width"            # MINP at half its width (half its fingers)
+device = "MINP"
+factor = 0.5
+caught_by = ["spec:offset_mean"]
+
+[[fault]]
+name = "doubletail_outp_outn_short"
+block = "doubletail"
+edit = "short_pins"              # a met3 bar between the outp and outn pins
+pins = ["outp", "outn"]
+caught_by = ["lvs"]
+
+[[fault]]
+name = "doubletail_ring_gap"
+block = "doubletail"
+edit = "ring_gap"                # 0.9 um of tap and licon1 out of the p+ ring's left side
+ring = "ptap"
+length = 0.9
+caught_by = ["rings"]
