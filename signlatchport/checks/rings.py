@@ -38,6 +38,9 @@ BLOCK_RINGS: dict[str, tuple[tuple[str, str], ...]] = {
     # p+ ring (vss) around the whole transistor row; n+ ring (vdd) around the deep n-well
     # (isolated p-well of the switch devices). The PMOS groups have n+ strips, not rings.
     "bootstrap_sh": (("ptap", "ndiff"), ("ntap", "dnwell_diff")),
+    # each latch's own rings, and the logic rows' p+ ring (vss) around every NMOS and n+ ring
+    # (vdd) around every PMOS: one scheme over the tile (the ladder has a p+ ring, no diffusion)
+    "flash3": (("ptap", "ndiff"), ("ntap", "pdiff")),
 }
 
 

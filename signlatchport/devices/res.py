@@ -68,10 +68,11 @@ def _head(px0: float, px1: float, y0: float, y1: float, ly0: float, ly1: float) 
     return s
 
 
-def xhigh_po(device: Device, name: str | None = None) -> Cell:
+def xhigh_po(device: Device, name: str | None = None, tap: bool = True) -> Cell:
     """A Cell holding one res_xhigh_po with layout; pins r0, r1 on met1 and sub on a p-tap (met1).
 
-    The cell's pins are the device's nets (device.terminals)."""
+    The cell's pins are the device's nets (device.terminals). tap=False: no p-tap of its own
+    (an array in a guard ring: the sub pin then has no shape, the parent ties the substrate)."""
     if device.model != MODEL:
         raise DescriptionError(f"xhigh_po: device {device.name} is {device.model}, not {MODEL}")
     if device.mult != 1:
@@ -86,7 +87,7 @@ def xhigh_po(device: Device, name: str | None = None) -> Cell:
     gap = snap(max(RES_DIFF_SPACE, urpm_x + 0.3,        # tap edge to poly edge
                    PSDM_SPACE + PSDM_GROW + TAP_PSDM_ENC))
     tx0 = TAP_PSDM_ENC                                     # tap at the left, bottom-aligned
-    px0 = snap(tx0 + TAP_UM + gap)
+    px0 = snap(tx0 + TAP_UM + gap) if tap else urpm_x
     px1 = snap(px0 + w)
     yb = snap(max(URPM_GROW, (URPM_MIN - (l + 2 * HEAD_UM)) / 2) + 0.0)  # poly bottom
     yr0 = snap(yb + HEAD_UM)          # poly.res bottom
@@ -98,6 +99,13 @@ def xhigh_po(device: Device, name: str | None = None) -> Cell:
          Shape.rect("npc", px0 - NPC_GROW, yb - NPC_GROW, px1 + NPC_GROW, yt + NPC_GROW)]
     s += _head(px0, px1, yb, yr0, snap(yr0 - LICON_L), yr0)
     s += _head(px0, px1, yr1, yt, yr1, snap(yr1 + LICON_L))
+    t = device.terminals
+    if not tap:
+        pins = [Pin(t["r0"], "inout", "analog", "met1", (px0, yb, px1, yr0), "resistor end r0"),
+                Pin(t["r1"], "inout", "analog", "met1", (px0, yr1, px1, yt), "resistor end r1"),
+                Pin(t["sub"], "inout", "ground", description="substrate (no tap of its own)")]
+        return Cell(name or cell_name(w, l), pins, devices=[device], shapes=s,
+                    boundary=(0.0, 0.0, snap(px1 + urpm_x), snap(yt + URPM_GROW)))
     # p-tap for the sub terminal
     ty0 = yb
     tap = (tx0, ty0, snap(tx0 + TAP_UM), snap(ty0 + TAP_UM))

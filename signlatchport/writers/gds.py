@@ -50,10 +50,13 @@ def build(cell: Cell, lib: gdstk.Library | None = None, _cache=None) -> gdstk.Ce
 
 
 def _strip_sub_labels(top: gdstk.Cell, cell: Cell) -> None:
-    """After flattening, keep only the top cell's own pin and label texts (sub-cell pin
-    texts would otherwise become extra ports or merge nets by name)."""
-    own = {p.name for p in cell.pins} | {lb.text for lb in cell.labels}
-    keep = [lb for lb in top.labels if lb.text in own]
+    """After flattening, keep only the top cell's own pin and label texts: a sub-cell's
+    pin text would otherwise become an extra port or merge nets by name (an instanced
+    latch's clk or vdd text could hide an open between it and the top net)."""
+    own = {(lb.text, round(lb.origin[0], 4), round(lb.origin[1], 4), lb.layer, lb.texttype)
+           for lb in build(cell).labels}
+    keep = [lb for lb in top.labels
+            if (lb.text, round(lb.origin[0], 4), round(lb.origin[1], 4), lb.layer, lb.texttype) in own]
     top.remove(*top.labels)
     top.add(*keep)
 
