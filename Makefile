@@ -8,7 +8,7 @@ RUNS  ?= 40
 # every ngspice process count in the flow and the tests (sim/ngspice.default_jobs) follows J
 export SIM_JOBS := $(J)
 BUILD := build
-CELLS := strongarm bootstrap_sh
+CELLS := strongarm bootstrap_sh flash3
 
 .PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
 
@@ -32,6 +32,7 @@ gen: toolcheck
 
 layout: gen
 	$(PY) -m signlatchport.cells.strongarm_layout
+	$(PY) -m signlatchport.layout.flash3
 	$(PY) -m signlatchport.cells.bootstrap_sh_layout
 
 # Hand-over: views equal the generators, LEF read-back, OpenROAD macro + pin access,
@@ -73,16 +74,19 @@ pex: gen
 sim: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view schematic -j $(J)
+	$(PY) -m signlatchport.sim.flash --view schematic --runs $(RUNS) -j $(J)
 
 sim-pex: pex
 	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view extracted --full --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
+	$(PY) -m signlatchport.sim.flash --view extracted --only tp --netlist $(BUILD)/checks/flash3/pex/flash3.pex.spice -j $(J)
 
 attribution: pex
 	$(PY) -m signlatchport.sim.attribution -j $(J)
 
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)
+	$(PY) -m signlatchport.sim.flash --view schematic --only mc --runs 200 -j $(J)
 
 check-spec: venv
 	$(PY) -m signlatchport.results

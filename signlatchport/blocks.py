@@ -6,7 +6,8 @@ line in its cell module (or below), nothing else.
   cell      registered cell name (cells/__init__.REGISTRY): its drawn form, the one with the
             layout, whose SPICE, LEF and GDS are the shipped views
   title     datasheet heading
-  kind      bench family: "comparator" (sim/latch.py Comparator benches) or "sh"
+  kind      bench family (KINDS): "comparator" (sim/latch.py Comparator benches), "sh" or
+            "flash" (sim/flash.py: a converter tile, transition points and codes)
   schematic factory of the schematic form the spec benches simulate (None: the drawn form)
   va_module Verilog-A model in hdl/<va_module>.va with the cell's pin order, or None
   va_params parameter names of that model calibrated from the transistor benches
@@ -45,9 +46,12 @@ class Block:
 BLOCKS: dict[str, Block] = {}
 
 
+KINDS = ("comparator", "sh", "flash")
+
+
 def register(b: Block) -> Block:
-    if b.kind not in ("comparator", "sh"):
-        raise ValueError(f"block {b.name}: kind '{b.kind}' not in (comparator, sh)")
+    if b.kind not in KINDS:
+        raise ValueError(f"block {b.name}: kind '{b.kind}' not in {KINDS}")
     BLOCKS[b.name] = b
     return b
 
@@ -84,3 +88,13 @@ register(Block("sh", "bootstrap_sh", "Bootstrapped sample-and-hold", "sh", _sh_s
                  "sh/schematic_spectrum.png"),
                 ("Held-output spectrum, 64-point coherent FFT (extracted)",
                  "sh/extracted_spectrum.png"))))
+
+
+def _flash_schematic() -> Cell:
+    from .cells.flash3 import flash3
+    return flash3(layout=False)
+
+
+register(Block("flash3", "flash3", "3-bit flash tile", "flash", _flash_schematic, "flash3_va",
+               (), (("Code against vin, slow ramp (schematic, tt)", "flash3/schematic/staircase.png"),
+                    ("DNL and INL (schematic, tt/ss/ff)", "flash3/schematic/dnl_inl.png"))))

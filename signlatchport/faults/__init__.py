@@ -27,9 +27,12 @@ from .edits import FaultError
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "faults.toml"
-SCHEMATIC_EDITS = ("device_width", "param")
+SCHEMATIC_EDITS = ("device_width", "device_length", "param")
 LAYOUT_EDITS = ("ring_gap", "ring_side", "short_pins", "pin_wire", "spacing_cut", "open_gate")
 CHECK_KINDS = ("spec", "lvs", "lvs_unique", "drc_klayout", "drc_magic", "rings", "antenna")
+FLASH_FAULT_RANGE = 1.0   # LSB: flash3 fault benches bisect over Tideal(k) +- this (a resistor
+#                           at double length moves a transition by ~0.44 LSB, beyond the usual
+#                           bracket margin)
 
 
 @dataclass(frozen=True)
@@ -53,7 +56,12 @@ def _sh() -> Block:
     return Block("sh", "bootstrap_sh", bootstrap_sh, bootstrap_sh_netlist, ShParams)
 
 
-BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh}
+def _flash() -> Block:
+    from ..cells.flash3 import SHIPPED, flash3
+    return Block("flash3", "flash3", flash3, lambda p: flash3(p, layout=False), lambda: SHIPPED)
+
+
+BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh, "flash3": _flash}
 
 
 @dataclass(frozen=True)
@@ -132,6 +140,11 @@ def plant(f: Fault, workdir: Path) -> Planted:
         spice.write(cell, d / f"{b.cell}.spice")
         return Planted(f, d / f"{b.cell}.spice", d / f"{b.cell}.spice",
                        f"{f.args['device']} width x{f.args['factor']}")
+    if f.edit == "device_length":
+        cell = edits.device_length(b.netlist(b.params()), _arg(f, "device"), _arg(f, "factor"), where)
+        spice.write(cell, d / f"{b.cell}.spice")
+        return Planted(f, d / f"{b.cell}.spice", d / f"{b.cell}.spice",
+                       f"{f.args['device']} length x{f.args['factor']}")
     if f.edit == "param":
         cell = b.netlist(edits.param(b.params(), _arg(f, "field"), _arg(f, "value"), where))
         spice.write(cell, d / f"{b.cell}.spice")
@@ -212,6 +225,11 @@ def _simulate(f: Fault, b: Block, netlist: Path, out: Path, corner: str) -> dict
         if want - {"offset_mean"}:
             raise FaultError(f"fault {f.name}: latch spec checks {sorted(want)}: only offset_mean")
         vals["offset_mean"] = latch.systematic_offset(netlist, corner, out) * 1e3
+    elif b.name == "flash3":
+        from ..sim import flash
+        rows = flash.run_benches("schematic", netlist, (corner,), only=("tp",), jobs=2,
+                                 out=out, record=False, half_range=FLASH_FAULT_RANGE)
+        vals = {r.measure: r.value for r in rows if r.corner == corner}
     elif b.name == "sh":
         from ..sim import sh
         rows, _ = sh.run(netlist, "schematic", [corner], 2, plots=False, tag=f"_fault_{f.name}",

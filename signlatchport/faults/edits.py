@@ -34,6 +34,16 @@ def device_width(cell, device: str, factor: float, where: str):
     return dataclasses.replace(cell, devices=[new if x.name == device else x for x in cell.devices])
 
 
+def device_length(cell, device: str, factor: float, where: str):
+    """The cell with one device's length scaled by `factor` (e.g. a ladder resistor at double
+    length: twice its body resistance)."""
+    devs = {d.name: d for d in cell.devices}
+    if device not in devs:
+        raise FaultError(f"{where}: device {device} not in cell {cell.name} ({sorted(devs)})")
+    new = dataclasses.replace(devs[device], l=round(devs[device].l * factor, 4))
+    return dataclasses.replace(cell, devices=[new if x.name == device else x for x in cell.devices])
+
+
 def param(params, field: str, value, where: str):
     """The parameter object with one field set."""
     if field not in {f.name for f in dataclasses.fields(params)}:

@@ -264,7 +264,8 @@ def build(cell: Cell, p: FlashParams) -> Cell:
         y0, y1 = g[n]
         x1 = x_sp_vss + SPINE_W if n == "vss" else x_sp_vdd + SPINE_W
         b.rect("met1", g["x1"], y0, x1, y1, n)
-    for net, y in g["tracks_n"].items():   # internal nets named on their tracks (extraction)
+    tracks = {**g["tracks_p"], **g["tracks_n"]}   # internal nets named on a track (extraction:
+    for net, y in tracks.items():                 # the RC and C-only runs must name them alike)
         if net not in ("b0", "b1", "b2"):
             labels.append(Label(net, "met2", _label_x(b, net, y), y))
 

@@ -135,10 +135,10 @@ def tap_node(k: int) -> str:
     return f"xdut.vr{k}"
 
 
-def nominal_brackets(c: Cond, ks=None) -> list:
+def nominal_brackets(c: Cond, ks=None, half: float = TP_HALF_RANGE) -> list:
     ti = MF.ideal_transitions(c.vrefl, c.vrefh)
     ks = ks or range(1, N_COMP + 1)
-    return [(k, ti[k - 1], TP_HALF_RANGE * c.lsb, tap_node(k), ti[k - 1]) for k in ks]
+    return [(k, ti[k - 1], half * c.lsb, tap_node(k), ti[k - 1]) for k in ks]
 
 
 def mc_brackets(c: Cond, t_nom: np.ndarray) -> list:
@@ -270,7 +270,7 @@ def tran_deck(c: Cond, corner: str, dut: Path, cell: Cell, folder: Path, runs: l
 def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("tt", "ss", "ff"),
                 runs: int = 40, seed: int = 1, jobs: int = 2, params: FlashParams = SHIPPED,
                 out: Path = BUILD, only: tuple[str, ...] | None = None,
-                record: bool = True) -> list[results.Row]:
+                record: bool = True, half_range: float = TP_HALF_RANGE) -> list[results.Row]:
     """Run the flash3 benches named in `only` (BENCHES; default all for the schematic,
     EXTRACTED_BENCHES for the extracted view) and return their rows (recorded to
     build/results/flash3_<view>.json unless record=False: CI's short forms)."""
@@ -292,7 +292,8 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     need_nominal = "tp" in only or "mc" in only
     tp_corners = [k for k in specmod.CORNERS if need_nominal and (k in corners or
                   ("mc" in only and k in MC_CORNERS))]
-    tp = {(k, g): tp_deck(c, k, dut, cell, out / f"tp_{k}" / f"g{g}", nominal_brackets(c, ks))
+    tp = {(k, g): tp_deck(c, k, dut, cell, out / f"tp_{k}" / f"g{g}",
+                          nominal_brackets(c, ks, half_range))
           for k in tp_corners for g, ks in enumerate(TP_GROUPS)}
     tr = {}
     for k in corners:
@@ -323,7 +324,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         t = np.concatenate([transitions(res[tp[(k, g)]], 1, str(tp[(k, g)]), ks)[0]
                             for g, ks in enumerate(TP_GROUPS)])
         for g, ks in enumerate(TP_GROUPS):
-            check_brackets(t[None, [j - 1 for j in ks]], res[tp[(k, g)]], c, TP_HALF_RANGE,
+            check_brackets(t[None, [j - 1 for j in ks]], res[tp[(k, g)]], c, half_range,
                            str(tp[(k, g)]), ks)
         t = t[None, :]
         t_nom[k] = t[0]
@@ -412,10 +413,52 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
             row(f"power_total_{tag}", k, sum(p.values()) * 1e6, "uW",
                 "ladder (vrefh and vrefl sources) + comparators + hold latches and encoder; the "
                 "vin driver's power is the bench's")
+    _plots(out, t_nom if not ext else {}, tr if "ramp" in only else {}, c, corners)
     if record:
         results.record(f"flash3_{view}", _merge_old(rows, view), spec)
     print(f"flash3 benches ({view}) done in {time.time() - t_start:.1f} s", flush=True)
     return rows
+
+
+def _plots(out: Path, t_nom: dict, tr: dict, c: Cond, corners) -> None:
+    """staircase.png (code against vin, slow ramp, tt) and dnl_inl.png (nominal corners)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    if "tt" in tr:
+        r = ramp_run(c)
+        x = read_wrdata(tr["tt"].parent / "ramp.txt")
+        T = r["period"]
+        edges = r["tclk0"] + T * np.arange(1, int((r["tstop"] - r["tclk0"]) / T) + 1)
+        edges = edges[edges < x["time"][-1]]
+        codes = ramp_codes(x, c, r)
+        vin = np.interp(edges - T, x["time"], x["v(vin)"])   # vin at the decision read
+        fig, ax = plt.subplots()
+        ax.step(vin, codes, where="post", label="tile (schematic, tt)")
+        ti = MF.ideal_transitions(c.vrefl, c.vrefh)
+        ax.step(np.concatenate([[c.vrefl - c.lsb / 2], ti]), np.arange(8), where="post",
+                ls="--", label="ideal")
+        ax.set(xlabel="vin (V)", ylabel="code", title="flash3: code against vin (slow ramp)")
+        ax.legend()
+        fig.savefig(out / "staircase.png", dpi=120)
+        plt.close(fig)
+    ks = [k for k in specmod.CORNERS if k in t_nom and k in corners]
+    if ks:
+        fig, (a1, a2) = plt.subplots(2, 1, sharex=True)
+        for k in ks:
+            dn, il = dnl_inl_rows(t_nom[k], c)
+            a1.plot(range(1, 7), dn, "o-", label=k)
+            a2.plot(range(1, 8), il, "o-", label=k)
+        for a, n in ((a1, "DNL"), (a2, "INL")):
+            a.axhline(0.5, ls="--", color="k")
+            a.axhline(-0.5, ls="--", color="k")
+            a.set(ylabel=f"{n} (LSB)")
+            a.grid(True)
+        a2.set(xlabel="k")
+        a1.legend()
+        a1.set(title="flash3 DNL / INL (nominal, transition points by bisection)")
+        fig.savefig(out / "dnl_inl.png", dpi=120)
+        plt.close(fig)
 
 
 def _merge_old(rows: list, view: str) -> list:

@@ -87,3 +87,21 @@ pin = "inp"
 layer = "met3"
 length = 2000.0
 caught_by = ["antenna"]
+
+[[fault]]
+name = "flash3_ladder_resistor_double"
+block = "flash3"
+edit = "device_length"           # RL4 (vr3 to vr4) at twice its length: 9 R instead of 8 across
+device = "RL4"                   # the span, T(4) - T(3) ~ 1.8 LSB
+factor = 2.0
+caught_by = ["spec:dnl_max"]
+note = "DNL(3) ~ +0.8 LSB; INL(4) moves by ~+0.44 LSB (reported, at the 0.5 line with the tile's own INL)"
+
+[[fault]]
+name = "flash3_encoder_gate_open"
+block = "flash3"
+edit = "open_gate"               # the gate poly of EB2's NMOS (input tb4, output b2) cut at both
+model = "sky130_fd_pr__nfet_01v8"  # ends of its channel: B2 = T4 loses its pull-down gate
+gate = "tb4"
+drain = "b2"
+caught_by = ["lvs_unique"]
