@@ -24,7 +24,10 @@ def _cell(block: str):
     if block == "bootstrap_sh":
         from signlatchport.cells.bootstrap_sh import bootstrap_sh
         return bootstrap_sh()
-    raise KeyError(f"signoff: unknown block '{block}' (known: strongarm, bootstrap_sh)")
+    if block == "flash3":
+        from signlatchport.cells.flash3 import flash3
+        return flash3()
+    raise KeyError(f"signoff: unknown block '{block}' (known: strongarm, bootstrap_sh, flash3)")
 
 
 def sign_off(cell, out: Path, jobs: int) -> dict:

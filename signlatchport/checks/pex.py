@@ -63,7 +63,9 @@ ext2spice -o {{{conly.name}}}
 """, workdir, f"{cell}.pex_c", cell)
     if not conly.exists():
         raise CheckError(f"magic: C-only netlist {conly} of cell {cell} was not written")
-    fixed, scale = rescale_ground(full.read_text(), ground_caps(conly.read_text(), GROUND), GROUND)
+    ctext = conly.read_text()
+    fixed, scale = rescale_ground(full.read_text(), ground_caps(ctext, GROUND), GROUND,
+                                  nets_in(ctext))
     text, stats = reduce_rc(fixed)
     stats["ground_c_scale"] = scale
     out.write_text(text)
@@ -147,7 +149,18 @@ def ground_caps(text: str, gnd: str) -> dict[str, float]:
     return dict(out)
 
 
-def rescale_ground(full: str, target: dict[str, float], gnd: str) -> tuple[str, dict]:
+def nets_in(text: str) -> set[str]:
+    """Every net named by a device or capacitor line of a Magic netlist."""
+    out: set[str] = set()
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][:1] in "CcXxRr":
+            out.update(net_of(x) for x in t[1:] if "=" not in x)
+    return out
+
+
+def rescale_ground(full: str, target: dict[str, float], gnd: str,
+                   present: set[str] | None = None) -> tuple[str, dict]:
     """Scale each net's capacitors to the ground net so that their sum equals `target`.
 
     Magic's extresist adds every coupling capacitor once more to the substrate while ext2spice
@@ -167,6 +180,11 @@ def rescale_ground(full: str, target: dict[str, float], gnd: str) -> tuple[str, 
                 have[n] += _num(t[3])
                 idx.append((i, n))
     missing = sorted(set(have) - set(target))
+    target = dict(target)
+    if present is not None:   # in the C-only netlist but without ground C (its substrate C goes
+        for n in [m for m in missing if m in present]:   # to a well, e.g. met2 over an n-well):
+            target[n] = 0.0                              # its true ground C is zero
+        missing = [m for m in missing if m not in present]
     if missing:
         raise CheckError(f"pex: nets {missing} have ground C in the RC netlist but none in the C-only one")
     scale = {n: target[n] / have[n] for n in have if have[n] > 0}
