@@ -13,3 +13,9 @@ cell = "bootstrap_sh"
 layer = "met2"
 rect = [-4.270, 41.145, -3.190, 41.645]  # joins the vss and vdd pins (met2, top edge)
 nets = ["vss", "vdd"]
+
+[[fault]]
+cell = "flash3"
+layer = "met3"
+rect = [36.535, 43.960, 45.505, 44.290]  # joins the b1 and b2 pins (met3, top edge)
+nets = ["b1", "b2"]
