@@ -8,7 +8,7 @@ RUNS  ?= 40
 # every ngspice process count in the flow and the tests (sim/ngspice.default_jobs) follows J
 export SIM_JOBS := $(J)
 BUILD := build
-CELLS := strongarm doubletail bootstrap_sh
+CELLS := strongarm doubletail bootstrap_sh flash3
 
 .PHONY: all run-start venv toolcheck gen layout drc lvs pex sim sim-pex attribution mc analysis handover views va-cal info reference report datasheet check-spec release-check test clean
 
@@ -32,6 +32,7 @@ gen: toolcheck
 
 layout: gen
 	$(PY) -m signlatchport.layout.strongarm
+	$(PY) -m signlatchport.layout.flash3
 	$(PY) -m signlatchport.cells.bootstrap_sh_layout
 	$(PY) -m signlatchport.cells.doubletail_layout
 
@@ -76,11 +77,13 @@ sim: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.latch --block doubletail --view schematic --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view schematic -j $(J)
+	$(PY) -m signlatchport.sim.flash --view schematic --runs $(RUNS) -j $(J)
 
 sim-pex: pex
 	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.latch --block doubletail --view extracted --netlist $(BUILD)/checks/doubletail/pex/doubletail.pex.spice --runs $(RUNS) -j $(J)
 	$(PY) -m signlatchport.sim.sh --view extracted --full --netlist $(BUILD)/checks/bootstrap_sh/pex/bootstrap_sh.pex.spice -j $(J)
+	$(PY) -m signlatchport.sim.flash --view extracted --only tp --netlist $(BUILD)/checks/flash3/pex/flash3.pex.spice -j $(J)
 
 attribution: pex
 	$(PY) -m signlatchport.sim.attribution -j $(J)
@@ -88,6 +91,7 @@ attribution: pex
 mc: gen
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)
 	$(PY) -m signlatchport.sim.latch --block doubletail --view schematic --only offset --runs 500 -j $(J)
+	$(PY) -m signlatchport.sim.flash --view schematic --only mc --runs 200 -j $(J)
 
 check-spec: venv
 	$(PY) -m signlatchport.results

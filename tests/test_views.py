@@ -94,6 +94,17 @@ def test_openroad_fails_on_moved_pin(f, tmp_path):
 SHORTS = {f["cell"]: f for f in tomllib.loads((CASES / "lvs_shorts.toml").read_text())["fault"]}
 
 
+def _short_rect(cell: str, f: dict) -> tuple[str, tuple]:
+    """(layer, rect) of a planted short: given, or the bounding box of two named pins."""
+    if "pins" not in f:
+        return f["layer"], tuple(f["rect"])
+    pins = {p.name: p for p in blocks.by_cell(cell).drawn().pins}
+    a, b = (pins[n] for n in f["pins"])
+    assert a.layer == b.layer, f"{cell}: pins {f['pins']} on different layers"
+    return a.layer, (min(a.rect[0], b.rect[0]), min(a.rect[1], b.rect[1]),
+                     max(a.rect[2], b.rect[2]), max(a.rect[3], b.rect[3]))
+
+
 def _both_lvs(cell: str, gds: Path, d: Path):
     c = blocks.by_cell(cell).drawn()
     sp = d / f"{cell}.spice"
@@ -108,9 +119,9 @@ def lvs_runs(two_gds, tmp_path_factory):
     jobs = {}
     for cell in CELLS:
         jobs[(cell, False)] = two_gds[cell][0]
-        f = SHORTS[cell]
+        layer, rect = _short_rect(cell, SHORTS[cell])
         jobs[(cell, True)] = klvs.plant_rect(two_gds[cell][0], d / "short" / f"{cell}.gds", cell,
-                                             f["layer"], tuple(f["rect"]))
+                                             layer, rect)
     with ThreadPoolExecutor(max_workers=3) as ex:
         futs = {k: ex.submit(_both_lvs, k[0], g, d / ("short" if k[1] else "clean") / k[0])
                 for k, g in jobs.items()}

@@ -29,12 +29,15 @@ from .edits import FaultError
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "faults.toml"
-SCHEMATIC_EDITS = ("device_width", "param")
+SCHEMATIC_EDITS = ("device_width", "device_length", "param")
 LAYOUT_EDITS = ("ring_gap", "ring_side", "short_pins", "pin_wire", "spacing_cut", "open_gate",
                 "open_terminal")
 CHECK_KINDS = ("spec", "spec_extracted", "lvs", "lvs_unique", "drc_klayout", "drc_magic", "rings",
                "antenna")
 ARG_KINDS = ("spec", "spec_extracted", "drc_klayout", "drc_magic")   # written kind:<argument>
+FLASH_FAULT_RANGE = 1.0   # LSB: flash3 fault benches bisect over Tideal(k) +- this (a resistor
+#                           at double length moves a transition by ~0.44 LSB, beyond the usual
+#                           bracket margin)
 
 
 @dataclass(frozen=True)
@@ -65,7 +68,13 @@ def _sh() -> Block:
     return Block("sh", "bootstrap_sh", bootstrap_sh, bootstrap_sh_netlist, ShParams, bootstrap_sh)
 
 
-BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh, "doubletail": _doubletail}
+def _flash() -> Block:
+    from ..cells.flash3 import SHIPPED, flash3
+    return Block("flash3", "flash3", flash3, lambda p: flash3(p, layout=False), lambda: SHIPPED)
+
+
+BLOCKS: dict[str, Callable[[], Block]] = {"latch": _latch, "sh": _sh, "doubletail": _doubletail,
+                                          "flash3": _flash}
 
 
 @dataclass(frozen=True)
@@ -146,6 +155,11 @@ def plant(f: Fault, workdir: Path) -> Planted:
         spice.write(cell, d / f"{b.cell}.spice")
         return Planted(f, d / f"{b.cell}.spice", d / f"{b.cell}.spice",
                        f"{f.args['device']} width x{f.args['factor']}")
+    if f.edit == "device_length":
+        cell = edits.device_length(b.netlist(b.params()), _arg(f, "device"), _arg(f, "factor"), where)
+        spice.write(cell, d / f"{b.cell}.spice")
+        return Planted(f, d / f"{b.cell}.spice", d / f"{b.cell}.spice",
+                       f"{f.args['device']} length x{f.args['factor']}")
     if f.edit == "param":
         cell = b.netlist(edits.param(b.params(), _arg(f, "field"), _arg(f, "value"), where))
         spice.write(cell, d / f"{b.cell}.spice")
@@ -253,6 +267,11 @@ def _simulate(f: Fault, b: Block, netlist: Path, out: Path, corner: str,
                              f"offset_mean of the schematic")
         vals["offset_mean"] = latch.systematic_offset(netlist, corner, out,
                                                       latch.COMPARATORS[b.name]) * 1e3
+    elif b.name == "flash3":
+        from ..sim import flash
+        rows = flash.run_benches("schematic", netlist, (corner,), only=("tp",), jobs=2,
+                                 out=out, record=False, half_range=FLASH_FAULT_RANGE)
+        vals = {r.measure: r.value for r in rows if r.corner == corner}
     elif b.name == "sh":
         from ..sim import sh
         if want - set(SH_DECKS):

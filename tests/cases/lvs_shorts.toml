@@ -1,11 +1,11 @@
 # Planted shorts for the two LVS (netgen after Magic extraction, and KLayout's kit deck):
 # one extra drawn rectangle (um, cell coordinates, the LEF's frame) bridging two pins of the
-# block's GDS (checks/klvs.plant_rect). Both LVS must report a mismatch.
+# block's GDS (checks/klvs.plant_rect). Both LVS must report a mismatch. `pins` instead of
+# `rect`: the bounding box of the two pins' own rectangles, on their layer (follows a redraw).
 
 [[fault]]
 cell = "strongarm"
-layer = "met3"
-rect = [-3.385, 10.110, 3.385, 10.440]   # joins the outp and outn pins (met3, top edge)
+pins = ["outp", "outn"]   # joined across the top edge (met3)
 nets = ["outp", "outn"]
 
 [[fault]]
@@ -16,6 +16,10 @@ nets = ["vss", "vdd"]
 
 [[fault]]
 cell = "doubletail"
-layer = "met3"
-rect = [-6.145, 12.765, 6.145, 13.095]   # joins the outp and outn pins (met3, top edge)
+pins = ["outp", "outn"]   # joined across the top edge (met3)
 nets = ["outp", "outn"]
+
+[[fault]]
+cell = "flash3"
+pins = ["b1", "b2"]       # joined across the top edge (met3)
+nets = ["b1", "b2"]
