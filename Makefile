@@ -88,8 +88,10 @@ sim-pex: pex
 attribution: pex
 	$(PY) -m signlatchport.sim.attribution -j $(J)
 
-mc: gen
+# Sign-off Monte Carlo: 500 runs (tt and ss) on the schematic, 200 on the extracted latch (tt)
+mc: pex
 	$(PY) -m signlatchport.sim.latch --view schematic --only offset --runs 500 -j $(J)
+	$(PY) -m signlatchport.sim.latch --view extracted --netlist $(BUILD)/checks/strongarm/pex/strongarm.pex.spice --only offset --runs 200 -j $(J)
 	$(PY) -m signlatchport.sim.latch --block doubletail --view schematic --only offset --runs 500 -j $(J)
 	$(PY) -m signlatchport.sim.flash --view schematic --only mc --runs 200 -j $(J)
 

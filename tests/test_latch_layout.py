@@ -1,8 +1,10 @@
 """StrongARM latch layout: DRC (KLayout + Magic) 0, LVS match, area against the spec (shipped sizes
 and an nf_tail >= 2 variant), pin grid and rails, 2-D common centroid of the input quad with its
 dummies, mirrored pairs, closed guard rings, pin round trip SPICE == LEF == GDS, internal net
-names and xp/xn parasitic balance in the RC netlist; DRC/LVS also for other sizings (the layout
-is parametric in StrongArmParams)."""
+names, and the twin nets' parasitics in the RC netlist (issue 12: ground C and every coupling of
+each mirrored pair within 2 %); DRC/LVS also for other sizings (the layout is parametric in
+StrongArmParams; seed 001's four-precharge design is drawn by the first generator,
+cells/strongarm_layout.py, for the reference bench)."""
 from __future__ import annotations
 
 import dataclasses
@@ -15,7 +17,7 @@ import pytest
 
 from signlatchport import spec
 from signlatchport.cells.strongarm import StrongArmParams, strongarm
-from signlatchport.cells.strongarm_layout import PIN_GRID, area_um2
+from signlatchport.layout.place import PIN_GRID, area_um2
 from signlatchport.checks import drc, lvs, pex, rings
 from signlatchport.layers import PIN_PURPOSE
 from signlatchport.results import BUILD
@@ -87,11 +89,13 @@ def test_area_against_spec(runs, name):
 
 @pytest.mark.parametrize("name", list(VARIANTS))
 def test_common_centroid_quad_and_dummies(runs, name):
-    """Row 1: DUM MINP_A MINN_A DUM, row 2 (above): DUM MINN_B MINP_B DUM. Both pair halves
-    of a side sit diagonally, so the P and the N centroids coincide on the axis x = 0."""
+    """Row 1: DUM <A> <B> DUM, row 2 (above): DUM <B> <A> DUM with {A, B} = {MINP, MINN} (the
+    symmetric generator puts MINN_A left in row 1, the first one MINP_A). Both pair halves of a
+    side sit diagonally, so the P and the N centroids coincide on the axis x = 0."""
     cell = runs[name]["cell"]
     pos = cell.device_xy
-    for row in (["MDUM_L", "MINP_A", "MINN_A", "MDUM_R"], ["MDUM_L2", "MINN_B", "MINP_B", "MDUM_R2"]):
+    a, b = ("MINP", "MINN") if pos["MINP_A"][0] < pos["MINN_A"][0] else ("MINN", "MINP")
+    for row in (["MDUM_L", f"{a}_A", f"{b}_A", "MDUM_R"], ["MDUM_L2", f"{b}_B", f"{a}_B", "MDUM_R2"]):
         xs = [pos[n][0] for n in row]
         assert xs == sorted(xs), f"row order {row} at x {xs}"
         assert len({pos[n][1] for n in row}) == 1, f"{row} not on one row"
@@ -111,10 +115,16 @@ def test_common_centroid_quad_and_dummies(runs, name):
 
 @pytest.mark.parametrize("name", list(VARIANTS))
 def test_mirror_pairs(runs, name):
+    """Each twin device sits at the mirror image of the other (the output inverters may sit on
+    either side: the symmetric generator puts outp's inverter beside the gates of lp)."""
     pos = runs[name]["cell"].device_xy
     for a, b in (("MLP", "MLN"), ("MNP", "MNN"), ("MPRE1", "MPRE2"), ("MPRE3", "MPRE4"),
                  ("MOPN", "MONN"), ("MOPP", "MONP")):
+        if a not in pos and b not in pos:      # MPRE3/MPRE4 exist with pre_x only
+            continue
         assert abs(pos[a][0] + pos[b][0]) < 1e-6 and pos[a][1] == pos[b][1], (a, b, pos[a], pos[b])
+        assert pos[a][0] != 0, (a, b)
+    for a, b in (("MLP", "MLN"), ("MNP", "MNN"), ("MPRE1", "MPRE2")):
         assert pos[a][0] < 0 < pos[b][0], (a, b)
 
 
@@ -163,20 +173,47 @@ def test_pin_round_trip(runs):
         assert lp[p.name][0] == p.layer == texts[p.name], p.name
 
 
-def test_internal_net_names_and_balance(runs):
-    """The label-purpose texts name xp xn lp ln tail in the RC netlist; the twin drain and latch
-    nets carry nearly equal parasitic C (equal routing): within 10 % of each other."""
+TWINS = (("xp", "xn"), ("lp", "ln"), ("outp", "outn"), ("inp", "inn"))
+SWAP = {n: m for a, b in TWINS for n, m in ((a, b), (b, a))}
+TWIN_REL = 0.02      # issue 12: ground C and every coupling of each mirrored pair within 2 %
+TWIN_ABS = 0.01e-15  # F: below 10 aF (0.1-0.25 % of any twin net's C) a difference is held to
+#                      this floor instead; the extracted systematic offset stays within the
+#                      0.08 mV bisection step at tt/ss/ff (test_extracted: offset_mean line)
+
+
+def test_internal_net_names(runs):
+    """The label-purpose texts name xp xn lp ln tail in the RC netlist."""
     text = runs["default"]["pex"].read_text()
-    cap: dict[str, float] = {}
-    scale = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
-    for ln in text.splitlines():
-        t = ln.split()
-        if len(t) >= 4 and t[0][0] in "Cc":
-            m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", t[3])
-            v = float(m.group(1)) * scale.get(m.group(2)[:1].lower(), 1.0)
-            for n in t[1:3]:
-                cap[n.split(".")[0]] = cap.get(n.split(".")[0], 0.0) + v
     for n in INTERNAL:
         assert re.search(rf"\b{n}\b", text), f"net {n} not named in {runs['default']['pex']}"
-    for a, b in (("xp", "xn"), ("lp", "ln")):
-        assert cap[a] > 0 and abs(cap[a] - cap[b]) <= 0.1 * max(cap[a], cap[b]), (a, cap[a], b, cap[b])
+
+
+def twin_mismatches(pex_text: str) -> list[str]:
+    """Twin-pair parasitics of an RC netlist that differ by more than TWIN_REL (or TWIN_ABS):
+    C to ground (vss) and the coupling to every other net, each against its mirror image."""
+    cap: dict[frozenset, float] = {}
+    for a, b, v in pex._caps(pex_text):
+        k = frozenset((a, b))
+        cap[k] = cap.get(k, 0.0) + v
+    nets = {n for k in cap for n in k}
+    bad = []
+    for a, b in TWINS:
+        assert a in nets and b in nets, f"twin nets {a}/{b} not both in the RC netlist"
+        for k in sorted(nets - {a, b}):
+            ca, cb = cap.get(frozenset((a, k)), 0.0), cap.get(frozenset((b, SWAP.get(k, k))), 0.0)
+            if abs(ca - cb) > max(TWIN_REL * max(ca, cb), TWIN_ABS):
+                bad.append(f"{a}-{k} {ca * 1e15:.4f} fF vs {b}-{SWAP.get(k, k)} {cb * 1e15:.4f} fF")
+    return bad
+
+
+def test_twin_nets_balanced(runs):
+    """Issue 12: the two halves are electrically identical in the extracted netlist."""
+    bad = twin_mismatches(runs["default"]["pex"].read_text())
+    assert not bad, "twin parasitics differ: " + "; ".join(bad)
+
+
+def test_twin_check_catches_an_imbalance(runs):
+    """Planted fault: 0.1 fF more from xp to vss (a 5 % mismatch) is reported."""
+    text = runs["default"]["pex"].read_text().replace(".ends", "Cplanted xp vss 0.1f\n.ends")
+    bad = twin_mismatches(text)
+    assert any(b.startswith("xp-vss") for b in bad), bad

@@ -181,5 +181,9 @@ def strongarm(p: StrongArmParams = SIZED, layout: bool = True) -> Cell:
         return Cell("strongarm", pins, devs, params=p)
     # with the layout: the netlist equals the drawing device for device (input pair split)
     devs = [d for d in devs if d.name not in ("MINP", "MINN")] + split_input_pair(p)
-    from ..layout.strongarm import build
+    if p.pre_x:   # seed 001's four precharge devices: the first generator draws them (its
+        #           reference design, sim/reference.py); the shipped latch has the symmetric one
+        from .strongarm_layout import build
+    else:
+        from ..layout.strongarm import build
     return build(Cell("strongarm", pins, devs, params=p), p)

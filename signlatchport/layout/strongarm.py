@@ -79,7 +79,7 @@ def _dummies(cell: Cell, end_net: str, wf: float) -> list[Device]:
 
 def _refold(cell: Cell, dv: dict[str, Device]) -> None:
     """Finger counts of the drawing (total W and L unchanged; the netlist follows)."""
-    new = {n: replace(dv[n], nf=fingers(dv[n].w, max(1, dv[n].nf), FW_IN_MAX))
+    new = {n: replace(dv[n], nf=fingers(dv[n].w, max(2, dv[n].nf), FW_IN_MAX))   # >= 2: pad room
            for n in ("MINP_A", "MINP_B", "MINN_A", "MINN_B")}
     for n in ("MNP", "MNN"):
         new[n] = replace(dv[n], nf=fingers(dv[n].w, dv[n].nf, FW_LN_MAX))

@@ -52,11 +52,11 @@ RESOLUTION = 0.08e-3           # V, bisection stops below this (< 0.1 mV)
 SYS_VRANGE = 0.3               # V, +- range of the systematic-offset bisection (nominal models):
 #                                wide enough to measure, not clip, a grossly asymmetric pair
 MC_CHUNK = 20                  # Monte Carlo runs per deck (seed * 1000 + deck index); 500 runs = 25 decks
-BENCHES = ("tran", "noise", "offset", "ref")
+BENCHES = ("tran", "noise", "offset", "history", "ref")
 # Extracted view: only what its spec lines need (delay_10mV, energy, kickback_peak, leakage at
 # every corner; offset_sigma at tt). Noise, the delay sweep and the seed reference are schematic
 # information: they would triple the extracted run time and add no spec row.
-EXTRACTED_BENCHES = ("tran", "offset")
+EXTRACTED_BENCHES = ("tran", "offset", "history")
 # Offset Monte Carlo on the extracted view: max time step 10 ps instead of 2 ps. Each run only
 # reads the sign of v(outp) - v(outn) 1.2 ns after the clock edge, when the outputs are at the
 # rails; the local-error control (reltol 1e-4) still refines the step at the clock edge
@@ -482,10 +482,9 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
     mc_decks = {}
     mc_corners = spec_corners(spec, "offset_sigma", view, blk) if ext or short else MC_CORNERS
     sys_decks = {}
-    # systematic offset (one nominal bisection): at the MC corners and, in the short form, at
-    # every corner of the offset_mean line too
-    sys_corners = set(mc_corners) | (set(spec_corners(spec, "offset_mean", view, blk)) if short
-                                     else set())
+    # systematic offset (one nominal bisection): at the MC corners and every corner of the
+    # offset_mean line of this view
+    sys_corners = set(mc_corners) | set(spec_corners(spec, "offset_mean", view, blk))
     for k in [m for m in specmod.CORNERS if m in sys_corners and m in corners and "offset" in only]:
         if k in mc_corners:
             for i, d in enumerate(offset_decks(c, k, dut, runs, seed, out / f"mc_{k}",
@@ -493,6 +492,12 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                 mc_decks[(k, i)] = d
         sys_decks[k] = systematic_deck(c, k, dut, out / f"sys_{k}",
                                        MC_TSTEP_EXTRACTED if ext else 2e-12, comp)
+    # history: the threshold after a previous decision of either sign, at every corner of its
+    # line (all three when there is none)
+    hist_decks = {k: history_deck(c, k, dut, out / f"hist_{k}",
+                                  MC_TSTEP_EXTRACTED if ext else 2e-12, comp)
+                  for k in (spec_corners(spec, "offset_history", view, blk) or corners)
+                  if k in corners and "history" in only}
     if comp.ref_params is None:
         only = tuple(b for b in only if b != "ref")
     else:
@@ -505,7 +510,7 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                           **_base(ref, "tt", seed_dut, seed, comp=comp))
     all_decks = ((list(gm_decks.values()) if "noise" in only else [])  # gm: for noise only
                  + (decks if "tran" in only else [])
-                 + list(mc_decks.values()) + list(sys_decks.values())
+                 + list(mc_decks.values()) + list(sys_decks.values()) + list(hist_decks.values())
                  + ([ref_deck] if "ref" in only else []))
     print(f"{blk} benches ({view}): {len(all_decks)} decks, {runs} MC runs per MC corner, "
           f"-j {jobs}", flush=True)
@@ -592,6 +597,11 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
         row("offset_mean", k, systematic_value(res[d], str(d)) * 1e3, "mV",
             f"systematic: bisection on the nominal models ({k}, no mismatch) to "
             f"{RESOLUTION * 1e3:.2f} mV")
+    for k, d in hist_decks.items():
+        row("offset_history", k, history_value(res[d], str(d)) * 1e3, "mV",
+            f"threshold after a +{HIST_VPREV * 1e3:g} mV decision minus after a "
+            f"-{HIST_VPREV * 1e3:g} mV one, input stepped T/8 into the precharge between them, "
+            f"{c.fclk / 1e6:g} MHz, bisection to {RESOLUTION * 1e3:.2f} mV")
     if "ref" in only:
         r = measure_ref(ref_deck.parent, ref)
         row("ref_delay_10mV", "tt", r["ref_delay_10mV"] * 1e12, "ps",

@@ -124,6 +124,7 @@ ring = "ptap"
 length = 0.9
 caught_by = ["rings"]
 
+[[fault]]
 name = "flash3_ladder_resistor_double"
 block = "flash3"
 edit = "device_length"           # RL4 (vr3 to vr4) at twice its length: 9 R instead of 8 across
