@@ -17,7 +17,8 @@ from signlatchport.describe import DescriptionError
     (dict(w_in=-3.0), r"StrongArmParams\.w_in = -3"),
     (dict(w_in=0.8, nf_in=2), r"StrongArmParams\.w_in = 0\.8: below the minimum 0\.84"),
     (dict(l_lp=0.15), r"StrongArmParams\.l_lp = 0\.15: below the minimum 0\.35"),
-    (dict(l_pre=0.15), r"StrongArmParams\.l_pre"),          # SIZED's precharge is lvt: 0.35
+    (dict(pre_model="pfet_01v8_lvt"), r"StrongArmParams\.l_pre"),   # lvt precharge: L >= 0.35
+    (dict(w_eq=0.2), r"StrongArmParams\.w_eq = 0\.2: below the minimum 0\.42"),
     (dict(nf_tail=0), r"StrongArmParams\.nf_tail = 0"),
     (dict(w_tail=float("nan")), r"StrongArmParams\.w_tail = nan"),
     (dict(invp_model="pfet_bogus"), r"StrongArmParams\.invp_model: unknown device model"),
@@ -43,6 +44,7 @@ def test_valid_params_and_absent_devices_pass():
     StrongArmParams()
     ShParams(mg3_w=0.0, invd_wn=0.0)
     dataclasses.replace(SIZED, nf_tail=2, w_tail=5.0)
+    dataclasses.replace(SIZED, w_eq=0.0)      # 0: no equaliser (a zero_ok field)
 
 
 def test_missing_condition_names_file_and_section(tmp_path):

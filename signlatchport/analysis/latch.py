@@ -48,6 +48,8 @@ class LatchSizes:
     l_inv: float = 0.15
     l_invp: float = 0.35            # inverter PMOS (pfet_01v8_lvt: kit minimum L 0.35)
     pre_model: str = "pfet_01v8"    # precharge flavour, as StrongArmParams.pre_model
+    pre_x: bool = True              # xp/xn precharged to vdd (False: to vdd - Vthn via MNP/MNN)
+    invp_model: str = "pfet_01v8_lvt"   # inverter PMOS flavour, as StrongArmParams.invp_model
 
 
 def from_params(cls, params=None):
@@ -135,7 +137,8 @@ def avt(model: str) -> float:
     return kit.params()["devices"][_key(model, 1.0)]["avt_v_um"]
 
 
-# Flavours as the cell draws them (cells/strongarm.py); the precharge flavour is s.pre_model.
+# Flavours as the cell draws them (cells/strongarm.py); the precharge and inverter-PMOS
+# flavours are s.pre_model and s.invp_model (PINV: the default, seed 001's bench).
 NIN, NCC, PCC, NINV, PINV, NTAIL = ("nfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8_lvt",
                                     "nfet_01v8", "pfet_01v8_lvt", "nfet_01v8")
 
@@ -144,12 +147,12 @@ NIN, NCC, PCC, NINV, PINV, NTAIL = ("nfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8
 def node_caps(s: LatchSizes, c: Cond) -> dict[str, float]:
     """C_x (xp), C_l (lp), C_out (outp incl. load), per side [F]."""
     k = c.corner
-    c_x = (cdb(NIN, s.w_in, k) + cdb(s.pre_model, s.w_pre, k) + cdb(NCC, s.w_ln, k)
-           + 2 / 3 * cgg(NCC, s.w_ln, s.l_ln, k))
+    c_x = (cdb(NIN, s.w_in, k) + (cdb(s.pre_model, s.w_pre, k) if s.pre_x else 0.0)
+           + cdb(NCC, s.w_ln, k) + 2 / 3 * cgg(NCC, s.w_ln, s.l_ln, k))
     c_l = (cdb(NCC, s.w_ln, k) + cdb(PCC, s.w_lp, k) + cdb(s.pre_model, s.w_pre, k)
            + cgg(NCC, s.w_ln, s.l_ln, k) + cgg(PCC, s.w_lp, s.l_lp, k)
-           + cgg(NINV, s.w_invn, s.l_inv, k) + cgg(PINV, s.w_invp, s.l_invp, k))
-    c_out = c.cload + cdb(NINV, s.w_invn, k) + cdb(PINV, s.w_invp, k)
+           + cgg(NINV, s.w_invn, s.l_inv, k) + cgg(s.invp_model, s.w_invp, s.l_invp, k))
+    c_out = c.cload + cdb(NINV, s.w_invn, k) + cdb(s.invp_model, s.w_invp, k)
     return {"c_x": c_x, "c_l": c_l, "c_out": c_out}
 
 
@@ -181,7 +184,7 @@ def phases(s: LatchSizes, c: Cond) -> dict[str, float]:
     gm_n = gm_at_current(NCC, s.w_ln, s.l_ln, ih, k)
     gm_p = gm_at_current(PCC, s.w_lp, s.l_lp, ih, k)
     tau = cap["c_l"] / (gm_n + gm_p)
-    t_inv = cap["c_out"] * c.vdd / 2 / ids(PINV, s.w_invp, s.l_invp, c.vdd, k)
+    t_inv = cap["c_out"] * c.vdd / 2 / ids(s.invp_model, s.w_invp, s.l_invp, c.vdd, k)
     # precharge, linear Ron of one precharge PMOS: lp/ln carry the differential memory of the
     # last decision (one at 0, one at vdd): 7 tau leaves 1.1 mV of 1.2 V (exp(-7) * 1.2 V).
     # xp/xn both fall to ~0 every cycle (common mode): 3 tau (5 %) is enough there.
@@ -218,7 +221,9 @@ def energy_parts(s: LatchSizes, c: Cond) -> dict[str, float]:
     - static: leakage after the decision (clk high, half a period) at vdd."""
     cap, k = node_caps(s, c), c.corner
     vthp = vth(PCC, s.l_lp, k)
-    nodes = (2 * cap["c_x"] + cap["c_l"] * (1 + vthp / c.vdd) + cap["c_out"]) * c.vdd ** 2
+    # xp/xn return to vdd (pre_x) or to vdd - Vthn through MNP/MNN (lp/ln-only precharge)
+    v_x = c.vdd if s.pre_x else c.vdd - vth(NCC, s.l_ln, k)
+    nodes = (2 * cap["c_x"] * v_x + (cap["c_l"] * (1 + vthp / c.vdd) + cap["c_out"]) * c.vdd) * c.vdd
     c_t = cdb(NTAIL, s.w_tail, k) + 2 * cdb(NIN, s.w_in, k) + 2 * 2 / 3 * cgg(NIN, s.w_in, s.l_in, k)
     swing = max(c.vcm - vth(NIN, s.l_in, k) - bias(s, c)["v_tail"], 0.0)
     static = leakage(s, c) * c.vdd * 0.5 / c.fclk
@@ -280,9 +285,10 @@ def kickback(s: LatchSizes, c: Cond) -> dict[str, float]:
 
 def leakage(s: LatchSizes, c: Cond) -> float:
     """Static supply current [A] after the decision, clk high: every off device with Vds = Vdd."""
-    il = lambda m, w: kit.dev(_key(m, 0.15 if m != PCC else 0.35), c.corner)["ileak_a_per_um"] * w
-    return (il(NCC, s.w_ln) + il(PCC, s.w_lp) + 3 * il(s.pre_model, s.w_pre)
-            + il(NINV, s.w_invn) + il(PINV, s.w_invp))
+    il = lambda m, w: (kit.dev(_key(m, 0.35 if m.endswith("pfet_01v8_lvt") else 0.15), c.corner)
+                       ["ileak_a_per_um"] * w)
+    return (il(NCC, s.w_ln) + il(PCC, s.w_lp) + (3 if s.pre_x else 1) * il(s.pre_model, s.w_pre)
+            + il(NINV, s.w_invn) + il(s.invp_model, s.w_invp))
 
 
 def devices(s: LatchSizes) -> list[tuple[float, float, int]]:

@@ -86,32 +86,36 @@ SEED001 = StrongArmParams()
 # ff); the pair's Vth mismatch (the models' only mismatch term, delvto / sqrt(W L)) sets the offset:
 # sigma^2 = 72.7 / (W L) + 0.62 mV^2 (200-run fits, this topology). The pair area is the trade.
 SIZED = StrongArmParams(
-    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 3.84 (tt) / 3.85 (ss) mV on 500 runs (seed 1)
-    #                                with w_ln 1.5; 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV but
-    #                                +4 fJ at ff (81 fJ). Same area at other L (200 runs, tt): 13.6/0.35
+    w_in=9.5, l_in=0.5, nf_in=4,   # W*L = 4.75 um2: offset 3.92 mV on 500 runs at tt (seed 1; w_ln 1.0,
+    #                                sizes below); 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV (500)
+    #                                but +4 fJ at ff. Same area at other L (200 runs, tt): 13.6/0.35
     #                                3.89 mV 86 fJ ff 255 ps; 11.9/0.4 3.93 mV 84 fJ; 7.9/0.6 4.05 mV
     #                                78 fJ 300 ps: L 0.5 keeps the delay margin at the least energy
-    w_tail=4.5,                    # delay 10 mV tt 280 ps (bench); 4.5 um 285 ps, 4 um 292 ps: 5 um
-    #                                keeps 20 ps of margin for 0.5 fJ (ff 77.6 / 77.1 / 76.5 fJ)
-    w_ln=1.2,                      # latch NMOS: 1.2 / 1.5 / 2.0 um: ff 77.2 / 78.9 / 80.0 fJ (w_pre 1.2,
-    #                                tail 4); offset 3.87 / 3.82 mV (500 runs tt): 1.2 um saves 1.7 fJ
-    #                                for 0.05 mV
+    w_tail=4.5,                    # delay 10 mV tt 282 ps (sweep); 5 um: -5 ps for +0.6 fJ at ff,
+    #                                4 um: +12 ps for -0.5 fJ
+    w_ln=1.0,                      # latch NMOS: 1.0 / 1.2 um: extracted ff 99.2 / 99.7 fJ (limit 100),
+    #                                ss 689 / 697 ps (limit 700), ss history 0.05 / 0.98 mV (a smaller
+    #                                MNN steals less of ln's charge filling xn); offset 3.92 / 3.86 mV
+    #                                (500 runs tt). 1.5 / 2.0 um: +1.7 / +2.8 fJ at ff (schematic)
     w_lp=0.42,                     # latch PMOS (lvt, L 0.35 by the mission): 0.42 / 0.84 / 1.26 um
     #                                offset 3.99 / 4.02 / 4.07 mV (200 runs): width does not buy
     #                                offset; minimum saves energy and delay (ff 80.6 / 83.2 / 86.1 fJ)
-    w_pre=2.0, l_pre=0.15, pre_model=PMOS,  # the brief's regular pfet_01v8 (was lvt): it resets lp/ln
-    #                                fully at ss -40 C when wide enough: reset residue before the next
-    #                                edge 725 / 30 / 14 / 9 mV at w_pre 0.84 / 1.0 / 1.2 / 1.5 um (ss);
-    #                                1.2 um: 14 mV at ss, 6 at tt; 1.5 um costs 1 fJ more
+    w_pre=2.0, l_pre=0.15, pre_model=PMOS,  # the brief's regular pfet_01v8 (was lvt): resets lp/ln at
+    #                                ss -40 C when wide enough. Extracted history at ss (threshold after
+    #                                a +300 mV decision minus after -300 mV, 250 MHz): 31.6 / 6.1 / 1.4 /
+    #                                0.1 mV at 1.2 / 1.5 / 1.7 / 2.0 um (w_ln 1.2); at 1.2 um a +10 mV
+    #                                input was decided wrong after an opposite decision. Cost: 0.8 fJ
+    #                                per 0.4 um at ff. An lp-ln equaliser (w_eq) also cured it (0.1 mV
+    #                                at 1.2 um) but its output glitch cost +3 fJ at ff (schematic)
     pre_x=False,                   # precharge lp/ln only: xp/xn return together through MNP/MNN
     #                                (gates ln/lp at vdd) to vdd - Vtn. Against four precharge
     #                                devices (w_pre 1.5): tt 68.7 vs 80.7 fJ, ff 83.4 vs 93.1 fJ;
     #                                offset 3.84 mV (500 runs, w_ln 1.5) vs 4.12 mV before
-    w_invn=0.42, w_invp=1.0, l_invp=0.15, invp_model=PMOS,  # the brief's regular pfet_01v8 in the
+    w_invn=0.42, w_invp=1.2, l_invp=0.15, invp_model=PMOS,  # the brief's regular pfet_01v8 in the
     #                                output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um:
     #                                125 C leakage and crowbar of the slowly switching inverter); cost:
-    #                                ss delay 418 vs 312 ps (no spec line at ss schematic), tt 288 vs
-    #                                270 ps. w_invp 0.7 um: +30 ps at tt for 0.8 fJ (not taken)
+    #                                ss delay 418 vs 312 ps (schematic). 1.2 um: extracted ss 689 vs
+    #                                ~720 ps at 1.0 um (w_ln 1.0) for +0.5 fJ at ff
 )
 
 

@@ -58,8 +58,9 @@ VCM_SWEEP = tuple(round(0.4 + 0.1 * i, 2) for i in range(9))   # 0.4 .. 1.2 V
 # the top a 1.2 V NMOS-input latch still sees with its pair in saturation at ss
 VCM_POINTS = (0.65, 0.7, 0.8, 0.9, 1.0, 1.125)   # V
 VCM_CORNERS = ("tt", "ss")
-VCM_RUNS = 20      # Monte Carlo runs per (vcm, corner): information (95 % CI about +-30 %);
-#                    12 points x 2 decks of 20 cost ~45 min of CPU per comparator at 40 runs
+VCM_RUNS = 40      # Monte Carlo runs per (vcm, corner), as issue 12 asks (information rows,
+#                    95 % CI about -18/+29 %): 12 points x 2 decks of 20, ~50 min of CPU per
+#                    comparator (make info only; the flash tile reads the latch against vcm)
 CIN_FREQ = 100e6                      # Hz, small-signal frequency of the capacitance bench
 FCLK_SWEEP = (0.25e9, 0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 1.75e9, 2.0e9, 2.5e9, 3.0e9)
 FMAX_CYCLES = 6                       # clock cycles per clock-rate run (first one not judged)

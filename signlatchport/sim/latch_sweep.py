@@ -4,6 +4,7 @@ sim/latch.py): the StrongARM (--block latch, default), the double-tail (--block 
 python -m signlatchport.sim.latch_sweep 'w_tail=[2,3]' 'w_pre=[0.6]' --corners tt,ss,ff -j 2
 python -m signlatchport.sim.latch_sweep --block doubletail 'w_tail1=[3,5]' --vcm 0.65 -j 2
 python -m signlatchport.sim.latch_sweep offset 'l_ln=[0.25,0.35]' --runs 40 --seed 1 -j 2
+python -m signlatchport.sim.latch_sweep extracted 'w_ln=[1.0,1.2]' -j 3
 (--base FIELD=V,... changes the base point (default: the block's shipped sizes) for every
 candidate; --vcm V the input common mode, default the spec's.)
 
@@ -15,6 +16,9 @@ sources inside a bench copy of the subckt (bench only); energy is also split by 
 evaluation (a double decision above vdd/2). The reset check reads the outputs (must be low) and
 Comparator.reset_nodes just before the next clock edge. Scratch decks go to build/sweep_size/.
 Prints one line per run.
+`extracted`: each candidate drawn by the cell's layout generator and RC-extracted (Magic, the
+sign-off flow), then the spec's transient benches (delay 10 mV, energy, kickback) and the history
+bench on the extracted netlist at tt/ss/ff: the layout-level figures behind a sizing.
 """
 from __future__ import annotations
 
@@ -236,8 +240,42 @@ def offset_main(argv=None) -> int:
     return 0
 
 
+def extracted_main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m signlatchport.sim.latch_sweep extracted")
+    _common(ap)
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--tag", default="x")
+    a = ap.parse_args(argv)
+    comp = COMPARATORS[a.block]
+    names, cands = candidates(a.axes, a.base, comp)
+    from ..checks.pex import magic_pex
+    from ..writers import gds
+    from .latch import run_benches
+    corners = tuple(a.corners.split(","))
+    for i, p in enumerate(cands):
+        cell = comp.factory(p, layout=True)
+        d = OUT / f"{comp.block}_{a.tag}{i}"
+        g, sp = d / f"{cell.name}.gds", d / f"{cell.name}.spice"
+        gds.write(cell, g)
+        spice.write(cell, sp)
+        pex = magic_pex(g, cell.name, d / "pex", sp)
+        rows = run_benches("extracted", pex, corners, jobs=a.jobs, params=p, out=d / "bench",
+                           plots=False, only=("tran", "history"), short=True,
+                           comp=replace(comp, params=p))
+        r = {(x.measure, x.corner): x.value for x in rows}
+        x0, y0, x1, y1 = cell.boundary
+        tag = " ".join(f"{n}={getattr(p, n)}" for n in names)
+        print(f"{tag:30} area {(x1 - x0) * (y1 - y0):5.1f} um2 " + " ".join(
+            f"{k}: {r[('delay_10mV', k)]:4.0f} ps {r[('energy', k)]:5.1f} fJ kick "
+            f"{r[('kickback_peak', k)]:4.1f} mV hist {r[('offset_history', k)]:5.2f} mV"
+            for k in corners), flush=True)
+    return 0
+
+
 if __name__ == "__main__":
     import sys
     if sys.argv[1:2] == ["offset"]:
         raise SystemExit(offset_main(sys.argv[2:]))
+    if sys.argv[1:2] == ["extracted"]:
+        raise SystemExit(extracted_main(sys.argv[2:]))
     raise SystemExit(main())

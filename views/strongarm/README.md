@@ -5,7 +5,7 @@ Written by `make views` (python -m signlatchport.views) from the cell descriptio
 | file | what |
 |---|---|
 | strongarm.spice | subcircuit as drawn (LVS-clean against the layout) |
-| strongarm.lef | abstract, 11.040 x 10.565 um |
+| strongarm.lef | abstract, 7.360 x 15.595 um |
 | strongarm.sym | xschem symbol, subcircuit embedded |
 | strongarm_va.va | Verilog-A model, calibrated defaults |
 | strongarm_va.spice | the model wrapped as subcircuit `strongarm` |
