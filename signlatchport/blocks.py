@@ -85,7 +85,11 @@ register(Block("latch", "strongarm", "StrongARM latch comparator", "comparator",
                 ("Offset histogram with Gaussian fit (Monte Carlo, schematic)",
                  "latch/schematic/offset_hist.png"),
                 ("Decision waveform (schematic, tt, +10 mV)",
-                 "latch/schematic/decision_waveform.png"))))
+                 "latch/schematic/decision_waveform.png"),
+                ("Delay, energy and offset against vcm (schematic, tt/ss; information rows)",
+                 "info/latch_vcm_sweep.png"),
+                ("Layout (mirror image of itself with the twin nets swapped)",
+                 "layout/strongarm.png"))))
 register(Block("doubletail", "doubletail", "Double-tail latch comparator", "comparator",
                _doubletail_schematic, "strongarm_va", ("t0", "tau", "vfs"),
                (("Delay against input difference (schematic, tt/ss/ff)",

@@ -76,7 +76,11 @@ def test_two_pinned_decks_within_twice_one_deck(tmp_path, two_cores):
     a, b = _deck(tmp_path / "a"), _deck(tmp_path / "b")
     with ThreadSampler(tmp_path) as ts:
         alone = _timed(lambda: ngspice.run(a))
-        pair = _timed(lambda: ngspice.run_many([a, b], jobs=2, progress=False))
+        # the pair twice, the faster counted: other work on a shared machine stretches a single
+        # timing (a CI run measured 14.8 s against 6.1 s alone while 7 other ngspice ran on
+        # the same cores); starving threads stretch both, by 20x (TOOLCHAIN.md)
+        pair = min((_timed(lambda: ngspice.run_many([a, b], jobs=2, progress=False))
+                    for _ in range(2)), key=lambda t: t[0])
         alone2 = _timed(lambda: ngspice.run(b))  # again after the pair: load drift check
     one = max(alone[0], alone2[0])
     msg = (f"cores {two_cores}: one deck {alone[0]:.1f} / {alone2[0]:.1f} s wall "
