@@ -16,9 +16,9 @@ module bootstrap_sw_va(vin, vout, clk, vdd, vss);
   inout vin, vout, clk, vdd, vss;
   electrical vin, vout, clk, vdd, vss;
 
-  parameter real ron0 = 124 from (0:inf);        // on resistance at v(vin) = 0 (ohm)
-  parameter real k = 0.08977 from (-0.8:inf);          // linear Ron coefficient (1/V)
-  parameter real k2 = -0.02824;                          // quadratic Ron coefficient (1/V^2)
+  parameter real ron0 = 125.5 from (0:inf);        // on resistance at v(vin) = 0 (ohm)
+  parameter real k = 0.1011 from (-0.8:inf);          // linear Ron coefficient (1/V)
+  parameter real k2 = -0.03288;                          // quadratic Ron coefficient (1/V^2)
   parameter real goff = 1e-12 from [0:inf);      // off conductance (S)
   parameter real chold = 5e-13 from [0:inf);         // hold capacitor vout-vss (F)
   parameter integer ktc = 0 from [0:1];          // 1: transient kT/C noise at sampling

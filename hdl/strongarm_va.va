@@ -25,8 +25,8 @@ module strongarm_va(clk, inp, inn, outp, outn, vdd, vss);
   electrical c1, c2, c3, x, op, on, kb;
 
   parameter real vos = 0 from (-1:1);            // input offset (V)
-  parameter real t0 = 1.682e-10 from (0:inf);      // fixed delay clk 50 % -> out 50 % (s)
-  parameter real tau = 2.493e-11 from (0:inf);      // regeneration time constant (s)
+  parameter real t0 = 1.65e-10 from (0:inf);      // fixed delay clk 50 % -> out 50 % (s)
+  parameter real tau = 2.33e-11 from (0:inf);      // regeneration time constant (s)
   parameter real vfs = 1.2 from (0:inf);         // full-scale input in the delay law (V)
   parameter real tr = 20e-12 from (0:inf);       // output 10-90 % transition time (s)
   parameter real qkb = 0 from [-1e-12:1e-12];    // kickback charge per clock edge (C)

@@ -36,5 +36,6 @@ def test_netlists_with_fingers_carry_the_option():
     for b in blocks.BLOCKS.values():
         for cell in (b.drawn(), b.schematic_cell()):
             text = spice.netlist(cell)
-            multi = any(d.nf > 1 for d in cell.devices)
+            # a sub-cell's fingers count too (flash3 holds the StrongARM)
+            multi = any(d.nf > 1 for c in cell.subcells() + [cell] for d in c.devices)
             assert (spice.BINNING in text.splitlines()) == multi, cell.name

@@ -28,7 +28,7 @@ SPEC = specmod.load()
 COMP = latch.COMPARATORS["doubletail"]
 OUT = BUILD / "doubletail_test"
 SIM = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage", "offset_sigma",
-       "offset_mean", "noise_sigma", "metastability_slope")
+       "offset_mean", "offset_history", "noise_sigma", "metastability_slope")
 
 
 def lines(view: str) -> list:

@@ -166,7 +166,8 @@ ATTRIBUTION_CI = ("as extracted", "no C on lp/ln", "no C on clk")
 def test_attribution_variants(netlists, rows):
     """sim/attribution.py on the same extracted latch: its unchanged variant reproduces the
     bench's tt delay and energy, and removing a net group's wiring C makes the latch no
-    slower and no hungrier (what docs/postlayout.md's attribution table relies on). The deck
+    slower (but for clk: the delay's own reference) and no hungrier (what docs/postlayout.md's
+    attribution table relies on). The deck
     zeroes by alter exactly the C elements strip() removes."""
     from signlatchport.sim import attribution
     text = netlists["latch"].read_text()
@@ -186,5 +187,9 @@ def test_attribution_variants(netlists, rows):
     assert base["delay_10mV"] == pytest.approx(got[("delay_10mV", "tt")], abs=0.5)
     assert base["energy"] == pytest.approx(got[("energy", "tt")], abs=0.2)
     for name, v in var.items():
-        assert v["delay_10mV"] <= base["delay_10mV"] + 1.0, name
+        # the delay counts from the clk pin's 50 % crossing: without its C the pin's edge comes
+        # earlier and sharper, which moves the reference itself (measured +4 ps), so the clk
+        # variant is held on energy only
+        if name != "no C on clk":
+            assert v["delay_10mV"] <= base["delay_10mV"] + 1.0, name
         assert v["energy"] <= base["energy"] + 0.2, name

@@ -52,13 +52,15 @@ def test_measures_and_their_planted_errors():
 
 
 def test_layout_is_drawn_around_the_latch_cell():
-    """The floorplan comes from the latch cell's boundary: seven latches LATCH_GAP apart."""
+    """The floorplan comes from the latch cell's boundary: seven latches on one pitch, at least
+    LATCH_GAP apart (wider where a tap filter under a latch needs it: layout/flash3.py)."""
     from signlatchport.layout.flash3 import LATCH_GAP
     c = flash3()
     lat = [pl for pl in c.placements if pl.connections]
     w = lat[0].cell.boundary[2] - lat[0].cell.boundary[0]
     assert len(lat) == N_COMP
-    assert np.allclose(np.diff([pl.x for pl in lat]), w + LATCH_GAP)
+    pitch = np.diff([pl.x for pl in lat])
+    assert np.allclose(pitch, pitch[0]) and pitch[0] >= w + LATCH_GAP - 1e-9, (pitch, w)
     a = (c.boundary[2] - c.boundary[0]) * (c.boundary[3] - c.boundary[1])
     assert SPEC.line("flash3", "area", "extracted").passes(a), a
 

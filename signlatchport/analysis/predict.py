@@ -12,7 +12,7 @@ from . import latch as L
 from . import sh as S
 
 DB_MEASURES = {"sfdr", "sfdr_50ohm", "sndr", "snr_ktc", "hold_feedthrough"}  # factor is an additive tolerance in dB
-ADDITIVE = DB_MEASURES | {"offset_mean"}  # factor is additive (in the measure's unit)
+ADDITIVE = DB_MEASURES | {"offset_mean", "offset_history"}  # factor additive (measure's unit)
 SFDR_CAP_DB = 75.0  # the first-order model has no distortion with the body following vin; 75 dB
 #                     stands for the second-order terms it leaves out (well/gate junction caps)
 
@@ -36,6 +36,11 @@ def latch_predictions(params=None, spec=None) -> dict[str, tuple[float, str, flo
         out["noise_sigma" + sfx] = (L.noise_sigma(s, c, temp) * 1e3, "mV", 2.0)
         out["metastability_slope" + sfx] = (L.phases(s, c)["tau"] * math.log(10) * 1e12,
                                             "ps/dec", 2.0)
+        # history: none if the precharge (7 tau on lp/ln, 3 on xp/xn: phases t_pre) fits in the
+        # half period, else the model cannot say how much (a full-scale 1.2 V stands for that);
+        # tolerance +-1 mV
+        t_pre = L.phases(s, c)["t_pre"]
+        out["offset_history" + sfx] = (0.0 if t_pre < 0.5 / c.fclk else 1200.0, "mV", 1.0)
     c = _latch_cond(spec, "tt")
     out["offset_sigma"] = (L.offset(s, c)["total"] * 1e3, "mV", 1.5)
     # systematic offset of the symmetric schematic: 0; tolerance +-0.1 mV (the bench's

@@ -221,12 +221,15 @@ def pin_wire(f: Flat, cell, pin: str, layer: str, length: float, where: str) -> 
 
 MIN_SPACE = {"met1": R.M1_SPACE, "poly": R.POLY_SPACE}   # m1.2, poly.2
 KEEP_OFF = {"poly": ("diff", "tap", "licon1"), "met1": ("mcon", "via")}
+# widest gap narrowed, above the minimum: the S/H's closest free poly gap is 1.44 um (its
+# gate fingers face diffusion, its device heads are one merged piece with their fingers)
+MAX_GAP_OVER = 1.5
 
 
 def spacing_cut(f: Flat, layer: str, where: str) -> str:
     """Narrow a real gap between two shapes of `layer` to half its minimum spacing: the first
     pair (smallest gap) of facing rectangles of different merged pieces, 0.2 um of common
-    span, gap between the minimum and minimum + 1 um, nothing else of the layer (or the layers
+    span, gap between the minimum and minimum + MAX_GAP_OVER um, nothing else of the layer (or the layers
     of KEEP_OFF) in between. One shape is widened into the gap by a 0.2 um wide rectangle."""
     smin = MIN_SPACE[layer]
     target = round(smin / 2, 3)
@@ -248,7 +251,7 @@ def spacing_cut(f: Flat, layer: str, where: str) -> str:
                 o = 1 - axis
                 gap = b0[axis] - a1[axis]
                 lo, hi = max(a0[o], b0[o]), min(a1[o], b1[o])
-                if not (smin + 0.005 <= gap <= smin + 1.0) or hi - lo < 2 * half:
+                if not (smin + 0.005 <= gap <= smin + MAX_GAP_OVER) or hi - lo < 2 * half:
                     continue
                 mid = round((lo + hi) / 2, 3)
                 win = [0.0] * 4
@@ -265,7 +268,7 @@ def spacing_cut(f: Flat, layer: str, where: str) -> str:
                 if best is None or cand[:4] < best[:4]:
                     best = cand
     if best is None:
-        raise FaultError(f"{where}: no {layer} gap between {smin} and {smin + 1} um to narrow")
+        raise FaultError(f"{where}: no {layer} gap between {smin} and {smin + MAX_GAP_OVER} um to narrow")
     gap, _, _, axis, win = best
     grow = list(win)
     grow[axis + 2] = win[axis + 2] - target       # widen shape A up to `target` from B

@@ -39,6 +39,8 @@ SPINE_GAP = 0.60     # um, between the spines and from the cells
 RES_SPACE = 0.50     # um, poly to poly in the ladder (poly.9 resistor to poly 0.48)
 EDGE = 0.50          # um, margin inside the boundary
 PIN = 0.33           # um, met3 pin square side
+RI_CT_GAP = 0.90     # um, filter resistor cell to its MIM cell
+CAPM_CLEAR = 1.40    # um, MIM (capm) edge to an unrelated met3 riser: capm.11 1.34 (kit rule)
 
 
 def _moved(r: Rect, dx: float, dy: float, mx: bool = False, h: float = 0.0) -> Rect:
@@ -86,7 +88,6 @@ def build(cell: Cell, p: FlashParams) -> Cell:
         raise DescriptionError("flash3 layout: the latch cell has no layout")
     lx0, ly0, lx1, ly1 = latch.boundary
     lp = _pins(latch)
-    pitch = _s(lx1 - lx0 + LATCH_GAP)
     dv = {d.name: d for d in cell.devices}
     labels: list[Label] = []
     sub_pl: list[Placement] = []
@@ -152,6 +153,11 @@ def build(cell: Cell, p: FlashParams) -> Cell:
                            name=f"{cell.name}_CT{k}") for k in range(1, N_COMP + 1)}
     ri_h = ri_cells[1].boundary[3]
     ct_h = ct_cells[1].boundary[3]
+    # latch pitch: LATCH_GAP between latches, or wider when a filter (RI, RI_CT_GAP, CT) and
+    # CAPM_CLEAR to the next latch's vi riser do not fit under one latch
+    r1 = _pins_by_term(ri_cells[1])["r1"]
+    ct_right = ri_cells[1].boundary[2] - _cx(r1) + RI_CT_GAP + ct_cells[1].boundary[2]
+    pitch = _s(max(lx1 - lx0 + LATCH_GAP, ct_right + CAPM_CLEAR + M3_W / 2))
     y_filt1 = _s(y_filt0 + max(ri_h, ct_h))
     y_vin = _s(y_filt1 + 1.8)      # capm.2b_a: 1.2 um from the MIM bottom plates
     y_clk = _s(y_vin + 2 * TRACK)
@@ -177,7 +183,7 @@ def build(cell: Cell, p: FlashParams) -> Cell:
         b.vertical(x_inn, _s(top[3] - 0.35), _cy(lat(k, "inn")), vi)
         labels.append(Label(vi, "met3", x_inn, _s(y_filt1 + 0.2)))
         # CT to the right of RI: met4 top plate to a via3 on the vi riser
-        xc = _s(xr + ri.boundary[2] + 0.9)
+        xc = _s(xr + ri.boundary[2] + RI_CT_GAP)
         sub_pl.append(Placement(f"P_CT{k}", ct, xc, y_filt0))
         cp = _pins(ct)
         c0 = _moved(cp["top"], xc, y_filt0)
@@ -251,7 +257,7 @@ def build(cell: Cell, p: FlashParams) -> Cell:
         ext[f"cp{k}"] = [(_cx(lat(k, "outp")), _cy(lat(k, "outp")))]
         ext[f"cn{k}"] = [(_cx(lat(k, "outn")), _cy(lat(k, "outn")))]
     gates = gate_order(cell, xs)
-    bx = {"b2": _s(xs[3] + 1.0), "b1": _s(xs[2] + 4.8), "b0": _s(xs[3] + 4.6)}
+    bx = {"b2": _s(xs[3] + 1.0), "b1": _s(xs[2] + 4.0), "b0": _s(xs[3] + 4.6)}
     for n, x in bx.items():
         ext[n] = [(x, None)]
     g = cmos_rows(b, gates, x_left, y_log0, ext)

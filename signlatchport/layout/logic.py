@@ -20,7 +20,8 @@ from __future__ import annotations
 
 from .. import rules as R
 from ..describe import DescriptionError, Device
-from .place import (CH_MARGIN, DT, GAP_N, GAP_P, HW, RW, SBW, TRACK, XBW, Builder, snap as _s)
+from .place import (CH_MARGIN, DT, GAP_N, GAP_P, HW, M3_W, RW, SBW, TRACK, XBW, Builder,
+                    snap as _s)
 
 PAD_CLEAR = 0.34     # um, drain-column met1 centre to gate-pad centre: 0.085 + 0.115 + m1.2
 ISLAND_GAP = 0.07    # um, extra room after a pad before the next island
@@ -169,10 +170,19 @@ def cmos_rows(b: Builder, gates: list[tuple[str, list[Device], float | None]], x
             if y is None:
                 b.via2(x, t_p[n], n)
                 b.vertical(x, t_p[n], y_vd1, n)
+    # a joined net with a riser from below: that riser goes on up to the upper trunk; the other
+    # joins keep off the risers from below (drawn next, at the caller's x)
+    h = M3_W / 2
+    up_from = {n: x for n, pts in ext.items() for x, y in pts if below(y)}
+    later = [(x - h, min(y, t_n[n]) - h, x + h, max(y, t_p[n] if n in both else t_n[n]) + h)
+             for n, pts in ext.items() for x, y in pts if below(y)]
     for n in both:
-        lo, hi = n_land[n][0], n_land[n][1]
-        x = _free_x(b, _s((lo + hi) / 2), lo, hi, t_n[n], t_p[n])
-        b.via2(x, t_n[n], n)
+        if n in up_from:
+            x = up_from[n]
+        else:
+            lo, hi = n_land[n][0], n_land[n][1]
+            x = _free_x(b, _s((lo + hi) / 2), lo, hi, t_n[n], t_p[n], later)
+            b.via2(x, t_n[n], n)
         b.via2(x, t_p[n], n)
         b.vertical(x, t_n[n], t_p[n], n)
     for n, pts in ext.items():
@@ -198,12 +208,14 @@ def cmos_rows(b: Builder, gates: list[tuple[str, list[Device], float | None]], x
             "ytop": ytop, "yp0": yp0, "ytn": ytn, "tracks": t, "tracks_n": t_n, "tracks_p": t_p}
 
 
-def _free_x(b: Builder, x0: float, lo: float, hi: float, y0: float, y1: float) -> float:
+def _free_x(b: Builder, x0: float, lo: float, hi: float, y0: float, y1: float,
+            reserved: list | None = None) -> float:
     """An x in [lo, hi] nearest x0 (0.05 um steps) where a met3 riser from y0 to y1 with its
-    via2 pads keeps m3.2 (0.3 um) from every met3 of another net drawn so far."""
-    from .place import M3_W, touch
+    via2 pads keeps m3.2 (0.3 um) from every met3 of another net drawn so far and from the
+    reserved rects (met3 of other nets still to be drawn)."""
+    from .place import touch
     h = M3_W / 2
-    m3 = [(r, n) for la, r, n in b.tagged if la == "met3"]
+    m3 = [(r, n) for la, r, n in b.tagged if la == "met3"] + [(r, "") for r in reserved or []]
     for k in range(0, 2 * int((hi - lo) / 0.05) + 3):
         x = _s(x0 + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1))
         if not lo - 0.2 <= x <= hi + 0.2:

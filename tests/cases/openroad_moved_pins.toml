@@ -5,7 +5,7 @@
 [[fault]]
 cell = "strongarm"
 pin = "inp"
-dx = 1.84          # onto clk (same met3 row, 1.84 um pitch): the two pins short
+dx = -1.84         # onto clk (same met3 row: inp at +1.84, clk at 0 um): the two pins short
 dy = 0.0
 expect = "no_access"   # DRT-0073: no access point for clk
 

@@ -294,3 +294,32 @@ opened: tests/cases/faults.toml sh_mid_shield_open) and the rows are in spec/unm
 The .noise lower limit moved from 1 kHz to 1 Hz (the static-track operating point is not
 boosted, so the switch pole is low there), and the droop and feed-through decks echo differences
 (ngspice prints 6 digits: 10 uV at 1 V).
+
+## Issue 12 (session 4, no limit changed): the StrongARM signed off, and three new lines
+
+The spec owner's answer stands: no limit moved. The latch now meets every schematic line and
+every extracted line but one with the brief's own flavours except the cross-coupled NMOS (lvt,
+reason in the cell): the regular pfet_01v8 precharge on lp/ln only (xp/xn return through MNP/MNN)
+and a regular-Vt PMOS in the output inverters. The line it misses is the extracted offset sigma:
+4.50 mV on 200 runs at tt (schematic 3.92 mV on 500), in spec/unmet.toml with its cause. The measured trades are the comments of `cells/strongarm.py` SIZED
+(`python -m signlatchport.sim.latch_sweep`, its `offset` and `extracted` modes).
+
+New lines (each a found problem, not a relaxation):
+
+* **offset_mean, extracted, tt/ss/ff, |value| <= 0.5 mV** (the issue asked for it). The layout is
+  now its own mirror image with the twin nets swapped (`layout/strongarm.py`); the crossings that
+  cannot be mirrored are pairs of shielded tracks with identical surroundings.
+  `tests/test_latch_layout.py::test_twin_nets_balanced` holds the extracted ground C and every
+  coupling of xp/xn, lp/ln, outp/outn and inp/inn within 2 % (an absolute floor of 10 aF for the
+  smallest couplings, 0.1 to 0.25 % of a twin net's C).
+* **offset_history, schematic and extracted, tt/ss/ff, |value| <= 2 mV**: the decision threshold
+  after a +300 mV decision minus after a -300 mV one at 250 MHz (`templates/latch_history.cir.j2`).
+  With a 1.2 um regular precharge the extracted latch did not reset lp/ln at ss -40 C within the
+  2 ns precharge (the losing node dips while MNN fills xn from it): the next decision leaned away
+  from the previous one by 31.6 mV, and a +10 mV input was decided wrong in the second cycle of
+  the delay bench. The shipped 2.0 um precharge with 1.0 um MNP/MNN gives 0.05 mV.
+* The offset, systematic and history decks now read the decision at the end of the evaluation
+  half period (`sim/latch.read_after`), not 1.2 ns after the edge: at ss -40 C the extracted
+  latch takes 1.6 ns to resolve 0.3 mV, and the lp/ln fall kicks outp - outn negative while it
+  resolves, which read as +0.48 mV of systematic offset (a bench artefact: the mirrored netlist
+  gave the same sign).
