@@ -128,7 +128,8 @@ def tp_deck(c: Cond, corner: str, dut: Path, cell: Cell, folder: Path, brackets,
                   brackets=[(k, f"{ce:.6g}", f"{h:.6g}", n, f"{v:.6g}") for k, ce, h, n, v in brackets],
                   track=track, resolution=RESOLUTION, tstep=2e-12, tmax=tmax, tstop=tstop,
                   tread=c.t_read, cycles=cycles, reltol=reltol,
-                  **_base(c, f"{corner}_mm" if mc else corner, dut, cell, EDGE0, vin0=c.vrefl))
+                  **{**_base(c, corner, dut, cell, EDGE0, vin0=c.vrefl),
+                     **({"corner": f"{corner}_mm"} if mc else {})})   # the kit's mismatch section
 
 
 def tap_node(k: int) -> str:
