@@ -5,7 +5,8 @@
 * sees the kickback history of the one before); the code b2 b1 b0 is read at {{ tstop }} s,
 * {{ tread }} s after the last edge. T(k) = the vin where the code goes from below k to k or
 * above, bisected over centre +- half to {{ resolution }} V{% if track %}; the centre moves with
-* the ladder tap's mismatch shift read from an operating point of each run{% endif %}.
+* the ladder tap's mismatch shift read from an operating point of each run (kept in a shell
+* variable: `destroy all` removes the op plot's vectors){% endif %}.
 {% include "flash_common.cir.j2" %}
 .control
 set num_threads=1
@@ -14,12 +15,13 @@ mc_source
 {% endif %}let run = 0
 while run < {{ runs }}
 {% if track %}  op
-{% for k, centre, half, node, vnom in brackets %}  let sh{{ k }} = v({{ node }}) - {{ vnom }}
+{% for k, centre, half, node, vnom in brackets %}  let shift = v({{ node }}) - {{ vnom }}
+  set sh{{ k }} = $&shift
 {% endfor %}  destroy all
 {% endif %}{% for k, centre, half, node, vnom in brackets %}
-  let lo = {{ centre }} - {{ half }}{% if track %} + sh{{ k }}{% endif %}
+  let lo = {{ centre }} - {{ half }}{% if track %} + ($sh{{ k }}){% endif %}
 
-  let hi = {{ centre }} + {{ half }}{% if track %} + sh{{ k }}{% endif %}
+  let hi = {{ centre }} + {{ half }}{% if track %} + ($sh{{ k }}){% endif %}
 
   let idx = run * 100 + {{ k }}
   echo RESULT lo_$&idx $&lo
