@@ -45,8 +45,8 @@ BENCHES = ("tp", "mc", "ramp", "fmax", "power", "kick")
 MC_CHUNK = 5              # Monte Carlo runs per deck (a whole-tile run is ~7 bisections x 7)
 RESOLUTION = 0.2e-3       # V, bisection stops below this (0.0027 LSB)
 TP_HALF_RANGE = 0.5       # LSB: nominal bisection over Tideal(k) +- this
-MC_HALF_RANGE = 1.0       # LSB: Monte Carlo bisection over the nominal T(k) + ladder shift +- this
-#                           (0.3 LSB: a 4-run sample at tt put T(7) beyond +22 mV, vcm 1.125 V)
+MC_HALF_RANGE = 2.5       # LSB: Monte Carlo bisection over the nominal T(k) + ladder shift +- this
+#                           (make sim, 40 runs at tt: T(7) spread 1.068..>1.210 V, sigma 42 mV)
 TMAX = 10e-12             # s, max time step of the bisection transients (see tests/test_flash.py)
 
 
