@@ -161,6 +161,30 @@ def test_pair_balance_extracted(so):
             (a, cap.get(a), b, cap.get(b))
 
 
+TWINS = (("fp", "fn"), ("lp", "ln"), ("lpb", "lnb"), ("outp", "outn"), ("inp", "inn"))
+SWAP = {n: m for a, b in TWINS for n, m in ((a, b), (b, a))}
+
+
+def test_twin_nets_balanced(so):
+    """The halves are electrically identical (as the StrongARM's, tests/test_latch_layout.py):
+    each twin's C to ground and to every other net within 2 % of its mirror's, or 20 aF (the
+    StrongARM's 10 aF less the one residual: inp-clkb 7.5 against inn-clkb 22.7 aF, the quad's
+    gate tracks at two heights under the clock inverter). A 4 % fp/fn C imbalance (the
+    channel before the crossing box) gave -5 mV of extracted systematic offset."""
+    from signlatchport.checks import pex
+    cap: dict[frozenset, float] = {}
+    for a, b, v in pex._caps(so["pex"].read_text()):
+        cap[frozenset((a, b))] = cap.get(frozenset((a, b)), 0.0) + v
+    nets = {n for k in cap for n in k}
+    bad = []
+    for a, b in TWINS:
+        for k in sorted(nets - {a, b}):
+            ca, cb = cap.get(frozenset((a, k)), 0.0), cap.get(frozenset((b, SWAP.get(k, k))), 0.0)
+            if abs(ca - cb) > max(0.02 * max(ca, cb), 0.02e-15):
+                bad.append(f"{a}-{k} {ca * 1e15:.4f} fF vs {b}-{SWAP.get(k, k)} {cb * 1e15:.4f} fF")
+    assert not bad, "twin parasitics differ: " + "; ".join(bad)
+
+
 # ---- extracted benches -------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def ext_rows(so):

@@ -7,17 +7,24 @@ Floorplan (bottom to top; x = 0 is the axis of symmetry, the right half mirrors 
 
     p-tap ring bottom = vss rail (met1); clk, inp, inn pins (met3) at the bottom
     tail  : MTAIL1 (tail_row: horizontal clk gates, top strip tail1)
-    quad  : DUM MINP_A MINN_A DUM / DUM MINN_B MINP_B DUM (abba_quad), fp/fn met3 verticals
-            at -/+ X_V up to the channel, clk up the axis on met4
+    quad  : DUM MINP_A MINN_A DUM / DUM MINN_B MINP_B DUM (abba_quad x_v2), fp/fn met2 straps
+            (one y per row) to four met3 verticals: row 1 fp/fn at -/+ X_V, row 2
+            fn/fp at -/+ X_V2 (x-mirror pairs, no strap crosses the axis); clk up the axis (met4)
     vss bus (met1, side band to side band): the row-N sources come down to it
     row N : MB2PN MB1PN MLNP MRP | MCKN | MRN MLNN MB1NN MB2NN   (bars on top)
-    p-tap ring top band | n-tap ring bottom band (li1 only): the met2 channel runs over them
+    p-tap ring top band | n-tap ring bottom band (li1 only): the met2 channel runs over them:
+            lower tracks (outp/outn, lpb/lnb, clkb, tail2), then the crossing box (met2, bottom
+            up: vdd shield, fp, lp, ln, fn, vdd shield; point-symmetric, each box net's stubs
+            span it, the quad's verticals too), then the clk track
     row P : MB2PP MB1PP MPREP MLPP MTAIL2_A | MCKP | MTAIL2_B MLPN MPREN MB1NP MB2NP
             (nwell, bars at the bottom; vdd sources up to the rail)
     n-tap ring top = vdd rail (met1); outp/outn pins (met3) at the top
 
 Both guard rings are closed (checks/rings.py BLOCK_RINGS["doubletail"]). Paired nets (fp/fn,
-lp/ln, lpb/lnb, outp/outn, inp/inn) get mirrored routes on the same layers. The centre devices
+lp/ln, lpb/lnb, outp/outn, inp/inn) are electrically identical: the cell is its own x-mirror
+with the nets swapped except where twins cross, and each crossing is its own point image (the
+quad's gate gap, the channel's crossing box), as in the StrongARM (layout/strongarm.py). The
+clocked tail is drawn as two mirrored segments (MTAIL1 nf >= 2). The centre devices
 MCKN, MCKP (clock inverter) are drawn as two fingers about the axis; MTAIL2 as two halves
 MTAIL2_A/B (one per side). The cell netlist carries the drawn fingers and halves (total W and
 L unchanged), so LVS and the device table are exact. Pins sit on a 0.46 um grid from the
@@ -31,10 +38,18 @@ from .. import rules as R
 from ..describe import Cell, DescriptionError, Device, Label, Pin
 from ..devices.mos import SD
 from ..layout.place import (CH_MARGIN, abba_columns, DT, GAP_N, GAP_P, HW, M3_W, PIN_GRID, RW, SBW, XBW,
+                            STUB_W, TRUNK_W, V2, V2_E1,
                             Builder, abba_quad, area_um2, channel_order, check_shorts, fingers, mid_x,
                             mid_y,
                             snap as _s, tail_plan, tail_row, up as _up)
 
+BOX_GAP = 0.40       # box top shield to the clk track (via pads 0.14 clear)
+BOX_LO = 0.60        # last lower track to the box's bottom shield: fp's line then clears the
+#                      n-tap crossing band (li1, vdd) below, which fn's line has not near it
+BOX_PITCH = 0.40     # crossing-box line pitch: via pads on two adjacent lines 0.14 apart
+# crossing box (met2, bottom up): vdd shield, fp, lp, ln, fn, vdd shield: point-symmetric about
+# its centre (line k <-> line 5 - k, x -> -x, nets swapped), every stub of a box net spans it
+BOX_LINES = {"fp": 1, "lp": 2, "ln": 3, "fn": 4}
 PAD_DX = 0.20        # gate pad shift from the run centre towards the source column
 FW_IN_MAX = 2.0      # um: widest input-pair finger drawn (wider halves are refolded)
 FW_MAX = 2.0         # um: widest finger of the row devices (wider: two fingers d s d)
@@ -79,7 +94,9 @@ def split_for_layout(cell: Cell) -> Cell:
     out = [replace(d, nf=fingers(d.w, 1, FW_MAX)) if d.name in MIRROR or d.name in MIRROR.values()
            else d for d in out]
     t1 = next(d for d in out if d.name == "MTAIL1")
-    out = [replace(d, nf=fingers(d.w, d.nf, FW_TAIL_MAX)) if d is t1 else d for d in out]
+    # even nf: two mirrored tail segments about the axis (clk bar on it), so the tail couples
+    # to fp and fn alike
+    out = [replace(d, nf=fingers(d.w, max(2, d.nf), FW_TAIL_MAX)) if d is t1 else d for d in out]
     # four dummy end fingers of the quad (abba_quad): each between an outer vss column and the
     # end column of its row (fp, fn or tail1 by abba_columns), g = s = b = vss (off)
     end = abba_columns(("fp", "inp"), ("fn", "inn"), "tail1", nf_h)[0][1]
@@ -122,6 +139,40 @@ def _plan(dv: dict, x_c: float) -> tuple[list[dict], list[dict]]:
             rows[k].append(x)
         x1 = _s(x1 - w - DT)
     return rows[0], rows[1]
+
+
+def crossing_box(b: Builder, ch: dict, y0: float, xs: float) -> list[float]:
+    """Draw the crossing box from y0: the twin lines over their landings (ch), vdd shields
+    over [-xs, xs] joined by met2 at the ends and via1 to the n-tap side bands (met1 at +-xs).
+    Each line spans its own landings (mirrored landings: fp's line is fn's x-mirror, on the
+    mirror line of the box), so the box is its own point image. Returns the line y."""
+    box = [_s(y0 + k * BOX_PITCH) for k in range(6)]
+    e = V2 / 2 + V2_E1
+    for net, k in BOX_LINES.items():
+        b.rect("met2", min(ch[net]) - e, box[k] - TRUNK_W / 2, max(ch[net]) + e, box[k] + TRUNK_W / 2, net)
+    for y in (box[0], box[-1]):
+        b.rect("met2", -xs - 0.16, y - TRUNK_W / 2, xs + 0.16, y + TRUNK_W / 2, "vdd")
+    for sg in (-1, 1):
+        b.rect("met2", sg * xs - 0.07, box[0] - TRUNK_W / 2, sg * xs + 0.07, box[-1] + TRUNK_W / 2, "vdd")
+        b.via1(sg * xs, box[-1], "vdd")
+    return box
+
+
+def box_stubs(b: Builder, todo: list, box: list[float]) -> None:
+    """Stubs of the box nets (Builder.stub), each stretched over the whole box height (so a
+    stub crosses the same lines as its twin's); same-net stretches closer than m1.2 merge."""
+    lo, hi = _s(box[0] - TRUNK_W / 2), _s(box[-1] + TRUNK_W / 2)
+    xs: dict[str, list[float]] = {}
+    h = STUB_W / 2
+    for r, net in sorted(todo, key=lambda rn: rn[1] in ("lp", "ln")):   # fp/fn first
+        x = b.stub(r, net)
+        b.rect("met1", x - h, lo, x + h, hi, net)
+        xs.setdefault(net, []).append(x)
+    for net, v in xs.items():
+        v = sorted(set(v))
+        for x0, x1 in zip(v, v[1:]):
+            if x1 - x0 < 2 * h + R.M1_SPACE:
+                b.rect("met1", x0 - h, lo, x1 + h, hi, net)
 
 
 def lvtn_row(b: Builder, row: dict, y0: float, y1: float) -> None:
@@ -175,8 +226,11 @@ def build(cell: Cell, p) -> Cell:
     half = _up(max(xout, xout_n + R.NWELL_ENC_NTAP), PIN_GRID / 2)
     off = 0.0 if round(2 * half / PIN_GRID) % 2 == 0 else PIN_GRID / 2
     X_CLK = off
-    X_V = _s(max(pitch, M3_W / 2 + 0.30 + 0.19))       # fp/fn verticals, clear of the clk met4 via3
-    X_IN = -max(g for g in (_s(-k * PIN_GRID - off) for k in range(1, 40)) if g <= -X_V - M3_W - 0.30)
+    X_V = _s(max(pitch, M3_W / 2 + 0.30 + 0.19))       # row-1 fp/fn verticals, clear of the clk via3
+    # row-2 fn/fp verticals: 2.1 um from the row-1 ones (fp-fn C), their box via2 pads clear of
+    # the lp/ln gate-column pads on the next box line (check_shorts)
+    X_V2 = _s(X_V + 2.1)
+    X_IN = -max(g for g in (_s(-k * PIN_GRID - off) for k in range(1, 40)) if g <= -X_V2 - M3_W - 0.30)
     ybot = _s(-R.SDM_ENC_DIFF)
 
     # ---- tail and quad ----------------------------------------------------------------------
@@ -192,7 +246,7 @@ def build(cell: Cell, p) -> Cell:
     tr = tail_row(b, tp, lt, yt0, "clk", "tail1", "vss", tcx, X_CLK, r1d0)
     assert abs(tr["top"] - yt_top) < 1e-6, (tr["top"], yt_top)
     q = abba_quad(b, xl0, r1d0, wf, L, nf_h, ("fp", "inp"), ("fn", "inn"), "tail1", X_V, X_IN,
-                  ybot, tr["cy"][-1])
+                  ybot, tr["cy"][-1], x_v2=X_V2)
     r1d0, r1top, r2d0, r2top = q["rows"]
     b.rect("lvtn", xl0 - ev, r1d0 - ev, -xl0 + ev, r2top + ev)
     pos["MTAIL1"] = (0.0, _s((yt0 + yt_top) / 2))
@@ -298,16 +352,23 @@ def build(cell: Cell, p) -> Cell:
     X_OUT = min((g for g in grid if abs(g + X_V) >= 2 * PIN_GRID - 1e-6), key=lambda g: abs(g - x_mb2))
     ch["outp"].append(X_OUT)
     ch["outn"].append(-X_OUT)
-    ch["fp"].append(-X_V)
-    ch["fn"].append(X_V)
+    ch["fp"] += [-X_V, X_V2]
+    ch["fn"] += [X_V, -X_V2]
     ch.setdefault("clk", []).append(0.0)
-    pref = ["outp", "outn", "lpb", "lnb", "fp", "fn", "lp", "ln", "clk", "clkb", "tail2"]
-    # twins (fp|fn, lpb|lnb, outp|outn: one per half) share one track height
-    order, below = channel_order(sides["N"], sides["P"], [k for k in pref if k in ch],
-                                 twins=(("fp", "fn"), ("lpb", "lnb"), ("outp", "outn")), swap=SWAP)
-    ch = {k: ch[k] for k in order}
-    b.channel(_s(ytn + GAP_N + HW - CH_MARGIN), ch, pairs=[("lp", "ln")], below=below)
-    t = b.track_y
+    # lower tracks (greedy, twins lpb|lnb, outp|outn at one height), then the crossing box
+    low = [k for k in ("outp", "outn", "lpb", "lnb", "clkb", "tail2") if k in ch]
+    order, below = channel_order([s_ for s_ in sides["N"] if s_[0] in low],
+                                 [s_ for s_ in sides["P"] if s_[0] in low], low,
+                                 twins=(("lpb", "lnb"), ("outp", "outn")), swap=SWAP)
+    b.channel(_s(ytn + GAP_N + HW - CH_MARGIN), {k: ch[k] for k in order}, below=below)
+    t = dict(b.track_y)
+    box = crossing_box(b, ch, _s(max(t.values()) + BOX_LO), _s(xin_n + SBW / 2))
+    t.update({n: box[k] for n, k in BOX_LINES.items()})
+    t["clk"] = _s(box[-1] + BOX_GAP)          # clk: P stubs at -/+ x, the met4 spine on the axis
+    ext = V2 / 2 + V2_E1
+    b.rect("met2", min(ch["clk"]) - ext, t["clk"] - TRUNK_W / 2, max(ch["clk"]) + ext,
+           t["clk"] + TRUNK_W / 2, "clk")
+    b.track_y = t
     yp0 = _s(max(y_nb1 + GAP_P + R.LICON_SIZE + R.PLICON_DIFF_SPACE + 0.01, max(t.values()) + GAP_P + HW))
     draw_row(plan_p, "MCKP", xc_p, yp0, GAP_P, mirror_y=yp0)
     wp = max(u["wf"] for u in upper.values())
@@ -332,23 +393,24 @@ def build(cell: Cell, p) -> Cell:
         cx = [_s(sg * c) for c in isl["cx"]]
         ext = {"vdd": (m0, y_vd0 + 0.01)} if p_row else {"vss": (y_bus1 - 0.01, m1)}
         col_rects[name] = b.cols_m1(cx, u["cols"], m0, m1, ext=ext)
-    for name, rects in col_rects.items():
-        for net, r in rects:
-            if net in t and not (name in bridged and net == BRIDGE[2]):
-                b.stub(r, net)
+    todo = [(r, net) for name, rects in col_rects.items() for net, r in rects
+            if net in t and not (name in bridged and net == BRIDGE[2])]
     for a_, c_ in ((BRIDGE[0], BRIDGE[1]), (MIRROR[BRIDGE[0]], MIRROR[BRIDGE[1]])):
         ra = next(r for n, r in col_rects[a_] if n == BRIDGE[2])
         rc = next(r for n, r in col_rects[c_] if n == BRIDGE[2])
         y0_, y1_ = max(ra[1], rc[1]), min(ra[3], rc[3])
         b.rect("met1", min(ra[0], rc[0]), y0_, max(ra[2], rc[2]), y1_, BRIDGE[2])
-    for u in list(row_n.values()) + list(row_p.values()):
-        for net, r in u["isl"]["pads"]:
-            if net in t:
-                b.stub(r, net)
-    # fp/fn: the quad's met3 verticals up to their tracks
-    for sg, net in ((-1, "fp"), (1, "fn")):
-        b.vertical(sg * X_V, q["trk1"][net], t[net], net)
-        b.via2(sg * X_V, t[net], net)
+    todo += [(r, net) for u in list(row_n.values()) + list(row_p.values())
+             for net, r in u["isl"]["pads"] if net in t]
+    box_stubs(b, [x for x in todo if x[1] in BOX_LINES], box)
+    for r, net in todo:
+        if net not in BOX_LINES:
+            b.stub(r, net)
+    # fp/fn: the quad's four met3 verticals (row 1 at -/+ X_V, row 2 at -/+ X_V2: x-mirror
+    # pairs), each from its strap over the whole box
+    for x, net, trk in ((-X_V, "fp", "trk1"), (X_V, "fn", "trk1"), (X_V2, "fp", "trk2"), (-X_V2, "fn", "trk2")):
+        b.vertical(x, q[trk][net], box[-1], net)
+        b.via2(x, t[net], net)
     # clk: up the axis on met4 from the tail's gate level to its track
     gy = tr["gate_y"]
     b.vertical(X_CLK, ybot + M3_W / 2, gy, "clk")
@@ -380,7 +442,7 @@ def build(cell: Cell, p) -> Cell:
     labels = [Label("tail1", "met1", q["shared_x"][len(q["shared_x"]) // 2], _s((r1top + r2d0) / 2)),
               Label("fp", "met2", -X_V, q["trk1"]["fp"]), Label("fn", "met2", X_V, q["trk1"]["fn"])]
     for net in ("lp", "ln", "lpb", "lnb", "clkb", "tail2"):
-        labels.append(Label(net, "met2", _s(min(ch[net])), t[net]))
+        labels.append(Label(net, "met2", _s(min(ch[net]) if net != "ln" else max(ch[net])), t[net]))
     h = M3_W / 2
     prect = {"clk": (X_CLK - h, ybot, X_CLK + h, ybot + M3_W),
              "inp": (-X_IN - h, ybot, -X_IN + h, ybot + M3_W),

@@ -602,7 +602,8 @@ def tail_row(b: "Builder", tp: dict, l: float, y0: float, gate: str, shared: str
 
 def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: int,
               a: tuple[str, str], c: tuple[str, str], shared: str, x_v: float, x_in: float,
-              y_pin: float, shared_y: float, dummy: str = "vss", pad_keep: float = 0.39) -> dict:
+              y_pin: float, shared_y: float, dummy: str = "vss", pad_keep: float = 0.39,
+              x_v2: float | None = None) -> dict:
     """A 2-D common-centroid input quad (abba_columns): row 1 DUM A B DUM from (xl0, y0) with
     its gate bars on top, row 2 its y-mirror above (bars facing), so A's and B's centroids
     both sit on the axis x = 0. a, c = (drain, gate) nets; every `shared` column is one met1
@@ -614,7 +615,10 @@ def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: in
     (sign: a left) from y_pin (the pin's bottom) up. Returns the geometry the caller routes on:
     isl1/isl2 (Builder.island results), cols1/cols2, row_m1 (column met1 per row), trk1/trk2
     (drain strap y), rows (r1d0, r1top, r2d0, r2top), bars (yb1c, yb2c), ccx (column x),
-    shared_x, centroids (name -> (x, y) of A/B halves and dummies)."""
+    shared_x, centroids (name -> (x, y) of A/B halves and dummies).
+    x_v2 (opt-in, x-mirror drains): every strap at one y per row (no strap crosses the axis),
+    row 1 a to -x_v / c to +x_v, row 2 c to -x_v2 / a to +x_v2 (the caller draws four verticals
+    and joins them), and each crossing gate stub gets a via-less twin at its mirror x."""
     cols1, gates1, cols2, gates2 = abba_columns(a, c, shared, nf_h, dummy)
     ng = 2 * nf_h + 2
     pitch = snap(L + SD)
@@ -650,6 +654,8 @@ def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: in
                     pad_dx=[dd, snap(-x_s2 + cd), snap(x_s2 - cd), -dd], gap=GAP_N)
     b.my = None
     m_lo, m_hi = isl1["m"]
+    if x_v2 is not None:
+        yb = ya
     trk1, trk2 = {a[0]: ya, c[0]: yb}, {c[0]: mir(ya), a[0]: mir(yb)}
     row_m1 = {}
     for k, (isl, cols, tr, lohi) in enumerate(((isl1, cols1, trk1, (m_lo, m_hi)),
@@ -658,8 +664,9 @@ def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: in
     mw = HW + R.M1_ENC_MCON
     for x in tcx:                  # shared columns: one met1 line each through both rows
         b.rect("met1", x - mw, shared_y - mw, x + mw, mir(m_lo), shared)
-    for cols, tr in ((cols1, trk1), (cols2, trk2)):
-        for n, xv in ((a[0], -x_v), (c[0], x_v)):
+    row2_x = {a[0]: -x_v, c[0]: x_v} if x_v2 is None else {a[0]: x_v2, c[0]: -x_v2}
+    for cols, tr, xvr in ((cols1, trk1, {a[0]: -x_v, c[0]: x_v}), (cols2, trk2, row2_x)):
+        for n, xv in ((a[0], xvr[a[0]]), (c[0], xvr[c[0]])):
             xs = [x for x, m in zip(ccx, cols) if m == n] + [xv]
             b.rect("met2", min(xs) - 0.13, tr[n] - TRUNK_W / 2, max(xs) + 0.13, tr[n] + TRUNK_W / 2, n)
             b.via2(xv, tr[n], n)
@@ -673,6 +680,11 @@ def abba_quad(b: "Builder", xl0: float, y0: float, wf: float, L: float, nf_h: in
         x = mid_x(r)
         b.rect("met1", x - STUB_W / 2, min(y, mid_y(r)), x + STUB_W / 2, max(y, mid_y(r)), net)
         b.via1(x, y, net)
+    if x_v2 is not None:          # twins of the crossing stubs (x-mirror, net swapped, no via)
+        for r, net, y in ((pad1[1], a[1], yb2c), (pad2[1], c[1], yb1c)):
+            x = mid_x(r)
+            b.rect("met1", x - STUB_W / 2, min(y, mid_y(r)), x + STUB_W / 2, max(y, mid_y(r)), net)
+            b.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
     b.via2(-x_in, yb1c, a[1])
     b.via2(x_in, yb2c, c[1])
     b.vertical(-x_in, y_pin + M3_W / 2, yb2c, a[1])

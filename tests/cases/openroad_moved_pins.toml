@@ -26,6 +26,6 @@ expect = "shorts"
 [[fault]]
 cell = "doubletail"
 pin = "inp"
-dx = 1.84          # onto clk (same met3 row, 1.84 um pitch): the two pins short
+dx = 3.68          # onto clk (same met3 row, 3.68 um apart: inputs outside the fp/fn verticals): the two pins short
 dy = 0.0
 expect = "no_access"

@@ -58,7 +58,7 @@ that common-mode rise off the outputs.
 ## Where the double-tail wins
 
 - **Kickback**: measured on 1 kOhm + 500 fF, tt / ss / ff: 13.6 / 11.0 / 16.5 mV schematic,
-  13.1 / 9.9 / 16.3 mV extracted (`python -m signlatchport.sim.latch --block doubletail --view
+  13.0 / 9.8 / 16.2 mV extracted (`python -m signlatchport.sim.latch --block doubletail --view
   schematic|extracted ...`), against the StrongARM's 16.7 / 13.7 / 19.3 mV (schematic, README):
   the latch stage's swing does not reach the input pair's drains.
 - **Input common mode**: `python -m signlatchport.sim.info --vcm-sweep --block doubletail
@@ -88,23 +88,65 @@ Shipped sizing (cells/doubletail.py SIZED), measured by
 
 | line | limit | schematic tt / ss / ff | extracted tt / ss / ff | result |
 |---|---|---|---|---|
-| delay_10mV (ps) | 300 sch tt, 700 ext | 521 / 617 / 437 | 1045 / 1362 / 767 | fail |
-| delay_300mV (ps) | - | 369 / 440 / 334 | 622 / 777 / 544 | info |
-| energy (fJ) | 80 sch, 100 ext | 142 / 124 / 182 | 193 / 171 / 239 | fail |
-| kickback_peak (mV) | 20 | 13.6 / 11.0 / 16.5 | 13.1 / 9.9 / 16.3 | pass |
+| delay_10mV (ps) | 300 sch tt, 700 ext | 521 / 617 / 437 | 999 / 1243 / 782 | fail |
+| delay_300mV (ps) | - | 369 / 440 / 334 | 667 / 837 / 579 | info |
+| energy (fJ) | 80 sch, 100 ext | 142 / 124 / 182 | 210 / 187 / 260 | fail |
+| kickback_peak (mV) | 20 | 13.6 / 11.0 / 16.5 | 13.0 / 9.8 / 16.2 | pass |
 | leakage (nA, tt) | 50 | 21.5 | 20.4 | pass |
-| offset_sigma (mV, 40 runs) | 4 | 4.03 tt (CI 3.30..5.17), 4.41 ss | 4.73 tt | fail |
-| offset_mean (mV) | 0.5 | 0.04 tt, 0.48 ss | -5.0 tt (information) | pass |
+| offset_sigma (mV, 40 runs) | 4 | 4.03 tt (CI 3.30..5.17), 4.41 ss | 4.97 tt | fail |
+| offset_mean (mV) | 0.5 | 0.04 tt, 0.48 ss | -0.04 / +1.36 / -0.04 | pass sch; ext ss fail (dead zone, below) |
+| offset_history (mV) | 2 | pass | -0.10 / +2.25 / +0.05 | ext ss fail (dead zone) |
 | noise_sigma (mV) | - | 0.33 tt, 0.35 ff; ss: 19.5 % of the noise decisions still undecided at the end of evaluation (no fit) | - | info |
 | metastability_slope (ps/dec) | - | 191 / 406 / 65 | - | info |
-| area (um2) | 120 | - | 206.8 (15.64 x 13.22) | fail |
+| area (um2) | 120 | - | 224.9 (15.64 x 14.38) | fail |
 | DRC KLayout / Magic, LVS, rings, antenna | 0 / 0 / match / 0 / 0 | - | clean | pass |
 
-The extracted systematic offset (-5.0 mV) comes from the layout: fp 5.78 fF against fn 6.02 fF,
-lp 7.33 against ln 7.53 fF (checks/pex.caps_per_net on the RC netlist); the lp and ln tracks sit
-at two heights of the channel, so the mirrored fp/fn routes couple to them differently, and the
-double-tail integrates on fp/fn (a 4 % C imbalance is a few mV). A crossed lp/ln track pair is
-the remedy not yet drawn.
+## Symmetric layout: the crossing box (extracted systematic offset)
+
+The first layout had -4.94 / -5.31 / -5.60 mV of extracted systematic offset (tt / ss / ff):
+fp 5.78 fF against fn 6.02 fF, lp 7.33 against ln 7.53 fF (checks/pex.caps_per_net on the RC
+netlist). The lp and ln tracks sat at two heights of the channel, the quad's fp/fn straps and
+verticals were at different heights per side, and the single-segment tail put its clk bar on
+one side; the double-tail integrates on fp/fn, so a 4 % C imbalance is a few mV.
+
+Now (cells/doubletail_layout.py, StrongARM's rule: the cell is its own x-mirror with the nets
+swapped, and every crossing is its own point image):
+- quad (abba_quad `x_v2`): each row's fp and fn straps at one height, none crossing the axis;
+  four met3 verticals (row 1 fp/fn at -/+ 0.78 um, row 2 fn/fp at -/+ 2.88 um); the crossing
+  gate stubs get via-less twins at their mirror x;
+- channel: the lower tracks (outp/outn, lpb/lnb, clkb, tail2), then a crossing box (met2, 0.40
+  pitch, bottom up: vdd shield, fp, lp, ln, fn, vdd shield; line k is the point image of line
+  5 - k) where fp crosses to +2.88 and lp to its gate column at +2.40 (fn, ln mirrored); every
+  stub of a box net and every fp/fn vertical spans the whole box, so a stub crosses the same
+  lines as its twin; 0.60 um below the box keeps fp's line off the n-tap crossing band (vdd,
+  li1), which fn's line has no counterpart of (it gave fp-vdd 0.027 fF more than fn-vdd);
+- tail: MTAIL1 drawn as two mirrored segments (nf 2) with the clk bar on the axis.
+
+Measured on the RC netlist (`python -m signlatchport.checks.run pex doubletail -j 2`, then
+checks/pex.caps_per_net and the pairwise couplings as tests/test_doubletail.py::
+test_twin_nets_balanced): fp / fn 8.317 / 8.318 fF, lp / ln 8.430 / 8.428, lpb / lnb 3.025 /
+3.025, outp / outn 2.142 / 2.142, inp / inn 6.054 / 6.060; every coupling of each twin pair
+within 2 % or 20 aF (the largest: inp-clkb 7.5 against inn-clkb 22.7 aF). Systematic offset
+(`python -m signlatchport.sim.latch --block doubletail --view extracted --netlist
+build/checks/doubletail/pex/doubletail.pex.spice --only offset,history --runs 40 -j 2`):
+-0.04 / +1.36 / -0.04 mV (tt / ss / ff); offset_sigma 4.97 mV tt (4.87 mV before, same seeds);
+offset_history -0.10 / +2.25 / +0.05 mV (-0.05 / -2.73 / +0.05 before).
+
+The cost: fp/fn carry 2.4 fF more (the box line, the shield beside it, four verticals instead
+of two) and lp/ln 1.0 fF more: extracted delay_300mV +7 % (622 / 777 / 544 -> 667 / 837 /
+579 ps), energy +9 % (193 / 171 / 239 -> 210 / 187 / 260 fJ); delay_10mV fell (1045 / 1362 /
+767 -> 999 / 1243 / 782 ps: the 10 mV input no longer loses 5 mV to the offset); area 206.8
+-> 224.9 um2 (channel 2.91 -> 4.07 um high).
+
+The ss offset_mean (and the ss offset_history) is a dead zone, not an imbalance: at ss -40 C
+the extracted cell leaves inputs within about +-1.8 mV undecided at the read time (end of
+evaluation, 1.975 ns after the edge; the sys deck, build/latch/doubletail/extracted/sys_ss/
+sys.log, prints unresolved decisions at 0, 1.17, 1.32, 1.46, 1.76 mV). lp and ln are still
+separating then (0.77 / 0.52 V at +1 mV input, wrdata of the deck by hand), and the falling lpb
+kicks outp below 0 through MB2's gate-drain C (-18 mV) before outp rises: an undecided output
+leans the wrong way, so the bisection stops at the dead zone's edge, on a side set by tiny
+asymmetries (-1.36 / +1.36 / +1.50 mV for three layouts differing by < 0.03 fF). Meeting the
+ss line needs the cell faster at ss (the failing delay lines), not more symmetry.
 
 Verilog-A: the StrongARM's behavioural model (hdl/strongarm_va.va) with the double-tail's own
 values t0 = 290 ps, tau = 47.7 ps, vfs = 1.2 V (hdl/va_values.json, written by

@@ -5,7 +5,7 @@ Written by `make views` (python -m signlatchport.views) from the cell descriptio
 | file | what |
 |---|---|
 | doubletail.spice | subcircuit as drawn (LVS-clean against the layout) |
-| doubletail.lef | abstract, 15.640 x 13.220 um |
+| doubletail.lef | abstract, 15.640 x 14.380 um |
 | doubletail.sym | xschem symbol, subcircuit embedded |
 | strongarm_va.va | Verilog-A model, calibrated defaults |
 | doubletail_va.spice | the model wrapped as subcircuit `doubletail` |
