@@ -4,7 +4,9 @@
 * settled) with {{ cycles }} rising clock edge(s) at vin = mid, one period apart (the last decision
 * sees the kickback history of the one before); the code b2 b1 b0 is read at {{ tstop }} s,
 * {{ tread }} s after the last edge. T(k) = the vin where the code goes from below k to k or
-* above, bisected over centre +- half to {{ resolution }} V{% if track %}; the centre moves with
+* above, bisected over centre +- half to {{ resolution }} V (nominal: a code outside k-1..k is
+* reported as an error; Monte Carlo: the bracket spans the neighbours' spread, T(k) is where
+* code >= k begins){% if track %}; the centre moves with
 * the ladder tap's mismatch shift read from an operating point of each run (kept in a shell
 * variable: `destroy all` removes the op plot's vectors){% endif %}.
 {% include "flash_common.cir.j2" %}
@@ -31,13 +33,13 @@ while run < {{ runs }}
     tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
     let n = length(time) - 1
     let code = (v(b2)[n] gt {{ vdd / 2 }}) * 4 + (v(b1)[n] gt {{ vdd / 2 }}) * 2 + (v(b0)[n] gt {{ vdd / 2 }})
-    if code lt {{ k - 1 }}
+{% if not mc %}    if code lt {{ k - 1 }}
       echo RESULT wrongcode_$&idx $&code
     end
     if code gt {{ k }}
       echo RESULT wrongcode_$&idx $&code
     end
-    if code ge {{ k }}
+{% endif %}    if code ge {{ k }}
       let hi = mid
     else
       let lo = mid

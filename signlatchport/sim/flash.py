@@ -152,8 +152,10 @@ def mc_brackets(c: Cond, t_nom: np.ndarray) -> list:
 
 def transitions(res: dict, runs: int, where: str, ks=None) -> np.ndarray:
     """(runs, len(ks)) array of T(k) from a tp deck's results. SimError on a code outside
-    k-1..k during a bisection (a bubble or an encoder fault) or a transition within two
-    steps of its bracket edge (the bracket was too narrow: the number would be a clip)."""
+    k-1..k during a nominal bisection (a bubble or an encoder fault; the Monte Carlo decks'
+    wide brackets cross the neighbours' transitions, so they do not report it) or a
+    transition within two steps of its bracket edge (the bracket was too narrow: the number
+    would be a clip)."""
     ks = list(ks or range(1, N_COMP + 1))
     bad = {k: v for k, v in res.items() if k.startswith("wrongcode_")}
     if bad:
