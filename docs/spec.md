@@ -295,7 +295,7 @@ The .noise lower limit moved from 1 kHz to 1 Hz (the static-track operating poin
 boosted, so the switch pole is low there), and the droop and feed-through decks echo differences
 (ngspice prints 6 digits: 10 uV at 1 V).
 
-## Issue 12 (session 4, no limit changed): the StrongARM signed off, and three new lines
+## Issue 12 (session 4, no limit changed): the StrongARM re-sized, and three new lines
 
 The spec owner's answer stands: no limit moved. The latch now meets every schematic line and
 every extracted line but one with the brief's own flavours except the cross-coupled NMOS (lvt,
@@ -323,3 +323,36 @@ New lines (each a found problem, not a relaxation):
   latch takes 1.6 ns to resolve 0.3 mV, and the lp/ln fall kicks outp - outn negative while it
   resolves, which read as +0.48 mV of systematic offset (a bench artefact: the mirrored netlist
   gave the same sign).
+
+## Session 5 (no limit changed): why the extracted latch offset is higher, and the flash tile's spread
+
+**Extracted offset.** The extracted latch reads 4.50 mV on 200 runs at tt (`python -m
+signlatchport.sim.latch --view extracted --netlist build/checks/strongarm/pex/strongarm.pex.spice
+--only offset --corners tt --runs 200`), the schematic 3.92 mV on 500. A per-device sensitivity
+(a DC source in series with each gate, shifted by that device's own +-1 sigma of the models'
+delvto, the offset bisected to 0.01 mV; linear to 2 sigma: 0.1175 at 0.25 sigma, 0.1179 at 2)
+splits the variance:
+
+| expected offset (mV^2) | schematic (layout-form netlist) | extracted RC |
+|---|---|---|
+| input pair | 12.56 | 12.53 |
+| MNP/MNN (latch NMOS) | 3.23 (sensitivity 0.090) | 5.50 (0.118) |
+| precharge | 0.11 | 0.07 |
+| expected sigma | 3.99 mV | 4.25 mV |
+
+The seed-1 draws read back from ngspice predict 4.54 mV with this linear model (4.50 measured,
+correlation 0.9995): the rest of the gap is that sample. What raises the latch NMOS share is the
+lp/ln wiring, above all the 1.12 fF lp-ln coupling: with only that capacitor removed the
+sensitivity is back at 0.092, moved to ground 0.1035; with no C on lp/ln 0.061; extra C on xp/xn
+lowers it (0.152 without xp/xn C). Within 100 fJ at ff and 700 ps at ss the best sizing on this
+layout is w_ln 1.3 um, w_tail 3.4 um: 3.95 mV expected (3.91 mV on 200 runs) at 295.4 ps
+schematic delay (limit 300) and 99.6 fJ extracted ff energy. That is not taken: it passes by
+the sample, not by the design. The remedy is a floorplan with much less lp/ln wiring C and
+coupling (without it the extracted latch would also sit at 87.8 fJ ff and 480 ps ss).
+
+**Flash tile Monte Carlo.** The first full `make sim` of the tile's Monte Carlo (40 runs, tt;
+its decks had never run: the mismatch section and the tap-shift variables were broken) shows the
+transition spread growing with each latch's input common mode: sigma of T(1..7) 3.5 / 4.6 / 4.7 /
+5.5 / 5.7 / 17.8 / 42 mV at 0.675 .. 1.125 V, so DNL and INL over mismatch miss 0.5 LSB at T(6)
+and T(7) (spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The StrongARM's offset
+against common mode is measured by `make info` (vcm sweep rows, datasheet plot).
