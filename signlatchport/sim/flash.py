@@ -171,14 +171,24 @@ def transitions(res: dict, runs: int, where: str, ks=None) -> np.ndarray:
     return out
 
 
-def check_brackets(t: np.ndarray, res: dict, c: Cond, half: float, where: str, ks=None) -> None:
+def at_edge(t: np.ndarray, res: dict, c: Cond, half: float, ks=None) -> list[tuple[int, int]]:
+    """(run, k) of every T(k) within two bisection steps of its bracket edge: the transition
+    lies outside the bracket and the value is a clip."""
     ks = list(ks or range(1, N_COMP + 1))
+    out = []
     for r in range(t.shape[0]):
         for j, k in enumerate(ks):
             lo = res[f"lo_{r * 100 + k}"]
             if min(abs(t[r, j] - lo), abs(t[r, j] - (lo + 2 * half * c.lsb))) < 2 * RESOLUTION:
-                raise SimError(f"{where}: run {r} T({k}) = {t[r, j]:.5g} V at its bisection "
-                               f"bracket edge (lo {lo:.5g}, width {2 * half:g} LSB)")
+                out.append((r, k))
+    return out
+
+
+def check_brackets(t: np.ndarray, res: dict, c: Cond, half: float, where: str, ks=None) -> None:
+    """SimError on a clipped T(k) (a nominal bracket must hold every transition)."""
+    for r, k in at_edge(t, res, c, half, ks):
+        raise SimError(f"{where}: run {r} T({k}) at its bisection bracket edge (width "
+                       f"{2 * half:g} LSB): widen the bracket")
 
 
 def write_dut(cell: Cell, path: Path) -> Path:
@@ -351,16 +361,20 @@ def run_benches(view: str = "schematic", netlist: Path | None = None, corners=("
                                             seed=seed * 1000 + i, track=True)
         mres = dict(zip(mdecks, run_many(list(mdecks.values()), jobs=jobs)))
         for k in MC_CORNERS:
-            ts = []
+            ts, clipped = [], 0
             for (kk, i, m), d in mdecks.items():
                 if kk == k:
                     t = transitions(mres[(kk, i, m)], m, str(d))
-                    check_brackets(t, mres[(kk, i, m)], c, MC_HALF_RANGE, str(d))
+                    # a sample whose T(k) lies beyond the +-MC_HALF_RANGE bracket (a missing
+                    # code within it) keeps the clipped value: its |DNL|, |INL| are lower bounds
+                    clipped += len(at_edge(t, mres[(kk, i, m)], c, MC_HALF_RANGE))
                     ts.append(t)
             t = np.concatenate(ts)
             dw = np.array([MF.worst(MF.dnl(x, c.lsb)) for x in t])
             iw = np.array([MF.worst(MF.inl(x, c.vrefl, c.vrefh)) for x in t])
-            note = f"{t.shape[0]} runs ({k}_mm), seed {seed}"
+            note = f"{t.shape[0]} runs ({k}_mm), seed {seed}" + (
+                f"; {clipped} T(k) beyond +-{MC_HALF_RANGE:g} LSB of nominal (clipped: the worst "
+                f"is a lower bound)" if clipped else "")
             row("dnl_mc_worst", k, dw.max(), "LSB", f"worst |DNL| over {note}")
             row("inl_mc_worst", k, iw.max(), "LSB", f"worst |INL| over {note}")
             row("dnl_mc_p99", k, MF.percentile_abs(dw), "LSB", f"99th percentile of the per-run worst |DNL|, {note}")
