@@ -353,6 +353,7 @@ coupling (without it the extracted latch would also sit at 87.8 fJ ff and 480 ps
 **Flash tile Monte Carlo.** The first full `make sim` of the tile's Monte Carlo (40 runs, tt;
 its decks had never run: the mismatch section and the tap-shift variables were broken) shows the
 transition spread growing with each latch's input common mode: sigma of T(1..7) 3.5 / 4.6 / 4.7 /
-5.5 / 5.7 / 17.8 / 42 mV at 0.675 .. 1.125 V, so DNL and INL over mismatch miss 0.5 LSB at T(6)
-and T(7) (spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The StrongARM's offset
+5.5 / 5.7 / 17.8 / 65.7 mV at 0.675 .. 1.125 V (one T(7) beyond +-2.5 LSB of nominal), so DNL
+and INL over mismatch miss 0.5 LSB at T(6) and T(7) (2.49 / 2.61 LSB worst) while T(1..5) stay
+within 0.43 LSB in every run (spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The StrongARM's offset
 against common mode is measured by `make info` (vcm sweep rows, datasheet plot).
