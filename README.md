@@ -80,29 +80,41 @@ and exits non-zero until it is empty.
 
 ## Status
 
-`make` ends with `make check-spec`, which exits non-zero while any spec line fails or has no row.
-Measured by `make` on main (build/summary.json): every schematic and extracted line has a row at
-every corner; all pass except the latch energy lines (schematic 85 / 110 fJ at tt / ff against
-80 fJ, extracted 108 / 134 fJ against 100 fJ). That is the energy/offset conflict of this
-topology at vcm 0.8 V (the input pair's channel charge, ~10 fJ per um2 of pair area, against
-Pelgrom offset), recorded with a decision asked of the spec owner in docs/spec.md; no limit was
-changed. The offset line passes in CI's 40 runs (3.58 mV) but `make mc` (500 runs, seed 1) gives
-4.12 mV: the true sigma is at the 4 mV limit. The measured figures are in docs/datasheet.md
-(written by `make datasheet`), schematic against extracted in docs/postlayout.md (`make report`),
-the port from seed 001 in docs/port_report.md; known deviations with their causes are listed in
-spec/unmet.toml.
+`make` ends with `make check-spec`, which exits non-zero while any spec line fails or has no row;
+every failing line is in spec/unmet.toml with its measured cause (the tests require the set of
+failures to equal that list). Measured by `make` on main (session 5, build/summary.json; latch
+tt / ss / ff, 40-run offsets):
 
-Since session 3 every bench is reproducible from its seed, noise included: ngspice's trnoise
-ignores `setseed`, so the latch noise bench and the S/H kT/C FFT inject seeded numpy samples as
-PWL sources (docs/spec.md, session 3). The parasitic behind the latch's extracted delay shift is
+- **StrongARM** (`strongarm`): schematic delay 10 mV 277 ps (tt), energy 64.8 / 55.6 / 78.2 fJ,
+  kickback 14.3 / 10.9 / 17.8 mV, offset 3.34 mV (500 runs by `make mc`: 3.92 mV), systematic
+  0.04 mV, history within 0.15 mV; extracted delay 486 / 689 / 379 ps, energy 81.9 / 70.5 /
+  99.2 fJ, area 114.8 um2, DRC/LVS/rings/antenna clean. One line fails: the extracted offset,
+  4.79 mV on 40 runs and 4.50 mV on 200 against 4 mV (cause measured device by device in
+  docs/spec.md, session 5: the lp/ln wiring raises the latch NMOS share).
+- **Double-tail** (`doubletail`): kickback 13.6 / 11.0 / 16.5 mV (lower than the StrongARM's);
+  delay, energy, area and offset lines fail with sweep bounds in docs/doubletail.md; its layout
+  halves are electrically identical (extracted systematic offset -0.04 mV at tt and ff).
+- **Bootstrapped S/H** (`bootstrap_sh`): Ron variation, SFDR (ideal and 50 ohm source) and kT/C
+  lines pass at every corner and view; hold feed-through fails extracted (-41.6 / -40.9 /
+  -46.2 dB against -70 dB) and schematic at ff (-66.2 dB).
+- **Flash tile** (`flash3`): nominal DNL/INL, function, speed and power pass at tt/ss/ff; over
+  mismatch (40 runs) T(1..5) stay within 0.43 LSB but T(6) and T(7) (latch common mode 1.05 and
+  1.125 V) spread by 17.8 and 65.7 mV, so the Monte Carlo DNL/INL lines fail.
+
+The figures per block are in docs/datasheet_<block>.md (written by `make datasheet`), schematic
+against extracted in docs/postlayout.md (`make report`), the port from seed 001 in
+docs/port_report.md.
+
+Every bench is reproducible from its seed, noise included: ngspice's trnoise ignores
+`setseed`, so the latch noise bench and the S/H kT/C FFT inject seeded numpy samples as PWL
+sources (docs/spec.md, session 3). The parasitic behind the latch's extracted delay shift is
 measured by `make attribution` and tabled in docs/postlayout.md (lp/ln wiring C is the largest).
 
-Wall times on the 8-core development machine: `make` 13 min 51 s at J=8 (88 min of CPU);
-`make test` 16 min 45 s on a clean clone (`.ci/run`, 177 tests, nothing else running; 78 min
-of CPU, so about 40 to 45 min on 2 cores); `make mc` (500 runs at tt and ss, 50 decks of 20 runs)
-12 min 5 s at J=3 (session 2), against 1 min 49 s for the whole schematic latch bench set with
-40 runs at J=4; Monte Carlo time grows linearly with the run count (decks of 20 runs each, run
-in parallel).
+Wall times (session 5, clean clones of main, `time taskset ... bash .ci/run`): 310 tests passed
+in 23 min 11 s on 4 cores (0-3, while `make` ran on the other four; 50.7 min of CPU) and in
+32 min 2 s on 2 cores (0,1, other jobs on the remaining cores; 52.9 min of CPU). The flash
+tile's 40-run Monte Carlo in `make sim` takes about 45 min of CPU (8 decks of 5 runs, 280 to
+350 s each); `make` was not timed in one piece this session.
 
 ## Flow speed and robustness (issue 18)
 
