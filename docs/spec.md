@@ -357,3 +357,13 @@ transition spread growing with each latch's input common mode: sigma of T(1..7) 
 and INL over mismatch miss 0.5 LSB at T(6) and T(7) (2.49 / 2.61 LSB worst) while T(1..5) stay
 within 0.43 LSB in every run (spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The StrongARM's offset
 against common mode is measured by `make info` (vcm sweep rows, datasheet plot).
+
+A redraw tried this session and not shipped (measured on a branch, same commands): gate
+verticals of the cross-coupled pair on met4 at +-1.8 um instead of met3 at +-1.34 um, the clock
+spine on the axis between the drain verticals, no met1 vss floor under the crossing box, lp/ln
+drain columns strapped in met1 at one contact. The lp-ln coupling fell from 1.12 to 0.82 fF, the
+latch NMOS sensitivity from 0.118 to 0.1045, the extracted offset from 4.50 to 4.36 mV (200
+runs), the ss delay from 689 to 653 ps, while the ff energy rose from 99.23 to 99.34 fJ (the
+clock now couples 0.43 fF into each of lp/ln). It does not reach 4 mV: with no lp/ln wiring at
+all the linear estimate is 3.75 mV, so the lever left is the pair's area, which needs energy
+room at ff (~10 fJ per um2 of pair).
