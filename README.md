@@ -99,7 +99,9 @@ tt / ss / ff, 40-run offsets):
   -46.2 dB against -70 dB) and schematic at ff (-66.2 dB).
 - **Flash tile** (`flash3`): nominal DNL/INL, function, speed and power pass at tt/ss/ff; over
   mismatch (40 runs) T(1..5) stay within 0.43 LSB but T(6) and T(7) (latch common mode 1.05 and
-  1.125 V) spread by 17.8 and 65.7 mV, so the Monte Carlo DNL/INL lines fail.
+  1.125 V) spread by 17.8 and 65.7 mV (the lone latch: 5.6 and 9.1 mV at 1.0 and 1.125 V), so
+  the Monte Carlo DNL/INL lines fail; the extracted tile reads wrong codes at ss (no extracted
+  transition rows this run).
 
 The figures per block are in docs/datasheet_<block>.md (written by `make datasheet`), schematic
 against extracted in docs/postlayout.md (`make report`), the port from seed 001 in

@@ -37,26 +37,27 @@ reference figures are those of seed 001 and are compared only, never used as pas
 
 | parameter | reference | port | reason |
 |---|---|---|---|
-| w_in | 3 (seed start 3.0) | 9.5 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
-| l_in | not stated (seed start 0.5) | 0.5 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
-| nf_in | not stated (seed start 2) | 4 | W*L = 4.75 um2: offset 4.12 mV by `make mc` (500 runs, seed 1; 3.58 mV in CI's 40 runs): at the 4 mV line; 11 um gave 3.64 mV but ff kickback 21.8 mV (> 20) and 118 fJ at ff; 12 um (previous): 99/89/128 fJ, kickback 20.2/16.4/23.1 mV. Longer L at the same area: delay > 300 ps (8/0.75: 337 ps) |
-| w_tail | 2 (seed start 2.0) | 5.0 | delay 10 mV tt 280 ps; 4 um was 305 ps (> 300) with the 6 um2 pair; clocked width 5 + 4 x 1.5 = 11 um > the 5 um reference budget |
+| w_in | 3 (seed start 3.0) | 9.5 | W*L = 4.75 um2: offset 3.92 mV on 500 runs at tt (seed 1; w_ln 1.0, sizes below); 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV (500) but +4 fJ at ff. Same area at other L (200 runs, tt): 13.6/0.35 3.89 mV 86 fJ ff 255 ps; 11.9/0.4 3.93 mV 84 fJ; 7.9/0.6 4.05 mV 78 fJ 300 ps: L 0.5 keeps the delay margin at the least energy |
+| l_in | not stated (seed start 0.5) | 0.5 | W*L = 4.75 um2: offset 3.92 mV on 500 runs at tt (seed 1; w_ln 1.0, sizes below); 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV (500) but +4 fJ at ff. Same area at other L (200 runs, tt): 13.6/0.35 3.89 mV 86 fJ ff 255 ps; 11.9/0.4 3.93 mV 84 fJ; 7.9/0.6 4.05 mV 78 fJ 300 ps: L 0.5 keeps the delay margin at the least energy |
+| nf_in | not stated (seed start 2) | 4 | W*L = 4.75 um2: offset 3.92 mV on 500 runs at tt (seed 1; w_ln 1.0, sizes below); 8.5 um: 4.21 mV (200 runs), 10.5 um: 3.65 mV (500) but +4 fJ at ff. Same area at other L (200 runs, tt): 13.6/0.35 3.89 mV 86 fJ ff 255 ps; 11.9/0.4 3.93 mV 84 fJ; 7.9/0.6 4.05 mV 78 fJ 300 ps: L 0.5 keeps the delay margin at the least energy |
+| w_tail | 2 (seed start 2.0) | 4.5 | delay 10 mV tt 282 ps (sweep); 5 um: -5 ps for +0.6 fJ at ff, 4 um: +12 ps for -0.5 fJ |
 | l_tail | not stated (seed start 0.15) | 0.15 | um, minimum: a switch, fast turn-on |
 | nf_tail | not stated (seed start 1) | 1 | fingers of the tail: keeps its layout row short when W grows |
-| w_lp | not stated (seed start 1.0) | 0.42 | latch PMOS: width does not move offset; minimum saves 0.6 fJ |
+| w_lp | not stated (seed start 1.0) | 0.42 | latch PMOS (lvt, L 0.35 by the mission): 0.42 / 0.84 / 1.26 um offset 3.99 / 4.02 / 4.07 mV (200 runs): width does not buy offset; minimum saves energy and delay (ff 80.6 / 83.2 / 86.1 fJ) |
 | l_lp | not stated (seed start 0.35) | 0.35 | um, kit minimum L for pfet_01v8_lvt |
-| w_ln | not stated (seed start 1.0) | 2.0 | latch NMOS width lowers offset (1.0/2.5/6 um: 4.13/3.55/3.38 mV, 40 runs) at ~0.6 mV2 per fJ, cheaper than pair area (0.25 mV2/fJ); its own mismatch is negligible (L 0.15 -> 0.3: offset unchanged) |
+| w_ln | not stated (seed start 1.0) | 1.0 | latch NMOS: 1.0 / 1.2 um: extracted ff 99.2 / 99.7 fJ (limit 100), ss 689 / 697 ps (limit 700), ss history 0.05 / 0.98 mV (a smaller MNN steals less of ln's charge filling xn); offset 3.92 / 3.86 mV (500 runs tt). 1.5 / 2.0 um: +1.7 / +2.8 fJ at ff (schematic) |
 | l_ln | not stated (seed start 0.15) | 0.15 | um, minimum: fastest regeneration |
-| w_pre | 0.42 (seed start 0.42) | 1.5 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
-| l_pre | not stated (seed start 0.15) | 0.35 | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
-| pre_model | not stated (seed start pfet_01v8) | pfet_01v8_lvt | precharge 0.6/1.0/1.5 um: offset 3.45/3.28/3.18 mV (40 runs): faster, more complete reset of xp/xn. lvt: pfet_01v8 did not reset lp/outputs at ss -40 C (|Vt| ~ 1 V). Cost: lvt leakage at 125 C (~4 uA after the decision, ~10 fJ at ff) |
-| pre_x | not stated (seed start True) | True | MPRE3/MPRE4 precharge xp/xn too (seed); False: lp/ln only, xp/xn |
-| w_invn | not stated (seed start 0.42) | 0.42 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
-| w_invp | not stated (seed start 0.84) | 1.0 | 0.42/1.0 saves ~3.5 fJ against 0.75/1.5 for +15 ps (5 fF load) |
+| w_pre | 0.42 (seed start 0.42) | 2.0 | the brief's regular pfet_01v8 (was lvt): resets lp/ln at ss -40 C when wide enough. Extracted history at ss (threshold after a +300 mV decision minus after -300 mV, 250 MHz): 31.6 / 6.1 / 1.4 / 0.1 mV at 1.2 / 1.5 / 1.7 / 2.0 um (w_ln 1.2); at 1.2 um a +10 mV input was decided wrong after an opposite decision. Cost: 0.8 fJ per 0.4 um at ff. An lp-ln equaliser (w_eq) also cured it (0.1 mV at 1.2 um) but its output glitch cost +3 fJ at ff (schematic) |
+| l_pre | not stated (seed start 0.15) | 0.15 | the brief's regular pfet_01v8 (was lvt): resets lp/ln at ss -40 C when wide enough. Extracted history at ss (threshold after a +300 mV decision minus after -300 mV, 250 MHz): 31.6 / 6.1 / 1.4 / 0.1 mV at 1.2 / 1.5 / 1.7 / 2.0 um (w_ln 1.2); at 1.2 um a +10 mV input was decided wrong after an opposite decision. Cost: 0.8 fJ per 0.4 um at ff. An lp-ln equaliser (w_eq) also cured it (0.1 mV at 1.2 um) but its output glitch cost +3 fJ at ff (schematic) |
+| pre_model | not stated (seed start pfet_01v8) | pfet_01v8 | the brief's regular pfet_01v8 (was lvt): resets lp/ln at ss -40 C when wide enough. Extracted history at ss (threshold after a +300 mV decision minus after -300 mV, 250 MHz): 31.6 / 6.1 / 1.4 / 0.1 mV at 1.2 / 1.5 / 1.7 / 2.0 um (w_ln 1.2); at 1.2 um a +10 mV input was decided wrong after an opposite decision. Cost: 0.8 fJ per 0.4 um at ff. An lp-ln equaliser (w_eq) also cured it (0.1 mV at 1.2 um) but its output glitch cost +3 fJ at ff (schematic) |
+| pre_x | not stated (seed start True) | False | precharge lp/ln only: xp/xn return together through MNP/MNN (gates ln/lp at vdd) to vdd - Vtn. Against four precharge devices (w_pre 1.5): tt 68.7 vs 80.7 fJ, ff 83.4 vs 93.1 fJ; offset 3.84 mV (500 runs, w_ln 1.5) vs 4.12 mV before |
+| w_eq | not stated (seed start 0.0) | 0.0 | um, MEQ: a clocked PMOS (pre_model, l_pre) from lp to ln that |
+| w_invn | not stated (seed start 0.42) | 0.42 | the brief's regular pfet_01v8 in the output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um: 125 C leakage and crowbar of the slowly switching inverter); cost: ss delay 418 vs 312 ps (schematic). 1.2 um: extracted ss 689 vs ~720 ps at 1.0 um (w_ln 1.0) for +0.5 fJ at ff |
+| w_invp | not stated (seed start 0.84) | 1.2 | the brief's regular pfet_01v8 in the output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um: 125 C leakage and crowbar of the slowly switching inverter); cost: ss delay 418 vs 312 ps (schematic). 1.2 um: extracted ss 689 vs ~720 ps at 1.0 um (w_ln 1.0) for +0.5 fJ at ff |
 | l_inv | not stated (seed start 0.15) | 0.15 | um, NMOS of the inverters (minimum) |
-| l_invp | not stated (seed start 0.35) | 0.35 | um, PMOS of the inverters: kit minimum L for pfet_01v8_lvt |
-| invp_model | not stated (seed start pfet_01v8_lvt) | pfet_01v8_lvt | inverter PMOS flavour (pfet_01v8_lvt or pfet_01v8) |
-| clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | 11 | reference budget 5 um; see w_tail and w_pre |
+| l_invp | not stated (seed start 0.35) | 0.15 | the brief's regular pfet_01v8 in the output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um: 125 C leakage and crowbar of the slowly switching inverter); cost: ss delay 418 vs 312 ps (schematic). 1.2 um: extracted ss 689 vs ~720 ps at 1.0 um (w_ln 1.0) for +0.5 fJ at ff |
+| invp_model | not stated (seed start pfet_01v8_lvt) | pfet_01v8 | the brief's regular pfet_01v8 in the output inverters (was lvt): ff energy 77.2 vs 85.0 fJ (lvt 0.84 um: 125 C leakage and crowbar of the slowly switching inverter); cost: ss delay 418 vs 312 ps (schematic). 1.2 um: extracted ss 689 vs ~720 ps at 1.0 um (w_ln 1.0) for +0.5 fJ at ff |
+| clocked width (um) | 3.68 (4 x 0.42 + 2; budget 5) | 8.5 | reference budget 5 um; see w_tail and w_pre |
 
 ## Figures: reference beside the port (tt row where several corners exist)
 
@@ -74,6 +75,6 @@ power: vdd supply over two periods; 5 fF per output (the seed states no load).
 | seed design: layout area | 50.54 um2 | 90.8 um2 (tt) | 1.80 | `python -m signlatchport.sim.reference` |
 | seed sizes at 1.2 V: delay at 10 mV, schematic | 153 ps | 342 ps (tt) | 2.24 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
 | seed sizes at 1.2 V: power at 10 mV, schematic | 32.2 uW | 22.9 uW (tt) | 0.71 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
-| port at 1.2 V, 250 MHz: delay at 10 mV, schematic | 153 ps | 288 ps (tt) | 1.89 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
-| port at 1.2 V, 250 MHz: delay at 10 mV, extracted | 287 ps | 471 ps (tt) | 1.64 | `python -m signlatchport.sim.latch --block latch --view extracted --runs 40 --seed 1` |
-| port: layout area | 50.54 um2 | 116.6 um2 (tt) | 2.31 | `python -m signlatchport.cells.strongarm_layout` |
+| port at 1.2 V, 250 MHz: delay at 10 mV, schematic | 153 ps | 277 ps (tt) | 1.81 | `python -m signlatchport.sim.latch --block latch --view schematic --runs 40 --seed 1` |
+| port at 1.2 V, 250 MHz: delay at 10 mV, extracted | 287 ps | 486 ps (tt) | 1.69 | `python -m signlatchport.sim.latch --block latch --view extracted --runs 40 --seed 1` |
+| port: layout area | 50.54 um2 | 114.8 um2 (tt) | 2.27 | `python -m signlatchport.layout.strongarm` |
