@@ -229,8 +229,9 @@ MAX_GAP_OVER = 1.5
 def spacing_cut(f: Flat, layer: str, where: str) -> str:
     """Narrow a real gap between two shapes of `layer` to half its minimum spacing: the first
     pair (smallest gap) of facing rectangles of different merged pieces, 0.2 um of common
-    span, gap between the minimum and minimum + MAX_GAP_OVER um, nothing else of the layer (or the layers
-    of KEEP_OFF) in between. One shape is widened into the gap by a 0.2 um wide rectangle."""
+    span, gap between the minimum and minimum + MAX_GAP_OVER, nothing else of the layer (or
+    the layers of KEEP_OFF) in between. One shape is widened into the gap by a 0.2 um wide
+    rectangle."""
     smin = MIN_SPACE[layer]
     target = round(smin / 2, 3)
     half = 0.1                                     # the added shape is 0.2 um wide (>= min width)
@@ -268,7 +269,8 @@ def spacing_cut(f: Flat, layer: str, where: str) -> str:
                 if best is None or cand[:4] < best[:4]:
                     best = cand
     if best is None:
-        raise FaultError(f"{where}: no {layer} gap between {smin} and {smin + MAX_GAP_OVER} um to narrow")
+        raise FaultError(f"{where}: no {layer} gap between {smin} and {smin + MAX_GAP_OVER} um "
+                         f"to narrow")
     gap, _, _, axis, win = best
     grow = list(win)
     grow[axis + 2] = win[axis + 2] - target       # widen shape A up to `target` from B
