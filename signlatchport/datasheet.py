@@ -57,6 +57,33 @@ def notes(rows: list[results.Row], block: str) -> list[str]:
     return [f"- **{m}** ({', '.join(v)}): {n}" for (m, n), v in views.items()]
 
 
+COMPARE = ("delay_10mV", "delay_300mV", "energy", "kickback_peak", "leakage", "offset_sigma",
+           "offset_mean", "offset_history", "noise_sigma", "metastability_slope", "area")
+
+
+def comparators_side_by_side(rows: list[results.Row], spec: specmod.Spec) -> list[str]:
+    """Every comparator block (same pins, same benches) in one table: measure, view and
+    corner per line, one column per block, the spec limit of the first block's line."""
+    names = [b.name for b in blocks.BLOCKS.values() if b.kind == "comparator"]
+    val = {(r.block, r.measure, r.view, r.corner): r for r in rows if r.block in names}
+    out = ["| measure | view | corner | " + " | ".join(names) + " | limit |",
+           "|---|---|---|" + "---|" * (len(names) + 1)]
+    for m in COMPARE:
+        for v in specmod.VIEWS:
+            for k in specmod.CORNERS:
+                got = [val.get((n, m, v, k)) for n in names]
+                if not any(got):
+                    continue
+                ln = next((ln for ln in spec.lines if (ln.block, ln.measure, ln.view) ==
+                           (names[0], m, v) and k in ln.corners), None)
+                unit = next(r.unit for r in got if r)
+                cells = ["-" if r is None else f"{_fmt(r.value, unit)} {unit}"
+                         + (" **fail**" if r.passed is False else "") for r in got]
+                lim = f"{ln.bound} {_fmt(ln.limit)} {unit}" if ln else "info"
+                out.append(f"| {m} | {v} | {k} | " + " | ".join(cells) + f" | {lim} |")
+    return out
+
+
 def index(rows, spec) -> str:
     L = ["# signlatchport datasheets", "",
          "SKY130 decision cells at 1.2 V. One datasheet per block (written by `make datasheet`):", ""]
@@ -67,6 +94,10 @@ def index(rows, spec) -> str:
                              == (*ln.key, k)))
         L.append(f"- [{b.title} (`{b.cell}`)](datasheet_{b.name}.md): {len(lines)} spec lines, "
                  f"{bad} line-corner(s) failing or missing")
+    L += ["", "## The comparators side by side", "",
+          "Same pins and the same benches (sim/latch.py, vcm 0.8 V, 5 fF load, 250 MHz; offsets "
+          "from the 40-run sample of `make`); the vcm sweep of both is plotted in "
+          "img/info_comparators_schematic_vcm_sweep.png.", ""] + comparators_side_by_side(rows, spec)
     L += ["", "The port from the reference design: [port_report.md](port_report.md).", "",
           f"## Every row", "", f"Every number below is {SOURCE}.", ""]
     for b in sorted({r.block for r in rows}, key=lambda x: (x not in blocks.BLOCKS, x)):

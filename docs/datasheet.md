@@ -7,6 +7,64 @@ SKY130 decision cells at 1.2 V. One datasheet per block (written by `make datash
 - [Bootstrapped sample-and-hold (`bootstrap_sh`)](datasheet_sh.md): 13 spec lines, 4 line-corner(s) failing or missing
 - [3-bit flash tile (`flash3`)](datasheet_flash3.md): 16 spec lines, 8 line-corner(s) failing or missing
 
+## The comparators side by side
+
+Same pins and the same benches (sim/latch.py, vcm 0.8 V, 5 fF load, 250 MHz; offsets from the 40-run sample of `make`); the vcm sweep of both is plotted in img/info_comparators_schematic_vcm_sweep.png.
+
+| measure | view | corner | latch | doubletail | limit |
+|---|---|---|---|---|---|
+| delay_10mV | schematic | tt | 277 ps | 521 ps **fail** | max 300 ps |
+| delay_10mV | schematic | ss | 392 ps | 617 ps | info |
+| delay_10mV | schematic | ff | 233 ps | 437 ps | info |
+| delay_10mV | extracted | tt | 486 ps | 999 ps **fail** | max 700 ps |
+| delay_10mV | extracted | ss | 689 ps | 1243 ps **fail** | max 700 ps |
+| delay_10mV | extracted | ff | 379 ps | 781 ps **fail** | max 700 ps |
+| delay_300mV | schematic | tt | 203 ps | 369 ps | info |
+| delay_300mV | schematic | ss | 301 ps | 440 ps | info |
+| delay_300mV | schematic | ff | 166 ps | 334 ps | info |
+| delay_300mV | extracted | tt | 314 ps | 667 ps | info |
+| delay_300mV | extracted | ss | 459 ps | 837 ps | info |
+| delay_300mV | extracted | ff | 246 ps | 579 ps | info |
+| energy | schematic | tt | 64.8 fJ | 142.2 fJ **fail** | max 80 fJ |
+| energy | schematic | ss | 55.6 fJ | 123.6 fJ **fail** | max 80 fJ |
+| energy | schematic | ff | 78.2 fJ | 182.3 fJ **fail** | max 80 fJ |
+| energy | extracted | tt | 81.9 fJ | 209.5 fJ **fail** | max 100 fJ |
+| energy | extracted | ss | 70.5 fJ | 187.2 fJ **fail** | max 100 fJ |
+| energy | extracted | ff | 99.2 fJ | 259.7 fJ **fail** | max 100 fJ |
+| kickback_peak | schematic | tt | 14.32 mV | 13.62 mV | max 20 mV |
+| kickback_peak | schematic | ss | 10.86 mV | 11.01 mV | max 20 mV |
+| kickback_peak | schematic | ff | 17.80 mV | 16.47 mV | max 20 mV |
+| kickback_peak | extracted | tt | 13.38 mV | 13.03 mV | max 20 mV |
+| kickback_peak | extracted | ss | 9.81 mV | 9.81 mV | max 20 mV |
+| kickback_peak | extracted | ff | 16.90 mV | 16.20 mV | max 20 mV |
+| leakage | schematic | tt | 2.62 nA | 21.4 nA | max 50 nA |
+| leakage | schematic | ss | 0.00613 nA | 0.0146 nA | info |
+| leakage | schematic | ff | 662 nA | 4870 nA | info |
+| leakage | extracted | tt | 2.62 nA | 20.4 nA | max 50 nA |
+| leakage | extracted | ss | 0.00613 nA | 0.0163 nA | info |
+| leakage | extracted | ff | 660 nA | 5040 nA | info |
+| offset_sigma | schematic | tt | 3.34 mV | 4.04 mV **fail** | max 4 mV |
+| offset_sigma | schematic | ss | 3.26 mV | 4.39 mV | info |
+| offset_sigma | extracted | tt | 4.79 mV **fail** | 4.97 mV **fail** | max 4 mV |
+| offset_mean | schematic | tt | 0.0366 mV | -0.0366 mV | abs_max 0.5 mV |
+| offset_mean | schematic | ss | 0.0366 mV | 0.0366 mV | abs_max 0.5 mV |
+| offset_mean | extracted | tt | -0.0366 mV | -0.0366 mV | abs_max 0.5 mV |
+| offset_mean | extracted | ss | 0.18 mV | 1.35 mV **fail** | abs_max 0.5 mV |
+| offset_mean | extracted | ff | -0.0366 mV | -0.0366 mV | abs_max 0.5 mV |
+| offset_history | schematic | tt | 0.0488 mV | 0.0488 mV | abs_max 2 mV |
+| offset_history | schematic | ss | -0.0488 mV | 0.0488 mV | abs_max 2 mV |
+| offset_history | schematic | ff | -0.15 mV | -0.0488 mV | abs_max 2 mV |
+| offset_history | extracted | tt | 0.00 mV | -0.0977 mV | abs_max 2 mV |
+| offset_history | extracted | ss | 0.0488 mV | 2.25 mV **fail** | abs_max 2 mV |
+| offset_history | extracted | ff | 0.0977 mV | 0.0488 mV | abs_max 2 mV |
+| noise_sigma | schematic | tt | 0.34 mV | 0.33 mV | info |
+| noise_sigma | schematic | ss | 0.26 mV | - | info |
+| noise_sigma | schematic | ff | 0.37 mV | 0.35 mV | info |
+| metastability_slope | schematic | tt | 108.8 ps/dec | 190.5 ps/dec | info |
+| metastability_slope | schematic | ss | 139.3 ps/dec | 406.2 ps/dec | info |
+| metastability_slope | schematic | ff | 80.6 ps/dec | 65.1 ps/dec | info |
+| area | extracted | tt | 114.8 um2 | 224.9 um2 **fail** | max 120 um2 |
+
 The port from the reference design: [port_report.md](port_report.md).
 
 ## Every row
