@@ -46,7 +46,7 @@ MC_CHUNK = 5              # Monte Carlo runs per deck (a whole-tile run is ~7 bi
 RESOLUTION = 0.2e-3       # V, bisection stops below this (0.0027 LSB)
 TP_HALF_RANGE = 0.5       # LSB: nominal bisection over Tideal(k) +- this
 MC_HALF_RANGE = 2.5       # LSB: Monte Carlo bisection over the nominal T(k) + ladder shift +- this
-#                           (make sim, 40 runs at tt: T(7) spread 1.068..>1.210 V, sigma 42 mV)
+#                           (make sim, 40 runs at tt: T(7) sigma 66 mV, one run beyond 2.5 LSB)
 TMAX = 10e-12             # s, max time step of the bisection transients (see tests/test_flash.py)
 
 
@@ -153,9 +153,8 @@ def mc_brackets(c: Cond, t_nom: np.ndarray) -> list:
 def transitions(res: dict, runs: int, where: str, ks=None) -> np.ndarray:
     """(runs, len(ks)) array of T(k) from a tp deck's results. SimError on a code outside
     k-1..k during a nominal bisection (a bubble or an encoder fault; the Monte Carlo decks'
-    wide brackets cross the neighbours' transitions, so they do not report it) or a
-    transition within two steps of its bracket edge (the bracket was too narrow: the number
-    would be a clip)."""
+    wide brackets cross the neighbours' transitions, so they do not report it). Clipped
+    transitions: at_edge / check_brackets."""
     ks = list(ks or range(1, N_COMP + 1))
     bad = {k: v for k, v in res.items() if k.startswith("wrongcode_")}
     if bad:
