@@ -59,7 +59,21 @@ class FlashParams:
     c_tap_wl: float = 5.0      # um, MIM side (~50 fF + fringe)
     ri_w: float = 0.35         # um, minimum width: the most ohms per area
     ri_l: float = 0.8          # um, ~5.7 kOhm (0 = no filter resistor)
-    gates: GateSizes = field(default_factory=GateSizes)
+    # Hold latches and encoder (both NMOS nfet_01v8_lvt 0.84 um; PMOS 3.36 um in the NOR hold
+    # latches, 1.68 um in the encoder). With the minimum gates (nfet_01v8 0.42, pfet_01v8_lvt
+    # 0.84) the RC-extracted tile at ss -40 C read codes outside k-1..k (0 / 2, 6 / 4 while
+    # bisecting T(2) / T(4) / T(6)): when the second decision flips T<k>, the chain latch
+    # output -> t<k> fall -> tb<k> rise (the NOR's series PMOS pair charging tb2/tb4/tb6, which
+    # fan out to the encoder: 13 to 17 fF of extracted wire) -> encoder (min nfet_01v8 stacks
+    # need the gate near 1 V at ss -40 C) took > 3.2 ns (schematic 1.14 ns): the code was still
+    # in transit at the read, 3.9 ns after the edge. The chain must fit in the read time less
+    # the 2 ns evaluation phase (a latch may decide at its very end): at ss, extracted, k = 6
+    # (the longest): 2.0 ns with 1.68 um hold PMOS (one wrong code left in the bisection, a
+    # decision 1.98 ns after the edge), 1.63 to 1.66 ns with 3.36 um (tt 1.26 to 1.30 ns).
+    gates: GateSizes = field(default_factory=lambda: GateSizes(w_n=0.84, w_p=1.68,
+                                                               n_model="nfet_01v8_lvt"))
+    hold: GateSizes = field(default_factory=lambda: GateSizes(w_n=0.84, w_p=3.36,
+                                                              n_model="nfet_01v8_lvt"))
     latch: StrongArmParams = SIZED
 
     def __post_init__(self):
@@ -140,7 +154,7 @@ def flash3_netlist(p: FlashParams = SHIPPED, latch_cell: Cell | None = None) -> 
     comps = [Placement(f"C{k}", lc, connections={
         "clk": "clk", "inp": "vin", "inn": inn(p, k), "outp": f"cp{k}", "outn": f"cn{k}",
         "vdd": "vdd", "vss": "vss"}) for k in range(1, N_COMP + 1)]
-    devs = ladder(p) + hold_latches(p.gates) + encoder(p.gates)
+    devs = ladder(p) + hold_latches(p.hold) + encoder(p.gates)
     return Cell("flash3", list(PINS), devs, placements=comps, params=p)
 
 

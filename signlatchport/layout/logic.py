@@ -7,7 +7,7 @@ row-N / channel / row-P scheme, layout/place.py), for any list of gates of singl
     lower channel: met2 tracks of the N-row pins (met1 stubs up); a net on both rows has a
              trunk in each, joined by one met3 riser (the two rows' stubs never cross)
     n+ tap band (li1 only) | p+ tap band (li1 only)       (under the lower channel)
-    N row: one island per NMOS, gate bars on top
+    N row: one island per NMOS, gate bars on top (nfet_01v8_lvt: lvtn over the row)
     vss band (p+ tap, met1)                               bottom
 
 Both rings are closed (side bands at the row ends): a p+ ring (vss) around every NMOS, an n+
@@ -89,6 +89,9 @@ def cmos_rows(b: Builder, gates: list[tuple[str, list[Device], float | None]], x
         isl.append((d, i, cols, False))
     e = R.SDM_ENC_DIFF
     b.rect("nsdm", xs_n[0][1] - e, _s(ytn - wn) - e, xs_n[-1][1] + wi_n + e, ytn + e)
+    if all(d.model.endswith("_lvt") for d in nmos):   # nfet_01v8_lvt: lvtn over the N row
+        ev = R.LVTN_ENC_GATE
+        b.rect("lvtn", xs_n[0][1] - ev, _s(ytn - wn) - ev, xs_n[-1][1] + wi_n + ev, ytn + ev)
     n_ = R.NPC_ENC_PLICON
     b.rect("npc", xs_n[0][1], ytn + GAP_N - n_, xs_n[-1][1] + wi_n, ytn + GAP_N + R.LICON_SIZE + n_)
 

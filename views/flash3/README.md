@@ -5,7 +5,7 @@ Written by `make views` (python -m signlatchport.views) from the cell descriptio
 | file | what |
 |---|---|
 | flash3.spice | subcircuit as drawn (LVS-clean against the layout) |
-| flash3.lef | abstract, 79.720 x 49.320 um |
+| flash3.lef | abstract, 79.720 x 52.260 um |
 | flash3.sym | xschem symbol, subcircuit embedded |
 | flash3_va.va | Verilog-A model, calibrated defaults |
 | flash3_va.spice | the model wrapped as subcircuit `flash3` |
