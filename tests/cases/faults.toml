@@ -137,7 +137,7 @@ note = "DNL(3) ~ +0.8 LSB; INL(4) moves by ~+0.44 LSB (reported, at the 0.5 line
 name = "flash3_encoder_gate_open"
 block = "flash3"
 edit = "open_gate"               # the gate poly of EB2's NMOS (input tb4, output b2) cut at both
-model = "sky130_fd_pr__nfet_01v8"  # ends of its channel: B2 = T4 loses its pull-down gate
+model = "sky130_fd_pr__nfet_01v8_lvt"  # ends of its channel: B2 = T4 loses its pull-down gate
 gate = "tb4"
 drain = "b2"
 caught_by = ["lvs_unique"]
