@@ -100,8 +100,10 @@ tt / ss / ff, 40-run offsets):
 - **Flash tile** (`flash3`): nominal DNL/INL, function, speed and power pass at tt/ss/ff; over
   mismatch (40 runs) T(1..5) stay within 0.43 LSB but T(6) and T(7) (latch common mode 1.05 and
   1.125 V) spread by 17.8 and 65.7 mV (the lone latch: 5.6 and 9.1 mV at 1.0 and 1.125 V), so
-  the Monte Carlo DNL/INL lines fail; the extracted tile reads wrong codes at ss (no extracted
-  transition rows this run).
+  the Monte Carlo DNL/INL lines fail. The extracted tile read wrong codes at ss: the hold
+  latches and encoder were too slow after extraction, now resized (cells/flash3.py, the measured
+  chain in its comment); the extracted transition-point bench was not run to its end on the
+  resized tile this session, so the extracted DNL/INL rows are missing.
 
 The figures per block are in docs/datasheet_<block>.md (written by `make datasheet`), schematic
 against extracted in docs/postlayout.md (`make report`), the port from seed 001 in
