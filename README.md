@@ -98,8 +98,8 @@ tt / ss / ff, 40-run offsets):
   lines pass at every corner and view; hold feed-through fails extracted (-41.6 / -40.9 /
   -46.2 dB against -70 dB) and schematic at ff (-66.2 dB).
 - **Flash tile** (`flash3`): nominal DNL/INL, function, speed and power pass at tt/ss/ff; over
-  mismatch (40 runs) T(1..5) stay within 0.43 LSB but T(6) and T(7) (latch common mode 1.05 and
-  1.125 V) spread by 17.8 and 65.7 mV (the lone latch: 5.6 and 9.1 mV at 1.0 and 1.125 V), so
+  mismatch (40 runs) T(1..5) stay within 0.34 LSB but T(6) and T(7) (latch common mode 1.05 and
+  1.125 V) spread by 15.9 and 75.5 mV (the lone latch: 5.6 and 9.1 mV at 1.0 and 1.125 V), so
   the Monte Carlo DNL/INL lines fail. The extracted tile read wrong codes at ss: the hold
   latches and encoder were too slow after extraction, now resized (cells/flash3.py, the measured
   chain in its comment); the extracted transition-point bench was not run to its end on the

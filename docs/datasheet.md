@@ -201,45 +201,45 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | measure | view | corner | value | unit | bound | limit | margin | result |
 |---|---|---|---|---|---|---|---|---|
 | antenna_magic | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
-| area | extracted | tt (27 C) | 3931.8 | um2 | max | 5000 | +1068.2 | pass |
+| area | extracted | tt (27 C) | 4166.2 | um2 | max | 5000 | +833.8 | pass |
 | dnl_max | schematic | tt (27 C) | 0.107 | LSB | max | 0.5 | +0.393 | pass |
 | dnl_max | schematic | ss (-40 C) | 0.0976 | LSB | max | 0.5 | +0.402 | pass |
 | dnl_max | schematic | ff (125 C) | 0.125 | LSB | max | 0.5 | +0.375 | pass |
-| dnl_mc_p99 | schematic | tt (27 C) | 2.35 | LSB | info | - | | |
-| dnl_mc_worst | schematic | tt (27 C) | 2.49 | LSB | max | 0.5 | -1.99 | **FAIL** |
+| dnl_mc_p99 | schematic | tt (27 C) | 2.53 | LSB | info | - | | |
+| dnl_mc_worst | schematic | tt (27 C) | 2.54 | LSB | max | 0.5 | -2.04 | **FAIL** |
 | drc_klayout | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
 | drc_magic | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
-| fmax | schematic | tt (27 C) | 625 | MHz | min | 250 | +375 | pass |
+| fmax | schematic | tt (27 C) | 500 | MHz | min | 250 | +250 | pass |
 | fmax | schematic | ss (-40 C) | 250 | MHz | min | 250 | +0 | pass |
 | fmax | schematic | ff (125 C) | 800 | MHz | min | 250 | +550 | pass |
 | function_ok | schematic | tt (27 C) | 1 | bool | min | 1 | +0 | pass |
 | function_ok | schematic | ss (-40 C) | 1 | bool | min | 1 | +0 | pass |
 | function_ok | schematic | ff (125 C) | 1 | bool | min | 1 | +0 | pass |
 | guard_ring_gaps | extracted | tt (27 C) | 0 | count | max | 0 | +0 | pass |
-| inl_max | schematic | tt (27 C) | 0.263 | LSB | max | 0.5 | +0.237 | pass |
+| inl_max | schematic | tt (27 C) | 0.257 | LSB | max | 0.5 | +0.243 | pass |
 | inl_max | schematic | ss (-40 C) | 0.269 | LSB | max | 0.5 | +0.231 | pass |
 | inl_max | schematic | ff (125 C) | 0.265 | LSB | max | 0.5 | +0.235 | pass |
-| inl_mc_p99 | schematic | tt (27 C) | 2.6 | LSB | info | - | | |
-| inl_mc_worst | schematic | tt (27 C) | 2.61 | LSB | max | 0.5 | -2.11 | **FAIL** |
-| kickback_latch_inn | schematic | tt (27 C) | 166.82 | mV | info | - | | |
-| kickback_latch_inn | schematic | ss (-40 C) | 139.10 | mV | info | - | | |
-| kickback_latch_inn | schematic | ff (125 C) | 194.41 | mV | info | - | | |
-| kickback_peak | schematic | tt (27 C) | 90.57 | mV | info | - | | |
-| kickback_peak | schematic | ss (-40 C) | 74.92 | mV | info | - | | |
-| kickback_peak | schematic | ff (125 C) | 107.71 | mV | info | - | | |
+| inl_mc_p99 | schematic | tt (27 C) | 2.67 | LSB | info | - | | |
+| inl_mc_worst | schematic | tt (27 C) | 2.68 | LSB | max | 0.5 | -2.18 | **FAIL** |
+| kickback_latch_inn | schematic | tt (27 C) | 167.01 | mV | info | - | | |
+| kickback_latch_inn | schematic | ss (-40 C) | 139.18 | mV | info | - | | |
+| kickback_latch_inn | schematic | ff (125 C) | 194.97 | mV | info | - | | |
+| kickback_peak | schematic | tt (27 C) | 90.70 | mV | info | - | | |
+| kickback_peak | schematic | ss (-40 C) | 74.97 | mV | info | - | | |
+| kickback_peak | schematic | ff (125 C) | 107.92 | mV | info | - | | |
 | klayout_lvs_match | extracted | tt (27 C) | 1 | bool | info | - | | |
 | lvs_agree | extracted | tt (27 C) | 1 | bool | info | - | | |
 | lvs_match | extracted | tt (27 C) | 1 | bool | min | 1 | +0 | pass |
 | openroad_pin_access | extracted | tt (27 C) | 1 | bool | info | - | | |
 | pex_ok | extracted | tt (27 C) | 1 | bool | info | - | | |
-| power_comparators_100MHz | schematic | tt (27 C) | 49.4 | uW | info | - | | |
-| power_comparators_250MHz | schematic | tt (27 C) | 113.7 | uW | info | - | | |
-| power_encoder_100MHz | schematic | tt (27 C) | 1.7 | uW | info | - | | |
-| power_encoder_250MHz | schematic | tt (27 C) | 4.4 | uW | info | - | | |
+| power_comparators_100MHz | schematic | tt (27 C) | 55.1 | uW | info | - | | |
+| power_comparators_250MHz | schematic | tt (27 C) | 127.7 | uW | info | - | | |
+| power_encoder_100MHz | schematic | tt (27 C) | 3.9 | uW | info | - | | |
+| power_encoder_250MHz | schematic | tt (27 C) | 11.0 | uW | info | - | | |
 | power_ladder_100MHz | schematic | tt (27 C) | 45.2 | uW | info | - | | |
 | power_ladder_250MHz | schematic | tt (27 C) | 45.8 | uW | info | - | | |
-| power_total_100MHz | schematic | tt (27 C) | 96.3 | uW | max | 200 | +103.7 | pass |
-| power_total_250MHz | schematic | tt (27 C) | 163.8 | uW | max | 500 | +336.2 | pass |
+| power_total_100MHz | schematic | tt (27 C) | 104.1 | uW | max | 200 | +95.9 | pass |
+| power_total_250MHz | schematic | tt (27 C) | 184.5 | uW | max | 500 | +315.5 | pass |
 | t1 | schematic | tt (27 C) | 677.12 | mV | info | - | | |
 | t1 | schematic | ss (-40 C) | 678.74 | mV | info | - | | |
 | t1 | schematic | ff (125 C) | 674.34 | mV | info | - | | |
@@ -252,14 +252,14 @@ Every number below is measured by `make` (rows of build/summary.json; command pe
 | t4 | schematic | tt (27 C) | 913.84 | mV | info | - | | |
 | t4 | schematic | ss (-40 C) | 915.45 | mV | info | - | | |
 | t4 | schematic | ff (125 C) | 914.14 | mV | info | - | | |
-| t5 | schematic | tt (27 C) | 994.70 | mV | info | - | | |
+| t5 | schematic | tt (27 C) | 994.26 | mV | info | - | | |
 | t5 | schematic | ss (-40 C) | 995.14 | mV | info | - | | |
 | t5 | schematic | ff (125 C) | 994.85 | mV | info | - | | |
 | t6 | schematic | tt (27 C) | 1067.94 | mV | info | - | | |
-| t6 | schematic | ss (-40 C) | 1068.09 | mV | info | - | | |
+| t6 | schematic | ss (-40 C) | 1067.94 | mV | info | - | | |
 | t6 | schematic | ff (125 C) | 1068.24 | mV | info | - | | |
 | t7 | schematic | tt (27 C) | 1134.89 | mV | info | - | | |
-| t7 | schematic | ss (-40 C) | 1135.77 | mV | info | - | | |
+| t7 | schematic | ss (-40 C) | 1135.62 | mV | info | - | | |
 | t7 | schematic | ff (125 C) | 1133.86 | mV | info | - | | |
 
 ### latch

@@ -15,28 +15,28 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 | measure | view | unit | min | typ (tt) | max | spec | brief | margin | result |
 |---|---|---|---|---|---|---|---|---|---|
 | antenna_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | none | 0 | pass |
-| area | extracted | um2 | 3931.8 | 3931.8 | 3931.8 | max 5000 (tt) | none | 1068.2 | pass |
+| area | extracted | um2 | 4166.2 | 4166.2 | 4166.2 | max 5000 (tt) | none | 833.8 | pass |
 | dnl_max | schematic | LSB | 0.0976 | 0.107 | 0.125 | max 0.5 (tt, ss, ff) | - | 0.375 | pass |
-| dnl_mc_worst | schematic | LSB | 2.49 | 2.49 | 2.49 | max 0.5 (tt) | - | -1.99 | **FAIL tt** |
+| dnl_mc_worst | schematic | LSB | 2.54 | 2.54 | 2.54 | max 0.5 (tt) | - | -2.04 | **FAIL tt** |
 | drc_klayout | extracted | count | 0 | 0 | 0 | max 0 (tt) | - | 0 | pass |
 | drc_magic | extracted | count | 0 | 0 | 0 | max 0 (tt) | - | 0 | pass |
-| fmax | schematic | MHz | 250 | 625 | 800 | min 250 (tt, ss, ff) | none | 0 | pass |
+| fmax | schematic | MHz | 250 | 500 | 800 | min 250 (tt, ss, ff) | none | 0 | pass |
 | function_ok | schematic | bool | 1 | 1 | 1 | min 1 (tt, ss, ff) | - | 0 | pass |
 | guard_ring_gaps | extracted | count | 0 | 0 | 0 | max 0 (tt) | none | 0 | pass |
-| inl_max | schematic | LSB | 0.263 | 0.263 | 0.269 | max 0.5 (tt, ss, ff) | - | 0.231 | pass |
-| inl_mc_worst | schematic | LSB | 2.61 | 2.61 | 2.61 | max 0.5 (tt) | - | -2.11 | **FAIL tt** |
-| kickback_latch_inn | schematic | mV | 139.10 | 166.82 | 194.41 | information | - |  |  |
-| kickback_peak | schematic | mV | 74.92 | 90.57 | 107.71 | information | - |  |  |
+| inl_max | schematic | LSB | 0.257 | 0.257 | 0.269 | max 0.5 (tt, ss, ff) | - | 0.231 | pass |
+| inl_mc_worst | schematic | LSB | 2.68 | 2.68 | 2.68 | max 0.5 (tt) | - | -2.18 | **FAIL tt** |
+| kickback_latch_inn | schematic | mV | 139.18 | 167.01 | 194.97 | information | - |  |  |
+| kickback_peak | schematic | mV | 74.97 | 90.70 | 107.92 | information | - |  |  |
 | lvs_match | extracted | bool | 1 | 1 | 1 | min 1 (tt) | - | 0 | pass |
-| power_total_100MHz | schematic | uW | 96.3 | 96.3 | 96.3 | max 200 (tt) | none | 103.7 | pass |
-| power_total_250MHz | schematic | uW | 163.8 | 163.8 | 163.8 | max 500 (tt) | none | 336.2 | pass |
+| power_total_100MHz | schematic | uW | 104.1 | 104.1 | 104.1 | max 200 (tt) | none | 95.9 | pass |
+| power_total_250MHz | schematic | uW | 184.5 | 184.5 | 184.5 | max 500 (tt) | none | 315.5 | pass |
 | t1 | schematic | mV | 674.34 | 677.12 | 678.74 | information | - |  |  |
 | t2 | schematic | mV | 752.86 | 754.03 | 754.61 | information | - |  |  |
 | t3 | schematic | mV | 833.13 | 833.13 | 833.57 | information | - |  |  |
 | t4 | schematic | mV | 913.84 | 913.84 | 915.45 | information | - |  |  |
-| t5 | schematic | mV | 994.70 | 994.70 | 995.14 | information | - |  |  |
+| t5 | schematic | mV | 994.26 | 994.26 | 995.14 | information | - |  |  |
 | t6 | schematic | mV | 1067.94 | 1067.94 | 1068.24 | information | - |  |  |
-| t7 | schematic | mV | 1133.86 | 1134.89 | 1135.77 | information | - |  |  |
+| t7 | schematic | mV | 1133.86 | 1134.89 | 1135.62 | information | - |  |  |
 
 ## Schematic against extracted
 
@@ -49,8 +49,8 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 
 | check | result | note |
 |---|---|---|
-| KLayout DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um |
-| Magic DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um |
+| KLayout DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um |
+| Magic DRC violations | 0 | rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um |
 | LVS, netgen | yes |  |
 | LVS, KLayout kit deck | yes | kit deck sky130.lvs |
 | the two LVS agree | yes | netgen match, KLayout match |
@@ -72,7 +72,7 @@ min / typ / max over the spec corners that have a row; `spec` gives the bound, l
 
 ## Size and area
 
-Boundary 79.720 x 49.320 um = 3931.8 um2 (layout generator; LEF SIZE); area row 3931.8 um2.
+Boundary 79.720 x 52.260 um = 4166.2 um2 (layout generator; LEF SIZE); area row 4166.2 um2.
 
 ## How to instantiate
 
@@ -90,26 +90,28 @@ Details: [views/flash3/README.md](../views/flash3/README.md).
 
 | kind | measure | corner | view | cause |
 |---|---|---|---|---|
-| spec | dnl_mc_worst | tt | schematic | 1.11 LSB > 0.5 over 40 runs (make sim: python -m signlatchport.sim.flash --view schematic --runs 40; read from its decks' T(k), 6 of 40 runs past the then +-1 LSB bracket, so a lower bound): the transition spread grows with the latch's input common mode, sigma of T(1..7) = 3.5 / 4.6 / 4.7 / 5.5 / 5.7 / 17.8 / 42 mV at 0.675..1.125 V. The StrongARM's mismatch offset above ~1 V input common mode (lean issue-12 sizing, lp/ln-only precharge) is not yet analysed; the tile's nominal DNL/INL pass. Open. |
-| spec | inl_mc_worst | tt | schematic | 1.16 LSB > 0.5 over 40 runs (same run and cause as dnl_mc_worst: T(7) spread, sigma 42 mV at vcm 1.125 V; without T(7) the worst \|INL\| is 1.00 LSB, from T(6), sigma 17.8 mV). Open. |
+| spec | dnl_mc_worst | tt | schematic | 2.49 LSB > 0.5 over 40 runs, seed 1 (make sim: python -m signlatchport.sim.flash --view schematic --runs 40; one T(7) beyond its +-2.5 LSB bracket, so a lower bound): the transition spread grows with the latch's input common mode, sigma of T(1..7) = 3.5 / 4.6 / 4.7 / 5.5 / 5.7 / 17.8 / 65.7 mV at 0.675 .. 1.125 V; worst \|DNL(k)\| 0.17 / 0.24 / 0.26 / 0.31 / 0.78 / 2.49 for k = 1..6: only the steps into T(6) and T(7) fail. The lone StrongARM's offset grows with common mode too, but far less (40 runs, make info vcm sweep: 3.34 / 4.11 / 5.55 / 9.14 mV at 0.8 / 0.9 / 1.0 / 1.125 V, tt): the tile's spread at T(6)/T(7) is not the latch's offset alone; its inputs' networks (vin 1 kOhm + 500 fF shared by seven latches, each inn behind RI/CT) under each latch's kickback at high common mode are the suspect, not yet analysed. The nominal tile passes at tt/ss/ff. Open. |
+| spec | inl_mc_worst | tt | schematic | 2.61 LSB > 0.5 over 40 runs (same run and cause as dnl_mc_worst): worst \|INL(k)\| 0.12 / 0.16 / 0.28 / 0.38 / 0.43 / 1.00 / 2.61 for k = 1..7; T(1..5) stay within 0.5 LSB in every run. Open. |
+| spec | dnl_max | ss | extracted | not measurable: on the RC-extracted tile at ss -40 C the nominal bisection reads codes outside k-1..k (code 0 while bisecting T(2), codes 2 and 6 while bisecting T(4), 4 while bisecting T(6); python -m signlatchport.sim.flash --view extracted --only tp --netlist build/checks/flash3/pex/flash3.pex.spice, session 5), so the bench stops and no extracted row is written at any corner of that run. Located (h-dt): not the latch, not the extraction (hold-latch devices and supplies complete) but the hold-latch + encoder timing: when the second decision flips T<k>, latch output -> t<k> fall -> tb<k> rise (the NOR's series lvt PMOS pair charging tb2/tb4/tb6, 13 to 17 fF of extracted wire to the encoder) -> encoder (min nfet_01v8 stacks at ss -40 C) took > 3.2 ns (schematic 1.14 ns), so the code was in transit at the read 3.9 ns after the edge (vin 0.75 V: cn2 up 0.69 ns after the edge, tb2 1.12 V, b1 0.43 V, b0 -0.05 V at the read: code 0). Fix (h-dt): logic NMOS nfet_01v8_lvt 0.84 um, encoder PMOS 1.68 um, hold-latch PMOS 3.36 um (FlashParams.gates / .hold): chain from the latch output to the settled code 1.63 to 1.66 ns at ss (tt 1.26 to 1.30 ns) on the re-extracted tile, under the 3.9 ns read less the 2 ns evaluation phase; an intermediate step (hold PMOS 1.68 um, chain 2.0 ns) cut the ss bisection to one wrong code (4 at T(6), a decision 1.98 ns after the edge). The full extracted ss bisection of the fixed tile is still to be run. Open. |
+| spec | inl_max | ss | extracted | not measurable: same run and cause as dnl_max ss extracted. Open. |
 
 ## How each measure was taken (bench notes, tt rows)
 
-- **antenna_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um
-- **area** (extracted): 79.72 x 49.32 um boundary; heights um: ladder 9.07; filters 9.17; latches 15.59; logic 10.42
-- **dnl_max** (schematic): max |DNL(k)|, k=1..6; DNL [0.025, 0.055, 0.076, 0.078, -0.023, -0.107]
-- **dnl_mc_p99** (schematic): 99th percentile of the per-run worst |DNL|, 40 runs (tt_mm), seed 1; 1 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
-- **dnl_mc_worst** (schematic): worst |DNL| over 40 runs (tt_mm), seed 1; 1 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
-- **drc_klayout** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um
-- **drc_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um
-- **fmax** (schematic): highest rate of [250.0, 400.0, 500.0, 625.0, 800.0, 1000.0] MHz with every rate below it right too, mid-code vin, 3 periods per code: 250 MHz ok; 400 MHz ok; 500 MHz ok; 625 MHz ok; 800 MHz code 5: read 4; code 6: read 5; code 6: read 5; code 7: read 5; 1000 MHz code 1: read 0; code 3: read 2; code 3: read 2; code 4: read 3
+- **antenna_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um
+- **area** (extracted): 79.72 x 52.26 um boundary; heights um: ladder 9.07; filters 9.17; latches 15.59; logic 13.36
+- **dnl_max** (schematic): max |DNL(k)|, k=1..6; DNL [0.025, 0.055, 0.076, 0.072, -0.018, -0.107]
+- **dnl_mc_p99** (schematic): 99th percentile of the per-run worst |DNL|, 40 runs (tt_mm), seed 1; 4 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
+- **dnl_mc_worst** (schematic): worst |DNL| over 40 runs (tt_mm), seed 1; 4 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
+- **drc_klayout** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um
+- **drc_magic** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um
+- **fmax** (schematic): highest rate of [250.0, 400.0, 500.0, 625.0, 800.0, 1000.0] MHz with every rate below it right too, mid-code vin, 3 periods per code: 250 MHz ok; 400 MHz ok; 500 MHz ok; 625 MHz code 6: read 5; code 7: read 6; code 7: read 6; 800 MHz code 5: read 4; code 5: read 4; code 6: read 5; code 6: read 5; 1000 MHz code 3: read 2; code 4: read 3; code 4: read 3; code 5: read 4
 - **function_ok** (schematic): slow ramp, 4 periods per code at 250 MHz: codes in order: 0 1 2 3 4 5 6 7
-- **guard_ring_gaps** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.449 um
-- **inl_max** (schematic): max |INL(k)|, k=1..7; T(k) V: 0.6771 0.7540 0.8331 0.9138 0.9947 1.0679 1.1349
-- **inl_mc_p99** (schematic): 99th percentile of the per-run worst |INL|, 40 runs (tt_mm), seed 1; 1 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
-- **inl_mc_worst** (schematic): worst |INL| over 40 runs (tt_mm), seed 1; 1 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
-- **kickback_latch_inn** (schematic): same at the latches' inn (after the tap filters; information): [85.0, 113.3, 130.8, 149.1, 162.5, 166.8, 164.5]; vin 106.1 mV
-- **kickback_peak** (schematic): max |v(vr_k) - its value before the edge| over the 4th period, ladder taps k=1..7, vin mid code 3: [35.12, 62.35, 80.8, 90.57, 90.15, 77.17, 48.62]
+- **guard_ring_gaps** (extracted): rings: ptap/ndiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um; ntap/pdiff: tap_open 0, contact_open 0, li_floating 0, max_gap 0.41 um
+- **inl_max** (schematic): max |INL(k)|, k=1..7; T(k) V: 0.6771 0.7540 0.8331 0.9138 0.9943 1.0679 1.1349
+- **inl_mc_p99** (schematic): 99th percentile of the per-run worst |INL|, 40 runs (tt_mm), seed 1; 4 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
+- **inl_mc_worst** (schematic): worst |INL| over 40 runs (tt_mm), seed 1; 4 T(k) beyond +-2.5 LSB of nominal (clipped: the worst is a lower bound)
+- **kickback_latch_inn** (schematic): same at the latches' inn (after the tap filters; information): [85.0, 113.4, 130.9, 149.4, 162.8, 167.0, 164.6]; vin 106.2 mV
+- **kickback_peak** (schematic): max |v(vr_k) - its value before the edge| over the 4th period, ladder taps k=1..7, vin mid code 3: [35.18, 62.43, 80.92, 90.7, 90.29, 77.28, 48.68]
 - **klayout_lvs_match** (extracted): kit deck sky130.lvs
 - **lvs_agree** (extracted): netgen match, KLayout match
 - **openroad_pin_access** (extracted): 7 signal pins, 16 access points, 0 pins without; off the routing grid at this placement (DRT-0418, reached off-grid): vrefh

@@ -352,10 +352,11 @@ coupling (without it the extracted latch would also sit at 87.8 fJ ff and 480 ps
 
 **Flash tile Monte Carlo.** The first full `make sim` of the tile's Monte Carlo (40 runs, tt;
 its decks had never run: the mismatch section and the tap-shift variables were broken) shows the
-transition spread growing with each latch's input common mode: sigma of T(1..7) 3.5 / 4.6 / 4.7 /
-5.5 / 5.7 / 17.8 / 65.7 mV at 0.675 .. 1.125 V (one T(7) beyond +-2.5 LSB of nominal), so DNL
-and INL over mismatch miss 0.5 LSB at T(6) and T(7) (2.49 / 2.61 LSB worst) while T(1..5) stay
-within 0.43 LSB in every run (spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The lone StrongARM's offset
+transition spread growing with each latch's input common mode: sigma of T(1..7) 4.4 / 4.5 / 4.6 /
+5.2 / 4.6 / 15.9 / 75.5 mV at 0.675 .. 1.125 V (on the tile with the resized hold latches and
+encoder; 3.5 / 4.6 / 4.7 / 5.5 / 5.7 / 17.8 / 65.7 mV before), so DNL and INL over mismatch miss
+0.5 LSB at T(6) and T(7) (2.54 / 2.68 LSB worst) while T(1..5) stay within 0.34 LSB in every run
+(spec/unmet.toml). The nominal tile passes (tests/test_flash.py). The lone StrongARM's offset
 grows with common mode too, but far less (`make info`, vcm sweep, 40 runs, tt: 3.34 / 4.11 /
 5.55 / 9.14 mV at 0.8 / 0.9 / 1.0 / 1.125 V; docs/datasheet_latch.md), so the tile's spread at
 T(6) and T(7) is not the latch's offset alone; the input networks under each latch's kickback
