@@ -115,7 +115,8 @@ sources (docs/spec.md, session 3). The parasitic behind the latch's extracted de
 measured by `make attribution` and tabled in docs/postlayout.md (lp/ln wiring C is the largest).
 
 Wall times (session 5, clean clones of main, `time taskset ... bash .ci/run`): 310 tests passed
-in 26 min 34 s on 2 cores (`taskset -c 0,1`, the benches of `make` pinned to the other six;
+in 14 min 49 s on 8 cores (main at c945139, the final code), and, on main at ff3c55d (before
+the flash tile's logic resize), in 26 min 34 s on 2 cores (`taskset -c 0,1`, the benches of `make` pinned to the other six;
 45.6 min of CPU), 23 min 11 s on 4 cores (0-3, `make` on the other four; 50.7 min of CPU). The flash
 tile's 40-run Monte Carlo in `make sim` takes about 45 min of CPU (8 decks of 5 runs, 280 to
 350 s each); `make` was not timed in one piece this session.
